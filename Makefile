@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# Makefile : build and check the PIPSAH primitives
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+
+MAPS    := $(sort $(wildcard maps/*.map))
+MIM     := $(notdir $(basename $(wildcard maps/mim_*.map)))
+GDS     := $(MIM:%=build/gds/%.gds)
+SPICE   := $(MIM:%=build/netlist/%.spice)
+SOURCES := $(wildcard pipsah/*.py pipsah/prims/*.py)
+
+.PHONY: all centroid test signoff check lock clean
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+all: $(GDS) $(SPICE)
+
+build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES)
+	$(PYTHON) -m pipsah.prims.mim $< --gds build/gds/mim_$*.gds --spice build/netlist/mim_$*.spice
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+centroid:
+	$(PYTHON) -m pipsah.checks.centroid $(MAPS)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/pipsah.toml
+
+# the tests run while the sign-off run is under way
+check: all centroid
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run signoff/pipsah.toml > build/signoff.out 2>&1 & pid=$$!; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	wait $$pid || status=1; \
+	cat build/signoff.out; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Locked specification
+# ---------------------------------------------------------------------------
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build
