@@ -1,32 +1,42 @@
 # ---------------------------------------------------------------------------
 # Makefile : build and check the PIPSAH primitives
 # ---------------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+HOST_PYTHON ?= python3
+VENV        := build/venv
+PYTHON      ?= $(VENV)/bin/python
+SIGNOFF     ?= signoff
 
-MAPS    := $(sort $(wildcard maps/*.map))
-MIM     := $(notdir $(basename $(wildcard maps/mim_*.map)))
-GDS     := $(MIM:%=build/gds/%.gds)
-SPICE   := $(MIM:%=build/netlist/%.spice)
-SOURCES := $(wildcard pipsah/*.py pipsah/prims/*.py)
+MAPS        := $(sort $(wildcard maps/*.map))
+MIM         := $(notdir $(basename $(wildcard maps/mim_*.map)))
+GDS         := $(MIM:%=build/gds/%.gds)
+SPICE       := $(MIM:%=build/netlist/%.spice)
+SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
 
-.PHONY: all centroid test signoff check lock clean
+.PHONY: all venv centroid test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 all: $(GDS) $(SPICE)
 
-build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES)
+# pinned packages from pyproject.toml
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
+
+build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --gds build/gds/mim_$*.gds --spice build/netlist/mim_$*.spice
 
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
-centroid:
+centroid: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.centroid $(MAPS)
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

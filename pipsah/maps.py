@@ -45,9 +45,23 @@ class Map:
     def count(self, letter):
         return sum(1 for unit in self.units() if unit[0] == letter)
 
+    def first_row_with(self, letters):
+        for row, text in enumerate(self.rows):
+            if set(text) & set(letters):
+                return row
+        return None
+
+    def ring_break(self):
+        # first row whose border units are not all dummies, or None
+        last = self.height - 1
+        for row, text in enumerate(self.rows):
+            border = text if row in (0, last) else text[0] + text[-1]
+            if set(border) != {DUMMY}:
+                return row
+        return None
+
     def has_dummy_ring(self):
-        border = self.rows[0] + self.rows[-1] + "".join(text[0] + text[-1] for text in self.rows)
-        return set(border) == {DUMMY}
+        return self.ring_break() is None
 
     def fail(self, message, row=None):
         line = self.lines[row] if row is not None else self.lines[0]
@@ -83,7 +97,13 @@ def load(path):
     path = Path(path)
     if not path.is_file():
         raise MapError(f"{path}:0: map file not found")
-    return parse(path.read_text(), path)
+    data = path.read_bytes()
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = data[:error.start].count(b"\n") + 1
+        raise MapError(f"{path}:{line}: not a text map (byte 0x{data[error.start]:02x})") from None
+    return parse(text, path)
 
 
 # ----------------------------------------------------------------------------

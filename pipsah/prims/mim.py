@@ -127,11 +127,11 @@ def check_map(placement):
     unknown = set(placement.groups()) - set(GROUPS)
     if unknown:
         placement.fail(f"MiM arrays take groups {', '.join(GROUPS)} and dummies D, "
-                       f"not {', '.join(sorted(unknown))}")
+                       f"not {', '.join(sorted(unknown))}", placement.first_row_with(unknown))
     if set(placement.groups()) != set(GROUPS):
         placement.fail("a MiM array needs both groups A and B")
     if not placement.has_dummy_ring():
-        placement.fail("a MiM array must sit inside a ring of dummy units D")
+        placement.fail("a MiM array must sit inside a ring of dummy units D", placement.ring_break())
 
 
 def array(name, placement, tech):

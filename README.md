@@ -1,0 +1,54 @@
+# PIPSAH
+
+PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `klayout.db`, reads every layer and rule value it uses from the kit under `$PDK_ROOT`, and builds each array from a unit cell and a placement map, so that one map drives both the tiler and the SPICE netlister. Drawn with it, `pipsah_tha` is a fully differential, bottom-plate, bootstrapped track-and-hold that samples the beat signal of an FMCW radar (below 1 MHz, 1.6 Vpp differential) at 10 MS/s from 1.8 V for a 12-bit ADC.
+
+## 1 Status
+
+This landing holds the compiler core and the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, which pass DRC, LVS and extraction in the sign-off run. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
+
+## 2 Set-up
+
+Two commands build and check the project on a fresh machine:
+
+    make          # Python environment, maps, GDS and netlists of every cell
+    make check    # centroid check, tests and the sign-off run, then the pending list
+
+`make` creates `build/venv` with the pinned packages of `pyproject.toml` (klayout, pytest) and writes `build/gds/` and `build/netlist/`. `.ci/run` is the CI entry. It checks the tools, installs the packages and calls `make check`.
+
+The tools below must be on the machine.
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 or newer | the compiler and its tests |
+| `signoff` | sign-off: DRC, LVS, extraction, specification rows, faults |
+| Magic, netgen, KLayout | called by `signoff` |
+| ngspice | capacitance test, benches |
+| sky130A under `$PDK_ROOT` | layers, rules and device models |
+
+`signoff` is required. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
+
+## 3 Layout
+
+The repository is laid out as in the table below.
+
+| Path | Contents |
+|---|---|
+| `pipsah/tech.py` | layers and rule values, read from the kit's Magic tech file and KLayout deck |
+| `pipsah/draw.py` | rectangles, via arrays and pins |
+| `pipsah/maps.py` | placement maps: parsing, validation, centroids |
+| `pipsah/tiler.py` | unit cells placed over a map, group straps |
+| `pipsah/netlist.py` | SPICE subcircuits from the same map |
+| `pipsah/prims/mim.py` | MiM unit cell and arrays |
+| `pipsah/checks/centroid.py` | common-centroid check (`make centroid`) |
+| `maps/` | placement maps |
+| `signoff/` | sign-off configuration, the locked limits copy (`make lock` refreshes it), `pending` |
+| `doc/design_review.rst` | design review findings and what covers each |
+| `tests/` | pytest tests, `cases/` (own inputs), `faults/` (deliberate-bug patches) |
+
+## 4 CI time
+
+The CI time of each landing is given in the table below, measured by `.ci/run` on a clean clone with an empty HOME.
+
+| Landing | Wall minutes | Cores |
+|---|---|---|
+| compiler core and MiM arrays | (pending measurement) | |
