@@ -54,6 +54,16 @@ def strap_rows(top, tech, grid, letters, layer, y_low, y_high, x_left, x_right):
     return straps
 
 
+def strap_gaps(top, tech, grid, gaps, layer, y_low, y_high, x_left, x_right):
+    # one horizontal strap in each listed gap; gap k lies between map rows
+    # k - 1 and k, and y_low..y_high are taken from the frame of row k
+    straps = []
+    for gap in gaps:
+        _, y = grid.origin(gap, 0)
+        straps.append(draw.rect(top, tech, layer, x_left, y + y_low, x_right, y + y_high))
+    return straps
+
+
 def spine(top, tech, layer, x_left, x_right, straps):
     # vertical bar over the full height of the straps it joins
     if not straps:

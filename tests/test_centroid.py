@@ -42,6 +42,17 @@ def test_one_step_off():
     assert centroid.main([str(path)]) == 1
 
 
+def test_smallest_move_in_8x8():
+    # one unit of 32 moved one step is the least offset the grid allows
+    text = (MAPS / "mim_8x8.map").read_text().replace("DABBAABBAD", "DBABAABBAD", 1)
+    placement = maps.parse(text, "moved")
+    assert maps.centroid_offsets(placement) == {"A": (Fraction(1, 32), Fraction(0)),
+                                                "B": (Fraction(-1, 32), Fraction(0))}
+    passed, report = centroid.check(placement)
+    assert not passed
+    assert failing_groups(report) == ["A", "B"]
+
+
 def test_one_bad_map_among_good():
     paths = [str(MAPS / f"{name}.map") for name in REAL_MAPS]
     assert centroid.main(paths + [str(CASES / "one_step_off.map")]) == 1

@@ -16,7 +16,10 @@ GROUPS = ("A", "B")
 PLATE = 4000          # capm side, W = L = 4 um
 VIA_GAP = 200         # capm edge to a via2 or via3 on the bare plate
 CUT_ENCLOSURE = 100   # metal around every cut, all four sides
-TRACK = 800           # strap width, two rows of cuts
+CUT_BAND = 600        # two rows of cuts at the top or bottom of a plate
+STRAP_CLEAR = 100     # gap strap to the plate edges either side
+STUB_REACH = 300      # stub past its own plate into the gap strap
+MID_TRACK = 800       # dummy and vss track across the middle of a plate
 SPINE = 1000          # spine width
 SPINE_GAP = 1000      # spine to the array edge
 
@@ -24,6 +27,7 @@ SPINE_GAP = 1000      # spine to the array edge
 @dataclass
 class Unit:
     enclosure: int
+    cut_edge: int
     cut: int
     cut_space: int
     via1: int
@@ -44,12 +48,24 @@ class Unit:
         left = self.enclosure + PLATE + VIA_GAP
         return left, left + self.cut
 
-    def track(self, position):
-        # straps in the unit frame: low (group A), mid (dummies, vss), high (group B)
-        centre = {"low": self.enclosure + 700,
-                  "mid": self.height // 2,
-                  "high": self.height - self.enclosure - 700}[position]
-        return centre - TRACK // 2, centre + TRACK // 2
+    def cut_rows(self, side):
+        # cuts at the top or bottom edge of the capm, toward that side's gap
+        if side == "up":
+            high = self.enclosure + PLATE - self.cut_edge
+            return high - CUT_BAND, high
+        low = self.enclosure + self.cut_edge
+        return low, low + CUT_BAND
+
+    @property
+    def mid(self):
+        return self.height // 2 - MID_TRACK // 2, self.height // 2 + MID_TRACK // 2
+
+    @property
+    def gap_strap(self):
+        # between the plates of a row and of the row above, clear of both so
+        # that it couples little to the other group's plate edges; in the
+        # frame of the lower row
+        return self.height + STRAP_CLEAR, self.pitch_y - STRAP_CLEAR
 
 
 def _need(holds, value, rules):
@@ -61,14 +77,16 @@ def unit_geometry(tech):
     enclosure = tech.rule("capm.3")
     cut = max(tech.rule("via2.1a_a"), tech.rule("via3.1_a"))
     cut_space = max(tech.rule("via2.2"), tech.rule("via3.2"))
+    cut_edge = tech.rule("capm.4")
 
     # rules the fixed values must meet
     _need(VIA_GAP >= max(tech.rule("capm.5"), tech.rule("capm.8")), "VIA_GAP", "capm.5, capm.8")
     _need(CUT_ENCLOSURE >= max(tech.rule("m3.4"), tech.rule("via2.5"), tech.rule("via3.4"),
-                                tech.rule("via3.5"), tech.rule("m4.3"), tech.rule("via2.4"),
-                                tech.rule("via.5a"), tech.rule("m2.5")),
+                               tech.rule("via3.5"), tech.rule("m4.3"), tech.rule("via2.4"),
+                               tech.rule("via.5a"), tech.rule("m2.5")),
           "CUT_ENCLOSURE", "metal enclosure of via, via2 and via3")
-    _need(700 - TRACK // 2 >= tech.rule("capm.4"), "TRACK", "capm.4")
+    _need(CUT_BAND >= cut, "CUT_BAND", "via2.1a_a, via3.1_a")
+    _need(MID_TRACK - 2 * CUT_ENCLOSURE >= cut, "MID_TRACK", "via2.1a_a, via3.1_a")
     _need(PLATE >= tech.rule("capm.1"), "PLATE", "capm.1")
 
     width = enclosure + PLATE + VIA_GAP + cut + CUT_ENCLOSURE
@@ -79,37 +97,54 @@ def unit_geometry(tech):
     space = tech.rule("capm.11") - enclosure
     _need(space >= max(tech.rule("capm.2b"), tech.rule("m3.3cd")), "unit spacing", "capm.2b, m3.3cd")
 
-    return Unit(enclosure, cut, cut_space, tech.rule("via.1a_a"), tech.rule("via.2"),
-                width, height, width + space, height + space)
+    geometry = Unit(enclosure, cut_edge, cut, cut_space, tech.rule("via.1a_a"), tech.rule("via.2"),
+                    width, height, width + space, height + space)
+    low, high = geometry.gap_strap
+    _need(high - low >= max(tech.rule("m4.1"), tech.rule("m2.1")), "gap strap", "m2.1, m4.1")
+    _need(STUB_REACH > STRAP_CLEAR and STUB_REACH < high - geometry.height, "STUB_REACH", "its gap strap")
+    return geometry
 
 
 # ----------------------------------------------------------------------------
 # Unit cells
 # ----------------------------------------------------------------------------
-def unit_cell(layout, tech, geometry, letter):
-    cell = layout.create_cell(f"mim_unit_{letter.lower()}")
+def unit_cell(layout, tech, geometry, letter, side):
+    # an active unit reaches the gap strap on one side (up or down) with a
+    # metal4 stub from its capm and a metal2 stub from its bare plate
+    cell = layout.create_cell(f"mim_unit_{letter.lower()}" + (f"_{side}" if side else ""))
     x1, y1, x2, y2 = geometry.capm
     margin_left, margin_right = geometry.margin
     draw.rect(cell, tech, "met3", 0, 0, geometry.width, geometry.height)
     draw.rect(cell, tech, "capm", x1, y1, x2, y2)
 
-    position = {"A": "low", "B": "high", "D": "mid"}[letter]
+    if letter == "D":
+        # top plate shorted to its own bottom plate, both to the vss track
+        low, high = geometry.mid
+        draw.rect(cell, tech, "met4", x1, low, geometry.width, high)
+        top_cuts = draw.db.Box(x1 + geometry.cut_edge, low + CUT_ENCLOSURE,
+                               x2 - geometry.cut_edge, high - CUT_ENCLOSURE)
+        draw.via_array(cell, tech, "via3", top_cuts, geometry.cut, geometry.cut_space)
+        plate_cuts = draw.db.Box(margin_left, low + CUT_ENCLOSURE, margin_right, high - CUT_ENCLOSURE)
+        draw.via_array(cell, tech, "via3", plate_cuts, geometry.cut, geometry.cut_space)
+        draw.via_array(cell, tech, "via2", plate_cuts, geometry.cut, geometry.cut_space)
+        return cell
 
-    # top plate to its metal4 strap
-    low, high = geometry.track(position)
-    cuts = draw.db.Box(x1 + tech.rule("capm.4"), low + CUT_ENCLOSURE,
-                       x2 - tech.rule("capm.4"), high - CUT_ENCLOSURE)
+    low, high = geometry.cut_rows(side)
+    if side == "up":
+        stub = (low - CUT_ENCLOSURE, geometry.height + STUB_REACH)
+    else:
+        stub = (-STUB_REACH, high + CUT_ENCLOSURE)
+
+    # top plate
+    draw.rect(cell, tech, "met4", x1, stub[0], x2, stub[1])
+    cuts = draw.db.Box(x1 + geometry.cut_edge, low, x2 - geometry.cut_edge, high)
     draw.via_array(cell, tech, "via3", cuts, geometry.cut, geometry.cut_space)
 
-    # bottom plate to its metal2 strap
-    low, high = geometry.track(position)
-    cuts = draw.db.Box(margin_left, low + CUT_ENCLOSURE, margin_right, high - CUT_ENCLOSURE)
+    # bottom plate
+    draw.rect(cell, tech, "met2", margin_left - CUT_ENCLOSURE, stub[0],
+              margin_right + CUT_ENCLOSURE, stub[1])
+    cuts = draw.db.Box(margin_left, low, margin_right, high)
     draw.via_array(cell, tech, "via2", cuts, geometry.cut, geometry.cut_space)
-
-    # dummy: top plate shorted to its own bottom plate
-    if letter == "D":
-        draw.rect(cell, tech, "met4", x1, low, geometry.width, high)
-        draw.via_array(cell, tech, "via3", cuts, geometry.cut, geometry.cut_space)
     return cell
 
 
@@ -134,52 +169,62 @@ def check_map(placement):
         placement.fail("a MiM array must sit inside a ring of dummy units D", placement.ring_break())
 
 
+def gap_group(gap):
+    # gaps alternate between the groups, so no strap of one group runs
+    # beside or over the other's plates; gap k lies under map row k - 1
+    return GROUPS[(gap - 1) % len(GROUPS)]
+
+
 def array(name, placement, tech):
     check_map(placement)
     geometry = unit_geometry(tech)
     layout = draw.new_layout()
     top = layout.create_cell(name)
-    units = {letter: unit_cell(layout, tech, geometry, letter) for letter in ("A", "B", "D")}
     grid = tiler.Grid(placement, geometry.pitch_x, geometry.pitch_y,
                       geometry.width, geometry.height)
-    tiler.place(top, grid, units)
+
+    # units, each active one facing its group's gap
+    cells = {}
+    for letter, row, column in placement.units():
+        side = None if letter == "D" else ("up" if gap_group(row) == letter else "down")
+        if (letter, side) not in cells:
+            cells[letter, side] = unit_cell(layout, tech, geometry, letter, side)
+        x, y = grid.origin(row, column)
+        top.insert(draw.db.CellInstArray(cells[letter, side].cell_index(), draw.db.Trans(x, y)))
 
     right = grid.right
     spine_a = (-SPINE_GAP - SPINE, -SPINE_GAP)
     spine_b = (right + SPINE_GAP, right + SPINE_GAP + SPINE)
     spine_vss = (spine_a[0] - SPINE_GAP // 2 - SPINE, spine_a[0] - SPINE_GAP // 2)
+    low, high = geometry.gap_strap
 
-    # top plates: metal4 straps to a metal4 spine on each side
-    low, high = geometry.track("low")
-    straps = tiler.strap_rows(top, tech, grid, "A", "met4", low, high, spine_a[0], right)
-    a_top = tiler.spine(top, tech, "met4", *spine_a, straps)
-    low, high = geometry.track("high")
-    straps = tiler.strap_rows(top, tech, grid, "B", "met4", low, high, 0, spine_b[1])
-    b_top = tiler.spine(top, tech, "met4", *spine_b, straps)
+    # gap straps: metal4 to a metal4 spine for the top plates, metal2 to a
+    # metal1 spine through via1 for the bottom plates
+    pins = {}
+    for letter, columns, extent in (("A", spine_a, (spine_a[0], right)),
+                                    ("B", spine_b, (0, spine_b[1]))):
+        gaps = [gap for gap in range(1, placement.height)
+                if gap_group(gap) == letter
+                and letter in placement.rows[gap - 1] + placement.rows[gap]]
+        straps = tiler.strap_gaps(top, tech, grid, gaps, "met4", low, high, *extent)
+        pins[f"{letter.lower()}_top"] = ("met4", tiler.spine(top, tech, "met4", *columns, straps))
 
-    # bottom plates: metal2 straps to a metal1 spine through via1
-    bottoms = {}
-    for letter, position, extent in (("A", "low", (spine_a[0], right)),
-                                     ("B", "high", (0, spine_b[1]))):
-        low, high = geometry.track(position)
-        straps = tiler.strap_rows(top, tech, grid, letter, "met2", low, high, *extent)
-        columns = spine_a if letter == "A" else spine_b
-        bottoms[letter] = tiler.spine(top, tech, "met1", *columns, straps)
+        straps = tiler.strap_gaps(top, tech, grid, gaps, "met2", low, high, *extent)
+        pins[f"{letter.lower()}_bot"] = ("met1", tiler.spine(top, tech, "met1", *columns, straps))
         for strap in straps:
             cuts = draw.db.Box(columns[0] + CUT_ENCLOSURE, strap.bottom + CUT_ENCLOSURE,
                                columns[1] - CUT_ENCLOSURE, strap.top - CUT_ENCLOSURE)
             draw.via_array(top, tech, "via1", cuts, geometry.via1, geometry.via1_space)
 
-    # dummies: metal2 straps to a metal2 spine outside the group A spine
-    low, high = geometry.track("mid")
-    straps = tiler.strap_rows(top, tech, grid, "D", "met2", low, high, spine_vss[0], right)
-    vss = tiler.spine(top, tech, "met2", *spine_vss, straps)
+    # dummies: metal2 track across the middle of each row, which also
+    # shields the bottom plates above it
+    mid_low, mid_high = geometry.mid
+    straps = tiler.strap_rows(top, tech, grid, "D", "met2", mid_low, mid_high, spine_vss[0], right)
+    pins["vss"] = ("met2", tiler.spine(top, tech, "met2", *spine_vss, straps))
 
-    draw.pin(top, tech, "met4", a_top, "a_top")
-    draw.pin(top, tech, "met1", bottoms["A"], "a_bot")
-    draw.pin(top, tech, "met4", b_top, "b_top")
-    draw.pin(top, tech, "met1", bottoms["B"], "b_bot")
-    draw.pin(top, tech, "met2", vss, "vss")
+    for net in ports(placement):
+        metal, box = pins[net]
+        draw.pin(top, tech, metal, box, net)
     return layout, top
 
 
