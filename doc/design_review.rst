@@ -85,3 +85,61 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
        from an initialised state, tests beside the sign-off run.
      - The CI time of each landing is recorded in the README. The budget is
        not closed until every bench runs in CI (``build:review:finding-9``).
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan filed four cases against parts that are not
+built yet. Each was run as the shortest simulation that shows it, on small
+ngspice decks with the kit's models (the second-review study, runs named
+deck/corner). All four hold. The rule each part must follow when it is built
+is given in the table below, and each case stays in ``signoff/pending`` until
+the part and its test exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 44
+
+   * - No.
+     - Failing case
+     - Figure (run)
+     - Rule for the part
+   * - 1
+     - ``vddi`` drops only while clock current flows, so behind 800 ohm and
+       10 pF it is back at ``vdd`` before each edge, and the first edge after
+       a stop sees no margin at all.
+     - 0.52 mV of margin at edge arrival (case1_vddi/ff_cold)
+     - ``vddi`` comes from a divider of matched res_high_po units whose ratio
+       alone holds it at least 40 mV below ``vdd`` at ff_cold with the clock
+       stopped. The bleed counts in idd, and the sizing code takes ``vddi``
+       at ss_hot as the divider value less the clock drop through the top
+       unit (``build:review2:case-1``).
+   * - 2
+     - The readout switch puts G^2 x 2kT/170 fF of wide-band noise on the
+       held output, which the sndr row, with trnoise sized to the sampled
+       noise alone, never sees.
+     - 66.2 dB with no band limit, 74.1 dB from sampled noise only
+       (case2_hold_noise/ss_hot)
+     - The next stage's maximum noise bandwidth is stated in the datasheet,
+       the hold-case ``.noise`` integrated over it is added to the sndr
+       budget, and the readout switch is sized so that this band stays below
+       0.43 of its own pole (``build:review2:case-2``).
+   * - 3
+     - The monitor takes an NMOS to have a channel down to 0.3 V above its
+       source, so the gate-bulk voltage of the input switch while its gate
+       falls from the boosted level is never counted.
+     - channel ends at a gate of 2.115 V with a 1.3 V input, 135 mV above
+       1.98 V (case3_threshold/ff_cold)
+     - A device has a channel only while its gate exceeds the lower of source
+       and drain (PMOS, the higher) by the kit's threshold at its own
+       source-bulk voltage and corner, at 100 nA x W/L and 50 mV. The sizing
+       code predicts the input switch's gate-bulk peak before layout
+       (``build:review2:case-3``).
+   * - 4
+     - The first gate on ``clk`` has 1.98 V across gate and source at ff, and
+       coupling from a falling phase takes its drain below ``vss``.
+     - gate-drain 1.9830 V (case4_first_gate/ff_cold)
+     - No gate sits directly on a pin driven to the full supply. ``clk``
+       reaches its first gate through a res_high_po divider that holds the
+       gate at least 40 mV below the clk high level, and the gate net is
+       shielded from switching nets (``build:review2:case-4``).

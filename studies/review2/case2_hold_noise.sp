@@ -44,18 +44,20 @@ set rndseed=1
 
 * full band
 noise v(outp,outn) vdum dec 40 1 100T
-let out_full_v2 = onoise_total
-setplot noise1
-let density_nv = sqrt(onoise_spectrum[0]) * 1e9
-print out_full_v2 density_nv
+let out_full_vrms = onoise_total
+let density_nv = noise1.onoise_spectrum[0] * 1e9
+let fp_ghz = 1e-9 / (6.2831853 * 300 * 85.02e-15)
+print out_full_vrms density_nv fp_ghz
 
 * band-limited
 noise v(l1) vdum dec 40 1 100T
-let out_fb1_v2 = onoise_total
+let out_fb1_vrms = onoise_total
+print out_fb1_vrms
 noise v(l2) vdum dec 40 1 100T
-let out_fb2_v2 = onoise_total
+let out_fb2_vrms = onoise_total
+print out_fb2_vrms
 noise v(l3) vdum dec 40 1 100T
-let out_fb3_v2 = onoise_total
-print out_fb1_v2 out_fb2_v2 out_fb3_v2
+let out_fb3_vrms = onoise_total
+print out_fb3_vrms
 .endc
 .end
