@@ -42,7 +42,8 @@ The repository is laid out as in the table below.
 | `pipsah/checks/centroid.py` | common-centroid check (`make centroid`) |
 | `maps/` | placement maps |
 | `signoff/` | sign-off configuration, the locked limits copy (`make lock` refreshes it), `pending` |
-| `doc/design_review.rst` | design review findings and what covers each |
+| `doc/design_review.rst` | design review findings and cases, and what covers each |
+| `studies/review2/` | ngspice decks and report of the second review's cases (`run.sh`) |
 | `tests/` | pytest tests, `cases/` (own inputs), `faults/` (deliberate-bug patches) |
 
 ## 4 CI time
