@@ -48,8 +48,9 @@ The repository is laid out as in the table below.
 
 ## 4 CI time
 
-The CI time of each landing is given in the table below, measured by `.ci/run` on a clean clone with an empty HOME.
+The CI time of each landing is given in the table below. Each figure is the line that `.ci/run` prints at its end, from a clean clone with an empty HOME and CI=true, with the two-core run confined by `taskset -c 0,1`. Most of it is the download of the pinned packages and the sign-off run.
 
 | Landing | Wall minutes | Cores |
 |---|---|---|
-| compiler core and MiM arrays | (pending measurement) | |
+| compiler core and MiM arrays | 0.4 | 8 |
+| compiler core and MiM arrays | 0.4 | 2 |
