@@ -48,7 +48,7 @@ The repository is laid out as in the table below.
 
 ## 4 CI time
 
-The CI time of each landing is given in the table below. Each figure is the line that `.ci/run` prints at its end, from a clean clone with an empty HOME and CI=true, with the two-core run confined by `taskset -c 0,1`. Most of it is the download of the pinned packages and the sign-off run.
+The CI time of each landing is given in the table below. Each figure is the line that `.ci/run` prints at its end, from a clean clone with an empty HOME and CI=true, with the two-core run confined by `taskset -c 0,1`.
 
 | Landing | Wall minutes | Cores |
 |---|---|---|
