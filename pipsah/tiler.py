@@ -33,10 +33,11 @@ class Grid:
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-def place(top, grid, unit_cells):
+def place(top, grid, unit_cell):
+    # unit_cell(letter, row, column) gives the cell drawn at that place
     for letter, row, column in grid.placement.units():
         x, y = grid.origin(row, column)
-        top.insert(db.CellInstArray(unit_cells[letter].cell_index(), db.Trans(x, y)))
+        top.insert(db.CellInstArray(unit_cell(letter, row, column).cell_index(), db.Trans(x, y)))
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,8 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
+
 from pipsah import draw, maps, netlist, tech as techfile, tiler
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
@@ -121,10 +123,10 @@ def unit_cell(layout, tech, geometry, letter, side):
         # top plate shorted to its own bottom plate, both to the vss track
         low, high = geometry.mid
         draw.rect(cell, tech, "met4", x1, low, geometry.width, high)
-        top_cuts = draw.db.Box(x1 + geometry.cut_edge, low + CUT_ENCLOSURE,
+        top_cuts = db.Box(x1 + geometry.cut_edge, low + CUT_ENCLOSURE,
                                x2 - geometry.cut_edge, high - CUT_ENCLOSURE)
         draw.via_array(cell, tech, "via3", top_cuts, geometry.cut, geometry.cut_space)
-        plate_cuts = draw.db.Box(margin_left, low + CUT_ENCLOSURE, margin_right, high - CUT_ENCLOSURE)
+        plate_cuts = db.Box(margin_left, low + CUT_ENCLOSURE, margin_right, high - CUT_ENCLOSURE)
         draw.via_array(cell, tech, "via3", plate_cuts, geometry.cut, geometry.cut_space)
         draw.via_array(cell, tech, "via2", plate_cuts, geometry.cut, geometry.cut_space)
         return cell
@@ -137,13 +139,13 @@ def unit_cell(layout, tech, geometry, letter, side):
 
     # top plate
     draw.rect(cell, tech, "met4", x1, stub[0], x2, stub[1])
-    cuts = draw.db.Box(x1 + geometry.cut_edge, low, x2 - geometry.cut_edge, high)
+    cuts = db.Box(x1 + geometry.cut_edge, low, x2 - geometry.cut_edge, high)
     draw.via_array(cell, tech, "via3", cuts, geometry.cut, geometry.cut_space)
 
     # bottom plate
     draw.rect(cell, tech, "met2", margin_left - CUT_ENCLOSURE, stub[0],
               margin_right + CUT_ENCLOSURE, stub[1])
-    cuts = draw.db.Box(margin_left, low, margin_right, high)
+    cuts = db.Box(margin_left, low, margin_right, high)
     draw.via_array(cell, tech, "via2", cuts, geometry.cut, geometry.cut_space)
     return cell
 
@@ -185,12 +187,14 @@ def array(name, placement, tech):
 
     # units, each active one facing its group's gap
     cells = {}
-    for letter, row, column in placement.units():
+
+    def cell_at(letter, row, column):
         side = None if letter == "D" else ("up" if gap_group(row) == letter else "down")
         if (letter, side) not in cells:
             cells[letter, side] = unit_cell(layout, tech, geometry, letter, side)
-        x, y = grid.origin(row, column)
-        top.insert(draw.db.CellInstArray(cells[letter, side].cell_index(), draw.db.Trans(x, y)))
+        return cells[letter, side]
+
+    tiler.place(top, grid, cell_at)
 
     right = grid.right
     spine_a = (-SPINE_GAP - SPINE, -SPINE_GAP)
@@ -212,7 +216,7 @@ def array(name, placement, tech):
         straps = tiler.strap_gaps(top, tech, grid, gaps, "met2", low, high, *extent)
         pins[f"{letter.lower()}_bot"] = ("met1", tiler.spine(top, tech, "met1", *columns, straps))
         for strap in straps:
-            cuts = draw.db.Box(columns[0] + CUT_ENCLOSURE, strap.bottom + CUT_ENCLOSURE,
+            cuts = db.Box(columns[0] + CUT_ENCLOSURE, strap.bottom + CUT_ENCLOSURE,
                                columns[1] - CUT_ENCLOSURE, strap.top - CUT_ENCLOSURE)
             draw.via_array(top, tech, "via1", cuts, geometry.via1, geometry.via1_space)
 
