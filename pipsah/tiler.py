@@ -43,26 +43,18 @@ def place(top, grid, unit_cell):
 # ----------------------------------------------------------------------------
 # Straps
 # ----------------------------------------------------------------------------
-def strap_rows(top, tech, grid, letters, layer, y_low, y_high, x_left, x_right):
-    # one horizontal strap along every row that holds any of the letters,
-    # at y_low..y_high of the unit's own frame
-    straps = []
-    for row, text in enumerate(grid.placement.rows):
-        if not set(text) & set(letters):
-            continue
+def rows_with(grid, letters):
+    return [row for row, text in enumerate(grid.placement.rows) if set(text) & set(letters)]
+
+
+def straps(top, tech, grid, rows, layer, y_low, y_high, x_left, x_right):
+    # one horizontal strap for each listed map row, at y_low..y_high of that
+    # row's own frame; a strap above the frame lies in the gap over the row
+    boxes = []
+    for row in rows:
         _, y = grid.origin(row, 0)
-        straps.append(draw.rect(top, tech, layer, x_left, y + y_low, x_right, y + y_high))
-    return straps
-
-
-def strap_gaps(top, tech, grid, gaps, layer, y_low, y_high, x_left, x_right):
-    # one horizontal strap in each listed gap; gap k lies between map rows
-    # k - 1 and k, and y_low..y_high are taken from the frame of row k
-    straps = []
-    for gap in gaps:
-        _, y = grid.origin(gap, 0)
-        straps.append(draw.rect(top, tech, layer, x_left, y + y_low, x_right, y + y_high))
-    return straps
+        boxes.append(draw.rect(top, tech, layer, x_left, y + y_low, x_right, y + y_high))
+    return boxes
 
 
 def spine(top, tech, layer, x_left, x_right, straps):

@@ -124,7 +124,7 @@ def unit_cell(layout, tech, geometry, letter, side):
         low, high = geometry.mid
         draw.rect(cell, tech, "met4", x1, low, geometry.width, high)
         top_cuts = db.Box(x1 + geometry.cut_edge, low + CUT_ENCLOSURE,
-                               x2 - geometry.cut_edge, high - CUT_ENCLOSURE)
+                          x2 - geometry.cut_edge, high - CUT_ENCLOSURE)
         draw.via_array(cell, tech, "via3", top_cuts, geometry.cut, geometry.cut_space)
         plate_cuts = db.Box(margin_left, low + CUT_ENCLOSURE, margin_right, high - CUT_ENCLOSURE)
         draw.via_array(cell, tech, "via3", plate_cuts, geometry.cut, geometry.cut_space)
@@ -173,7 +173,8 @@ def check_map(placement):
 
 def gap_group(gap):
     # gaps alternate between the groups, so no strap of one group runs
-    # beside or over the other's plates; gap k lies under map row k - 1
+    # beside or over the other's plates; gap k lies between map rows k - 1
+    # and k, and its strap is drawn in the frame of row k
     return GROUPS[(gap - 1) % len(GROUPS)]
 
 
@@ -210,20 +211,20 @@ def array(name, placement, tech):
         gaps = [gap for gap in range(1, placement.height)
                 if gap_group(gap) == letter
                 and letter in placement.rows[gap - 1] + placement.rows[gap]]
-        straps = tiler.strap_gaps(top, tech, grid, gaps, "met4", low, high, *extent)
+        straps = tiler.straps(top, tech, grid, gaps, "met4", low, high, *extent)
         pins[f"{letter.lower()}_top"] = ("met4", tiler.spine(top, tech, "met4", *columns, straps))
 
-        straps = tiler.strap_gaps(top, tech, grid, gaps, "met2", low, high, *extent)
+        straps = tiler.straps(top, tech, grid, gaps, "met2", low, high, *extent)
         pins[f"{letter.lower()}_bot"] = ("met1", tiler.spine(top, tech, "met1", *columns, straps))
         for strap in straps:
             cuts = db.Box(columns[0] + CUT_ENCLOSURE, strap.bottom + CUT_ENCLOSURE,
-                               columns[1] - CUT_ENCLOSURE, strap.top - CUT_ENCLOSURE)
+                          columns[1] - CUT_ENCLOSURE, strap.top - CUT_ENCLOSURE)
             draw.via_array(top, tech, "via1", cuts, geometry.via1, geometry.via1_space)
 
-    # dummies: metal2 track across the middle of each row, which also
-    # shields the bottom plates above it
+    # dummies: metal2 track across the middle of each row
     mid_low, mid_high = geometry.mid
-    straps = tiler.strap_rows(top, tech, grid, "D", "met2", mid_low, mid_high, spine_vss[0], right)
+    straps = tiler.straps(top, tech, grid, tiler.rows_with(grid, "D"), "met2",
+                          mid_low, mid_high, spine_vss[0], right)
     pins["vss"] = ("met2", tiler.spine(top, tech, "met2", *spine_vss, straps))
 
     for net in ports(placement):

@@ -22,7 +22,7 @@ The tools below must be on the machine.
 | Python 3.11 or newer | the compiler and its tests |
 | `signoff` | sign-off: DRC, LVS, extraction, specification rows, faults |
 | Magic, netgen, KLayout | called by `signoff` |
-| ngspice | capacitance test, benches |
+| ngspice | capacitance test, second-review study |
 | sky130A under `$PDK_ROOT` | layers, rules and device models |
 
 `signoff` is required. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
