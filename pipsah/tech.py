@@ -16,6 +16,17 @@ class TechError(Exception):
 # ----------------------------------------------------------------------------
 # layer name: Magic's calma name
 LAYERS = {
+    "nwell":    "NWELL",
+    "dnwell":   "DNWELL",
+    "diff":     "DIFF",
+    "tap":      "TAP",
+    "nsdm":     "NSDM",
+    "psdm":     "PSDM",
+    "npc":      "NPC",
+    "poly":     "POLY",
+    "licon":    "CONT",
+    "li":       "LI",
+    "mcon":     "MCON",
     "met1":     "MET1",
     "met1.pin": "MET1PIN",
     "via1":     "VIA1",
@@ -30,42 +41,90 @@ LAYERS = {
     "capm":     "CAPM",
 }
 
-# rule name: the decks that state it (klayout, magic)
+# rule name: the decks that state it, each with its own name for the rule
+# (Magic writes diff/tap.3 and met1.4 where the KLayout deck writes
+# difftap.3 and m1.4)
+def _both(name):
+    return {"klayout": name, "magic": name}
+
+
 RULES = {
-    "m1.1":      ("klayout",),
-    "m1.2":      ("klayout",),
-    "m2.1":      ("klayout",),
-    "m2.2":      ("klayout",),
-    "m2.4":      ("klayout",),
-    "m2.5":      ("klayout",),
-    "m3.1":      ("klayout",),
-    "m3.2":      ("klayout",),
-    "m3.3cd":    ("klayout",),
-    "m3.4":      ("klayout",),
-    "m4.1":      ("klayout",),
-    "m4.2":      ("klayout",),
-    "m4.3":      ("klayout",),
-    "m4.5ab":    ("klayout",),
-    "via.1a_a":  ("klayout",),
-    "via.2":     ("klayout",),
-    "via.4a":    ("klayout",),
-    "via.5a":    ("klayout",),
-    "via2.1a_a": ("klayout",),
-    "via2.2":    ("klayout",),
-    "via2.4":    ("klayout",),
-    "via2.5":    ("klayout",),
-    "via3.1_a":  ("klayout",),
-    "via3.2":    ("klayout",),
-    "via3.4":    ("klayout",),
-    "via3.5":    ("klayout",),
-    "capm.1":    ("klayout", "magic"),
-    "capm.2a":   ("klayout", "magic"),
-    "capm.2b":   ("klayout",),
-    "capm.3":    ("klayout", "magic"),
-    "capm.4":    ("klayout",),
-    "capm.5":    ("klayout",),
-    "capm.8":    ("magic",),
-    "capm.11":   ("klayout", "magic"),
+    # front end
+    "difftap.1":  {"klayout": "difftap.1_a", "magic": "diff/tap.1"},
+    "difftap.2":  {"magic": "diff/tap.2"},
+    "difftap.3":  {"klayout": "difftap.3", "magic": "diff/tap.3"},
+    "difftap.8":  {"magic": "diff/tap.8"},
+    "difftap.9":  {"magic": "diff/tap.9"},
+    "difftap.10": {"magic": "diff/tap.10"},
+    "difftap.11": {"magic": "diff/tap.11"},
+    "nwell.1":    _both("nwell.1"),
+    "nwell.2a":   _both("nwell.2a"),
+    "nsdm.2":     {"klayout": "nsdm.2"},
+    "psdm.2":     {"klayout": "psdm.2"},
+    "psd.5a":     {"magic": "psd.5a"},
+    "nsd.5a":     {"magic": "nsd.5a"},
+    "npc.1":      {"klayout": "npc.1"},
+    "npc.2":      {"klayout": "npc.2"},
+    "poly.1a":    _both("poly.1a"),
+    "poly.2":     _both("poly.2"),
+    "poly.4":     {"magic": "poly.4"},
+    "poly.5":     {"magic": "poly.5"},
+    "poly.7":     {"magic": "poly.7"},
+    "poly.8":     {"magic": "poly.8"},
+    "licon.1":    {"klayout": "licon.3", "magic": "licon.1"},
+    "licon.2":    _both("licon.2"),
+    "licon.4":    {"klayout": "licon.4"},
+    "licon.5a":   {"magic": "licon.5a"},
+    "licon.5c":   {"magic": "licon.5c"},
+    "licon.7":    {"magic": "licon.7"},
+    "licon.8":    {"magic": "licon.8"},
+    "licon.8a":   {"magic": "licon.8a"},
+    "licon.9":    {"magic": "licon.9"},
+    "licon.11":   {"magic": "licon.11"},
+    "licon.14":   {"magic": "licon.14"},
+    "li.1":       _both("li.1"),
+    "li.3":       _both("li.3"),
+    "li.5":       _both("li.5"),
+    "ct.1":       {"klayout": "ct.1_a", "magic": "mcon.1"},
+    "ct.2":       {"klayout": "ct.2", "magic": "mcon.2"},
+    "m1.4":       {"magic": "met1.4"},
+    "m1.5":       {"klayout": "m1.5", "magic": "met1.5"},
+
+    # back end
+    "m1.1":      {"klayout": "m1.1"},
+    "m1.2":      {"klayout": "m1.2"},
+    "m2.1":      {"klayout": "m2.1"},
+    "m2.2":      {"klayout": "m2.2"},
+    "m2.4":      {"klayout": "m2.4"},
+    "m2.5":      {"klayout": "m2.5"},
+    "m3.1":      {"klayout": "m3.1"},
+    "m3.2":      {"klayout": "m3.2"},
+    "m3.3cd":    {"klayout": "m3.3cd"},
+    "m3.4":      {"klayout": "m3.4"},
+    "m4.1":      {"klayout": "m4.1"},
+    "m4.2":      {"klayout": "m4.2"},
+    "m4.3":      {"klayout": "m4.3"},
+    "m4.5ab":    {"klayout": "m4.5ab"},
+    "via.1a_a":  {"klayout": "via.1a_a"},
+    "via.2":     {"klayout": "via.2"},
+    "via.4a":    {"klayout": "via.4a"},
+    "via.5a":    {"klayout": "via.5a"},
+    "via2.1a_a": {"klayout": "via2.1a_a"},
+    "via2.2":    {"klayout": "via2.2"},
+    "via2.4":    {"klayout": "via2.4"},
+    "via2.5":    {"klayout": "via2.5"},
+    "via3.1_a":  {"klayout": "via3.1_a"},
+    "via3.2":    {"klayout": "via3.2"},
+    "via3.4":    {"klayout": "via3.4"},
+    "via3.5":    {"klayout": "via3.5"},
+    "capm.1":    _both("capm.1"),
+    "capm.2a":   _both("capm.2a"),
+    "capm.2b":   {"klayout": "capm.2b"},
+    "capm.3":    _both("capm.3"),
+    "capm.4":    {"klayout": "capm.4"},
+    "capm.5":    {"klayout": "capm.5"},
+    "capm.8":    {"magic": "capm.8"},
+    "capm.11":   _both("capm.11"),
 }
 
 
@@ -108,7 +167,7 @@ def read_magic_rules(text):
     # message ends in the rule name in parentheses
     rules = {}
     for line in _magic_statements(text):
-        match = re.match(r'([^"]*)"[^"]*\(([\w.]+)[^"]*"', line)
+        match = re.match(r'([^"]*)"[^"]*\(([\w./]+)[^"]*"', line)
         if not match:
             continue
         numbers = [token for token in match[1].split() if token.isdigit()]
@@ -160,10 +219,10 @@ def load(kit=None, pdk_root=None):
         tech.layers[name] = calma[calma_name]
 
     for name, decks in RULES.items():
-        values = {deck: found[deck][name] for deck in decks if name in found[deck]}
-        missing = [deck for deck in decks if deck not in values]
+        values = {deck: found[deck][own] for deck, own in decks.items() if own in found[deck]}
+        missing = [f"{deck} deck (as {own})" for deck, own in decks.items() if deck not in values]
         if missing:
-            raise TechError(f"kit {kit!r}: rule {name} not found in the {', '.join(missing)} deck")
+            raise TechError(f"kit {kit!r}: rule {name} not found in the {', '.join(missing)}")
         # the stricter deck wins
         tech.rules[name] = max(values.values())
         tech.sources[name] = values

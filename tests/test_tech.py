@@ -17,9 +17,10 @@ def fake_kit(root, drop=None):
     klayout = []
     for name, decks in tech.RULES.items():
         if "magic" in decks and name != drop:
-            magic.append(f'width *layer 500 "rule value < %d ({name})"')
+            magic.append(f'width *layer 500 "rule value < %d ({decks["magic"]})"')
         if "klayout" in decks:
-            klayout.append(f'layer.output("{name}", "{name} : rule value : 0.5um")')
+            own = decks["klayout"]
+            klayout.append(f'layer.output("{own}", "{own} : rule value : 0.5um")')
     (base / "magic" / "nokit.tech").write_text("\n".join(magic) + "\n")
     (base / "klayout" / "drc" / "nokit_mr.drc").write_text("\n".join(klayout) + "\n")
 
@@ -50,3 +51,20 @@ def test_deck_missing_rule(tmp_path):
         tech.load("nokit", pdk_root=tmp_path)
     assert "capm.11" in str(caught.value)
     assert "magic" in str(caught.value)
+
+
+def test_sky130_front_end_rules(pdk_root):
+    # Magic and the KLayout deck name these rules differently
+    kit = tech.load("sky130A")
+    assert kit.sources["difftap.3"] == {"klayout": 270, "magic": 270}
+    assert kit.sources["licon.1"] == {"klayout": 170, "magic": 170}
+    assert kit.rule("licon.9") == 235
+    assert kit.rule("difftap.2") == 420
+
+
+def test_deck_missing_renamed_rule(tmp_path):
+    fake_kit(tmp_path, drop="difftap.3")
+    with pytest.raises(tech.TechError) as caught:
+        tech.load("nokit", pdk_root=tmp_path)
+    assert "difftap.3" in str(caught.value)
+    assert "diff/tap.3" in str(caught.value)
