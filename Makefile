@@ -8,8 +8,10 @@ SIGNOFF     ?= signoff
 
 MAPS        := $(sort $(wildcard maps/*.map))
 MIM         := $(notdir $(basename $(wildcard maps/mim_*.map)))
-GDS         := $(MIM:%=build/gds/%.gds)
-SPICE       := $(MIM:%=build/netlist/%.spice)
+MOS         := nsw psw tgate ptap_ring nwell_ring
+CELLS       := $(MIM) $(MOS)
+GDS         := $(CELLS:%=build/gds/%.gds)
+SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
 
 .PHONY: all venv centroid test signoff check lock clean
@@ -29,6 +31,13 @@ $(VENV)/installed: pyproject.toml
 
 build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --gds build/gds/mim_$*.gds --spice build/netlist/mim_$*.spice
+
+# a MOS cell reads one or two maps, named in pipsah/prims/mos.py
+$(MOS:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m pipsah.prims.mos $* --gds $@ --spice build/netlist/$*.spice
+
+$(MOS:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
+	test -f $@
 
 # ---------------------------------------------------------------------------
 # Checks

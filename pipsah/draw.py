@@ -5,6 +5,7 @@ import klayout.db as db
 
 # all coordinates are integer nm, the layout's database unit
 DBU_UM = 0.001
+GRID = 5              # manufacturing grid, nm
 
 
 def new_layout():
@@ -34,7 +35,7 @@ def _fit(low, high, size, space):
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    start = low + (high - low - used) // 2
+    start = low + (high - low - used) // 2 // GRID * GRID
     return [start + index * (size + space) for index in range(count)]
 
 
