@@ -14,7 +14,7 @@ GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
 
-.PHONY: all venv centroid test signoff check lock clean
+.PHONY: all venv centroid rings test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -45,6 +45,11 @@ $(MOS:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 centroid: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.centroid $(MAPS)
 
+# reads the GDS as built and never rebuilds it, so that a damaged copy is
+# what gets checked
+rings: $(VENV)/installed
+	$(PYTHON) -m pipsah.checks.rings $(GDS)
+
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
@@ -52,7 +57,7 @@ signoff: all
 	$(SIGNOFF) run signoff/pipsah.toml
 
 # the tests run while the sign-off run is under way
-check: all centroid
+check: all centroid rings
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run signoff/pipsah.toml > build/signoff.out 2>&1 & pid=$$!; \
 	$(PYTHON) -m pytest -q tests || status=1; \

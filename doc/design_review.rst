@@ -143,3 +143,35 @@ the part and its test exist.
        reaches its first gate through a res_high_po divider that holds the
        gate at least 40 mV below the clk high level, and the gate net is
        shielded from switching nets (``build:review2:case-4``).
+
+3 Layout checks of the project
+------------------------------
+
+DRC, LVS and extraction all pass on a cell whose guard ring or dummy ring has
+been deleted, and on an array whose groups have left the common centroid. Two
+checks of the project's own cover these, and each has a fault in the sign-off
+configuration that must make it fail. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Check
+     - Requirement
+     - Fault that must fail it
+   * - centroid (``make centroid``)
+     - The centroid of every active group of every placement map lies at
+       the array centre, exactly in grid units.
+     - ``centroid_moved``: one unit of ``mim_4x4`` trades places with its
+       neighbour.
+   * - rings (``make rings``)
+     - In every built GDS, from geometry alone, every NMOS gate lies inside
+       a closed p-tap ring, every PMOS gate inside a closed n-tap ring in
+       its own n-well, and every MiM array inside a closed ring of dummy
+       units (a unit whose capm is shorted to its own metal3 plate). A
+       missing corner unit opens a dummy ring. An NMOS over deep n-well
+       fails until the isolated p-well rings of ``nsw_iso`` are checked.
+     - ``ring_deleted_ptap`` (the p-tap of ``nsw``),
+       ``ring_deleted_nwell`` (the n-tap of ``psw``) and
+       ``ring_deleted_dummy`` (the dummy capm of ``mim_8x8``), each deleted
+       from a copy of the built GDS.

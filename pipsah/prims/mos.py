@@ -36,6 +36,11 @@ CELLS = {
 # ----------------------------------------------------------------------------
 STRAP_GAP = 1000      # tgate straps outside the rings
 
+# NPC must enclose every poly contact by 0.1 um outside the core area; the
+# kit's decks state it only inside areaid:core (licon.6), so it is a design
+# value here
+NPC_ENCLOSURE = 100
+
 
 @dataclass
 class Finger:
@@ -46,12 +51,10 @@ class Finger:
     mcon: int
     mcon_space: int
     via1: int
-    via1_space: int
     inner: int            # diffusion between two gates
     end: int              # diffusion past an outer gate
     column: int           # metal1 over a contact column
     bus: int              # metal2 bus height
-    via_edge: int         # metal past a via1, least
     via_edge_wide: int    # metal past a via1, on two sides
     licon_edge: int       # diffusion past a contact, along the gate
     contact_diff: int     # poly contact to diffusion
@@ -123,10 +126,10 @@ def finger_geometry(tech, width, length=LENGTH):
     geometry = Finger(
         width=width, length=length, licon=licon, licon_space=tech.rule("licon.2"),
         mcon=tech.rule("ct.1"), mcon_space=tech.rule("ct.2"),
-        via1=via1, via1_space=tech.rule("via.2"),
+        via1=via1,
         inner=inner, end=gate_space + licon + licon_edge,
         column=via1 + via_edge + via_edge_wide, bus=via1 + 2 * via_edge_wide,
-        via_edge=via_edge, via_edge_wide=via_edge_wide, licon_edge=licon_edge,
+        via_edge_wide=via_edge_wide, licon_edge=licon_edge,
         contact_diff=max(tech.rule("licon.14"), tech.rule("licon.9")),
         endcap=tech.rule("poly.8"),
         bar_bottom=tech.rule("poly.8") + tech.rule("poly.2"),
@@ -148,12 +151,6 @@ def finger_geometry(tech, width, length=LENGTH):
     _need(geometry.contact_diff - NPC_ENCLOSURE + licon_edge >= tech.rule("licon.4"),
           "NPC_ENCLOSURE", "licon.4")
     return geometry
-
-
-# NPC must enclose every poly contact by 0.1 um outside the core area; the
-# kit's decks state it only inside areaid:core (licon.6), so it is a design
-# value here
-NPC_ENCLOSURE = 100
 
 
 # ----------------------------------------------------------------------------

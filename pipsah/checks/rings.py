@@ -1,0 +1,268 @@
+# ----------------------------------------------------------------------------
+# rings.py : guard and dummy rings found in GDS geometry
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from pipsah import draw, tech as techfile
+
+# dummy units side by side or one above the other, closer than twice this
+# edge to edge, join into one ring; diagonal neighbours do not, so a missing
+# corner unit opens the ring
+DUMMY_REACH = 1.0   # um
+
+MOS_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly")
+
+
+class RingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+def load(path):
+    if not Path(path).is_file():
+        raise RingError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingError(f"{path}: not a readable GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RingError(f"{path}: {len(tops)} top cells, a layout must have exactly one")
+    top = tops[0]
+    top.flatten(True)
+    return layout, top
+
+
+def region(layout, top, tech, name):
+    return db.Region(top.begin_shapes_rec(draw.layer_index(layout, tech, name)))
+
+
+def microns(layout, *values):
+    return ", ".join(f"{value * layout.dbu:.10g}" for value in values)
+
+
+def place(layout, box):
+    return f"({microns(layout, box.left, box.bottom)}) to ({microns(layout, box.right, box.top)}) um"
+
+
+def spot(layout, box):
+    centre = box.center()
+    return f"({microns(layout, centre.x, centre.y)}) um"
+
+
+def counted(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
+
+# ----------------------------------------------------------------------------
+# Rings
+# ----------------------------------------------------------------------------
+def rings(shapes):
+    # a ring is a merged polygon with at least one hole, and a single dbu
+    # gap leaves the merged polygon without one
+    found = []
+    for polygon in shapes.merged().each():
+        holes = [db.Region(db.Polygon(list(polygon.each_point_hole(n))))
+                 for n in range(polygon.holes())]
+        if holes:
+            found.append((polygon, holes))
+    return found
+
+
+def within(item, holes):
+    return any((item - hole).is_empty() for hole in holes)
+
+
+def enclosing(found, item):
+    for polygon, holes in found:
+        if within(item, holes):
+            return polygon
+    return None
+
+
+def listing(layout, path, kind, found, contents):
+    lines = []
+    for polygon, holes in found:
+        numbers = {noun: sum(within(item, holes) for item in items) for noun, items in contents.items()}
+        parts = [counted(number, noun) for noun, number in numbers.items() if number]
+        lines.append(f"ring {path}: {kind}, {place(layout, polygon.bbox())}, "
+                     f"encloses {', '.join(parts) or 'nothing'}")
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# MOS gates
+# ----------------------------------------------------------------------------
+def check_mos(layout, top, tech, path):
+    shape = {name: region(layout, top, tech, name) for name in MOS_LAYERS}
+
+    # gate classes, anything left over is unclassified and fails
+    gate = shape["poly"] & shape["diff"]
+    nmos = (gate & shape["nsdm"]) - shape["nwell"]
+    pmos = gate & shape["psdm"] & shape["nwell"]
+    gates = {
+        "NMOS gate": [db.Region(polygon) for polygon in nmos.each()],
+        "PMOS gate": [db.Region(polygon) for polygon in pmos.each()],
+        "unclassified gate": [db.Region(polygon) for polygon in (gate - nmos - pmos).each()],
+    }
+
+    # p-tap rings outside nwell, n-tap rings inside it
+    ptap_rings = rings((shape["tap"] & shape["psdm"]) - shape["nwell"])
+    ntap_rings = rings(shape["tap"] & shape["nsdm"] & shape["nwell"])
+    wells = shape["nwell"].merged()
+    found = (listing(layout, path, "p-tap", ptap_rings, gates)
+             + listing(layout, path, "n-well", ntap_rings, gates))
+
+    findings = []
+    for item in gates["NMOS gate"]:
+        where = spot(layout, item.bbox())
+        ring = enclosing(ptap_rings, item)
+        if not (item & shape["dnwell"]).is_empty():
+            findings.append(f"FAIL {path}: NMOS gate at {where} lies over dnwell, "
+                            f"isolated p-well rings are not checked yet")
+        elif ring:
+            findings.append(f"pass {path}: NMOS gate at {where} inside the p-tap ring "
+                            f"at {place(layout, ring.bbox())}")
+        else:
+            findings.append(f"FAIL {path}: NMOS gate at {where} is not inside a closed p-tap ring")
+
+    for item in gates["PMOS gate"]:
+        where = spot(layout, item.bbox())
+        well = wells.interacting(item)
+        own_well = [(polygon, holes) for polygon, holes in ntap_rings
+                    if (db.Region(polygon) - well).is_empty()]
+        ring = enclosing(own_well, item)
+        if ring:
+            findings.append(f"pass {path}: PMOS gate at {where} inside the n-well ring "
+                            f"at {place(layout, ring.bbox())}")
+        else:
+            findings.append(f"FAIL {path}: PMOS gate at {where} is not inside a closed "
+                            f"n-well ring in the nwell that holds it")
+
+    for item in gates["unclassified gate"]:
+        findings.append(f"FAIL {path}: unclassified gate at {spot(layout, item.bbox())}, "
+                        f"neither NMOS (nsdm, no nwell) nor PMOS (psdm in nwell)")
+    return found, findings, not gate.is_empty()
+
+
+# ----------------------------------------------------------------------------
+# MiM arrays
+# ----------------------------------------------------------------------------
+def dummy_units(layout, top, tech):
+    # each capm polygon is one unit, a dummy when its capm and the metal3
+    # under its centre are one net through via3 and met4
+    index = {name: draw.layer_index(layout, tech, name) for name in ("met3", "via3", "met4", "capm")}
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    met3, via3, met4, capm = (l2n.make_polygon_layer(index[name], name)
+                              for name in ("met3", "via3", "met4", "capm"))
+
+    # a via3 over capm lands on the top plate, any other on metal3; capm
+    # and metal3 are never joined directly, being the two plates
+    via3_top = via3 & capm
+    via3_plate = via3 - capm
+    l2n.register(via3_top, "via3_top")
+    l2n.register(via3_plate, "via3_plate")
+    for layer in (met3, met4, capm, via3_top, via3_plate):
+        l2n.connect(layer)
+    l2n.connect(capm, via3_top)
+    l2n.connect(via3_top, met4)
+    l2n.connect(met4, via3_plate)
+    l2n.connect(via3_plate, met3)
+    l2n.extract_netlist()
+
+    dummies, actives = [], []
+    for unit in db.Region(top.begin_shapes_rec(index["capm"])).merged().each():
+        centre = unit.bbox().center()
+        plate, top_plate = l2n.probe_net(met3, centre), l2n.probe_net(capm, centre)
+        shorted = (plate is not None and top_plate is not None
+                   and plate.cluster_id == top_plate.cluster_id)
+        (dummies if shorted else actives).append(unit)
+    return dummies, actives
+
+
+def check_mim(layout, top, tech, path):
+    dummies, actives = dummy_units(layout, top, tech)
+    reach = round(DUMMY_REACH / layout.dbu)
+    units = db.Region(dummies)
+    dummy_rings = rings(units.sized(reach, 0) + units.sized(0, reach))
+    found = []
+    for polygon, holes in dummy_rings:
+        around = sum(polygon.inside(unit.bbox().center()) for unit in dummies)
+        inside = sum(within(db.Region(unit), holes) for unit in actives)
+        found.append(f"ring {path}: dummy, {place(layout, polygon.bbox())}, "
+                     f"{counted(around, 'dummy unit')} around {counted(inside, 'active unit')}")
+
+    # units within two reaches of each other make one array
+    findings = []
+    for array in db.Region(dummies + actives).sized(reach).merged().each():
+        array_dummies = [unit for unit in dummies if array.inside(unit.bbox().center())]
+        array_actives = [unit for unit in actives if array.inside(unit.bbox().center())]
+        where = place(layout, db.Region(array_dummies + array_actives).bbox())
+        if not array_actives:
+            findings.append(f"pass {path}: MiM array at {where}, "
+                            f"{counted(len(array_dummies), 'dummy unit')} and no active unit")
+            continue
+
+        active_area = db.Region(array_actives)
+        ring = None
+        for polygon, holes in dummy_rings:
+            if array.inside(next(polygon.each_point_hull())) and within(active_area, holes):
+                ring = polygon
+                break
+        if ring:
+            ring_dummies = sum(ring.inside(unit.bbox().center()) for unit in array_dummies)
+            findings.append(f"pass {path}: MiM array at {where}, "
+                            f"{counted(len(array_actives), 'active unit')} inside a ring of "
+                            f"{counted(ring_dummies, 'dummy unit')}")
+        else:
+            findings.append(f"FAIL {path}: MiM array at {where}, "
+                            f"{counted(len(array_actives), 'active unit')} "
+                            f"not inside one ring of dummy units")
+    return found, findings, bool(dummies or actives)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def check(path, tech):
+    layout, top = load(path)
+    mos_rings, mos_findings, has_gates = check_mos(layout, top, tech, path)
+    mim_rings, mim_findings, has_units = check_mim(layout, top, tech, path)
+    report = mos_rings + mim_rings + mos_findings + mim_findings
+    if not (has_gates or has_units):
+        report.append(f"FAIL {path}: no gate and no MiM unit, nothing to check")
+    return not any(line.startswith("FAIL") for line in report), report
+
+
+def main(argv=None):
+    paths = sys.argv[1:] if argv is None else argv
+    if not paths:
+        print("rings: no layout given", file=sys.stderr)
+        return 2
+    try:
+        tech = techfile.load()
+    except techfile.TechError as error:
+        print(f"rings: {error}", file=sys.stderr)
+        return 2
+    failed = 0
+    for path in paths:
+        try:
+            passed, report = check(path, tech)
+        except RingError as error:
+            print(f"FAIL {error}")
+            failed += 1
+            continue
+        print("\n".join(report))
+        failed += not passed
+    print(f"rings: {len(paths) - failed} of {len(paths)} layouts pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+# ----------------------------------------------------------------------------
+# test_rings.py : ring check on text cases and built arrays
+# ----------------------------------------------------------------------------
+import random
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, REAL_MAPS, ROOT
+from pipsah import draw, tech as techfile
+from pipsah.checks import rings
+
+RINGS = CASES / "rings"
+FAULT = ROOT / "tests" / "faults" / "delete_ring.py"
+
+
+@pytest.fixture(scope="module")
+def tech():
+    return techfile.load()
+
+
+def render(name, tmp_path, tech):
+    # one rectangle a line, "layer x1 y1 x2 y2" in um
+    layout = draw.new_layout()
+    cell = layout.create_cell(name)
+    for line in (RINGS / f"{name}.rects").read_text().splitlines():
+        fields = line.split("#")[0].split()
+        if fields:
+            layer, *corners = fields
+            draw.rect(cell, tech, layer, *(round(float(value) / draw.DBU_UM) for value in corners))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def run(paths, capsys):
+    status = rings.main([str(path) for path in paths])
+    return status, capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Text cases
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, says", [
+    ("nmos_ring", "p-tap, (-0.5, -0.5) to (4.5, 3.5) um, encloses 1 NMOS gate"),
+    ("pmos_nwell_ring", "n-well, (-0.5, -0.5) to (4.5, 3.5) um, encloses 1 PMOS gate"),
+    ("mim_ring", "1 active unit inside a ring of 8 dummy units"),
+])
+def test_closed_ring(name, says, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert status == 0, out
+    assert says in out
+    assert "FAIL" not in out and "rings: 1 of 1 layouts pass" in out
+
+
+@pytest.mark.parametrize("name, says", [
+    ("nmos_ring_gap", "NMOS gate at (2, 1.5) um is not inside a closed p-tap ring"),
+    ("nmos_bare", "NMOS gate at (2, 1.5) um is not inside a closed p-tap ring"),
+    ("nmos_dnwell", "lies over dnwell, isolated p-well rings are not checked yet"),
+    ("gate_no_implant", "unclassified gate at (2, 1.5) um"),
+    ("pmos_ptap_ring", "PMOS gate at (2, 1.5) um is not inside a closed n-well ring"),
+    ("pmos_other_well", "PMOS gate at (2, 1.5) um is not inside a closed n-well ring"),
+    ("mim_ring_open", "1 active unit not inside one ring of dummy units"),
+    ("mim_ring_corner", "1 active unit not inside one ring of dummy units"),
+])
+def test_open_or_missing_ring(name, says, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert status == 1, out
+    assert says in out
+    assert "rings: 0 of 1 layouts pass" in out
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+def test_missing_file(tmp_path, capsys):
+    status, out = run([tmp_path / "absent.gds"], capsys)
+    assert status == 1
+    assert "absent.gds: no such file" in out
+
+
+def test_garbled_file(tmp_path, capsys):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(1).randbytes(4096))
+    status, out = run([path], capsys)
+    assert status == 1
+    assert "garbled.gds: not a readable GDS" in out
+
+
+@pytest.mark.parametrize("cells, says", [
+    (["empty"], "no gate and no MiM unit, nothing to check"),
+    (["one", "two"], "2 top cells, a layout must have exactly one"),
+])
+def test_top_cells(cells, says, tmp_path, capsys):
+    layout = draw.new_layout()
+    for name in cells:
+        layout.create_cell(name)
+    path = tmp_path / "cells.gds"
+    layout.write(str(path))
+    status, out = run([path], capsys)
+    assert status == 1
+    assert says in out
+
+
+# ----------------------------------------------------------------------------
+# Built arrays
+# ----------------------------------------------------------------------------
+def test_built_mim_arrays(capsys):
+    paths = [ROOT / "build" / "gds" / f"{name}.gds" for name in REAL_MAPS]
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} not built, run make first")
+    status, out = run(paths, capsys)
+    assert status == 0, out
+    for active, dummy in ((4, 12), (16, 20), (64, 36)):
+        assert f"{active} active units inside a ring of {dummy} dummy units" in out
+    assert "rings: 3 of 3 layouts pass" in out
+
+
+@pytest.mark.parametrize("name, says", [
+    ("nsw", ["p-tap", "encloses 6 NMOS gates"]),
+    ("psw", ["n-well", "encloses 6 PMOS gates"]),
+    ("tgate", ["p-tap", "encloses 6 NMOS gates", "n-well", "encloses 6 PMOS gates"]),
+    ("ptap_ring", ["p-tap", "encloses 3 NMOS gates"]),
+    ("nwell_ring", ["n-well", "encloses 3 PMOS gates"]),
+])
+def test_built_mos_cells(name, says, capsys):
+    # every finger of the map, dummies included, inside the cell's ring
+    path = ROOT / "build" / "gds" / f"{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path.name} not built, run make first")
+    status, out = run([path], capsys)
+    assert status == 0, out
+    listed = [line for line in out.splitlines() if line.startswith("ring ")]
+    assert len(listed) == len(says) // 2
+    for kind, count in zip(says[::2], says[1::2]):
+        assert any(f": {kind}," in line and count in line for line in listed), out
+
+
+# ----------------------------------------------------------------------------
+# Ring fault
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("kind, name, says", [
+    ("ptap", "nmos_ring", "is not inside a closed p-tap ring"),
+    ("nwell", "pmos_nwell_ring", "is not inside a closed n-well ring"),
+    ("dummy", "mim_ring", "1 active unit not inside one ring of dummy units"),
+])
+def test_fault_breaks_check(kind, name, says, tech, tmp_path, capsys):
+    path = render(name, tmp_path, tech)
+    assert run([path], capsys)[0] == 0
+    subprocess.run([sys.executable, str(FAULT), kind, str(path)], cwd=ROOT, check=True)
+    status, out = run([path], capsys)
+    assert status == 1
+    assert says in out
+
+
+def test_fault_finds_nothing(tech, tmp_path):
+    path = render("nmos_ring", tmp_path, tech)
+    result = subprocess.run([sys.executable, str(FAULT), "dummy", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no dummy ring" in result.stderr

@@ -4,14 +4,14 @@ PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `kla
 
 ## 1 Status
 
-This landing holds the compiler core and the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, which pass DRC, LVS and extraction in the sign-off run. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
+This landing holds the compiler core, the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the transmission gate `tgate`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. The ring check proves from the GDS alone that every gate and every MiM array sits inside its ring. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
 
 ## 2 Set-up
 
 Two commands build and check the project on a fresh machine:
 
     make          # Python environment, maps, GDS and netlists of every cell
-    make check    # centroid check, tests and the sign-off run, then the pending list
+    make check    # centroid and ring checks, tests and the sign-off run, then the pending list
 
 `make` creates `build/venv` with the pinned packages of `pyproject.toml` (klayout, pytest) and writes `build/gds/` and `build/netlist/`. `.ci/run` is the CI entry. It checks the tools, installs the packages and calls `make check`.
 
@@ -39,12 +39,15 @@ The repository is laid out as in the table below.
 | `pipsah/tiler.py` | unit cells placed over a map, group straps |
 | `pipsah/netlist.py` | SPICE subcircuits from the same map |
 | `pipsah/prims/mim.py` | MiM unit cell and arrays |
+| `pipsah/prims/mos.py` | MOS finger rows from maps, the switch and transmission gate cells |
+| `pipsah/prims/ring.py` | p-tap and n-well guard rings |
 | `pipsah/checks/centroid.py` | common-centroid check (`make centroid`) |
+| `pipsah/checks/rings.py` | guard ring and dummy ring check on every built GDS (`make rings`) |
 | `maps/` | placement maps |
 | `signoff/` | sign-off configuration, the locked limits copy (`make lock` refreshes it), `pending` |
 | `doc/design_review.rst` | design review findings and cases, and what covers each |
 | `studies/review2/` | ngspice decks and report of the second review's cases (`run.sh`) |
-| `tests/` | pytest tests, `cases/` (own inputs), `faults/` (deliberate-bug patches) |
+| `tests/` | pytest tests, `cases/` (own inputs), `faults/` (deliberate-bug patches and the ring-deleting build) |
 
 ## 4 CI time
 
