@@ -175,10 +175,11 @@ def contact_column(cell, tech, geometry, x, bar):
     # licons on the diffusion, li and metal1 over them, one via1 up to the bus
     top = geometry.width - geometry.licon_edge
     run = db.Box(x, geometry.licon_edge, x + geometry.licon, top)
-    count = draw.via_array(cell, tech, "licon", run, geometry.licon, geometry.licon_space)
+    draw.via_array(cell, tech, "licon", run, geometry.licon, geometry.licon_space)
     draw.rect(cell, tech, "li", x, geometry.licon_edge - geometry.li_end, x + geometry.licon,
               top + geometry.li_end)
     draw.via_array(cell, tech, "mcon", run, geometry.mcon, geometry.mcon_space)
+
     # Magic wants the wide enclosure of a via1 on both sides in one direction
     # and the KLayout deck on two adjacent edges, so the via sits at the
     # wide distance from the column's end and from its left side
@@ -189,20 +190,19 @@ def contact_column(cell, tech, geometry, x, bar):
     via_bottom = bar[0] + geometry.via_edge_wide
     draw.rect(cell, tech, "via1", via_left, via_bottom, via_left + geometry.via1,
               via_bottom + geometry.via1)
-    return count
 
 
-def active_finger(layout, tech, geometry):
-    cell = layout.create_cell("mos_finger")
+def active_finger(layout, tech, geometry, kind):
+    cell = layout.create_cell(f"{kind}_finger")
     top = geometry.width + geometry.bar_bottom
     draw.rect(cell, tech, "poly", 0, -geometry.endcap, geometry.length, top)
     return cell
 
 
-def dummy_finger(layout, tech, geometry):
+def dummy_finger(layout, tech, geometry, kind):
     # gate taken down to a poly contact below the diffusion, which li takes
     # out to the ring
-    cell = layout.create_cell("mos_dummy")
+    cell = layout.create_cell(f"{kind}_dummy")
     pad_low, pad_high = geometry.pad
     draw.rect(cell, tech, "poly", 0, pad_high, geometry.length, geometry.width + geometry.endcap)
 
@@ -235,11 +235,10 @@ def device_row(layout, tech, kind, placement, width):
     # diffusion's lower left corner at the origin; returns the cell, its ring
     # and its pin boxes
     check_map(placement)
-    model, ring_kind, rail = DEVICES[kind]
+    _, ring_kind, rail = DEVICES[kind]
     geometry = finger_geometry(tech, width)
     row = layout.create_cell(f"{kind}_row")
     count = placement.width
-    letters = placement.rows[0]
     nets = strip_nets(placement)
     row_width = geometry.row_width(count)
 
@@ -247,10 +246,10 @@ def device_row(layout, tech, kind, placement, width):
     draw.rect(row, tech, "diff", 0, 0, row_width, width)
 
     # fingers from the map
-    fingers = {GROUP: active_finger(layout, tech, geometry),
-               maps.DUMMY: dummy_finger(layout, tech, geometry)}
+    fingers = {GROUP: active_finger(layout, tech, geometry, kind),
+               maps.DUMMY: dummy_finger(layout, tech, geometry, kind)}
 
-    def finger_at(letter, _, column):
+    def finger_at(letter, row, column):
         return fingers[letter]
 
     grid = tiler.Grid(placement, geometry.pitch, 0, geometry.length, width)
@@ -376,20 +375,24 @@ def _strap(top, tech, buses, x, side):
     return draw.rect(top, tech, "met2", x, low, x + width, high)
 
 
+def row_cards(kind, placement, width, suffix):
+    # one card a finger; a dummy has gate and bulk on the rail
+    check_map(placement)
+    model, _, rail = DEVICES[kind]
+    nets = strip_nets(placement)
+
+    def card(letter, index):
+        gate = f"g{suffix}" if letter == GROUP else rail
+        return (f"XM{suffix.upper()}{index} {nets[index - 1]} {gate} {nets[index]} {rail} "
+                f"{model} W={width / 1000:g} L={LENGTH / 1000:g}")
+
+    return netlist.map_devices(placement, card)
+
+
 def spice(name, source):
     cards = []
     for kind, placement, width, suffix in _rows(name):
-        model, _, rail = DEVICES[kind]
-        nets = strip_nets(placement)
-        w, l = width / 1000, LENGTH / 1000
-
-        def card(letter, index, nets=nets, model=model, rail=rail, suffix=suffix, w=w, l=l):
-            gate = f"g{suffix}" if letter == GROUP else rail
-            return (f"XM{suffix.upper()}{index} {nets[index - 1]} {gate} {nets[index]} {rail} "
-                    f"{model} W={w:g} L={l:g}")
-
-        check_map(placement)
-        cards += netlist.map_devices(placement, card)
+        cards += row_cards(kind, placement, width, suffix)
     return netlist.subckt(name, ports(name), cards, source)
 
 
