@@ -11,6 +11,12 @@ class TechError(Exception):
     pass
 
 
+def need(holds, value, rules):
+    # a design value that breaks a kit rule stops the generator
+    if not holds:
+        raise TechError(f"{value} breaks {rules} of this kit")
+
+
 # ----------------------------------------------------------------------------
 # What the generators use
 # ----------------------------------------------------------------------------
@@ -53,18 +59,14 @@ RULES = {
     "difftap.1":  {"klayout": "difftap.1_a", "magic": "diff/tap.1"},
     "difftap.2":  {"magic": "diff/tap.2"},
     "difftap.3":  {"klayout": "difftap.3", "magic": "diff/tap.3"},
-    "difftap.8":  {"magic": "diff/tap.8"},
-    "difftap.9":  {"magic": "diff/tap.9"},
     "difftap.10": {"magic": "diff/tap.10"},
     "difftap.11": {"magic": "diff/tap.11"},
-    "nwell.1":    _both("nwell.1"),
     "nwell.2a":   _both("nwell.2a"),
     "nsdm.2":     {"klayout": "nsdm.2"},
     "psdm.2":     {"klayout": "psdm.2"},
     "psd.5a":     {"magic": "psd.5a"},
     "nsd.5a":     {"magic": "nsd.5a"},
     "npc.1":      {"klayout": "npc.1"},
-    "npc.2":      {"klayout": "npc.2"},
     "poly.1a":    _both("poly.1a"),
     "poly.2":     _both("poly.2"),
     "poly.4":     {"magic": "poly.4"},

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from pipsah import draw, maps, netlist, tech as techfile, tiler
+from pipsah.tech import need
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 GROUPS = ("A", "B")
@@ -70,11 +71,6 @@ class Unit:
         return self.height + STRAP_CLEAR, self.pitch_y - STRAP_CLEAR
 
 
-def _need(holds, value, rules):
-    if not holds:
-        raise techfile.TechError(f"{value} breaks {rules} of this kit")
-
-
 def unit_geometry(tech):
     enclosure = tech.rule("capm.3")
     cut = max(tech.rule("via2.1a_a"), tech.rule("via3.1_a"))
@@ -82,14 +78,14 @@ def unit_geometry(tech):
     cut_edge = tech.rule("capm.4")
 
     # rules the fixed values must meet
-    _need(VIA_GAP >= max(tech.rule("capm.5"), tech.rule("capm.8")), "VIA_GAP", "capm.5, capm.8")
-    _need(CUT_ENCLOSURE >= max(tech.rule("m3.4"), tech.rule("via2.5"), tech.rule("via3.4"),
-                               tech.rule("via3.5"), tech.rule("m4.3"), tech.rule("via2.4"),
-                               tech.rule("via.5a"), tech.rule("m2.5")),
-          "CUT_ENCLOSURE", "metal enclosure of via, via2 and via3")
-    _need(CUT_BAND >= cut, "CUT_BAND", "via2.1a_a, via3.1_a")
-    _need(MID_TRACK - 2 * CUT_ENCLOSURE >= cut, "MID_TRACK", "via2.1a_a, via3.1_a")
-    _need(PLATE >= tech.rule("capm.1"), "PLATE", "capm.1")
+    need(VIA_GAP >= max(tech.rule("capm.5"), tech.rule("capm.8")), "VIA_GAP", "capm.5, capm.8")
+    need(CUT_ENCLOSURE >= max(tech.rule("m3.4"), tech.rule("via2.5"), tech.rule("via3.4"),
+                              tech.rule("via3.5"), tech.rule("m4.3"), tech.rule("via2.4"),
+                              tech.rule("via.5a"), tech.rule("m2.5")),
+         "CUT_ENCLOSURE", "metal enclosure of via, via2 and via3")
+    need(CUT_BAND >= cut, "CUT_BAND", "via2.1a_a, via3.1_a")
+    need(MID_TRACK - 2 * CUT_ENCLOSURE >= cut, "MID_TRACK", "via2.1a_a, via3.1_a")
+    need(PLATE >= tech.rule("capm.1"), "PLATE", "capm.1")
 
     width = enclosure + PLATE + VIA_GAP + cut + CUT_ENCLOSURE
     height = enclosure + PLATE + enclosure
@@ -97,13 +93,13 @@ def unit_geometry(tech):
     # capm to any other unit's metal3 (capm.11), which also clears the bottom
     # plate spacing (capm.2b) and wide metal3 spacing (m3.3cd)
     space = tech.rule("capm.11") - enclosure
-    _need(space >= max(tech.rule("capm.2b"), tech.rule("m3.3cd")), "unit spacing", "capm.2b, m3.3cd")
+    need(space >= max(tech.rule("capm.2b"), tech.rule("m3.3cd")), "unit spacing", "capm.2b, m3.3cd")
 
     geometry = Unit(enclosure, cut_edge, cut, cut_space, tech.rule("via.1a_a"), tech.rule("via.2"),
                     width, height, width + space, height + space)
     low, high = geometry.gap_strap
-    _need(high - low >= max(tech.rule("m4.1"), tech.rule("m2.1")), "gap strap", "m2.1, m4.1")
-    _need(STUB_REACH > STRAP_CLEAR and STUB_REACH < high - geometry.height, "STUB_REACH", "its gap strap")
+    need(high - low >= max(tech.rule("m4.1"), tech.rule("m2.1")), "gap strap", "m2.1, m4.1")
+    need(STUB_REACH > STRAP_CLEAR and STUB_REACH < high - geometry.height, "STUB_REACH", "its gap strap")
     return geometry
 
 

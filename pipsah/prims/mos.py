@@ -9,6 +9,7 @@ import klayout.db as db
 
 from pipsah import draw, maps, netlist, tech as techfile, tiler
 from pipsah.prims import ring
+from pipsah.tech import need
 
 DEVICES = {
     # kind: (model, ring kind, bulk and dummy-gate net)
@@ -110,11 +111,6 @@ class Finger:
         return (0, self.bus), (self.width - self.bus, self.width)
 
 
-def _need(holds, value, rules):
-    if not holds:
-        raise techfile.TechError(f"{value} breaks {rules} of this kit")
-
-
 def finger_geometry(tech, width, length=LENGTH):
     licon = tech.rule("licon.1")
     via1 = tech.rule("via.1a_a")
@@ -139,17 +135,20 @@ def finger_geometry(tech, width, length=LENGTH):
     )
 
     # rules the derived values must meet
-    _need(length >= tech.rule("poly.1a"), "gate length", "poly.1a")
-    _need(width >= tech.rule("difftap.2"), "finger width", "diff/tap.2")
-    _need(inner >= max(tech.rule("poly.2"), tech.rule("poly.7")), "gate pitch", "poly.2, poly.7")
-    _need(geometry.end >= tech.rule("poly.7"), "end diffusion", "poly.7")
-    _need(geometry.column - geometry.mcon >= 2 * tech.rule("m1.4"), "column metal1", "met1.4")
-    _need(geometry.pitch - geometry.column >= tech.rule("m1.2"), "column spacing", "m1.2")
-    _need(geometry.pitch - licon >= tech.rule("li.3"), "column li spacing", "li.3")
-    _need(width - 2 * geometry.bus >= tech.rule("m2.2"), "finger width", "m2.2 between the buses")
-    _need(NPC_ENCLOSURE * 2 + licon >= tech.rule("npc.1"), "NPC_ENCLOSURE", "npc.1")
-    _need(geometry.contact_diff - NPC_ENCLOSURE + licon_edge >= tech.rule("licon.4"),
-          "NPC_ENCLOSURE", "licon.4")
+    need(length >= tech.rule("poly.1a"), "gate length", "poly.1a")
+    need(width >= tech.rule("difftap.2"), "finger width", "diff/tap.2")
+    need(inner >= max(tech.rule("poly.2"), tech.rule("poly.7")), "gate pitch", "poly.2, poly.7")
+    need(geometry.end >= tech.rule("poly.7"), "end diffusion", "poly.7")
+    need(geometry.column - geometry.mcon >= 2 * tech.rule("m1.4"), "column metal1", "met1.4")
+    need(geometry.pitch - geometry.column >= tech.rule("m1.2"), "column spacing", "m1.2")
+    need(geometry.pitch - licon >= tech.rule("li.3"), "column li spacing", "li.3")
+    need(licon >= tech.rule("li.1"), "li over a contact", "li.1")
+    need(min(geometry.bar_bottom, geometry.contact_diff - geometry.poly_enclosure_end)
+         >= tech.rule("poly.4"), "gate bar and dummy pad", "poly.4")
+    need(width - 2 * geometry.bus >= tech.rule("m2.2"), "finger width", "m2.2 between the buses")
+    need(NPC_ENCLOSURE * 2 + licon >= tech.rule("npc.1"), "NPC_ENCLOSURE", "npc.1")
+    need(geometry.contact_diff - NPC_ENCLOSURE + licon_edge >= tech.rule("licon.4"),
+         "NPC_ENCLOSURE", "licon.4")
     return geometry
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from pipsah import draw
-from pipsah import tech as techfile
+from pipsah.tech import need
 
 # ----------------------------------------------------------------------------
 # Design values (nm)
@@ -25,23 +25,13 @@ class Ring:
     kind: str
     inner: db.Box         # inner edge of the tap
     outer: db.Box         # outer edge of the tap
-    inside_implant: db.Box
     bounds: db.Box        # everything the ring draws, n-well included
     sides: dict           # side name: its metal1 box
-
-    @property
-    def tap_width(self):
-        return self.inner.left - self.outer.left
 
 
 def tap_width(tech):
     # one column of contacts with the tap's one-direction overlap both sides
     return tech.rule("licon.1") + 2 * tech.rule("licon.7")
-
-
-def _need(holds, value, rules):
-    if not holds:
-        raise techfile.TechError(f"{value} breaks {rules} of this kit")
 
 
 # ----------------------------------------------------------------------------
@@ -57,10 +47,14 @@ def around(cell, tech, kind, contents):
     licon = tech.rule("licon.1")
     mcon = tech.rule("ct.1")
     enclosure = tech.rule("psd.5a" if kind == "ptap" else "nsd.5a")
-    _need(CLEARANCE >= max(tech.rule("difftap.3"), tech.rule("li.3"), tech.rule("m1.2")),
-          "CLEARANCE", "difftap.3, li.3, m1.2")
-    _need(CLEARANCE >= 2 * enclosure, "CLEARANCE", "psd.5a, nsd.5a")
-    _need(width - mcon >= 2 * tech.rule("m1.4"), "ring metal1", "met1.4")
+    need(CLEARANCE >= max(tech.rule("difftap.3"), tech.rule("poly.5"), tech.rule("li.3"),
+                          tech.rule("m1.2")),
+         "CLEARANCE", "difftap.3, poly.5, li.3, m1.2")
+    need(CLEARANCE >= 2 * enclosure, "CLEARANCE", "psd.5a, nsd.5a")
+    need(width >= tech.rule("difftap.1"), "ring tap", "difftap.1")
+    need(width + 2 * enclosure >= max(tech.rule("nsdm.2"), tech.rule("psdm.2")),
+         "ring implant", "nsdm.2, psdm.2")
+    need(width - mcon >= 2 * tech.rule("m1.4"), "ring metal1", "met1.4")
 
     inner = contents.enlarged(CLEARANCE, CLEARANCE)
     outer = inner.enlarged(width, width)
@@ -100,4 +94,4 @@ def around(cell, tech, kind, contents):
         well = tech.rule("difftap.10")
         bounds = outer.enlarged(well, well)
         draw.rect(cell, tech, "nwell", bounds.left, bounds.bottom, bounds.right, bounds.top)
-    return Ring(kind, inner, outer, hole, bounds, sides)
+    return Ring(kind, inner, outer, bounds, sides)
