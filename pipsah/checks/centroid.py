@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from pipsah import maps
+from pipsah import checks, maps
 
 
 def check(placement):
@@ -25,18 +25,7 @@ def main(argv=None):
     if not paths:
         print("centroid: no map given", file=sys.stderr)
         return 2
-    failed = 0
-    for path in paths:
-        try:
-            passed, report = check(maps.load(path))
-        except maps.MapError as error:
-            print(f"FAIL {error}")
-            failed += 1
-            continue
-        print("\n".join(report))
-        failed += not passed
-    print(f"centroid: {len(paths) - failed} of {len(paths)} maps pass")
-    return 1 if failed else 0
+    return checks.run("centroid", paths, lambda path: check(maps.load(path)), maps.MapError, "maps")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pipsah import draw, tech as techfile
+from pipsah import checks, draw, tech as techfile
 
 # dummy units side by side or one above the other, closer than twice this
 # edge to edge, join into one ring; diagonal neighbours do not, so a missing
@@ -250,18 +250,7 @@ def main(argv=None):
     except techfile.TechError as error:
         print(f"rings: {error}", file=sys.stderr)
         return 2
-    failed = 0
-    for path in paths:
-        try:
-            passed, report = check(path, tech)
-        except RingError as error:
-            print(f"FAIL {error}")
-            failed += 1
-            continue
-        print("\n".join(report))
-        failed += not passed
-    print(f"rings: {len(paths) - failed} of {len(paths)} layouts pass")
-    return 1 if failed else 0
+    return checks.run("rings", paths, lambda path: check(path, tech), RingError, "layouts")
 
 
 if __name__ == "__main__":
