@@ -57,5 +57,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 |---|---|---|
 | compiler core and MiM arrays | 0.4 | 8 |
 | compiler core and MiM arrays | 0.4 | 2 |
-| MOS switches, transmission gate, guard rings and the ring check | 0.5 | 8 |
-| MOS switches, transmission gate, guard rings and the ring check | 0.6 | 2 |
+| MOS switches, transmission gate, guard rings and the ring check | 0.6 | 8 |
+| MOS switches, transmission gate, guard rings and the ring check | 0.7 | 2 |
