@@ -8,7 +8,7 @@ SIGNOFF     ?= signoff
 
 MAPS        := $(sort $(wildcard maps/*.map))
 MIM         := $(notdir $(basename $(wildcard maps/mim_*.map)))
-MOS         := nsw psw tgate ptap_ring nwell_ring
+MOS         := nsw nsw_iso psw tgate nmirror pmirror npair ptap_ring nwell_ring
 CELLS       := $(MIM) $(MOS)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)

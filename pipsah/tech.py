@@ -45,6 +45,8 @@ LAYERS = {
     "met4":     "MET4",
     "met4.pin": "MET4PIN",
     "capm":     "CAPM",
+    "rpm":      "RPM",
+    "polyres":  "POLYRES",
 }
 
 # rule name: the decks that state it, each with its own name for the rule
@@ -61,7 +63,11 @@ RULES = {
     "difftap.3":  {"klayout": "difftap.3", "magic": "diff/tap.3"},
     "difftap.10": {"magic": "diff/tap.10"},
     "difftap.11": {"magic": "diff/tap.11"},
+    "difftap.9":  {"magic": "diff/tap.9"},
+    "nwell.1":    _both("nwell.1"),
     "nwell.2a":   _both("nwell.2a"),
+    "nwell.6":    {"klayout": "nwell.6"},
+    "dnwell.2":   {"klayout": "dnwell.1", "magic": "dnwell.2"},
     "nsdm.2":     {"klayout": "nsdm.2"},
     "psdm.2":     {"klayout": "psdm.2"},
     "psd.5a":     {"magic": "psd.5a"},

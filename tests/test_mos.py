@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
 # test_mos.py : MOS fingers and nets from the maps
 # ----------------------------------------------------------------------------
+import klayout.db as db
 import pytest
 
-from pipsah import maps, tech
-from pipsah.prims import mos
+from pipsah import draw, maps, tech
+from pipsah.prims import mos, ring
 from test_netlist import read_subckt
 
 
@@ -54,6 +55,72 @@ def test_active_fingers_alternate_between_a_and_b():
     assert active == [("a", "b"), ("b", "a"), ("a", "b"), ("b", "a")]
 
 
+def test_isolated_switch_bulk_and_well():
+    # bulk on the isolated p-well's own net, the deep n-well on a port of
+    # its own with no device on it
+    ports, cards = devices("nsw_iso")
+    assert ports == ["a", "b", "g", "bulk", "well"]
+    assert all(card[4] == "bulk" for card in cards)
+    assert sum(card[2] == "g" for card in cards) == 4
+    assert not any("well" in card[1:5] for card in cards)
+
+
+def test_pair_halves_match():
+    # DABBAABBAD: four fingers a side on a shared source, same width each
+    ports, cards = devices("npair")
+    assert ports == ["da", "db", "ga", "gb", "s", "vss"]
+    for gate, drain in (("ga", "da"), ("gb", "db")):
+        half = [card for card in cards if card[2] == gate]
+        assert len(half) == 4
+        assert sum(width(card) for card in half) == pytest.approx(8.0)
+        assert all({card[1], card[3]} == {drain, "s"} for card in half)
+        assert all(card[6:] == ["W=2", "L=0.5"] for card in half)
+
+
+# ----------------------------------------------------------------------------
+# Mirror ratio
+# ----------------------------------------------------------------------------
+def netlist_ratio(cards, rail):
+    # output width over reference width, each finger's drain being its
+    # terminal off the rail
+    total = {"ref": 0.0, "out": 0.0}
+    for card in cards:
+        if card[2] != "ref":
+            continue
+        drain = card[1] if card[3] == rail else card[3]
+        total[drain] += width(card)
+    return total["out"] / total["ref"]
+
+
+def map_ratio(placement):
+    return placement.count("B") / placement.count("A")
+
+
+@pytest.mark.parametrize("name, ratio", [("nmirror", 1.0), ("pmirror", 2.0)])
+def test_mirror_ratio_of_the_cells(name, ratio):
+    _, cards = devices(name)
+    row = mos.CELLS[name][0]
+    placement = maps.load(mos.ROOT / row.map)
+    assert map_ratio(placement) == ratio
+    assert netlist_ratio(cards, row.rail) == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("text, ratio", [("DABBBBAD", 2.0), ("DBAAAABD", 0.5)])
+def test_mirror_ratio_both_orders(text, ratio):
+    # the output the larger, then the reference the larger
+    row = mos.Row("nfet", "inline", 2000, 1000, style="mirror")
+    cards = [card.split() for card in mos.row_cards(row, maps.parse(text, "inline"))]
+    assert netlist_ratio(cards, "vss") == pytest.approx(ratio)
+
+
+def test_mirror_reference_is_diode_connected():
+    _, cards = devices("nmirror")
+    for card in cards:
+        if card[2] == "ref":
+            assert "vss" in (card[1], card[3])
+            assert {card[1], card[3]} - {"vss"} <= {"ref", "out"}
+
+
 # ----------------------------------------------------------------------------
 # Strip nets
 # ----------------------------------------------------------------------------
@@ -68,17 +135,40 @@ def test_strip_nets(row, nets):
     assert "".join(mos.strip_nets(maps.parse(row))) == nets
 
 
+@pytest.mark.parametrize("row, nets", [
+    ("DABBAD", "rrsosrr"),
+    ("DAABBD", "ssrsoss"),
+    ("DABBBBAD", "rrsososrr"),
+])
+def test_source_drain_nets(row, nets):
+    found = mos.source_drain_nets(maps.parse(row), "s", {"A": "r", "B": "o"})
+    assert "".join(found) == nets
+
+
 # ----------------------------------------------------------------------------
 # Maps refused
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("text, says", [
-    ("DAAD\nDAAD\n", "one row of fingers"),
-    ("DABD\n", "not B"),
+@pytest.mark.parametrize("text, style, says", [
+    ("DAAD\nDAAD\n", "switch", "inline:2: a MOS map is one row of fingers, not 2"),
+    ("DABD\n", "switch", "inline:1: a switch takes group A and dummies D, not B"),
+    ("DABCAD\n", "mirror", "inline:1: a mirror takes groups A, B and dummies D, not C"),
+    ("DAXBBAD\n", "pair", "inline:1: a pair takes groups A, B and dummies D, not X"),
+    ("DAAD\n", "mirror", "inline:1: a mirror needs group B"),
+    ("DABDBAD\n", "mirror", "inline:1: a mirror takes dummies at its ends only"),
+    ("DBAABD\n", "pair", "inline:1: a pair takes no dummy beside or within the span of group B"),
 ])
-def test_map_refused(text, says):
+def test_map_refused(text, style, says):
     with pytest.raises(maps.MapError) as caught:
-        mos.check_map(maps.parse(text, "inline"))
-    assert says in str(caught.value)
+        mos.check_map(maps.parse(text, "inline"), style)
+    assert str(caught.value) == says
+
+
+def test_mixed_drain_refused():
+    # ABAB leaves a drain strip between A and B whichever end is the source
+    row = mos.Row("nfet", "inline", 2000, style="mirror")
+    with pytest.raises(maps.MapError) as caught:
+        mos.row_cards(row, maps.parse("DABABD\n", "inline"))
+    assert "no order of sources and drains" in str(caught.value)
 
 
 def test_unknown_cell_refused():
@@ -92,3 +182,22 @@ def test_narrow_finger_refused(pdk_root):
     with pytest.raises(tech.TechError) as caught:
         mos.finger_geometry(tech.load("sky130A"), 700)
     assert "m2.2" in str(caught.value)
+
+
+def test_three_buses_need_width(pdk_root):
+    # three 0.32 um buses and two 0.14 um spaces: 1.24 um fits, 1.235 does not
+    kit = tech.load("sky130A")
+    mos.finger_geometry(kit, 1240, 1000, 3)
+    with pytest.raises(tech.TechError) as caught:
+        mos.finger_geometry(kit, 1235, 1000, 3)
+    assert "m2.2" in str(caught.value)
+
+
+def test_only_a_ptap_ring_is_isolated(pdk_root):
+    kit = tech.load("sky130A")
+    layout = draw.new_layout()
+    cell = layout.create_cell("isolate")
+    encircled = ring.around(cell, kit, "ntap", db.Box(0, 0, 2000, 2000))
+    with pytest.raises(ValueError) as caught:
+        ring.isolate(cell, kit, encircled)
+    assert "only a p-tap ring can be isolated" in str(caught.value)

@@ -14,6 +14,11 @@ from pipsah.checks import rings
 RINGS = CASES / "rings"
 FAULT = ROOT / "tests" / "faults" / "delete_ring.py"
 
+# isolated p-well wordings
+STRADDLE  = "NMOS gate at (2, 1.5) um straddles the dnwell edge"
+PTAP_MISS = "over dnwell is not inside a closed p-tap ring in its isolated p-well"
+NTAP_MISS = "over dnwell is not inside a closed n-tap ring on its deep n-well"
+
 
 @pytest.fixture(scope="module")
 def tech():
@@ -46,6 +51,8 @@ def run(paths, capsys):
     ("nmos_ring", "p-tap, (-0.5, -0.5) to (4.5, 3.5) um, encloses 1 NMOS gate"),
     ("pmos_nwell_ring", "n-well, (-0.5, -0.5) to (4.5, 3.5) um, encloses 1 PMOS gate"),
     ("mim_ring", "1 active unit inside a ring of 8 dummy units"),
+    ("iso_nmos", "n-well, (-2.8, -2.8) to (6.7, 5.7) um, encloses 1 NMOS gate"),
+    ("res_ring", "n-well, (-0.5, -0.5) to (4.5, 3.5) um, encloses 2 resistor bodies"),
 ])
 def test_closed_ring(name, says, tech, tmp_path, capsys):
     status, out = run([render(name, tmp_path, tech)], capsys)
@@ -57,18 +64,44 @@ def test_closed_ring(name, says, tech, tmp_path, capsys):
 @pytest.mark.parametrize("name, says", [
     ("nmos_ring_gap", "NMOS gate at (2, 1.5) um is not inside a closed p-tap ring"),
     ("nmos_bare", "NMOS gate at (2, 1.5) um is not inside a closed p-tap ring"),
-    ("nmos_dnwell", "lies over dnwell, isolated p-well rings are not checked yet"),
+    ("nmos_dnwell", f"NMOS gate at (2, 1.5) um {NTAP_MISS}"),
     ("gate_no_implant", "unclassified gate at (2, 1.5) um"),
     ("pmos_ptap_ring", "PMOS gate at (2, 1.5) um is not inside a closed n-well ring"),
     ("pmos_other_well", "PMOS gate at (2, 1.5) um is not inside a closed n-well ring"),
     ("mim_ring_open", "1 active unit not inside one ring of dummy units"),
     ("mim_ring_corner", "1 active unit not inside one ring of dummy units"),
+    ("res_bare", "resistor body at (2, 1.5) um is not inside a closed n-well ring"),
+    ("res_ptap_ring", "resistor body at (2, 1.5) um is not inside a closed n-well ring"),
+    ("res_other_well", "resistor body at (2, 1.5) um is not inside a closed n-well ring"),
+    ("res_off_well", "resistor body at (2, 1.5) um does not lie wholly in one nwell"),
 ])
 def test_open_or_missing_ring(name, says, tech, tmp_path, capsys):
     status, out = run([render(name, tmp_path, tech)], capsys)
     assert status == 1, out
     assert says in out
     assert "rings: 0 of 1 layouts pass" in out
+
+
+# each missing ring on its own line, and no other
+@pytest.mark.parametrize("name, fails", [
+    ("iso_nmos", []),
+    ("iso_nmos_edge", []),
+    ("iso_no_ptap", [PTAP_MISS]),
+    ("iso_ptap_outside", [PTAP_MISS]),
+    ("iso_ptap_past", [PTAP_MISS]),
+    ("iso_ptap_gap", [PTAP_MISS]),
+    ("iso_ntap_apart", [NTAP_MISS]),
+    ("iso_ntap_abut", [NTAP_MISS]),
+    ("iso_straddle", [STRADDLE]),
+])
+def test_isolated_pwell(name, fails, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert status == (1 if fails else 0), out
+    for wording in (STRADDLE, PTAP_MISS, NTAP_MISS):
+        assert (wording in out) == (wording in fails), out
+    if not fails:
+        assert "over dnwell inside the isolated p-well's p-tap ring at" in out
+        assert "and the deep n-well's n-tap ring at" in out
 
 
 # ----------------------------------------------------------------------------
@@ -89,7 +122,7 @@ def test_garbled_file(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("cells, says", [
-    (["empty"], "no gate and no MiM unit, nothing to check"),
+    (["empty"], "no gate, no MiM unit and no resistor body, nothing to check"),
     (["one", "two"], "2 top cells, a layout must have exactly one"),
 ])
 def test_top_cells(cells, says, tmp_path, capsys):
@@ -120,8 +153,12 @@ def test_built_mim_arrays(capsys):
 
 @pytest.mark.parametrize("name, says", [
     ("nsw", ["p-tap", "encloses 6 NMOS gates"]),
+    ("nsw_iso", ["p-tap", "encloses 6 NMOS gates", "n-well", "encloses 6 NMOS gates"]),
     ("psw", ["n-well", "encloses 6 PMOS gates"]),
     ("tgate", ["p-tap", "encloses 6 NMOS gates", "n-well", "encloses 6 PMOS gates"]),
+    ("nmirror", ["p-tap", "encloses 6 NMOS gates"]),
+    ("pmirror", ["n-well", "encloses 8 PMOS gates"]),
+    ("npair", ["p-tap", "encloses 10 NMOS gates"]),
     ("ptap_ring", ["p-tap", "encloses 3 NMOS gates"]),
     ("nwell_ring", ["n-well", "encloses 3 PMOS gates"]),
 ])
@@ -145,6 +182,9 @@ def test_built_mos_cells(name, says, capsys):
     ("ptap", "nmos_ring", "is not inside a closed p-tap ring"),
     ("nwell", "pmos_nwell_ring", "is not inside a closed n-well ring"),
     ("dummy", "mim_ring", "1 active unit not inside one ring of dummy units"),
+    ("ptap", "iso_nmos", PTAP_MISS),
+    ("nwell", "iso_nmos", NTAP_MISS),
+    ("nwell", "res_ring", "resistor body at (2, 1.075) um is not inside a closed n-well ring"),
 ])
 def test_fault_breaks_check(kind, name, says, tech, tmp_path, capsys):
     path = render(name, tmp_path, tech)

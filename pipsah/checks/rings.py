@@ -13,7 +13,7 @@ from pipsah import checks, draw, tech as techfile
 # corner unit opens the ring
 DUMMY_REACH = 1.0   # um
 
-MOS_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly")
+TAP_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly", "rpm", "polyres")
 
 
 class RingError(Exception):
@@ -57,7 +57,9 @@ def spot(layout, box):
 
 
 def counted(number, noun):
-    return f"{number} {noun}" + ("" if number == 1 else "s")
+    if number == 1:
+        return f"{number} {noun}"
+    return f"{number} {noun[:-1]}ies" if noun.endswith("y") else f"{number} {noun}s"
 
 
 # ----------------------------------------------------------------------------
@@ -86,6 +88,14 @@ def enclosing(found, item):
     return None
 
 
+def holder(merged, item):
+    # the one merged polygon that holds all of item, else None
+    for polygon in merged.each():
+        if (item - db.Region(polygon)).is_empty():
+            return polygon
+    return None
+
+
 def listing(layout, path, kind, found, contents):
     lines = []
     for polygon, holes in found:
@@ -97,58 +107,101 @@ def listing(layout, path, kind, found, contents):
 
 
 # ----------------------------------------------------------------------------
-# MOS gates
+# Gates and resistor bodies
 # ----------------------------------------------------------------------------
-def check_mos(layout, top, tech, path):
-    shape = {name: region(layout, top, tech, name) for name in MOS_LAYERS}
+def well_ring(layout, path, noun, item, wells, ntap_rings):
+    # PMOS gates and resistor bodies: an n-tap ring in the nwell under them
+    where = spot(layout, item.bbox())
+    well = holder(wells, item)
+    if well is None:
+        return f"FAIL {path}: {noun} at {where} does not lie wholly in one nwell"
+    own_well = [(polygon, holes) for polygon, holes in ntap_rings
+                if (db.Region(polygon) - db.Region(well)).is_empty()]
+    ring = enclosing(own_well, item)
+    if ring:
+        return (f"pass {path}: {noun} at {where} inside the n-well ring "
+                f"at {place(layout, ring.bbox())}")
+    return (f"FAIL {path}: {noun} at {where} is not inside a closed "
+            f"n-well ring in the nwell that holds it")
+
+
+def isolated_rings(layout, path, item, deep_wells, wells, ptap_rings, ntap_rings):
+    where = spot(layout, item.bbox())
+    deep = holder(deep_wells, item)
+    if deep is None:
+        return [f"FAIL {path}: NMOS gate at {where} straddles the dnwell edge"]
+    deep = db.Region(deep)
+
+    # own p-tap inside this dnwell, tie n-tap in an nwell that overlaps it
+    own_taps = [(polygon, holes) for polygon, holes in ptap_rings
+                if (db.Region(polygon) - deep).is_empty()]
+    ties = []
+    for polygon, holes in ntap_rings:
+        well = holder(wells, db.Region(polygon))
+        if well is not None and not (db.Region(well) & deep).is_empty():
+            ties.append((polygon, holes))
+    ptap, ntap = enclosing(own_taps, item), enclosing(ties, item)
+
+    if ptap and ntap:
+        return [f"pass {path}: NMOS gate at {where} over dnwell inside the isolated p-well's "
+                f"p-tap ring at {place(layout, ptap.bbox())} and the deep n-well's "
+                f"n-tap ring at {place(layout, ntap.bbox())}"]
+    findings = []
+    if not ptap:
+        findings.append(f"FAIL {path}: NMOS gate at {where} over dnwell is not inside "
+                        f"a closed p-tap ring in its isolated p-well")
+    if not ntap:
+        findings.append(f"FAIL {path}: NMOS gate at {where} over dnwell is not inside "
+                        f"a closed n-tap ring on its deep n-well")
+    return findings
+
+
+def check_taps(layout, top, tech, path):
+    shape = {name: region(layout, top, tech, name) for name in TAP_LAYERS}
 
     # gate classes, anything left over is unclassified and fails
     gate = shape["poly"] & shape["diff"]
     nmos = (gate & shape["nsdm"]) - shape["nwell"]
     pmos = gate & shape["psdm"] & shape["nwell"]
-    gates = {
+    bodies = (shape["poly"] & shape["rpm"] & shape["polyres"]).merged()
+    items = {
         "NMOS gate": [db.Region(polygon) for polygon in nmos.each()],
         "PMOS gate": [db.Region(polygon) for polygon in pmos.each()],
         "unclassified gate": [db.Region(polygon) for polygon in (gate - nmos - pmos).each()],
+        "resistor body": [db.Region(polygon) for polygon in bodies.each()],
     }
 
     # p-tap rings outside nwell, n-tap rings inside it
     ptap_rings = rings((shape["tap"] & shape["psdm"]) - shape["nwell"])
     ntap_rings = rings(shape["tap"] & shape["nsdm"] & shape["nwell"])
     wells = shape["nwell"].merged()
-    found = (listing(layout, path, "p-tap", ptap_rings, gates)
-             + listing(layout, path, "n-well", ntap_rings, gates))
+    deep_wells = shape["dnwell"].merged()
+    found = (listing(layout, path, "p-tap", ptap_rings, items)
+             + listing(layout, path, "n-well", ntap_rings, items))
 
     findings = []
-    for item in gates["NMOS gate"]:
+    for item in items["NMOS gate"]:
+        if not (item & shape["dnwell"]).is_empty():
+            findings += isolated_rings(layout, path, item, deep_wells, wells,
+                                       ptap_rings, ntap_rings)
+            continue
+
         where = spot(layout, item.bbox())
         ring = enclosing(ptap_rings, item)
-        if not (item & shape["dnwell"]).is_empty():
-            findings.append(f"FAIL {path}: NMOS gate at {where} lies over dnwell, "
-                            f"isolated p-well rings are not checked yet")
-        elif ring:
+        if ring:
             findings.append(f"pass {path}: NMOS gate at {where} inside the p-tap ring "
                             f"at {place(layout, ring.bbox())}")
         else:
             findings.append(f"FAIL {path}: NMOS gate at {where} is not inside a closed p-tap ring")
 
-    for item in gates["PMOS gate"]:
-        where = spot(layout, item.bbox())
-        well = wells.interacting(item)
-        own_well = [(polygon, holes) for polygon, holes in ntap_rings
-                    if (db.Region(polygon) - well).is_empty()]
-        ring = enclosing(own_well, item)
-        if ring:
-            findings.append(f"pass {path}: PMOS gate at {where} inside the n-well ring "
-                            f"at {place(layout, ring.bbox())}")
-        else:
-            findings.append(f"FAIL {path}: PMOS gate at {where} is not inside a closed "
-                            f"n-well ring in the nwell that holds it")
+    for noun in ("PMOS gate", "resistor body"):
+        for item in items[noun]:
+            findings.append(well_ring(layout, path, noun, item, wells, ntap_rings))
 
-    for item in gates["unclassified gate"]:
+    for item in items["unclassified gate"]:
         findings.append(f"FAIL {path}: unclassified gate at {spot(layout, item.bbox())}, "
                         f"neither NMOS (nsdm, no nwell) nor PMOS (psdm in nwell)")
-    return found, findings, not gate.is_empty()
+    return found, findings, not (gate.is_empty() and bodies.is_empty())
 
 
 # ----------------------------------------------------------------------------
@@ -232,11 +285,11 @@ def check_mim(layout, top, tech, path):
 # ----------------------------------------------------------------------------
 def check(path, tech):
     layout, top = load(path)
-    mos_rings, mos_findings, has_gates = check_mos(layout, top, tech, path)
+    tap_rings, tap_findings, has_items = check_taps(layout, top, tech, path)
     mim_rings, mim_findings, has_units = check_mim(layout, top, tech, path)
-    report = mos_rings + mim_rings + mos_findings + mim_findings
-    if not (has_gates or has_units):
-        report.append(f"FAIL {path}: no gate and no MiM unit, nothing to check")
+    report = tap_rings + mim_rings + tap_findings + mim_findings
+    if not (has_items or has_units):
+        report.append(f"FAIL {path}: no gate, no MiM unit and no resistor body, nothing to check")
     return not any(line.startswith("FAIL") for line in report), report
 
 

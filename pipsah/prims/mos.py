@@ -16,20 +16,75 @@ DEVICES = {
     "nfet": ("sky130_fd_pr__nfet_01v8", "ptap", "vss"),
     "pfet": ("sky130_fd_pr__pfet_01v8", "ntap", "vdd"),
 }
-GROUP = "A"
-LENGTH = 150          # gate length, nm
+LENGTH = 150          # switch gate length, nm
 ROOT = Path(__file__).resolve().parents[2]
 
+STYLES = {
+    # style: (groups, ports, metal2 buses from the bottom up)
+    "switch": ("A",  ("a", "b", "g"),               ("a", "b")),
+    "mirror": ("AB", ("ref", "out"),                ("rail", "out", "ref")),
+    "pair":   ("AB", ("da", "db", "ga", "gb", "s"), ("s", "da", "db")),
+}
+WELL = "well"         # deep n-well net of an isolated row
+ISOLATED_BULK = "bulk"
+
+
+@dataclass(frozen=True)
+class Row:
+    kind: str                 # nfet or pfet
+    map: str
+    width: int                # finger width, nm
+    length: int = LENGTH
+    style: str = "switch"
+    suffix: str = ""          # gate name suffix of a stacked row
+    isolated: bool = False    # p-well over deep n-well
+
+    @property
+    def rail(self):
+        # bulk, dummy gates and the ring around the fingers
+        return ISOLATED_BULK if self.isolated else DEVICES[self.kind][2]
+
+    @property
+    def groups(self):
+        return STYLES[self.style][0]
+
+    def net(self, name):
+        # a style's net name as this row calls it
+        if name == "rail":
+            return self.rail
+        if name == "g":
+            return f"g{self.suffix}"
+        return name
+
+    @property
+    def buses(self):
+        return [self.net(name) for name in STYLES[self.style][2]]
+
+    @property
+    def ports(self):
+        return [self.net(name) for name in STYLES[self.style][1]]
+
+    def gate(self, letter):
+        # gate net of an active group
+        return {"switch": {"A": self.net("g")},
+                "mirror": {"A": "ref", "B": "ref"},
+                "pair":   {"A": "ga", "B": "gb"}}[self.style][letter]
+
+
 # ----------------------------------------------------------------------------
-# Cells (finger width in nm)
+# Cells
 # ----------------------------------------------------------------------------
 CELLS = {
-    "nsw":        [("nfet", "maps/nsw.map", 2500, "")],
-    "psw":        [("pfet", "maps/psw.map", 2500, "")],
-    "tgate":      [("nfet", "maps/tgate_n.map", 1500, "n"),
-                   ("pfet", "maps/tgate_p.map", 3000, "p")],
-    "ptap_ring":  [("nfet", "maps/ptap_ring.map", 1000, "")],
-    "nwell_ring": [("pfet", "maps/nwell_ring.map", 1000, "")],
+    "nsw":        [Row("nfet", "maps/nsw.map", 2500)],
+    "nsw_iso":    [Row("nfet", "maps/nsw_iso.map", 2500, isolated=True)],
+    "psw":        [Row("pfet", "maps/psw.map", 2500)],
+    "tgate":      [Row("nfet", "maps/tgate_n.map", 1500, suffix="n"),
+                   Row("pfet", "maps/tgate_p.map", 3000, suffix="p")],
+    "nmirror":    [Row("nfet", "maps/nmirror.map", 2000, 1000, style="mirror")],
+    "pmirror":    [Row("pfet", "maps/pmirror.map", 2000, 1000, style="mirror")],
+    "npair":      [Row("nfet", "maps/npair.map", 2000, 500, style="pair")],
+    "ptap_ring":  [Row("nfet", "maps/ptap_ring.map", 1000)],
+    "nwell_ring": [Row("pfet", "maps/nwell_ring.map", 1000)],
 }
 
 # ----------------------------------------------------------------------------
@@ -100,18 +155,23 @@ class Finger:
         top = -self.contact_diff
         return top - self.licon, top
 
-    @property
-    def gate_contact(self):
-        bottom = self.width + self.bar_bottom + self.poly_enclosure
-        return bottom, bottom + self.licon
+    def gate_contact(self, side):
+        # poly contact row of a gate bar above (+1) or below (-1) the
+        # diffusion
+        if side > 0:
+            bottom = self.width + self.bar_bottom + self.poly_enclosure
+            return bottom, bottom + self.licon
+        top = -(self.bar_bottom + self.poly_enclosure)
+        return top - self.licon, top
 
-    @property
-    def bars(self):
-        # metal2 buses over the diffusion: a low, b high
-        return (0, self.bus), (self.width - self.bus, self.width)
+    def bars(self, count):
+        # metal2 buses over the diffusion, evenly from its bottom to its top
+        step = (self.width - self.bus) // (count - 1) // draw.GRID * draw.GRID
+        bottoms = [index * step for index in range(count - 1)] + [self.width - self.bus]
+        return [(bottom, bottom + self.bus) for bottom in bottoms]
 
 
-def finger_geometry(tech, width, length=LENGTH):
+def finger_geometry(tech, width, length=LENGTH, buses=2):
     licon = tech.rule("licon.1")
     via1 = tech.rule("via.1a_a")
     gate_space = tech.rule("licon.11")
@@ -145,7 +205,8 @@ def finger_geometry(tech, width, length=LENGTH):
     need(licon >= tech.rule("li.1"), "li over a contact", "li.1")
     need(min(geometry.bar_bottom, geometry.contact_diff - geometry.poly_enclosure_end)
          >= tech.rule("poly.4"), "gate bar and dummy pad", "poly.4")
-    need(width - 2 * geometry.bus >= tech.rule("m2.2"), "finger width", "m2.2 between the buses")
+    need(width - buses * geometry.bus >= (buses - 1) * tech.rule("m2.2"), "finger width",
+         "m2.2 between the buses")
     need(NPC_ENCLOSURE * 2 + licon >= tech.rule("npc.1"), "NPC_ENCLOSURE", "npc.1")
     need(geometry.contact_diff - NPC_ENCLOSURE + licon_edge >= tech.rule("licon.4"),
          "NPC_ENCLOSURE", "licon.4")
@@ -156,18 +217,53 @@ def finger_geometry(tech, width, length=LENGTH):
 # Strip and finger cells
 # ----------------------------------------------------------------------------
 def strip_nets(placement, first="a", second="b"):
-    # net of each diffusion strip: an active gate swaps the net across it,
-    # a dummy keeps it, so a dummy has both sides on one net
+    # net of each diffusion strip of a switch: an active gate swaps the net
+    # across it, a dummy keeps it, so a dummy has both sides on one net
     letters = placement.rows[0]
     nets = [None] * (len(letters) + 1)
-    start = letters.index(GROUP)
+    start = next(index for index, letter in enumerate(letters) if letter != maps.DUMMY)
     nets[start] = first
     for index in range(start, len(letters)):
         swap = {first: second, second: first}
-        nets[index + 1] = swap[nets[index]] if letters[index] == GROUP else nets[index]
+        nets[index + 1] = swap[nets[index]] if letters[index] != maps.DUMMY else nets[index]
     for index in range(start - 1, -1, -1):
         nets[index] = nets[index + 1]
     return nets
+
+
+def source_drain_nets(placement, source, drains):
+    # strips alternate between the shared source and a drain; each drain
+    # strip belongs to the one group beside it, and the outer strips are
+    # drains where the map allows
+    letters = placement.rows[0]
+    first, last = active_span(placement)
+    for outer_drain in (True, False):
+        nets = {}
+        for strip in range(first, last + 2):
+            if ((strip - first) % 2 == 0) != outer_drain:
+                nets[strip] = source
+                continue
+            beside = {letters[column] for column in (strip - 1, strip) if first <= column <= last}
+            if len(beside) > 1:
+                break
+            nets[strip] = drains[beside.pop()]
+        else:
+            return [nets[min(max(strip, first), last + 1)] for strip in range(len(letters) + 1)]
+    placement.fail("no order of sources and drains gives each drain strip one group", 0)
+
+
+def active_span(placement):
+    letters = placement.rows[0]
+    actives = [index for index, letter in enumerate(letters) if letter != maps.DUMMY]
+    return actives[0], actives[-1]
+
+
+def row_nets(row, placement):
+    if row.style == "switch":
+        return strip_nets(placement)
+    source = row.buses[0]
+    drains = {"mirror": {"A": "ref", "B": "out"}, "pair": {"A": "da", "B": "db"}}[row.style]
+    return source_drain_nets(placement, source, drains)
 
 
 def contact_column(cell, tech, geometry, x, bar):
@@ -191,17 +287,22 @@ def contact_column(cell, tech, geometry, x, bar):
               via_bottom + geometry.via1)
 
 
-def active_finger(layout, tech, geometry, kind):
-    cell = layout.create_cell(f"{kind}_finger")
-    top = geometry.width + geometry.bar_bottom
-    draw.rect(cell, tech, "poly", 0, -geometry.endcap, geometry.length, top)
+def active_finger(layout, tech, geometry, name, side):
+    # poly from the end cap on one side to the gate bar on the other
+    cell = layout.create_cell(name)
+    reach = geometry.width + geometry.bar_bottom
+    if side > 0:
+        draw.rect(cell, tech, "poly", 0, -geometry.endcap, geometry.length, reach)
+    else:
+        draw.rect(cell, tech, "poly", 0, -geometry.bar_bottom, geometry.length,
+                  geometry.width + geometry.endcap)
     return cell
 
 
-def dummy_finger(layout, tech, geometry, kind):
+def dummy_finger(layout, tech, geometry, name):
     # gate taken down to a poly contact below the diffusion, which li takes
     # out to the ring
-    cell = layout.create_cell(f"{kind}_dummy")
+    cell = layout.create_cell(name)
     pad_low, pad_high = geometry.pad
     draw.rect(cell, tech, "poly", 0, pad_high, geometry.length, geometry.width + geometry.endcap)
 
@@ -217,97 +318,166 @@ def dummy_finger(layout, tech, geometry, kind):
     return cell
 
 
-# ----------------------------------------------------------------------------
-# Finger row in its ring
-# ----------------------------------------------------------------------------
-def check_map(placement):
-    if placement.height != 1:
-        placement.fail(f"a MOS map is one row of fingers, not {placement.height}", 1)
-    unknown = set(placement.groups()) - {GROUP}
-    if unknown:
-        placement.fail(f"a switch takes group {GROUP} and dummies D, "
-                       f"not {', '.join(sorted(unknown))}", 0)
-
-
-def device_row(layout, tech, kind, placement, width):
-    # fingers, contacts, gate bar, buses and ring in a cell of their own, the
-    # diffusion's lower left corner at the origin; returns the cell, its ring
-    # and its pin boxes
-    check_map(placement)
-    _, ring_kind, rail = DEVICES[kind]
-    geometry = finger_geometry(tech, width)
-    row = layout.create_cell(f"{kind}_row")
-    count = placement.width
-    nets = strip_nets(placement)
-    row_width = geometry.row_width(count)
-
-    # diffusion
-    draw.rect(row, tech, "diff", 0, 0, row_width, width)
-
-    # fingers from the map
-    fingers = {GROUP: active_finger(layout, tech, geometry, kind),
-               maps.DUMMY: dummy_finger(layout, tech, geometry, kind)}
-
-    def finger_at(letter, row, column):
-        return fingers[letter]
-
-    grid = tiler.Grid(placement, geometry.pitch, 0, geometry.length, width)
-    fingers_cell = layout.create_cell(f"{kind}_fingers")
-    tiler.place(fingers_cell, grid, finger_at)
-    row.insert(db.CellInstArray(fingers_cell.cell_index(), db.Trans(geometry.end, 0)))
-
-    # contact columns, each with its via1 to the bus of its net
-    bars = dict(zip(("a", "b"), geometry.bars))
-    for index, net in enumerate(nets):
-        contact_column(row, tech, geometry, geometry.contact_x(index, count), bars[net])
-
-    # metal2 buses
-    pins = {}
-    for net, (low, high) in bars.items():
-        pins[net] = ("met2", draw.rect(row, tech, "met2", 0, low, row_width, high))
-
-    # gate bar over the active fingers, contacted along its length
-    actives = [column for letter, _, column in placement.units() if letter == GROUP]
-    bar_left = geometry.gate_left(actives[0])
-    bar_right = geometry.gate_left(actives[-1]) + geometry.length
-    contact_low, contact_high = geometry.gate_contact
+def gate_bar(cell, tech, geometry, columns, side):
+    # poly bar over the given fingers, contacted along its length up to a
+    # metal1 pin; returns the pin box
+    bar_left = geometry.gate_left(columns[0])
+    bar_right = geometry.gate_left(columns[-1]) + geometry.length
+    contact_low, contact_high = geometry.gate_contact(side)
     span = geometry.licon + 2 * geometry.poly_enclosure_end
     if bar_right - bar_left < span:
         middle = (bar_left + bar_right) // 2
         bar_left, bar_right = middle - span // 2, middle - span // 2 + span
-    draw.rect(row, tech, "poly", bar_left, contact_low - geometry.poly_enclosure,
+    draw.rect(cell, tech, "poly", bar_left, contact_low - geometry.poly_enclosure,
               bar_right, contact_high + geometry.poly_enclosure)
     run = db.Box(bar_left + geometry.poly_enclosure_end, contact_low,
                  bar_right - geometry.poly_enclosure_end, contact_high)
-    draw.via_array(row, tech, "licon", run, geometry.licon, geometry.licon_space)
-    draw.rect(row, tech, "npc", run.left - geometry.npc, run.bottom - geometry.npc,
+    draw.via_array(cell, tech, "licon", run, geometry.licon, geometry.licon_space)
+    draw.rect(cell, tech, "npc", run.left - geometry.npc, run.bottom - geometry.npc,
               run.right + geometry.npc, run.top + geometry.npc)
-    strip = draw.rect(row, tech, "li", run.left - geometry.li_end, run.bottom,
+    strip = draw.rect(cell, tech, "li", run.left - geometry.li_end, run.bottom,
                       run.right + geometry.li_end, run.top)
-    draw.via_array(row, tech, "mcon", strip, geometry.mcon, geometry.mcon_space)
-    pins["g"] = ("met1", draw.rect(row, tech, "met1", strip.left - geometry.m1_end,
-                                   strip.bottom - geometry.m1_enclosure,
-                                   strip.right + geometry.m1_end,
-                                   strip.top + geometry.m1_enclosure))
+    draw.via_array(cell, tech, "mcon", strip, geometry.mcon, geometry.mcon_space)
+    return draw.rect(cell, tech, "met1", strip.left - geometry.m1_end,
+                     strip.bottom - geometry.m1_enclosure, strip.right + geometry.m1_end,
+                     strip.top + geometry.m1_enclosure)
+
+
+def via1_pad(cell, tech, geometry, x, y):
+    # one via1 centred at (x, y) with metal1 and metal2 at the wide
+    # enclosure all round
+    half = geometry.via1 // 2
+    reach = half + geometry.via_edge_wide
+    draw.rect(cell, tech, "via1", x - half, y - half, x - half + geometry.via1,
+              y - half + geometry.via1)
+    for metal in ("met1", "met2"):
+        draw.rect(cell, tech, metal, x - reach, y - reach, x + reach, y + reach)
+
+
+# ----------------------------------------------------------------------------
+# Finger row in its ring
+# ----------------------------------------------------------------------------
+def check_map(placement, style="switch"):
+    groups = STYLES[style][0]
+    if placement.height != 1:
+        placement.fail(f"a MOS map is one row of fingers, not {placement.height}", 1)
+    found = set(placement.groups())
+    unknown = found - set(groups)
+    if unknown:
+        placement.fail(f"a {style} takes group{'s' if len(groups) > 1 else ''} "
+                       f"{', '.join(groups)} and dummies {maps.DUMMY}, "
+                       f"not {', '.join(sorted(unknown))}", 0)
+    missing = set(groups) - found
+    if missing:
+        placement.fail(f"a {style} needs group {', '.join(sorted(missing))}", 0)
+    if style == "switch":
+        return
+
+    letters = placement.rows[0]
+    first, last = active_span(placement)
+    if maps.DUMMY in letters[first:last + 1]:
+        placement.fail(f"a {style} takes dummies at its ends only", 0)
+    if style == "pair":
+        # the B gate bar runs under the diffusion, where the dummies have
+        # their poly contacts
+        columns = [index for index, letter in enumerate(letters) if letter == "B"]
+        near = [index for index, letter in enumerate(letters)
+                if letter == maps.DUMMY and columns[0] - 1 <= index <= columns[-1] + 1]
+        if near:
+            placement.fail("a pair takes no dummy beside or within the span of group B", 0)
+
+
+def device_row(layout, tech, row, placement):
+    # fingers, contacts, gate bars, buses and rings in a cell of their own,
+    # the diffusion's lower left corner at the origin; returns the cell, its
+    # outermost ring and its pin boxes
+    check_map(placement, row.style)
+    ring_kind = DEVICES[row.kind][1]
+    buses = row.buses
+    geometry = finger_geometry(tech, row.width, row.length, len(buses))
+    name = f"{row.kind}_{row.style}{row.suffix}"
+    cell = layout.create_cell(f"{name}_row")
+    count = placement.width
+    letters = placement.rows[0]
+    nets = row_nets(row, placement)
+    row_width = geometry.row_width(count)
+
+    # diffusion
+    draw.rect(cell, tech, "diff", 0, 0, row_width, row.width)
+
+    # fingers from the map; a pair's group B is gated from below
+    sides = {letter: (-1 if row.style == "pair" and letter == "B" else 1) for letter in row.groups}
+    fingers = {letter: active_finger(layout, tech, geometry, f"{name}_{letter.lower()}", side)
+               for letter, side in sides.items()}
+    fingers[maps.DUMMY] = dummy_finger(layout, tech, geometry, f"{name}_dummy")
+
+    def finger_at(letter, _row, _column):
+        return fingers[letter]
+
+    grid = tiler.Grid(placement, geometry.pitch, 0, geometry.length, row.width)
+    fingers_cell = layout.create_cell(f"{name}_fingers")
+    tiler.place(fingers_cell, grid, finger_at)
+    cell.insert(db.CellInstArray(fingers_cell.cell_index(), db.Trans(geometry.end, 0)))
+
+    # contact columns, each with its via1 to the bus of its net
+    bars = dict(zip(buses, geometry.bars(len(buses))))
+    for index, net in enumerate(nets):
+        contact_column(cell, tech, geometry, geometry.contact_x(index, count), bars[net])
+
+    # metal2 buses
+    pins = {}
+    for net, (low, high) in bars.items():
+        pins[net] = ("met2", draw.rect(cell, tech, "met2", 0, low, row_width, high))
+
+    # gate bars, one for each gate net and side
+    bar_groups = {}
+    for letter in row.groups:
+        bar_groups.setdefault((row.gate(letter), sides[letter]), []).append(letter)
+    for (gate, side), group in bar_groups.items():
+        columns = [index for index, letter in enumerate(letters) if letter in group]
+        pins[gate] = ("met1", gate_bar(cell, tech, geometry, columns, side))
+
+    # a mirror's reference drain up to the gate on a metal2 strap from the
+    # top bus
+    if row.style == "mirror":
+        gate_pin = pins["ref"][1]
+        x = gate_pin.center().x // draw.GRID * draw.GRID
+        y = gate_pin.center().y // draw.GRID * draw.GRID
+        half = geometry.bus // 2
+        draw.rect(cell, tech, "met2", x - half, bars["ref"][0], x - half + geometry.bus, y)
+        via1_pad(cell, tech, geometry, x, y)
 
     # ring around everything drawn so far
-    encircled = ring.around(row, tech, ring_kind, row.bbox())
+    encircled = ring.around(cell, tech, ring_kind, cell.bbox())
 
     # dummy gates out to the ring on li
     pad_low, pad_high = geometry.pad
     for letter, _, column in placement.units():
-        if letter == GROUP:
+        if letter != maps.DUMMY:
             continue
         centre = geometry.gate_left(column) + geometry.length // 2
         licon_left = centre - geometry.licon // 2
         if column < count / 2:
-            draw.rect(row, tech, "li", encircled.inner.left, pad_low,
+            draw.rect(cell, tech, "li", encircled.inner.left, pad_low,
                       licon_left + geometry.licon + geometry.li_end, pad_high)
         else:
-            draw.rect(row, tech, "li", licon_left - geometry.li_end, pad_low,
+            draw.rect(cell, tech, "li", licon_left - geometry.li_end, pad_low,
                       encircled.inner.right, pad_high)
-    pins[rail] = ("met1", encircled.sides["bottom"])
-    return row, encircled, pins
+    pins[row.rail] = ("met1", encircled.sides["bottom"])
+
+    # a source bus on the rail out to the ring on both sides
+    if row.rail in bars:
+        low, high = bars[row.rail]
+        draw.rect(cell, tech, "met2", encircled.outer.left, low, encircled.outer.right, high)
+        middle = (low + high) // 2 // draw.GRID * draw.GRID
+        for side in ("left", "right"):
+            box = encircled.sides[side]
+            via1_pad(cell, tech, geometry, box.center().x // draw.GRID * draw.GRID, middle)
+
+    if row.isolated:
+        encircled = ring.isolate(cell, tech, encircled)
+        pins[WELL] = ("met1", encircled.sides["bottom"])
+    return cell, encircled, pins
 
 
 # ----------------------------------------------------------------------------
@@ -316,16 +486,19 @@ def device_row(layout, tech, kind, placement, width):
 def _rows(name):
     if name not in CELLS:
         raise ValueError(f"no MOS cell named {name!r} (cells: {', '.join(CELLS)})")
-    for kind, path, width, suffix in CELLS[name]:
-        yield kind, maps.load(ROOT / path), width, suffix
+    for row in CELLS[name]:
+        yield row, maps.load(ROOT / row.map)
 
 
 def ports(name):
-    names = ["a", "b"]
-    rails = []
-    for kind, _, _, suffix in CELLS[name]:
-        names.append(f"g{suffix}")
-        rails.append(DEVICES[kind][2])
+    if name not in CELLS:
+        raise ValueError(f"no MOS cell named {name!r} (cells: {', '.join(CELLS)})")
+    names, rails = [], set()
+    for row in CELLS[name]:
+        names += [net for net in row.ports if net not in names]
+        rails.add(row.rail)
+        if row.isolated:
+            rails.add(WELL)
     return names + sorted(rails)
 
 
@@ -335,16 +508,16 @@ def layout_cell(name, tech):
 
     # rows stacked upwards, each ring clear of the one below
     rows, pins, y = [], {}, 0
-    for kind, placement, width, suffix in _rows(name):
-        row, encircled, row_pins = device_row(layout, tech, kind, placement, width)
+    for row, placement in _rows(name):
+        cell, encircled, row_pins = device_row(layout, tech, row, placement)
         if rows:
             below = rows[-1][1]
             space = max(tech.rule("difftap.11"), tech.rule("nwell.2a") if below.kind == "ntap" else 0)
             y = rows[-1][2] + below.bounds.top + space - encircled.bounds.bottom
-        rows.append((row, encircled, y))
-        top.insert(db.CellInstArray(row.cell_index(), db.Trans(0, y)))
+        rows.append((cell, encircled, y))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, y)))
         for net, (metal, box) in row_pins.items():
-            pins.setdefault(f"g{suffix}" if net == "g" else net, []).append((metal, box.moved(0, y)))
+            pins.setdefault(net, []).append((metal, box.moved(0, y)))
 
     if len(rows) > 1:
         left = min(encircled.bounds.left for _, encircled, _ in rows) - STRAP_GAP
@@ -374,24 +547,24 @@ def _strap(top, tech, buses, x, side):
     return draw.rect(top, tech, "met2", x, low, x + width, high)
 
 
-def row_cards(kind, placement, width, suffix):
+def row_cards(row, placement):
     # one card a finger; a dummy has gate and bulk on the rail
-    check_map(placement)
-    model, _, rail = DEVICES[kind]
-    nets = strip_nets(placement)
+    check_map(placement, row.style)
+    model = DEVICES[row.kind][0]
+    nets = row_nets(row, placement)
 
     def card(letter, index):
-        gate = f"g{suffix}" if letter == GROUP else rail
-        return (f"XM{suffix.upper()}{index} {nets[index - 1]} {gate} {nets[index]} {rail} "
-                f"{model} W={width / 1000:g} L={LENGTH / 1000:g}")
+        gate = row.rail if letter == maps.DUMMY else row.gate(letter)
+        return (f"XM{row.suffix.upper()}{index} {nets[index - 1]} {gate} {nets[index]} {row.rail} "
+                f"{model} W={row.width / 1000:g} L={row.length / 1000:g}")
 
     return netlist.map_devices(placement, card)
 
 
 def spice(name, source):
     cards = []
-    for kind, placement, width, suffix in _rows(name):
-        cards += row_cards(kind, placement, width, suffix)
+    for row, placement in _rows(name):
+        cards += row_cards(row, placement)
     return netlist.subckt(name, ports(name), cards, source)
 
 
@@ -399,7 +572,7 @@ def spice(name, source):
 # Command line
 # ----------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="MOS switch cell from its placement maps")
+    parser = argparse.ArgumentParser(description="MOS cell from its placement maps")
     parser.add_argument("cell", choices=sorted(CELLS))
     parser.add_argument("--gds", required=True)
     parser.add_argument("--spice", required=True)
@@ -408,7 +581,7 @@ def main(argv=None):
 
     tech = techfile.load(args.kit)
     layout, _ = layout_cell(args.cell, tech)
-    sources = ", ".join(path for _, path, _, _ in CELLS[args.cell])
+    sources = ", ".join(row.map for row in CELLS[args.cell])
     for path in (args.gds, args.spice):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
