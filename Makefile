@@ -9,7 +9,8 @@ SIGNOFF     ?= signoff
 MAPS        := $(sort $(wildcard maps/*.map))
 MIM         := $(notdir $(basename $(wildcard maps/mim_*.map)))
 MOS         := nsw nsw_iso psw tgate nmirror pmirror npair ptap_ring nwell_ring
-CELLS       := $(MIM) $(MOS)
+RES         := rstring
+CELLS       := $(MIM) $(MOS) $(RES)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
@@ -37,6 +38,12 @@ $(MOS:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mos $* --gds $@ --spice build/netlist/$*.spice
 
 $(MOS:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
+	test -f $@
+
+$(RES:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m pipsah.prims.res $* --gds $@ --spice build/netlist/$*.spice
+
+$(RES:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 	test -f $@
 
 # ---------------------------------------------------------------------------

@@ -34,7 +34,9 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
      - Every NMOS with a diffusion on a boosted net sits in an isolated p-well
        over deep n-well (``nsw_iso``). The top of Cb is charged through a
        PMOS with its n-well on the top of Cb.
-     - Not yet covered (``build:review:finding-2``).
+     - ``nsw_iso`` passes DRC, LVS and extraction, and the ring check finds
+       both of its rings. The stress bench on the block is not built yet
+       (``build:review:finding-2``).
    * - 3
      - The terminal-pair monitor counts wiring capacitors of an extracted
        netlist as devices, or finds no transistor at all.
@@ -169,9 +171,63 @@ configuration that must make it fail. They are listed in the table below.
        a closed p-tap ring, every PMOS gate inside a closed n-tap ring in
        its own n-well, and every MiM array inside a closed ring of dummy
        units (a unit whose capm is shorted to its own metal3 plate). A
-       missing corner unit opens a dummy ring. An NMOS over deep n-well
-       fails until the isolated p-well rings of ``nsw_iso`` are checked.
+       missing corner unit opens a dummy ring. An NMOS over deep n-well lies
+       wholly in one deep n-well, inside a closed p-tap ring within that deep
+       n-well and inside a closed n-tap ring whose n-well overlaps it. Every
+       res_high_po body lies inside a closed n-tap ring in the n-well that
+       holds it.
      - ``ring_deleted_ptap`` (the p-tap of ``nsw``),
-       ``ring_deleted_nwell`` (the n-tap of ``psw``) and
-       ``ring_deleted_dummy`` (the dummy capm of ``mim_8x8``), each deleted
-       from a copy of the built GDS.
+       ``ring_deleted_nwell`` (the n-tap of ``psw``),
+       ``ring_deleted_iso_ptap`` and ``ring_deleted_iso_ntap`` (the two
+       rings of ``nsw_iso``) and ``ring_deleted_dummy`` (the dummy capm of
+       ``mim_8x8``), each deleted from a copy of the built GDS.
+
+The ring check reads geometry only. It does not see which net a ring is on
+or whether its taps are contacted, whether the n-well ring of an isolated
+p-well seals the deep n-well's edge all round (an overlap anywhere is taken
+as the tie), or a source or drain diffusion that crosses a deep n-well's edge
+while its gate does not. A res_high_po drawn without the POLYRES marker is
+not found as a resistor body.
+
+4 Primitives for the review's fixes
+-----------------------------------
+
+The primitive library is complete with this landing. Each cell is drawn from
+its map, passes DRC, LVS and extraction in ``signoff run
+signoff/pipsah.toml``, and lies inside the rings that the ring check asks
+for. The cells that the review's fixes rely on are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Cell
+     - Contents
+     - Used for
+   * - ``nsw_iso``
+     - nfet_01v8, 4 x 2.5 um, L 0.15 um (``DAAAAD``), in an isolated p-well
+       on its own port ``bulk``, with the deep n-well on ``well``
+     - the input switch and every boost-loop NMOS with a diffusion on a
+       boosted net (finding 2), and the protection NMOS with its p-well on
+       ``dp`` or ``dn``
+   * - ``rstring``
+     - res_high_po, 0.69 x 10 um units, six in series (``DAAAAAAD``) with a
+       dummy unit at each end, over the n-well of its n-tap ring on ``well``
+     - the ``vddi`` and ``clk`` dividers (second review, cases 1 and 4)
+   * - ``nmirror``, ``pmirror``
+     - nfet_01v8 one to one (``DABBAD``) and pfet_01v8 one to two
+       (``DABBBBAD``), 2 x 1 um fingers, reference A diode-connected,
+       sources on the rail
+     - bias currents
+   * - ``npair``
+     - nfet_01v8, 2 x 0.5 um fingers, A and B four each (``DABBAABBAD``) on
+       a shared source ``s``
+     - a matched input pair
+
+The string measures 31.9 kOhm end to end in an ngspice operating point at tt
+(the netlist as written, the run of ``test_string_resistance_against_hand_figure``),
+against 27.6 kOhm from the kit's sheet resistance alone. The difference is the model's head term and its body figure for the 0.69 um
+width. Magic extracts the isolated p-well's junction to the deep n-well only
+as a fixed capacitance (6.1 fF on ``nsw_iso``, from the sign-off run of this
+landing), so a forward-biased well diode is not in the extracted netlist. The
+vgs and stress benches must read the p-well's bias from node voltages.

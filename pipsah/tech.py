@@ -133,6 +133,16 @@ RULES = {
     "capm.5":    {"klayout": "capm.5"},
     "capm.8":    {"magic": "capm.8"},
     "capm.11":   _both("capm.11"),
+
+    # precision resistor
+    # Magic names a combined rule by its first part, so these carry a name
+    # of their own: head width (licon.1b + 2 li.5), head past the body
+    # (licon.1c + li.5) and body to N+ diffusion (rpm.3 + rpm.6 + nsd.5a)
+    "rpm.1a":     {"klayout": "rpm.1a"},
+    "res.head":   {"magic": "licon.1b"},
+    "res.extend": {"magic": "licon.1c"},
+    "res.ndiff":  {"magic": "rpm.3"},
+    "res.diff":   {"magic": "poly.9"},
 }
 
 

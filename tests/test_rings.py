@@ -159,11 +159,12 @@ def test_built_mim_arrays(capsys):
     ("nmirror", ["p-tap", "encloses 6 NMOS gates"]),
     ("pmirror", ["n-well", "encloses 8 PMOS gates"]),
     ("npair", ["p-tap", "encloses 10 NMOS gates"]),
+    ("rstring", ["n-well", "encloses 8 resistor bodies"]),
     ("ptap_ring", ["p-tap", "encloses 3 NMOS gates"]),
     ("nwell_ring", ["n-well", "encloses 3 PMOS gates"]),
 ])
-def test_built_mos_cells(name, says, capsys):
-    # every finger of the map, dummies included, inside the cell's ring
+def test_built_cells(name, says, capsys):
+    # every finger or unit of the map, dummies included, inside the ring
     path = ROOT / "build" / "gds" / f"{name}.gds"
     if not path.is_file():
         pytest.fail(f"{path.name} not built, run make first")

@@ -4,7 +4,7 @@ PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `kla
 
 ## 1 Status
 
-This landing holds the compiler core, the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the transmission gate `tgate`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. The ring check proves from the GDS alone that every gate and every MiM array sits inside its ring. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
+This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. The ring check requires, from the GDS alone, that every gate, every resistor body and every MiM array sits inside its ring, and that an isolated p-well has both of its rings. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
 
 ## 2 Set-up
 
@@ -22,7 +22,7 @@ The tools below must be on the machine.
 | Python 3.11 or newer | the compiler and its tests |
 | `signoff` | sign-off: DRC, LVS, extraction, specification rows, faults |
 | Magic, netgen, KLayout | called by `signoff` |
-| ngspice | capacitance test, second-review study |
+| ngspice | capacitance and resistance tests, second-review study |
 | sky130A under `$PDK_ROOT` | layers, rules and device models |
 
 `signoff` is required. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
@@ -39,8 +39,9 @@ The repository is laid out as in the table below.
 | `pipsah/tiler.py` | unit cells placed over a map, group straps |
 | `pipsah/netlist.py` | SPICE subcircuits from the same map |
 | `pipsah/prims/mim.py` | MiM unit cell and arrays |
-| `pipsah/prims/mos.py` | MOS finger rows from maps, the switch and transmission gate cells |
-| `pipsah/prims/ring.py` | p-tap and n-well guard rings |
+| `pipsah/prims/mos.py` | MOS finger rows from maps: switches, transmission gate, mirrors and pair |
+| `pipsah/prims/res.py` | res_high_po unit strings from maps |
+| `pipsah/prims/ring.py` | p-tap and n-well guard rings, and the deep n-well of an isolated p-well |
 | `pipsah/checks/centroid.py` | common-centroid check (`make centroid`) |
 | `pipsah/checks/rings.py` | guard ring and dummy ring check on every built GDS (`make rings`) |
 | `maps/` | placement maps |
