@@ -60,3 +60,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | compiler core and MiM arrays | 0.4 | 2 |
 | MOS switches, transmission gate, guard rings and the ring check | 0.6 | 8 |
 | MOS switches, transmission gate, guard rings and the ring check | 0.7 | 2 |
+| isolated switch, mirrors, interdigitated pair and resistor string | 1.2 | 8 |
+| isolated switch, mirrors, interdigitated pair and resistor string | 1.2 | 2 |
