@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# mos.py : multi-finger MOS switches in guard rings
+# mos.py : multi-finger MOS rows in guard rings
 # ----------------------------------------------------------------------------
 import argparse
 from dataclasses import dataclass
