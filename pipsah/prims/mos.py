@@ -70,6 +70,12 @@ class Row:
                 "mirror": {"A": "ref", "B": "ref"},
                 "pair":   {"A": "ga", "B": "gb"}}[self.style][letter]
 
+    @property
+    def drains(self):
+        # drain net of each group beside a shared source
+        return {"mirror": {"A": "ref", "B": "out"},
+                "pair":   {"A": "da", "B": "db"}}[self.style]
+
 
 # ----------------------------------------------------------------------------
 # Cells
@@ -261,9 +267,7 @@ def active_span(placement):
 def row_nets(row, placement):
     if row.style == "switch":
         return strip_nets(placement)
-    source = row.buses[0]
-    drains = {"mirror": {"A": "ref", "B": "out"}, "pair": {"A": "da", "B": "db"}}[row.style]
-    return source_drain_nets(placement, source, drains)
+    return source_drain_nets(placement, row.buses[0], row.drains)
 
 
 def contact_column(cell, tech, geometry, x, bar):
