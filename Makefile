@@ -14,8 +14,9 @@ CELLS       := $(MIM) $(MOS) $(RES)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
+EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice)
 
-.PHONY: all venv centroid rings test signoff check lock clean
+.PHONY: all venv centroid rings matching test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -57,19 +58,27 @@ centroid: $(VENV)/installed
 rings: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.rings $(GDS)
 
+# reads the MiM netlists of the last sign-off run
+matching: $(VENV)/installed
+	$(PYTHON) -m pipsah.checks.matching $(EXTRACTED)
+
+# the signoff_netlist tests need a finished sign-off run
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	$(SIGNOFF) run signoff/pipsah.toml
 
-# the tests run while the sign-off run is under way
+# the tests run while the sign-off run is under way; the matching check
+# and the tests of its netlists wait for it
 check: all centroid rings
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run signoff/pipsah.toml > build/signoff.out 2>&1 & pid=$$!; \
-	$(PYTHON) -m pytest -q tests || status=1; \
+	$(PYTHON) -m pytest -q -m "not signoff_netlist" tests || status=1; \
 	wait $$pid || status=1; \
 	cat build/signoff.out; \
+	$(MAKE) --no-print-directory matching || status=1; \
+	$(PYTHON) -m pytest -q -m signoff_netlist tests || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -150,8 +150,9 @@ the part and its test exist.
 ------------------------------
 
 DRC, LVS and extraction all pass on a cell whose guard ring or dummy ring has
-been deleted, and on an array whose groups have left the common centroid. Two
-checks of the project's own cover these, and each has a fault in the sign-off
+been deleted, on an array whose groups have left the common centroid, and on
+an array whose two groups are wired differently. Three checks of the
+project's own cover these, and each has a fault in the sign-off
 configuration that must make it fail. They are listed in the table below.
 
 .. list-table::
@@ -181,6 +182,16 @@ configuration that must make it fail. They are listed in the table below.
        ``ring_deleted_iso_ptap`` and ``ring_deleted_iso_ntap`` (the two
        rings of ``nsw_iso``) and ``ring_deleted_dummy`` (the dummy capm of
        ``mim_8x8``), each deleted from a copy of the built GDS.
+   * - matching (``make matching``, run by ``make check`` after the
+       sign-off run)
+     - In the netlist that the sign-off run extracts from every MiM array,
+       the top plates of groups A and B see the same capacitance to
+       ``vss`` and the substrate, within 2% of the smaller figure, and so
+       do the bottom plates and the two cross terms (A top to B bottom, B
+       top to A bottom).
+     - ``straps_alternate``: every gap holds one strap and the groups take
+       turns down the array, so group A has one strap more and both edge
+       gaps. The copy is built and extracted again by the sign-off run.
 
 The ring check reads geometry only. It does not see which net a ring is on
 or whether its taps are contacted, whether the n-well ring of an isolated
@@ -188,6 +199,11 @@ p-well seals the deep n-well's edge all round (an overlap anywhere is taken
 as the tie), or a source or drain diffusion that crosses a deep n-well's edge
 while its gate does not. A res_high_po drawn without the POLYRES marker is
 not found as a resistor body.
+
+The matching check reads capacitance only. Wire resistance of the straps is
+not extracted for the MiM arrays (``parasitics = "c"``), and the coupling
+between the two top plates (15.2 fF on ``mim_8x8``) is not compared, because
+it appears once and loads both halves alike.
 
 4 Primitives for the review's fixes
 -----------------------------------
@@ -231,3 +247,68 @@ width. Magic extracts the isolated p-well's junction to the deep n-well only
 as a fixed capacitance (6.1 fF on ``nsw_iso``, from the sign-off run of this
 landing), so a forward-biased well diode is not in the extracted netlist. The
 vgs and stress benches must read the p-well's bias from node voltages.
+
+5 MiM array wiring
+------------------
+
+The two groups of a MiM array become the two hold capacitors of the
+differential pair, so their wiring is matched as well as their centroids.
+Each gap between unit rows holds a metal4 strap for the top plates and a
+metal2 strap for the bottom plates of one group. The groups alternate from
+the top gap down to the middle, and the lower half repeats the upper half
+mirrored with the groups swapped. Both groups therefore have as many straps,
+and each has one edge gap beside the dummy ring. With an odd number of gaps
+(every array with an even number of active rows) the middle gap holds a
+narrower strap of each group, the upper one reached from the row above and
+the lower one from the row below. The group spines lie on either side of
+the array with a ``vss`` spine beyond each, and the dummy tracks run from one
+``vss`` spine to the other, so they cross both group spines alike.
+
+The plates of ``mim_8x8`` see the capacitances in the table below, summed
+from the coupling cards that Magic extracts in the sign-off run of this
+landing (``make check``). The earlier wiring, with the groups alternating in
+every gap and the ``vss`` spine on group A's side only, is given for
+comparison from the sign-off run of the previous landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Net
+     - A (fF)
+     - B (fF)
+     - A, earlier (fF)
+     - B, earlier (fF)
+   * - top plate to ``vss``
+     - 16.1
+     - 16.1
+     - 21.7
+     - 9.8
+   * - top plate to substrate
+     - 5.0
+     - 4.9
+     - 5.6
+     - 4.3
+   * - bottom plate to ``vss``
+     - 51.9
+     - 51.9
+     - 57.1
+     - 43.6
+   * - bottom plate to substrate
+     - 27.0
+     - 27.0
+     - 28.9
+     - 25.4
+   * - top plate to the other group's bottom plate
+     - 12.3
+     - 12.3
+     - 12.3
+     - 12.4
+
+The matching check gives spreads of 0.7%, 0.01% and 0.3% (top, bottom,
+cross) on ``mim_2x2`` and at most 0.3% on ``mim_4x4`` and ``mim_8x8``. The
+check's sum for the top plate of group A of ``mim_8x8`` (21.06 fF) equals the
+current that ngspice finds flowing to ``vss`` and the substrate under an AC
+drive of the extracted netlist (``test_a_top_against_ngspice``). The extra
+``vss`` spine widens every array by 1.5 um, and ``mim_8x8`` grows from
+3361 to 3441 um2.

@@ -96,7 +96,7 @@ def parse(text, path="<map>"):
 def load(path):
     path = Path(path)
     if not path.is_file():
-        raise MapError(f"{path}:0: map file not found")
+        raise MapError(f"{path}: map file not found")
     data = path.read_bytes()
     try:
         text = data.decode("utf-8")

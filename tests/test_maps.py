@@ -67,5 +67,4 @@ def test_missing_map(tmp_path):
     path = tmp_path / "absent.map"
     with pytest.raises(maps.MapError) as caught:
         maps.load(path)
-    assert where(caught.value) == (str(path), 0)
-    assert "not found" in str(caught.value)
+    assert str(caught.value) == f"{path}: map file not found"

@@ -43,7 +43,7 @@ def test_missing_map_refused(tmp_path):
     path = tmp_path / "absent.map"
     with pytest.raises(maps.MapError) as caught:
         res.read_map(path)
-    assert str(caught.value).startswith(f"{path}:0:")
+    assert str(caught.value) == f"{path}: map file not found"
 
 
 def test_shortest_string_accepted():

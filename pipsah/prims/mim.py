@@ -25,6 +25,7 @@ STUB_REACH = 300      # stub past its own plate into the gap strap
 MID_TRACK = 800       # dummy and vss track across the middle of a plate
 SPINE = 1000          # spine width
 SPINE_GAP = 1000      # spine to the array edge
+SPLIT_SPACE = 300     # between the two straps of a shared gap
 
 
 @dataclass
@@ -70,6 +71,15 @@ class Unit:
         # frame of the lower row
         return self.height + STRAP_CLEAR, self.pitch_y - STRAP_CLEAR
 
+    def gap_part(self, part):
+        # a shared gap holds two straps, the upper one reached from the row
+        # above and the lower one from the row below
+        low, high = self.gap_strap
+        if part == "whole":
+            return low, high
+        width = (high - low - SPLIT_SPACE) // 2
+        return (low, low + width) if part == "lower" else (high - width, high)
+
 
 def unit_geometry(tech):
     enclosure = tech.rule("capm.3")
@@ -97,9 +107,15 @@ def unit_geometry(tech):
 
     geometry = Unit(enclosure, cut_edge, cut, cut_space, tech.rule("via.1a_a"), tech.rule("via.2"),
                     width, height, width + space, height + space)
-    low, high = geometry.gap_strap
-    need(high - low >= max(tech.rule("m4.1"), tech.rule("m2.1")), "gap strap", "m2.1, m4.1")
-    need(STUB_REACH > STRAP_CLEAR and STUB_REACH < high - geometry.height, "STUB_REACH", "its gap strap")
+    low, high = geometry.gap_part("lower")
+    need(high - low >= max(tech.rule("m4.1"), tech.rule("m2.1"),
+                           geometry.via1 + 2 * CUT_ENCLOSURE), "shared gap strap", "m2.1, m4.1, via.1a")
+    need(SPLIT_SPACE >= max(tech.rule("m4.2"), tech.rule("m2.2")), "SPLIT_SPACE", "m2.2, m4.2")
+    # a stub ends inside the near strap of a shared gap, clear of the far one
+    reach = geometry.height + STUB_REACH
+    need(low < reach - CUT_ENCLOSURE and reach <= high, "STUB_REACH", "the lower strap of a shared gap")
+    need(geometry.gap_part("upper")[0] - reach >= max(tech.rule("m4.2"), tech.rule("m2.2")),
+         "STUB_REACH", "m2.2, m4.2 to the upper strap of a shared gap")
     return geometry
 
 
@@ -167,11 +183,36 @@ def check_map(placement):
         placement.fail("a MiM array must sit inside a ring of dummy units D", placement.ring_break())
 
 
-def gap_group(gap):
-    # gaps alternate between the groups, so no strap of one group runs
-    # beside or over the other's plates; gap k lies between map rows k - 1
-    # and k, and its strap is drawn in the frame of row k
-    return GROUPS[(gap - 1) % len(GROUPS)]
+def other(letter):
+    return GROUPS[1 - GROUPS.index(letter)]
+
+
+def gap_straps(height):
+    # straps of each gap as (group, part); gap k lies between map rows k - 1
+    # and k. The bottom half mirrors the top half with the groups swapped,
+    # so both groups get as many straps and one edge gap each. An odd middle
+    # gap holds one strap of each group, so that the alternation that gives
+    # every row both groups can turn there.
+    count = height - 1
+    top = [GROUPS[(gap - 1) % len(GROUPS)] for gap in range(1, count // 2 + 1)]
+    gaps = [[(letter, "whole")] for letter in top]
+    if count % 2:
+        gaps.append([(other(top[-1]), "upper"), (top[-1], "lower")])
+    gaps += [[(other(letter), "whole")] for letter in reversed(top)]
+    return {gap: straps for gap, straps in enumerate(gaps, start=1)}
+
+
+def facing(gaps, letter, row):
+    # the side of a unit in map row `row` with its group's strap beside it:
+    # the gap above (its lower or whole strap) or the gap below (its upper
+    # or whole strap)
+    above = [group for group, part in gaps.get(row, []) if part in ("whole", "lower")]
+    below = [group for group, part in gaps.get(row + 1, []) if part in ("whole", "upper")]
+    if letter in above:
+        return "up"
+    if letter in below:
+        return "down"
+    raise ValueError(f"no strap of group {letter} beside map row {row}")
 
 
 def array(name, placement, tech):
@@ -184,44 +225,52 @@ def array(name, placement, tech):
 
     # units, each active one facing its group's gap
     cells = {}
+    gaps = gap_straps(placement.height)
 
     def cell_at(letter, row, column):
-        side = None if letter == "D" else ("up" if gap_group(row) == letter else "down")
+        side = None if letter == "D" else facing(gaps, letter, row)
         if (letter, side) not in cells:
             cells[letter, side] = unit_cell(layout, tech, geometry, letter, side)
         return cells[letter, side]
 
     tiler.place(top, grid, cell_at)
 
+    # the straps and spines of group B are those of group A turned half a
+    # turn about the array centre, so both groups see the same wiring; a
+    # vss spine lies beyond each group spine
     right = grid.right
     spine_a = (-SPINE_GAP - SPINE, -SPINE_GAP)
     spine_b = (right + SPINE_GAP, right + SPINE_GAP + SPINE)
-    spine_vss = (spine_a[0] - SPINE_GAP // 2 - SPINE, spine_a[0] - SPINE_GAP // 2)
-    low, high = geometry.gap_strap
+    vss_left = (spine_a[0] - SPINE_GAP // 2 - SPINE, spine_a[0] - SPINE_GAP // 2)
+    vss_right = (spine_b[1] + SPINE_GAP // 2, spine_b[1] + SPINE_GAP // 2 + SPINE)
 
     # gap straps: metal4 to a metal4 spine for the top plates, metal2 to a
     # metal1 spine through via1 for the bottom plates
     pins = {}
     for letter, columns, extent in (("A", spine_a, (spine_a[0], right)),
                                     ("B", spine_b, (0, spine_b[1]))):
-        gaps = [gap for gap in range(1, placement.height)
-                if gap_group(gap) == letter
-                and letter in placement.rows[gap - 1] + placement.rows[gap]]
-        straps = tiler.straps(top, tech, grid, gaps, "met4", low, high, *extent)
-        pins[f"{letter.lower()}_top"] = ("met4", tiler.spine(top, tech, "met4", *columns, straps))
-
-        straps = tiler.straps(top, tech, grid, gaps, "met2", low, high, *extent)
-        pins[f"{letter.lower()}_bot"] = ("met1", tiler.spine(top, tech, "met1", *columns, straps))
-        for strap in straps:
+        top_straps, bottom_straps = [], []
+        for gap, straps in gaps.items():
+            for group, part in straps:
+                if group != letter or letter not in placement.rows[gap - 1] + placement.rows[gap]:
+                    continue
+                low, high = geometry.gap_part(part)
+                top_straps += tiler.straps(top, tech, grid, [gap], "met4", low, high, *extent)
+                bottom_straps += tiler.straps(top, tech, grid, [gap], "met2", low, high, *extent)
+        pins[f"{letter.lower()}_top"] = ("met4", tiler.spine(top, tech, "met4", *columns, top_straps))
+        pins[f"{letter.lower()}_bot"] = ("met1", tiler.spine(top, tech, "met1", *columns, bottom_straps))
+        for strap in bottom_straps:
             cuts = db.Box(columns[0] + CUT_ENCLOSURE, strap.bottom + CUT_ENCLOSURE,
                           columns[1] - CUT_ENCLOSURE, strap.top - CUT_ENCLOSURE)
             draw.via_array(top, tech, "via1", cuts, geometry.via1, geometry.via1_space)
 
-    # dummies: metal2 track across the middle of each row
+    # dummies: metal2 track across the middle of each row, from one vss
+    # spine to the other, so that it crosses both groups' spines alike
     mid_low, mid_high = geometry.mid
     straps = tiler.straps(top, tech, grid, tiler.rows_with(grid, "D"), "met2",
-                          mid_low, mid_high, spine_vss[0], right)
-    pins["vss"] = ("met2", tiler.spine(top, tech, "met2", *spine_vss, straps))
+                          mid_low, mid_high, vss_left[0], vss_right[1])
+    pins["vss"] = ("met2", tiler.spine(top, tech, "met2", *vss_left, straps))
+    tiler.spine(top, tech, "met2", *vss_right, straps)
 
     for net in ports(placement):
         metal, box = pins[net]

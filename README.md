@@ -4,14 +4,14 @@ PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `kla
 
 ## 1 Status
 
-This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. The ring check requires, from the GDS alone, that every gate, every resistor body and every MiM array sits inside its ring, and that an isolated p-well has both of its rings. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
+This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. The two groups of a MiM array are wired alike, and the matching check requires, in the netlist that the sign-off run extracts, that their plates see the same capacitance to `vss` and the substrate within 2%. The ring check requires, from the GDS alone, that every gate, every resistor body and every MiM array sits inside its ring, and that an isolated p-well has both of its rings. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
 
 ## 2 Set-up
 
 Two commands build and check the project on a fresh machine:
 
     make          # Python environment, maps, GDS and netlists of every cell
-    make check    # centroid and ring checks, tests and the sign-off run, then the pending list
+    make check    # centroid and ring checks, tests and the sign-off run, matching check, then the pending list
 
 `make` creates `build/venv` with the pinned packages of `pyproject.toml` (klayout, pytest) and writes `build/gds/` and `build/netlist/`. `.ci/run` is the CI entry. It checks the tools, installs the packages and calls `make check`.
 
@@ -22,7 +22,7 @@ The tools below must be on the machine.
 | Python 3.11 or newer | the compiler and its tests |
 | `signoff` | sign-off: DRC, LVS, extraction, specification rows, faults |
 | Magic, netgen, KLayout | called by `signoff` |
-| ngspice | capacitance and resistance tests, second-review study |
+| ngspice | capacitance, resistance and matching tests, second-review study |
 | sky130A under `$PDK_ROOT` | layers, rules and device models |
 
 `signoff` is required. Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list and is not signed off.
@@ -44,6 +44,7 @@ The repository is laid out as in the table below.
 | `pipsah/prims/ring.py` | p-tap and n-well guard rings, and the deep n-well of an isolated p-well |
 | `pipsah/checks/centroid.py` | common-centroid check (`make centroid`) |
 | `pipsah/checks/rings.py` | guard ring and dummy ring check on every built GDS (`make rings`) |
+| `pipsah/checks/matching.py` | MiM group parasitics in the sign-off run's extracted netlists (`make matching`) |
 | `maps/` | placement maps |
 | `signoff/` | sign-off configuration, the locked limits copy (`make lock` refreshes it), `pending` |
 | `doc/design_review.rst` | design review findings and cases, and what covers each |
