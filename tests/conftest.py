@@ -12,6 +12,13 @@ CASES = ROOT / "tests" / "cases"
 MAPS = ROOT / "maps"
 REAL_MAPS = ("mim_2x2", "mim_4x4", "mim_8x8")
 
+# .spiceinit of every ngspice run folder
+SPICEINIT = """\
+set ngbehavior=hsa
+set num_threads=1
+set rndseed=1
+"""
+
 # the checkout under test comes first
 sys.path.insert(0, str(ROOT))
 

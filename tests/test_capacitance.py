@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from conftest import MAPS
+from conftest import MAPS, SPICEINIT
 from pipsah import maps
 from pipsah.prims import mim
 
@@ -16,12 +16,6 @@ FREQUENCY = 1e6        # Hz
 DRIVE = 1.0            # V, AC magnitude
 DENSITY = 2e-15        # F/um2
 TOLERANCE = 0.15
-
-SPICEINIT = """\
-set ngbehavior=hsa
-set num_threads=1
-set rndseed=1
-"""
 
 DECK = """\
 * group A of mim_8x8, AC drive on a_top

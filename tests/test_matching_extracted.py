@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, SPICEINIT
 from pipsah.checks import matching
 
 # the sign-off run must have finished: make check runs this after it
@@ -17,12 +17,6 @@ pytestmark = pytest.mark.signoff_netlist
 NETLIST = ROOT / "build" / "signoff" / "pipsah" / "netlists" / "mim_8x8.spice"
 FREQUENCY = 1e6        # Hz
 TOLERANCE = 0.01
-
-SPICEINIT = """\
-set ngbehavior=hsa
-set num_threads=1
-set rndseed=1
-"""
 
 # AC drive on a_top, every other port held at 0 V by its own source; what
 # the four port sources do not carry flows to vss and to the substrate
