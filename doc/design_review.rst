@@ -241,9 +241,10 @@ for. The cells that the review's fixes rely on are listed in the table below.
      - a matched input pair
 
 The string measures 31.9 kOhm end to end in an ngspice operating point at tt
-(the netlist as written, the run of ``test_string_resistance_against_hand_figure``),
-against 27.6 kOhm from the kit's sheet resistance alone. The difference is the model's head term and its body figure for the 0.69 um
-width. Magic extracts the isolated p-well's junction to the deep n-well only
+(the netlist as written, the run of
+``test_string_resistance_against_hand_figure``), against 27.6 kOhm from the
+kit's sheet resistance alone. The difference is the model's head term and its
+body figure for the 0.69 um width. Magic extracts the isolated p-well's junction to the deep n-well only
 as a fixed capacitance (6.1 fF on ``nsw_iso``, from the sign-off run of this
 landing), so a forward-biased well diode is not in the extracted netlist. The
 vgs and stress benches must read the p-well's bias from node voltages.
