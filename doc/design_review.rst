@@ -200,7 +200,9 @@ as the tie), or a source or drain diffusion that crosses a deep n-well's edge
 while its gate does not. A res_high_po drawn without the POLYRES marker is
 not found as a resistor body.
 
-The matching check reads capacitance only. Wire resistance of the straps is
+The matching check counts the substrate with ``vss`` where the extraction ties
+it to node 0 through at most 1 Ohm, and fails on a capacitance to any other
+net that is not a port. It reads capacitance only. Wire resistance of the straps is
 not extracted for the MiM arrays (``parasitics = "c"``), and the coupling
 between the two top plates (15.2 fF on ``mim_8x8``) is not compared, because
 it appears once and loads both halves alike.

@@ -51,9 +51,8 @@ def test_substrate_counted_with_vss():
                      "a_top-b_bot": 3, "b_top-a_bot": 3}
 
 
-def test_substrate_tie_at_and_past_the_short():
+def test_substrate_tie_at_the_short():
     assert figures_fF("tie_at_limit")["a_top"] == 12
-    assert figures_fF("tie_past_limit")["a_top"] == 10
 
 
 def test_values_with_suffixes():
@@ -73,6 +72,7 @@ def test_values_with_suffixes():
     ("missing_net", "net b_top not in the netlist"),
     ("no_subckt", "no .subckt card"),
     ("no_cross", "no capacitance found for a_top-b_bot"),
+    ("tie_past_limit", "net untied_substrate is neither a port nor tied to vss or 0"),
 ])
 def test_input_refused(name, says):
     with pytest.raises(matching.NetlistError) as caught:

@@ -33,12 +33,12 @@ def value(text, where):
 
 
 def read(path):
-    # capacitances between net pairs (farad), the nets of the subcircuit
-    # and the pairs of nets shorted by a resistor
+    # capacitances between net pairs (farad), the subcircuit's ports, its
+    # nets and the pairs of nets shorted by a resistor
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: extracted netlist not found (run the sign-off first)")
-    caps, nets, shorts, subckt = {}, set(), [], None
+    caps, nets, shorts, ports = {}, set(), [], None
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         where = f"{path}:{number}"
         words = raw.split()
@@ -46,8 +46,8 @@ def read(path):
             continue
         card = words[0].lower()
         if card == ".subckt" and len(words) >= 2:
-            subckt = words[1]
-            nets.update(words[2:])
+            ports = words[2:]
+            nets.update(ports)
         elif card == ".ends":
             continue
         elif card[0] == "x":
@@ -66,9 +66,9 @@ def read(path):
                 shorts.append((first, second))
         else:
             raise NetlistError(f"{where}: card not understood: {raw.strip()}")
-    if subckt is None:
+    if ports is None:
         raise NetlistError(f"{path}: no .subckt card")
-    return caps, nets, shorts
+    return caps, ports, nets, shorts
 
 
 def grounded(nets, shorts):
@@ -91,12 +91,18 @@ def grounded(nets, shorts):
 def figures(path):
     # each group's top and bottom plate to vss (substrate included), and the
     # two cross terms, in farad
-    caps, nets, shorts = read(path)
+    caps, ports, nets, shorts = read(path)
     wanted = [f"{group}_{plate}" for group in GROUPS for plate in ("top", "bot")] + ["vss"]
     missing = [net for net in wanted if net not in nets]
     if missing:
         raise NetlistError(f"{path}: net {', '.join(missing)} not in the netlist")
     ground = grounded(nets, shorts)
+
+    # a capacitance to a net that is neither a port nor ground could be
+    # left out of every sum, so such a net stops the check
+    loose = sorted({net for pair in caps for net in pair} - set(ports) - ground)
+    if loose:
+        raise NetlistError(f"{path}: net {', '.join(loose)} is neither a port nor tied to vss or 0")
 
     def between(first, seconds):
         return sum(caps.get(frozenset((first, second)), 0.0) for second in seconds)
