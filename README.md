@@ -63,3 +63,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | MOS switches, transmission gate, guard rings and the ring check | 0.7 | 2 |
 | isolated switch, mirrors, interdigitated pair and resistor string | 1.2 | 8 |
 | isolated switch, mirrors, interdigitated pair and resistor string | 1.2 | 2 |
+| matched MiM wiring and the matching check | 0.8 | 8 |
+| matched MiM wiring and the matching check | 0.8 | 2 |
