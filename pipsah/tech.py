@@ -73,6 +73,7 @@ RULES = {
     "psd.5a":     {"magic": "psd.5a"},
     "nsd.5a":     {"magic": "nsd.5a"},
     "npc.1":      {"klayout": "npc.1"},
+    "npc.2":      {"klayout": "npc.2"},
     "poly.1a":    _both("poly.1a"),
     "poly.2":     _both("poly.2"),
     "poly.4":     {"magic": "poly.4"},

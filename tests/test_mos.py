@@ -66,7 +66,8 @@ def test_isolated_switch_bulk_and_well():
 
 
 def test_pair_halves_match():
-    # DABBAABBAD: four fingers a side on a shared source, same width each
+    # DAABBBBAAD: four fingers a side on a shared source, same width each,
+    # and the end dummies on the source
     ports, cards = devices("npair")
     assert ports == ["da", "db", "ga", "gb", "s", "vss"]
     for gate, drain in (("ga", "da"), ("gb", "db")):
@@ -75,6 +76,9 @@ def test_pair_halves_match():
         assert sum(width(card) for card in half) == pytest.approx(8.0)
         assert all({card[1], card[3]} == {drain, "s"} for card in half)
         assert all(card[6:] == ["W=2", "L=0.5"] for card in half)
+    dummies = [card for card in cards if card[2] == "vss"]
+    assert len(dummies) == 2
+    assert all(card[1] == card[3] == "s" for card in dummies)
 
 
 # ----------------------------------------------------------------------------
@@ -139,6 +143,8 @@ def test_strip_nets(row, nets):
     ("DABBAD", "rrsosrr"),
     ("DAABBD", "ssrsoss"),
     ("DABBBBAD", "rrsososrr"),
+    ("DAABBBBAAD", "ssrsososrss"),
+    ("DABBAABBAD", "rrsosrsosrr"),
 ])
 def test_source_drain_nets(row, nets):
     found = mos.source_drain_nets(maps.parse(row), "s", {"A": "r", "B": "o"})
@@ -155,7 +161,7 @@ def test_source_drain_nets(row, nets):
     ("DAXBBAD\n", "pair", "inline:1: a pair takes groups A, B and dummies D, not X"),
     ("DAAD\n", "mirror", "inline:1: a mirror needs group B"),
     ("DABDBAD\n", "mirror", "inline:1: a mirror takes dummies at its ends only"),
-    ("DBAABD\n", "pair", "inline:1: a pair takes no dummy beside or within the span of group B"),
+    ("DAABDBBAAD\n", "pair", "inline:1: a pair takes dummies at its ends only"),
 ])
 def test_map_refused(text, style, says):
     with pytest.raises(maps.MapError) as caught:
@@ -191,6 +197,32 @@ def test_three_buses_need_width(pdk_root):
     with pytest.raises(tech.TechError) as caught:
         mos.finger_geometry(kit, 1235, 1000, 3)
     assert "m2.2" in str(caught.value)
+
+
+@pytest.mark.parametrize("length, fits", [(390, True), (380, False)])
+def test_pair_bar_clear_of_dummy_contact(length, fits, pdk_root):
+    # the B bar's NPC ends L/2 + 75 nm from a dummy's, against 270 nm
+    kit = tech.load("sky130A")
+    geometry = mos.finger_geometry(kit, 2000, length, 3)
+    if fits:
+        mos.pair_bar_clearance(kit, geometry)
+        return
+    with pytest.raises(tech.TechError) as caught:
+        mos.pair_bar_clearance(kit, geometry)
+    assert "npc.2" in str(caught.value)
+
+
+def test_pair_bars_mirrored(pdk_root):
+    # both gate bars span every active finger, A's above the diffusion and
+    # B's below it at the same distance
+    kit = tech.load("sky130A")
+    layout = draw.new_layout()
+    row = mos.CELLS["npair"][0]
+    _, _, pins = mos.device_row(layout, kit, row, maps.load(mos.ROOT / row.map))
+    above, below = pins["ga"][1], pins["gb"][1]
+    assert (above.left, above.right) == (below.left, below.right)
+    assert above.bottom - row.width == -below.top
+    assert above.height() == below.height()
 
 
 def test_only_a_ptap_ring_is_isolated(pdk_root):

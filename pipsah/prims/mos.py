@@ -23,7 +23,7 @@ STYLES = {
     # style: (groups, ports, metal2 buses from the bottom up)
     "switch": ("A",  ("a", "b", "g"),               ("a", "b")),
     "mirror": ("AB", ("ref", "out"),                ("rail", "out", "ref")),
-    "pair":   ("AB", ("da", "db", "ga", "gb", "s"), ("s", "da", "db")),
+    "pair":   ("AB", ("da", "db", "ga", "gb", "s"), ("db", "s", "da")),
 }
 WELL = "well"         # deep n-well net of an isolated row
 ISOLATED_BULK = "bulk"
@@ -69,6 +69,11 @@ class Row:
         return {"switch": {"A": self.net("g")},
                 "mirror": {"A": "ref", "B": "ref"},
                 "pair":   {"A": "ga", "B": "gb"}}[self.style][letter]
+
+    @property
+    def source(self):
+        # shared source net of a mirror or pair
+        return {"mirror": self.rail, "pair": "s"}[self.style]
 
     @property
     def drains(self):
@@ -240,10 +245,11 @@ def strip_nets(placement, first="a", second="b"):
 def source_drain_nets(placement, source, drains):
     # strips alternate between the shared source and a drain; each drain
     # strip belongs to the one group beside it, and the outer strips are
-    # drains where the map allows
+    # the source where the map allows, so that the end dummies share their
+    # diffusion with the source and not with one drain
     letters = placement.rows[0]
     first, last = active_span(placement)
-    for outer_drain in (True, False):
+    for outer_drain in (False, True):
         nets = {}
         for strip in range(first, last + 2):
             if ((strip - first) % 2 == 0) != outer_drain:
@@ -267,7 +273,7 @@ def active_span(placement):
 def row_nets(row, placement):
     if row.style == "switch":
         return strip_nets(placement)
-    return source_drain_nets(placement, row.buses[0], row.drains)
+    return source_drain_nets(placement, row.source, row.drains)
 
 
 def contact_column(cell, tech, geometry, x, bar):
@@ -347,6 +353,19 @@ def gate_bar(cell, tech, geometry, columns, side):
                      strip.top + geometry.m1_enclosure)
 
 
+def pair_bar_clearance(tech, geometry):
+    # the B bar under the diffusion ends one pitch from the poly contact of
+    # an end dummy, which lies at the same height
+    half = geometry.length // 2
+    pad = half + geometry.licon // 2
+    bar = geometry.pitch
+    need(bar - pad - geometry.poly_enclosure >= tech.rule("poly.2"), "pair gate bar", "poly.2")
+    need(bar - geometry.li_end + geometry.poly_enclosure_end - pad - geometry.li_end
+         >= tech.rule("li.3"), "pair gate bar", "li.3")
+    need(bar + geometry.poly_enclosure_end - geometry.npc - pad - geometry.npc
+         >= tech.rule("npc.2"), "pair gate bar", "npc.2")
+
+
 def via1_pad(cell, tech, geometry, x, y):
     # one via1 centred at (x, y) with metal1 and metal2 at the wide
     # enclosure all round
@@ -381,14 +400,6 @@ def check_map(placement, style="switch"):
     first, last = active_span(placement)
     if maps.DUMMY in letters[first:last + 1]:
         placement.fail(f"a {style} takes dummies at its ends only", 0)
-    if style == "pair":
-        # the B gate bar runs under the diffusion, where the dummies have
-        # their poly contacts
-        columns = [index for index, letter in enumerate(letters) if letter == "B"]
-        near = [index for index, letter in enumerate(letters)
-                if letter == maps.DUMMY and columns[0] - 1 <= index <= columns[-1] + 1]
-        if near:
-            placement.fail("a pair takes no dummy beside or within the span of group B", 0)
 
 
 def device_row(layout, tech, row, placement):
@@ -439,6 +450,11 @@ def device_row(layout, tech, row, placement):
         bar_groups.setdefault((row.gate(letter), sides[letter]), []).append(letter)
     for (gate, side), group in bar_groups.items():
         columns = [index for index, letter in enumerate(letters) if letter in group]
+        if row.style == "pair":
+            # both bars run the whole active span, so that B's gate wiring
+            # is A's mirrored about the diffusion's centre line
+            columns = list(active_span(placement))
+            pair_bar_clearance(tech, geometry)
         pins[gate] = ("met1", gate_bar(cell, tech, geometry, columns, side))
 
     # a mirror's reference drain up to the gate on a metal2 strap from the
