@@ -1,20 +1,30 @@
 # ----------------------------------------------------------------------------
-# matching.py : MiM group parasitics matched in extracted netlists
+# matching.py : MiM group and pair half parasitics matched in extractions
 # ----------------------------------------------------------------------------
 import re
 import sys
-from itertools import combinations
+from collections import namedtuple
 from pathlib import Path
 
 from pipsah import checks
 
-GROUPS = ("a", "b")
-GROUND = ("vss", "0")
-TOLERANCE = 0.02      # of the smaller figure of a pair
-SHORT = 1.0           # ohm; a resistor of at most this joins its two nets
+GROUPS         = ("a", "b")
+GROUND         = ("vss", "0")
+MIM_NETS       = ("a_top", "a_bot", "b_top", "b_bot")
+PAIR_NETS      = ("da", "db", "ga", "gb")
+TWINS          = {"da": "db", "db": "da", "ga": "gb", "gb": "ga"}
+ORDER          = ("da", "ga", "db", "gb", "s", "vss")
+TOLERANCE      = 0.02      # of the smaller figure of a pair
+AREA_TOLERANCE = 0.02      # of the smaller drain junction area
+CAP_TOLERANCE  = 0.05      # of the smaller twin capacitance
+CAP_FLOOR      = 0.05e-15  # farad; twin limit never below this
+SHORT          = 1.0       # ohm; a resistor of at most this joins its two nets
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
             "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+
+Netlist = namedtuple("Netlist", "caps ports nets shorts devices")
+Device  = namedtuple("Device", "where name nodes model params")
 
 
 class NetlistError(Exception):
@@ -34,11 +44,11 @@ def value(text, where):
 
 def read(path):
     # capacitances between net pairs (farad), the subcircuit's ports, its
-    # nets and the pairs of nets shorted by a resistor
+    # nets, the pairs of nets shorted by a resistor and the device cards
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: extracted netlist not found (run the sign-off first)")
-    caps, nets, shorts, ports = {}, set(), [], None
+    caps, nets, shorts, devices, ports = {}, set(), [], [], None
     for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         where = f"{path}:{number}"
         words = raw.split()
@@ -56,6 +66,8 @@ def read(path):
             if len(named) < 2 or words.index(named[-1]) != len(named):
                 raise NetlistError(f"{where}: card not understood: {raw.strip()}")
             nets.update(named[:-1])
+            params = dict(word.lower().split("=", 1) for word in words[len(named) + 1:])
+            devices.append(Device(where, words[0], named[:-1], named[-1], params))
         elif card[0] in "cr" and len(words) == 4:
             first, second, amount = words[1], words[2], value(words[3], where)
             nets.update((first, second))
@@ -68,7 +80,16 @@ def read(path):
             raise NetlistError(f"{where}: card not understood: {raw.strip()}")
     if ports is None:
         raise NetlistError(f"{path}: no .subckt card")
-    return caps, ports, nets, shorts
+    return Netlist(caps, ports, nets, shorts, devices)
+
+
+def kind(path, netlist):
+    # a_top and its kin name a MiM array, da and its kin a pair
+    mim = bool(set(MIM_NETS) & set(netlist.ports))
+    pair = bool(set(PAIR_NETS) & set(netlist.ports))
+    if mim == pair:
+        raise NetlistError(f"{path}: ports {' '.join(netlist.ports)} are not those of a MiM array or of a pair")
+    return "mim" if mim else "pair"
 
 
 def grounded(nets, shorts):
@@ -85,27 +106,33 @@ def grounded(nets, shorts):
     return found
 
 
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
-def figures(path):
-    # each group's top and bottom plate to vss (substrate included), and the
-    # two cross terms, in farad
-    caps, ports, nets, shorts = read(path)
-    wanted = [f"{group}_{plate}" for group in GROUPS for plate in ("top", "bot")] + ["vss"]
-    missing = [net for net in wanted if net not in nets]
+def ground_of(path, netlist, wanted):
+    # the wanted nets present, the ground nets, and no loose net
+    missing = [net for net in wanted if net not in netlist.nets]
     if missing:
         raise NetlistError(f"{path}: net {', '.join(missing)} not in the netlist")
-    ground = grounded(nets, shorts)
+    ground = grounded(netlist.nets, netlist.shorts)
 
     # a capacitance to a net that is neither a port nor ground could be
     # left out of every sum, so such a net stops the check
-    loose = sorted({net for pair in caps for net in pair} - set(ports) - ground)
+    loose = sorted({net for pair in netlist.caps for net in pair} - set(netlist.ports) - ground)
     if loose:
         raise NetlistError(f"{path}: net {', '.join(loose)} is neither a port nor tied to vss or 0")
+    return ground
+
+
+# ----------------------------------------------------------------------------
+# MiM array figures
+# ----------------------------------------------------------------------------
+def figures(path, netlist=None):
+    # each group's top and bottom plate to vss (substrate included), and the
+    # two cross terms, in farad
+    netlist = netlist or read(path)
+    wanted = [f"{group}_{plate}" for group in GROUPS for plate in ("top", "bot")] + ["vss"]
+    ground = ground_of(path, netlist, wanted)
 
     def between(first, seconds):
-        return sum(caps.get(frozenset((first, second)), 0.0) for second in seconds)
+        return sum(netlist.caps.get(frozenset((first, second)), 0.0) for second in seconds)
 
     found = {}
     for group in GROUPS:
@@ -124,8 +151,8 @@ def matched(first, second, tolerance=TOLERANCE):
     return abs(first - second) <= tolerance * min(first, second)
 
 
-def check(path):
-    found = figures(path)
+def check_mim(path, netlist):
+    found = figures(path, netlist)
     report, passed = [], True
     for label, first, second in (("top plate to vss", "a_top", "b_top"),
                                  ("bottom plate to vss", "a_bot", "b_bot"),
@@ -138,6 +165,116 @@ def check(path):
                       f"{second} {y * 1e15:.2f} fF, {spread:.2f}% apart "
                       f"(limit {TOLERANCE * 100:g}% of the smaller)")
     return passed, report
+
+
+# ----------------------------------------------------------------------------
+# Pair figures
+# ----------------------------------------------------------------------------
+def twin(pair):
+    return frozenset(TWINS.get(net, net) for net in pair)
+
+
+def ranked(net):
+    return (ORDER.index(net) if net in ORDER else len(ORDER), net)
+
+
+def ordered(pair):
+    # half A's net first, da before ga
+    first = "da" if "da" in pair else "ga"
+    return first, min(pair - {first}, key=ranked)
+
+
+def on_half_a(pair):
+    # of two twins, the one that holds da, else the one that holds ga
+    other = twin(pair)
+    return ("da" in pair, "ga" in pair) > ("da" in other, "ga" in other)
+
+
+def pair_figures(path, netlist=None):
+    # drain junction area of da and db (um2, as written) and every
+    # capacitance between two nets with ground merged into vss (farad)
+    netlist = netlist or read(path)
+    ground = ground_of(path, netlist, PAIR_NETS + ("s", "vss"))
+
+    # The areas are summed as the cards carry them, because that is the area
+    # a simulation of the extraction sees. Magic writes the whole area of a
+    # node on one terminal of a device whose two diffusions share that node,
+    # so a dummy with both sides on a drain counts that drain twice.
+    areas = {"da": 0.0, "db": 0.0}
+    for device in netlist.devices:
+        if len(device.nodes) != 4:
+            raise NetlistError(f"{device.where}: {device.name} is not a d g s b device card")
+        drain, _, source, _ = device.nodes
+        for net, key in ((drain, "ad"), (source, "as")):
+            if net not in areas:
+                continue
+            if key not in device.params:
+                raise NetlistError(f"{device.where}: {device.name} carries no {key} on {net}")
+            areas[net] += value(device.params[key], device.where)
+    for net, area in areas.items():
+        if area <= 0:
+            raise NetlistError(f"{path}: no drain junction area found on {net}")
+
+    # capacitances, ground merged
+    caps = {}
+    for pair, farad in netlist.caps.items():
+        merged = frozenset("vss" if net in ground else net for net in pair)
+        if len(merged) == 2:
+            caps[merged] = caps.get(merged, 0.0) + farad
+    for net in ("da", "db"):
+        if caps.get(frozenset((net, "vss")), 0.0) <= 0:
+            raise NetlistError(f"{path}: no capacitance found for {net} to vss")
+    return areas, caps
+
+
+def twin_matched(first, second):
+    # 5% of the smaller, never less than 0.05 fF
+    return abs(first - second) <= max(CAP_TOLERANCE * min(first, second), CAP_FLOOR)
+
+
+def check_pair(path, netlist):
+    areas, caps = pair_figures(path, netlist)
+    report = []
+
+    # junction area
+    x, y = areas["da"], areas["db"]
+    passed = matched(x, y, AREA_TOLERANCE)
+    report.append(f"{'pass' if passed else 'FAIL'} {path}: drain junction area, da {x:.4f} um2, "
+                  f"db {y:.4f} um2, {abs(x - y) / min(x, y) * 100:.2f}% apart "
+                  f"(limit {AREA_TOLERANCE * 100:g}% of the smaller)")
+
+    # every capacitance of a half against its twin, an absent one as zero
+    halves = set(TWINS)
+    sides, own = set(), set()
+    for pair in set(caps) | {twin(pair) for pair in caps}:
+        if not pair & halves:
+            continue
+        if twin(pair) == pair:
+            own.add(ordered(pair))
+        elif on_half_a(pair):
+            sides.add(ordered(pair))
+    for first, second in sorted(sides, key=lambda names: [ranked(net) for net in names]):
+        mate = (TWINS[first], TWINS.get(second, second))
+        x, y = (caps.get(frozenset(names), 0.0) for names in ((first, second), mate))
+        ok = twin_matched(x, y)
+        passed &= ok
+        limit = max(CAP_TOLERANCE * min(x, y), CAP_FLOOR)
+        report.append(f"{'pass' if ok else 'FAIL'} {path}: C({first},{second}) {x * 1e15:.3f} fF, "
+                      f"C({mate[0]},{mate[1]}) {y * 1e15:.3f} fF, {abs(x - y) * 1e15:.3f} fF apart "
+                      f"(limit {limit * 1e15:.3f} fF, {CAP_TOLERANCE * 100:g}% of the smaller "
+                      f"or {CAP_FLOOR * 1e15:g} fF)")
+    for first, second in sorted(own, key=lambda names: [ranked(net) for net in names]):
+        farad = caps[frozenset((first, second))]
+        report.append(f"note {path}: C({first},{second}) {farad * 1e15:.3f} fF, its own twin, not compared")
+    return passed, report
+
+
+# ----------------------------------------------------------------------------
+# Runner
+# ----------------------------------------------------------------------------
+def check(path):
+    netlist = read(path)
+    return {"mim": check_mim, "pair": check_pair}[kind(path, netlist)](path, netlist)
 
 
 def main(argv=None):
