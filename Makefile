@@ -10,11 +10,13 @@ MAPS        := $(sort $(wildcard maps/*.map))
 MIM         := $(notdir $(basename $(wildcard maps/mim_*.map)))
 MOS         := nsw nsw_iso psw tgate nmirror pmirror npair ptap_ring nwell_ring
 RES         := rstring
+PAIRS       := npair
 CELLS       := $(MIM) $(MOS) $(RES)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
-EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice)
+EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
+               $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
 
 .PHONY: all venv centroid rings matching test signoff check lock clean
 
@@ -58,7 +60,7 @@ centroid: $(VENV)/installed
 rings: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.rings $(GDS)
 
-# reads the MiM netlists of the last sign-off run
+# reads the MiM and pair netlists of the last sign-off run
 matching: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.matching $(EXTRACTED)
 
