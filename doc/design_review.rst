@@ -188,10 +188,16 @@ configuration that must make it fail. They are listed in the table below.
        the top plates of groups A and B see the same capacitance to
        ``vss`` and the substrate, within 2% of the smaller figure, and so
        do the bottom plates and the two cross terms (A top to B bottom, B
-       top to A bottom).
+       top to A bottom). In the extracted ``npair``, the drain junction
+       areas of ``da`` and ``db`` agree within 2%, and every capacitance of
+       one half to a net agrees with its twin in the other half (``da`` and
+       ``db``, ``ga`` and ``gb`` exchanged) within 5% of the smaller or
+       0.05 fF, whichever is larger.
      - ``straps_alternate``: every gap holds one strap and the groups take
        turns down the array, so group A has one strap more and both edge
-       gaps. The copy is built and extracted again by the sign-off run.
+       gaps. ``pair_drains_outer``: the pair's earlier map ``DABBAABBAD``,
+       whose outer strips are drains of group A. Each copy is built and
+       extracted again by the sign-off run.
 
 The ring check reads geometry only. It does not see which net a ring is on
 or whether its taps are contacted, whether the n-well ring of an isolated
@@ -202,7 +208,13 @@ not found as a resistor body.
 
 The matching check counts the substrate with ``vss`` where the extraction ties
 it to node 0 through at most 1 Ohm, and fails on a capacitance to any other
-net that is not a port. It reads capacitance only. Wire resistance of the straps is
+net that is not a port. On the pair it sums the drain junction area as the
+extracted cards carry it, which is the area a simulation of the extraction
+sees, and it stops on a card without AD or AS on a drain. A capacitance that
+is its own twin (``da`` to ``db``, ``ga`` to ``gb``) is printed and not
+compared, and a capacitance present in one half only is compared with zero,
+except that a drain with no capacitance to ``vss`` at all stops the check. On
+the MiM arrays it reads capacitance only. Wire resistance of the straps is
 not extracted for the MiM arrays (``parasitics = "c"``), and the coupling
 between the two top plates (15.2 fF on ``mim_8x8``) is not compared, because
 it appears once and loads both halves alike.
@@ -238,9 +250,45 @@ for. The cells that the review's fixes rely on are listed in the table below.
        sources on the rail
      - bias currents
    * - ``npair``
-     - nfet_01v8, 2 x 0.5 um fingers, A and B four each (``DABBAABBAD``) on
-       a shared source ``s``
+     - nfet_01v8, 2 x 0.5 um fingers, A and B four each (``DAABBBBAAD``) on
+       a shared source ``s``, which holds the outer strips and both end
+       dummies
      - a matched input pair
+
+An end dummy shares its diffusion with the strip beside it, and its other
+side is tied to the same net, so the net of the outer strips carries the
+diffusion of both dummies. In the switches that net is ``a``, in the mirrors
+the reference ``ref``, and in the pair the source ``s``. The mirrors'
+reference and output therefore differ in junction capacitance, which does
+not matter, because the reference is the diode-connected input and only the
+current ratio is matched. A switch is placed in the block with ``a`` on its
+driven side, as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Switch
+     - Cell
+     - Placement of ``a``
+   * - input switch
+     - ``nsw_iso``
+     - on the input (``vinp``, ``vinn``), so that the dummies' diffusion
+       loads the source and not the bottom plate of Cs
+   * - top-plate switch
+     - ``tgate``
+     - on ``vcm``, so that the top plate, whose capacitance sets G and the
+       hold noise, carries no dummy diffusion
+   * - readout switch
+     - ``tgate``
+     - neither side, because both sides are bottom plates: each row is
+       drawn with an odd number of active fingers (``DAAAD``), which puts
+       one end dummy on each net and gives both nets an end strip and two
+       inner strips
+   * - boost-loop NMOS and PMOS
+     - ``nsw_iso``, ``psw``
+     - on the node held by a rail or by the lower impedance (the rail side
+       of a reset or discharge device)
 
 The string measures 31.9 kOhm end to end in an ngspice operating point at tt
 (the netlist as written, the run of
