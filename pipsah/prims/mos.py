@@ -551,24 +551,42 @@ def _strap(top, tech, buses, x, side):
     return draw.rect(top, tech, "met2", x, low, x + width, high)
 
 
-def row_cards(row, placement):
+def strip_junction(geometry, index, count):
+    # area (um2) and perimeter (um) of a strip that one finger beside it
+    # carries. Magic gives an end strip whole to its finger, splits an inner
+    # one between its two fingers and counts all four sides, gate edges
+    # included (the models take PS and PD that way, permod = 1)
+    left, right = geometry.strip(index, count)
+    shares = 1 if index in (0, count) else 2
+    width = right - left
+    return (width * geometry.width / shares / 1e6,
+            2 * (width + geometry.width) / shares / 1000)
+
+
+def row_cards(row, placement, tech):
     # one card a finger; a dummy has gate and bulk on the rail
     check_map(placement, row.style)
     model = DEVICES[row.kind][0]
     nets = row_nets(row, placement)
+    geometry = finger_geometry(tech, row.width, row.length, len(row.buses))
+    count = placement.width
 
     def card(letter, index):
         gate = row.rail if letter == maps.DUMMY else row.gate(letter)
+        drain_area, drain_perimeter = strip_junction(geometry, index - 1, count)
+        source_area, source_perimeter = strip_junction(geometry, index, count)
         return (f"XM{row.suffix.upper()}{index} {nets[index - 1]} {gate} {nets[index]} {row.rail} "
-                f"{model} W={row.width / 1000:g} L={row.length / 1000:g}")
+                f"{model} W={row.width / 1000:g} L={row.length / 1000:g} "
+                f"AD={drain_area:g} AS={source_area:g} PD={drain_perimeter:g} "
+                f"PS={source_perimeter:g}")
 
     return netlist.map_devices(placement, card)
 
 
-def spice(name, source):
+def spice(name, source, tech):
     cards = []
     for row, placement in _rows(name):
-        cards += row_cards(row, placement)
+        cards += row_cards(row, placement, tech)
     return netlist.subckt(name, ports(name), cards, source)
 
 
@@ -589,7 +607,7 @@ def main(argv=None):
     for path in (args.gds, args.spice):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
-    Path(args.spice).write_text(spice(args.cell, sources))
+    Path(args.spice).write_text(spice(args.cell, sources, tech))
 
 
 if __name__ == "__main__":
