@@ -363,3 +363,135 @@ current that ngspice finds flowing to ``vss`` and the substrate under an AC
 drive of the extracted netlist (``test_a_top_against_ngspice``). The extra
 ``vss`` spine widens every array by 1.5 um, and ``mim_8x8`` grows from
 3361 to 3441 um2.
+
+6 Pair wiring
+-------------
+
+The interdigitated pair is the input of a differential stage, so its two
+halves must see the same drain junction and the same wiring, which a common
+centroid alone does not give. The map ``DAABBBBAAD`` has an even number of
+fingers between pairs of like fingers, so the generator can make the outer
+strips the shared source ``s``, and the end dummies share their diffusion
+with ``s``. The generator tries the source outermost first and falls back to
+drains only where the map allows nothing else. Each drain then has two inner
+strips. Group A is gated from a poly bar above the diffusion and group B from
+one below it. Both bars run over every active finger and lie at the same
+distance from the diffusion, and the metal2 buses are ``db``, ``s`` and ``da``
+from the bottom up, so B's wiring is A's mirrored about the diffusion's
+centre line. The bar below ends one pitch from the poly contact of each end
+dummy, and the generator checks that gap against poly.2, li.3 and npc.2.
+
+The halves of ``npair`` see the figures in the table below, from the netlist
+that Magic extracts in the sign-off run of this landing (``make check``). The
+earlier map ``DABBAABBAD``, with the outer strips on ``da``, is given for
+comparison from the sign-off run of the previous landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - A
+     - B
+     - A, earlier
+     - B, earlier
+   * - drain junction area (AD and AS on the drain, um2)
+     - 1.12
+     - 1.12
+     - 4.79
+     - 1.12
+   * - drain to ``vss`` (fF)
+     - 0.34
+     - 0.34
+     - 1.02
+     - 0.34
+   * - drain to ``s`` (fF)
+     - 1.70
+     - 1.70
+     - 1.72
+     - 1.07
+   * - drain to own gate (fF)
+     - 0.52
+     - 0.52
+     - 0.39
+     - 0.40
+   * - gate to ``vss`` (fF)
+     - 1.73
+     - 1.69
+     - 1.84
+     - 1.32
+   * - gate to ``s`` (fF)
+     - 0.47
+     - 0.47
+     - 0.48
+     - 0.50
+   * - own drain to the other gate (fF)
+     - 0.11
+     - 0.11
+     - 0.09
+     - 0.23
+
+The earlier drain area of ``da`` is the sum over the extracted cards. The
+diffusion drawn on ``da`` was 2.82 um2, and the rest is the dummy count of
+section 7. The largest difference left is the gate to ``vss``, 0.040 fF or
+2.4% of the smaller figure. The drain-to-drain (0.18 fF) and gate-to-gate
+(0.68 fF) capacitances are their own twins and are not compared. The
+extracted ``npair`` has no substrate node apart from ``vss``. The check's
+figure for ``da`` to ``vss`` equals the current that ngspice finds flowing to
+``vss`` under an AC drive of a copy of the extracted netlist without its MOS
+cards, and so does the figure for ``db``
+(``test_pair_drain_against_ngspice``).
+
+7 Junction areas
+----------------
+
+The netlister writes AD, AS, PD and PS on every MOS card from the strips that
+the generator draws. An end strip goes whole to its finger, and a strip
+between two fingers is split in half between them, so each strip is counted
+once. The perimeter counts all four sides of a strip, gate edges included,
+as the kit's models take it (permod = 1). Without these the kit's cards
+default to zero and a schematic run carries no junction capacitance (design
+review finding 23).
+
+The sums over each net and device type of ``nsw``, ``tgate`` and ``npair``
+equal the node areas and perimeters that Magic extracts in the sign-off run
+of this landing, and the test holds them within 10%. The sign-off command's
+LVS compares anonymous device classes, so it does not read these properties
+and cannot catch a wrong value. The comparison with the extraction is their
+only check.
+
+Magic writes the whole area and perimeter of a node on one terminal of a
+device whose two diffusions sit on that node, on top of the shares it writes
+on every other terminal. Every end dummy is such a device, so in the
+extracted netlist the net that holds the dummies carries its diffusion
+nearly twice, which the table below gives from the sign-off run of this
+landing. A simulation of an extracted cell therefore overstates the junction
+capacitance of that net, ``a`` of a switch, ``ref`` of a mirror and ``s`` of
+the pair. The junction test takes the node total where Magic writes it, and
+the pair's matching check counts the cards as they are, because that is what
+a simulation of the extraction sees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Cell and net
+     - Type
+     - Drawn (um2, um)
+     - Sum of the cards (um2, um)
+   * - ``nsw`` ``a``
+     - nfet
+     - 3.525, 27.82
+     - 5.99, 47.29
+   * - ``tgate`` ``a``
+     - nfet
+     - 2.115, 17.82
+     - 3.59, 30.29
+   * - ``tgate`` ``a``
+     - pfet
+     - 4.23, 32.82
+     - 7.19, 55.79
+   * - ``npair`` ``s``
+     - nfet
+     - 3.94, 31.94
+     - 7.03, 57.03
