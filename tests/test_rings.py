@@ -7,9 +7,12 @@ import sys
 
 import pytest
 
-from conftest import CASES, REAL_MAPS, ROOT
-from pipsah import draw, tech as techfile
+import klayout.db as db
+
+from conftest import CASES, MAPS, REAL_MAPS, ROOT
+from pipsah import draw, maps, tech as techfile
 from pipsah.checks import rings
+from pipsah.prims import mim, mos
 
 RINGS = CASES / "rings"
 FAULT = ROOT / "tests" / "faults" / "delete_ring.py"
@@ -202,3 +205,139 @@ def test_fault_finds_nothing(tech, tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "no dummy ring" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Damaged cells
+# ----------------------------------------------------------------------------
+def build(name, tmp_path, tech):
+    # the cell as its generator draws it, GDS and netlist side by side
+    if name in mos.CELLS:
+        layout, _ = mos.layout_cell(name, tech)
+        text = mos.spice(name, "the ring tests")
+    else:
+        placement = maps.load(MAPS / f"{name}.map")
+        layout, _ = mim.array(name, placement, tech)
+        text = mim.spice(name, placement, "the ring tests")
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    (tmp_path / f"{name}.spice").write_text(text)
+    return path
+
+
+def replace(top, index, region):
+    top.shapes(index).clear()
+    top.shapes(index).insert(region)
+
+
+def box_of(polygon, what):
+    box = polygon.bbox()
+    if db.Polygon(box) != polygon:
+        raise ValueError(f"{what} is not a rectangle")
+    return box
+
+
+def damage_edge(layout, top, tech, layer, side, distance):
+    # one edge of every shape on the layer moved in
+    top.flatten(True)
+    index = draw.layer_index(layout, tech, layer)
+    boxes = [box_of(polygon, layer) for polygon in rings.region(layout, top, tech, layer).merged().each()]
+    if not boxes:
+        raise ValueError(f"no {layer} to damage")
+    moved = db.Region()
+    for box in boxes:
+        left, bottom, right, upper = box.left, box.bottom, box.right, box.top
+        if side == "left":
+            left += distance
+        elif side == "right":
+            right -= distance
+        elif side == "bottom":
+            bottom += distance
+        elif side == "top":
+            upper -= distance
+        else:
+            raise ValueError(f"no side {side!r}")
+        moved.insert(db.Box(left, bottom, right, upper))
+    replace(top, index, moved)
+
+
+def damage_ring(layout, top, tech, layer, distance):
+    # every ring on the layer, outer and inner edge alike, moved in on every
+    # side; shapes without a hole stay
+    top.flatten(True)
+    index = draw.layer_index(layout, tech, layer)
+    kept, moved = db.Region(), db.Region()
+    for polygon in rings.region(layout, top, tech, layer).merged().each():
+        if polygon.holes() != 1:
+            kept.insert(polygon)
+            continue
+        hull = box_of(db.Polygon(list(polygon.each_point_hull())), f"{layer} ring")
+        hole = box_of(db.Polygon(list(polygon.each_point_hole(0))), f"{layer} ring hole")
+        moved += db.Region(hull.enlarged(-distance, -distance)) - db.Region(hole.enlarged(-distance, -distance))
+    if moved.is_empty():
+        raise ValueError(f"no {layer} ring to damage")
+    replace(top, index, kept + moved)
+
+
+def damage_units(top, name, distance):
+    # instances of the named cell on the outer columns and rows moved in
+    instances = [instance for instance in top.each_inst() if instance.cell.name == name]
+    if not instances:
+        raise ValueError(f"no instance of {name} to damage")
+    boxes = [instance.bbox() for instance in instances]
+    left = min(box.left for box in boxes)
+    right = max(box.right for box in boxes)
+    bottom = min(box.bottom for box in boxes)
+    upper = max(box.top for box in boxes)
+    for instance, box in zip(instances, boxes):
+        dx = distance * ((box.left == left) - (box.right == right))
+        dy = distance * ((box.bottom == bottom) - (box.top == upper))
+        instance.transform(db.Trans(dx, dy))
+
+
+def damaged(name, tmp_path, tech):
+    # the cell named in the case, built in tmp_path with the case's damage
+    lines = [line.split("#")[0].split() for line in (RINGS / f"{name}.damage").read_text().splitlines()]
+    steps = [fields for fields in lines if fields]
+    if not steps or steps[0][0] != "cell" or len(steps[0]) != 2:
+        raise ValueError(f"{name}.damage does not begin with its cell")
+    path = build(steps[0][1], tmp_path, tech)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def nm(text):
+        return round(float(text) / draw.DBU_UM)
+
+    for step in steps[1:]:
+        match step:
+            case ["delete", layer]:
+                top.flatten(True)
+                top.shapes(draw.layer_index(layout, tech, layer)).clear()
+            case ["edge", layer, side, distance]:
+                damage_edge(layout, top, tech, layer, side, nm(distance))
+            case ["ring", layer, "inward", distance]:
+                damage_ring(layout, top, tech, layer, nm(distance))
+            case ["units", cell, "inward", distance]:
+                damage_units(top, cell, nm(distance))
+            case _:
+                raise ValueError(f"{name}.damage: step not understood: {' '.join(step)}")
+    layout.write(str(path))
+    return path
+
+
+SURVIVOR = "the current check misses this damage"
+
+
+@pytest.mark.parametrize("name, status, says", [
+    pytest.param("nsw_iso_dnwell_in", 1, "FAIL", marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+    pytest.param("nsw_iso_no_dnwell", 1, "FAIL", marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+    pytest.param("nwell_ring_inward", 1, "FAIL", marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+    pytest.param("mim_8x8_dummies_in", 0, "64 active units inside a ring of 36 dummy units",
+                 marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+])
+def test_damaged_cell(name, status, says, tech, tmp_path, capsys):
+    path = damaged(name, tmp_path, tech)
+    found, out = run([path], capsys)
+    assert found == status, out
+    assert says in out, out
