@@ -53,10 +53,10 @@ $(RES:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 centroid: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.centroid $(MAPS)
 
-# reads the GDS as built and never rebuilds it, so that a damaged copy is
-# what gets checked
+# reads the GDS and netlists as built and never rebuilds them, so that a
+# damaged copy is what gets checked
 rings: $(VENV)/installed
-	$(PYTHON) -m pipsah.checks.rings $(GDS)
+	$(PYTHON) -m pipsah.checks.rings --netlists build/netlist $(GDS)
 
 # reads the MiM netlists of the last sign-off run
 matching: $(VENV)/installed

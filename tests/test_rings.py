@@ -5,9 +5,8 @@ import random
 import subprocess
 import sys
 
-import pytest
-
 import klayout.db as db
+import pytest
 
 from conftest import CASES, MAPS, REAL_MAPS, ROOT
 from pipsah import draw, maps, tech as techfile
@@ -15,6 +14,8 @@ from pipsah.checks import rings
 from pipsah.prims import mim, mos
 
 RINGS = CASES / "rings"
+NETLISTS = RINGS / "netlists"
+BUILT = ROOT / "build" / "netlist"
 FAULT = ROOT / "tests" / "faults" / "delete_ring.py"
 
 # isolated p-well wordings
@@ -42,8 +43,8 @@ def render(name, tmp_path, tech):
     return path
 
 
-def run(paths, capsys):
-    status = rings.main([str(path) for path in paths])
+def run(paths, capsys, netlists=RINGS):
+    status = rings.main(["--netlists", str(netlists)] + [str(path) for path in paths])
     return status, capsys.readouterr().out
 
 
@@ -108,6 +109,66 @@ def test_isolated_pwell(name, fails, tech, tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, netlist, status, says", [
+    ("iso_nmos", "iso_nmos_m2", 1, "the netlist puts the bulk of 2 NMOS fingers on bulk "
+                                   "rather than vss, but the layout has 1 NMOS gate over dnwell"),
+    ("nmos_ring", "nmos_ring_bulk", 1, "the netlist puts the bulk of 1 NMOS finger on bulk "
+                                       "rather than vss, but the layout has 0 NMOS gates over dnwell"),
+    ("nmos_ring", "nmos_ring_continued", 1, "the netlist puts the bulk of 1 NMOS finger on bulk"),
+])
+def test_bulk_off_substrate(name, netlist, status, says, tech, tmp_path, capsys):
+    path = render(name, tmp_path, tech)
+    (tmp_path / f"{name}.spice").write_text((NETLISTS / f"{netlist}.spice").read_text())
+    found, out = run([path], capsys, tmp_path)
+    assert found == status, out
+    assert says in out
+
+
+def test_bulk_on_own_net_isolated(tech, tmp_path, capsys):
+    status, out = run([render("iso_nmos", tmp_path, tech)], capsys)
+    assert status == 0, out
+    assert ("the netlist puts the bulk of 1 NMOS finger on bulk rather than vss, "
+            "and the layout has 1 NMOS gate over dnwell") in out
+
+
+@pytest.mark.parametrize("netlist, says", [
+    (None, "nmos_ring.spice: no such netlist"),
+    ("nmos_ring_unknown_card", "nmos_ring.spice:6: card not understood: R1 a b 10"),
+    ("nmos_ring_unknown_model", "nmos_ring.spice:5: device model nokit__nfet_01v8 not known"),
+    ("nmos_ring_short_card", "nmos_ring.spice:5: NMOS XM1 has 3 nodes, not 4"),
+    ("nmos_ring_other_cell", "nmos_ring.spice: no subcircuit nmos_ring"),
+    ("nmos_ring_bad_count", "nmos_ring.spice:5: m=two is not a whole count"),
+    ("nmos_ring_no_ends", "nmos_ring.spice: subcircuit nmos_ring has no .ends"),
+    ("nmos_ring_loose_continuation", "nmos_ring.spice:4: continuation line without a card"),
+])
+def test_bad_netlist(netlist, says, tech, tmp_path, capsys):
+    path = render("nmos_ring", tmp_path, tech)
+    if netlist:
+        (tmp_path / "nmos_ring.spice").write_text((NETLISTS / f"{netlist}.spice").read_text())
+    status, out = run([path], capsys, tmp_path)
+    assert status == 1
+    assert f"FAIL {tmp_path / says}" in out
+    assert "rings: 0 of 1 layouts pass" in out
+
+
+def test_garbled_netlist(tech, tmp_path, capsys):
+    path = render("nmos_ring", tmp_path, tech)
+    (tmp_path / "nmos_ring.spice").write_bytes(random.Random(1).randbytes(4096))
+    status, out = run([path], capsys, tmp_path)
+    assert status == 1
+    assert "nmos_ring.spice: not a text netlist" in out
+
+
+def test_no_netlist_folder(tech, tmp_path):
+    path = render("nmos_ring", tmp_path, tech)
+    with pytest.raises(SystemExit) as stop:
+        rings.main([str(path)])
+    assert stop.value.code == 2
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 def test_missing_file(tmp_path, capsys):
@@ -134,7 +195,8 @@ def test_top_cells(cells, says, tmp_path, capsys):
         layout.create_cell(name)
     path = tmp_path / "cells.gds"
     layout.write(str(path))
-    status, out = run([path], capsys)
+    (tmp_path / "cells.spice").write_text(f".subckt {cells[0]}\n.ends\n")
+    status, out = run([path], capsys, tmp_path)
     assert status == 1
     assert says in out
 
@@ -147,7 +209,7 @@ def test_built_mim_arrays(capsys):
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} not built, run make first")
-    status, out = run(paths, capsys)
+    status, out = run(paths, capsys, BUILT)
     assert status == 0, out
     for active, dummy in ((4, 12), (16, 20), (64, 36)):
         assert f"{active} active units inside a ring of {dummy} dummy units" in out
@@ -171,7 +233,7 @@ def test_built_cells(name, says, capsys):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     if not path.is_file():
         pytest.fail(f"{path.name} not built, run make first")
-    status, out = run([path], capsys)
+    status, out = run([path], capsys, BUILT)
     assert status == 0, out
     listed = [line for line in out.splitlines() if line.startswith("ring ")]
     assert len(listed) == len(says) // 2
@@ -295,13 +357,20 @@ def damage_units(top, name, distance):
         instance.transform(db.Trans(dx, dy))
 
 
-def damaged(name, tmp_path, tech):
-    # the cell named in the case, built in tmp_path with the case's damage
+def damage_steps(name):
+    # the cell of a damage case and the steps after it
     lines = [line.split("#")[0].split() for line in (RINGS / f"{name}.damage").read_text().splitlines()]
     steps = [fields for fields in lines if fields]
     if not steps or steps[0][0] != "cell" or len(steps[0]) != 2:
         raise ValueError(f"{name}.damage does not begin with its cell")
-    path = build(steps[0][1], tmp_path, tech)
+    return steps[0][1], steps[1:]
+
+
+def damaged(name, folder, tech):
+    # the cell named in the case, built in the folder with the case's damage
+    cell, steps = damage_steps(name)
+    folder.mkdir(exist_ok=True)
+    path = build(cell, folder, tech)
     layout = db.Layout()
     layout.read(str(path))
     top = layout.top_cell()
@@ -309,7 +378,7 @@ def damaged(name, tmp_path, tech):
     def nm(text):
         return round(float(text) / draw.DBU_UM)
 
-    for step in steps[1:]:
+    for step in steps:
         match step:
             case ["delete", layer]:
                 top.flatten(True)
@@ -330,14 +399,29 @@ SURVIVOR = "the current check misses this damage"
 
 
 @pytest.mark.parametrize("name, status, says", [
-    pytest.param("nsw_iso_dnwell_in", 1, "FAIL", marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
-    pytest.param("nsw_iso_no_dnwell", 1, "FAIL", marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
-    pytest.param("nwell_ring_inward", 1, "FAIL", marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
-    pytest.param("mim_8x8_dummies_in", 0, "64 active units inside a ring of 36 dummy units",
+    pytest.param("nsw_iso_dnwell_in", 1, [
+        "n-well does not overlap the edge of the deep n-well at (-0.87, -2.475) to (4.84, 5.13) um "
+        "all round, 5.545 um of the edge bare within (-0.87, -1.445) to (-0.87, 4.1) um"],
+                 marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+    ("nsw_iso_no_dnwell", 1, [
+        "the netlist puts the bulk of 6 NMOS fingers on bulk rather than vss, "
+        "but the layout has 0 NMOS gates over dnwell"]),
+    pytest.param("nwell_ring_inward", 1, [
+        "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the diffusion of what it "
+        "encloses within (0, 0) to (1.58, 1) um",
+        "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the poly of what it "
+        "encloses within (0.225, -0.485) to (1.355, 1.61) um"],
+                 marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+    pytest.param("mim_8x8_dummies_in", 0, ["64 active units inside a ring of 36 dummy units"],
                  marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
 ])
 def test_damaged_cell(name, status, says, tech, tmp_path, capsys):
-    path = damaged(name, tmp_path, tech)
-    found, out = run([path], capsys)
+    clean, _ = damage_steps(name)
+    assert run([build(clean, tmp_path, tech)], capsys, tmp_path)[0] == 0
+
+    path = damaged(name, tmp_path / "damaged", tech)
+    found, out = run([path], capsys, tmp_path / "damaged")
     assert found == status, out
-    assert says in out, out
+    for wording in says:
+        assert wording in out, out
+    assert len([line for line in out.splitlines() if line.startswith("FAIL")]) == len(says) * status

@@ -1,7 +1,10 @@
 # ----------------------------------------------------------------------------
 # rings.py : guard and dummy rings found in GDS geometry
 # ----------------------------------------------------------------------------
+import argparse
+import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -14,6 +17,18 @@ from pipsah import checks, draw, tech as techfile
 DUMMY_REACH = 1.0   # um
 
 TAP_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly", "rpm", "polyres")
+
+# an NMOS bulk on any other net needs an isolated p-well
+SUBSTRATE = "vss"
+
+MODELS = {
+    # kind: (model name, terminals)
+    "NMOS":      (re.compile(r"sky130_fd_pr__nfet_\w+"), 4),
+    "PMOS":      (re.compile(r"sky130_fd_pr__pfet_\w+"), 4),
+    "resistor":  (re.compile(r"sky130_fd_pr__res_high_po\w*"), 3),
+    "capacitor": (re.compile(r"sky130_fd_pr__cap_mim_m3_\d"), 2),
+}
+PARAMETER = re.compile(r"\w+=\S+")
 
 
 class RingError(Exception):
@@ -60,6 +75,81 @@ def counted(number, noun):
     if number == 1:
         return f"{number} {noun}"
     return f"{number} {noun[:-1]}ies" if noun.endswith("y") else f"{number} {noun}s"
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def cards(path):
+    # (line number, raw text, lower-case words) of each card, continuation
+    # lines joined
+    if not path.is_file():
+        raise RingError(f"{path}: no such netlist")
+    try:
+        text = path.read_bytes().decode("ascii")
+    except UnicodeDecodeError:
+        raise RingError(f"{path}: not a text netlist") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not found:
+                raise RingError(f"{path}:{number}: continuation line without a card")
+            found[-1][2].extend(line.lower().lstrip()[1:].split())
+            continue
+        found.append((number, line.strip(), words))
+    return found
+
+
+def device(words, where, raw):
+    # kind, nodes and finger count of an X card; names first, then
+    # parameters
+    named = [word for word in words[1:] if "=" not in word]
+    parameters = words[1 + len(named):]
+    if not named or not all(PARAMETER.fullmatch(word) for word in parameters):
+        raise RingError(f"{where}: card not understood: {raw}")
+    model, nodes = named[-1], named[:-1]
+    for kind, (pattern, terminals) in MODELS.items():
+        if pattern.fullmatch(model):
+            break
+    else:
+        raise RingError(f"{where}: device model {model} not known to the ring check")
+    if len(nodes) != terminals:
+        raise RingError(f"{where}: {kind} {raw.split()[0]} has {len(nodes)} nodes, not {terminals}")
+
+    fingers = 1
+    for word in parameters:
+        name, value = word.split("=", 1)
+        if name in ("m", "nf"):
+            if not value.isdigit() or int(value) < 1:
+                raise RingError(f"{where}: {name}={value} is not a whole count")
+            fingers *= int(value)
+    return kind, nodes, fingers
+
+
+def nmos_bulks(path, cell):
+    # bulk net of every NMOS finger of the cell's subcircuit, counted
+    bulks, inside, found = Counter(), None, False
+    for number, raw, words in cards(path):
+        where = f"{path}:{number}"
+        if words[0] == ".subckt" and len(words) >= 2 and inside is None:
+            inside = words[1]
+            found |= inside == cell.lower()
+        elif words[0] == ".ends" and inside is not None and words[1:] in ([], [inside]):
+            inside = None
+        elif words[0].startswith("x") and inside is not None:
+            kind, nodes, fingers = device(words, where, raw)
+            if kind == "NMOS" and inside == cell.lower():
+                bulks[nodes[3]] += fingers
+        else:
+            raise RingError(f"{where}: card not understood: {raw}")
+    if inside is not None:
+        raise RingError(f"{path}: subcircuit {inside} has no .ends")
+    if not found:
+        raise RingError(f"{path}: no subcircuit {cell}")
+    return bulks
 
 
 # ----------------------------------------------------------------------------
@@ -156,7 +246,21 @@ def isolated_rings(layout, path, item, deep_wells, wells, ptap_rings, ntap_rings
     return findings
 
 
-def check_taps(layout, top, tech, path):
+def isolation(path, bulks, over):
+    # the netlist's NMOS fingers off the substrate against the NMOS gates
+    # over dnwell, matched by count
+    off = {net: count for net, count in bulks.items() if net != SUBSTRATE}
+    if not off:
+        return []
+    needed = sum(off.values())
+    told = (f"the netlist puts the bulk of {counted(needed, 'NMOS finger')} on "
+            f"{', '.join(sorted(off))} rather than {SUBSTRATE}")
+    if over >= needed:
+        return [f"pass {path}: {told}, and the layout has {counted(over, 'NMOS gate')} over dnwell"]
+    return [f"FAIL {path}: {told}, but the layout has {counted(over, 'NMOS gate')} over dnwell"]
+
+
+def check_taps(layout, top, tech, path, bulks):
     shape = {name: region(layout, top, tech, name) for name in TAP_LAYERS}
 
     # gate classes, anything left over is unclassified and fails
@@ -179,9 +283,10 @@ def check_taps(layout, top, tech, path):
     found = (listing(layout, path, "p-tap", ptap_rings, items)
              + listing(layout, path, "n-well", ntap_rings, items))
 
-    findings = []
+    findings, isolated = [], []
     for item in items["NMOS gate"]:
         if not (item & shape["dnwell"]).is_empty():
+            isolated.append(item)
             findings += isolated_rings(layout, path, item, deep_wells, wells,
                                        ptap_rings, ntap_rings)
             continue
@@ -201,6 +306,9 @@ def check_taps(layout, top, tech, path):
     for item in items["unclassified gate"]:
         findings.append(f"FAIL {path}: unclassified gate at {spot(layout, item.bbox())}, "
                         f"neither NMOS (nsdm, no nwell) nor PMOS (psdm in nwell)")
+
+    # isolated p-wells, as many as the netlist asks for
+    findings += isolation(path, bulks, len(isolated))
     return found, findings, not (gate.is_empty() and bodies.is_empty())
 
 
@@ -283,9 +391,10 @@ def check_mim(layout, top, tech, path):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def check(path, tech):
+def check(path, netlists, tech):
     layout, top = load(path)
-    tap_rings, tap_findings, has_items = check_taps(layout, top, tech, path)
+    bulks = nmos_bulks(Path(netlists) / f"{Path(path).stem}.spice", top.name)
+    tap_rings, tap_findings, has_items = check_taps(layout, top, tech, path, bulks)
     mim_rings, mim_findings, has_units = check_mim(layout, top, tech, path)
     report = tap_rings + mim_rings + tap_findings + mim_findings
     if not (has_items or has_units):
@@ -294,8 +403,12 @@ def check(path, tech):
 
 
 def main(argv=None):
-    paths = sys.argv[1:] if argv is None else argv
-    if not paths:
+    parser = argparse.ArgumentParser(prog="rings", description="guard and dummy rings of GDS layouts")
+    parser.add_argument("--netlists", required=True, metavar="DIR",
+                        help="folder holding CELL.spice for each CELL.gds")
+    parser.add_argument("layouts", nargs="*", metavar="GDS")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if not args.layouts:
         print("rings: no layout given", file=sys.stderr)
         return 2
     try:
@@ -303,7 +416,8 @@ def main(argv=None):
     except techfile.TechError as error:
         print(f"rings: {error}", file=sys.stderr)
         return 2
-    return checks.run("rings", paths, lambda path: check(path, tech), RingError, "layouts")
+    return checks.run("rings", args.layouts, lambda path: check(path, args.netlists, tech),
+                      RingError, "layouts")
 
 
 if __name__ == "__main__":
