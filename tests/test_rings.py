@@ -22,6 +22,7 @@ FAULT = ROOT / "tests" / "faults" / "delete_ring.py"
 STRADDLE  = "NMOS gate at (2, 1.5) um straddles the dnwell edge"
 PTAP_MISS = "over dnwell is not inside a closed p-tap ring in its isolated p-well"
 NTAP_MISS = "over dnwell is not inside a closed n-tap ring on its deep n-well"
+SEAL_MISS = "n-well does not overlap the edge of the deep n-well at"
 
 
 @pytest.fixture(scope="module")
@@ -86,26 +87,42 @@ def test_open_or_missing_ring(name, says, tech, tmp_path, capsys):
     assert "rings: 0 of 1 layouts pass" in out
 
 
-# each missing ring on its own line, and no other
+# each missing ring or bare dnwell edge on its own line, and no other
 @pytest.mark.parametrize("name, fails", [
     ("iso_nmos", []),
     ("iso_nmos_edge", []),
+    ("iso_nwell_outer_edge", []),
+    ("iso_nwell_outer_flush", [SEAL_MISS]),
+    ("iso_nwell_one_side", [SEAL_MISS]),
     ("iso_no_ptap", [PTAP_MISS]),
     ("iso_ptap_outside", [PTAP_MISS]),
-    ("iso_ptap_past", [PTAP_MISS]),
+    ("iso_ptap_past", [PTAP_MISS, SEAL_MISS]),
     ("iso_ptap_gap", [PTAP_MISS]),
-    ("iso_ntap_apart", [NTAP_MISS]),
-    ("iso_ntap_abut", [NTAP_MISS]),
-    ("iso_straddle", [STRADDLE]),
+    ("iso_ntap_apart", [NTAP_MISS, SEAL_MISS]),
+    ("iso_ntap_abut", [NTAP_MISS, SEAL_MISS]),
+    ("iso_straddle", [STRADDLE, SEAL_MISS]),
 ])
 def test_isolated_pwell(name, fails, tech, tmp_path, capsys):
     status, out = run([render(name, tmp_path, tech)], capsys)
     assert status == (1 if fails else 0), out
-    for wording in (STRADDLE, PTAP_MISS, NTAP_MISS):
+    for wording in (STRADDLE, PTAP_MISS, NTAP_MISS, SEAL_MISS):
         assert (wording in out) == (wording in fails), out
     if not fails:
         assert "over dnwell inside the isolated p-well's p-tap ring at" in out
         assert "and the deep n-well's n-tap ring at" in out
+        assert "n-well overlaps the edge of the deep n-well at" in out
+
+
+@pytest.mark.parametrize("name, says", [
+    ("iso_nwell_outer_flush", "(-3, -3) to (7, 6) um all round, 9 um of the edge bare "
+                              "within (7, -3) to (7, 6) um"),
+    ("iso_nwell_one_side", "(-0.5, -0.5) to (6, 3.5) um all round, 16.99 um of the edge bare "
+                           "within (-0.5, -0.5) to (5.995, 3.5) um"),
+])
+def test_bare_dnwell_edge(name, says, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert status == 1
+    assert f"{SEAL_MISS} {says}" in out
 
 
 # ----------------------------------------------------------------------------
@@ -399,10 +416,9 @@ SURVIVOR = "the current check misses this damage"
 
 
 @pytest.mark.parametrize("name, status, says", [
-    pytest.param("nsw_iso_dnwell_in", 1, [
+    ("nsw_iso_dnwell_in", 1, [
         "n-well does not overlap the edge of the deep n-well at (-0.87, -2.475) to (4.84, 5.13) um "
-        "all round, 5.545 um of the edge bare within (-0.87, -1.445) to (-0.87, 4.1) um"],
-                 marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+        "all round, 5.545 um of the edge bare within (-0.87, -1.445) to (-0.87, 4.1) um"]),
     ("nsw_iso_no_dnwell", 1, [
         "the netlist puts the bulk of 6 NMOS fingers on bulk rather than vss, "
         "but the layout has 0 NMOS gates over dnwell"]),

@@ -246,6 +246,18 @@ def isolated_rings(layout, path, item, deep_wells, wells, ptap_rings, ntap_rings
     return findings
 
 
+def sealed(layout, path, deep, wells):
+    # every edge of an isolated p-well's deep n-well under n-well, with
+    # n-well on both sides of it; an edge on the n-well's own edge is bare
+    bare = db.Region(deep).edges().outside_part(wells)
+    where = place(layout, deep.bbox())
+    if bare.is_empty():
+        return f"pass {path}: n-well overlaps the edge of the deep n-well at {where} all round"
+    return (f"FAIL {path}: n-well does not overlap the edge of the deep n-well at {where} "
+            f"all round, {microns(layout, bare.length())} um of the edge bare "
+            f"within {place(layout, bare.bbox())}")
+
+
 def isolation(path, bulks, over):
     # the netlist's NMOS fingers off the substrate against the NMOS gates
     # over dnwell, matched by count
@@ -307,7 +319,10 @@ def check_taps(layout, top, tech, path, bulks):
         findings.append(f"FAIL {path}: unclassified gate at {spot(layout, item.bbox())}, "
                         f"neither NMOS (nsdm, no nwell) nor PMOS (psdm in nwell)")
 
-    # isolated p-wells, as many as the netlist asks for
+    # isolated p-wells: sealed all round, and as many as the netlist asks for
+    for deep in deep_wells.each():
+        if any(not (item & db.Region(deep)).is_empty() for item in isolated):
+            findings.append(sealed(layout, path, deep, wells))
     findings += isolation(path, bulks, len(isolated))
     return found, findings, not (gate.is_empty() and bodies.is_empty())
 

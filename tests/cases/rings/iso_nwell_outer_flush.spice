@@ -1,0 +1,6 @@
+* ----------------------------------------------------------------------------
+* iso_nwell_outer_flush.spice : one NMOS finger, bulk on its own net
+* ----------------------------------------------------------------------------
+.subckt iso_nwell_outer_flush a b g bulk well
+XM1 a g b bulk sky130_fd_pr__nfet_01v8 W=1 L=0.3
+.ends iso_nwell_outer_flush
