@@ -186,6 +186,28 @@ def test_no_netlist_folder(tech, tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Ring clear of what it encloses
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, says", [
+    ("nmos_ring_tap_diff_abut", None),
+    ("nmos_ring_tap_diff_over", "overlaps the diffusion of what it encloses "
+                                "within (1, 1.2) to (1.005, 1.8) um"),
+    ("nmos_ring_tap_poly_abut", None),
+    ("nmos_ring_tap_poly_over", "overlaps the poly of what it encloses "
+                                "within (1.85, 2.395) to (2.15, 2.4) um"),
+])
+def test_ring_clear_of_device(name, says, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert "NMOS gate at (2, 1.5) um inside the p-tap ring at (-0.5, -0.5) to (4.5, 3.5) um" in out
+    if says is None:
+        assert status == 0, out
+    else:
+        assert status == 1
+        assert f"p-tap ring at (-0.5, -0.5) to (4.5, 3.5) um {says}" in out
+        assert len([line for line in out.splitlines() if line.startswith("FAIL")]) == 1
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 def test_missing_file(tmp_path, capsys):
@@ -422,12 +444,11 @@ SURVIVOR = "the current check misses this damage"
     ("nsw_iso_no_dnwell", 1, [
         "the netlist puts the bulk of 6 NMOS fingers on bulk rather than vss, "
         "but the layout has 0 NMOS gates over dnwell"]),
-    pytest.param("nwell_ring_inward", 1, [
+    ("nwell_ring_inward", 1, [
         "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the diffusion of what it "
         "encloses within (0, 0) to (1.58, 1) um",
         "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the poly of what it "
-        "encloses within (0.225, -0.485) to (1.355, 1.61) um"],
-                 marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+        "encloses within (0.225, -0.485) to (1.355, 1.61) um"]),
     pytest.param("mim_8x8_dummies_in", 0, ["64 active units inside a ring of 36 dummy units"],
                  marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
 ])

@@ -272,6 +272,27 @@ def isolation(path, bulks, over):
     return [f"FAIL {path}: {told}, but the layout has {counted(over, 'NMOS gate')} over dnwell"]
 
 
+def clear(layout, path, kind, found, items, shape):
+    # a ring's tap overlaps neither the diffusion nor the poly of anything
+    # it encloses
+    taps = shape["tap"].merged()
+    findings = []
+    for polygon, holes in found:
+        enclosed = db.Region()
+        for item in (item for group in items.values() for item in group if within(item, holes)):
+            enclosed += item
+        if enclosed.is_empty():
+            continue
+        body = taps.interacting(db.Region(polygon))
+        for noun, layer in (("diffusion", "diff"), ("poly", "poly")):
+            overlap = body & shape[layer].merged().interacting(enclosed)
+            if not overlap.is_empty():
+                findings.append(f"FAIL {path}: {kind} ring at {place(layout, polygon.bbox())} "
+                                f"overlaps the {noun} of what it encloses "
+                                f"within {place(layout, overlap.bbox())}")
+    return findings
+
+
 def check_taps(layout, top, tech, path, bulks):
     shape = {name: region(layout, top, tech, name) for name in TAP_LAYERS}
 
@@ -324,6 +345,9 @@ def check_taps(layout, top, tech, path, bulks):
         if any(not (item & db.Region(deep)).is_empty() for item in isolated):
             findings.append(sealed(layout, path, deep, wells))
     findings += isolation(path, bulks, len(isolated))
+
+    findings += clear(layout, path, "p-tap", ptap_rings, items, shape)
+    findings += clear(layout, path, "n-well", ntap_rings, items, shape)
     return found, findings, not (gate.is_empty() and bodies.is_empty())
 
 
