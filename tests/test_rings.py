@@ -208,6 +208,41 @@ def test_ring_clear_of_device(name, says, tech, tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Dummy join
+# ----------------------------------------------------------------------------
+def test_join_distance(tech):
+    # the mim_join cases sit one grid step either side of this value
+    assert rings.join_distance(tech) == 2680
+
+
+@pytest.mark.parametrize("gap, joined", [(2675, True), (2680, False)])
+@pytest.mark.parametrize("across", ["side by side", "one above the other"])
+def test_joins_either_order(gap, joined, across):
+    first = db.Box(0, 0, 2000, 2000)
+    second = first.moved(2000 + gap, 0) if across == "side by side" else first.moved(0, 2000 + gap)
+    for boxes in ([first, second], [second, first]):
+        found = rings.joins(boxes, 2680)
+        assert found.count() == (1 if joined else 0)
+        if joined:
+            assert (found.bbox().width(), found.bbox().height()) in ((gap, 2000), (2000, gap))
+
+
+def test_joins_diagonal():
+    first = db.Box(0, 0, 2000, 2000)
+    assert rings.joins([first, first.moved(2500, 2500)], 2680).is_empty()
+
+
+@pytest.mark.parametrize("name, status, says", [
+    ("mim_join_inside", 0, "1 active unit inside a ring of 8 dummy units"),
+    ("mim_join_past", 1, "1 active unit not inside one ring of dummy units"),
+])
+def test_dummy_join(name, status, says, tech, tmp_path, capsys):
+    found, out = run([render(name, tmp_path, tech)], capsys)
+    assert found == status, out
+    assert says in out
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 def test_missing_file(tmp_path, capsys):
@@ -434,9 +469,6 @@ def damaged(name, folder, tech):
     return path
 
 
-SURVIVOR = "the current check misses this damage"
-
-
 @pytest.mark.parametrize("name, status, says", [
     ("nsw_iso_dnwell_in", 1, [
         "n-well does not overlap the edge of the deep n-well at (-0.87, -2.475) to (4.84, 5.13) um "
@@ -449,8 +481,7 @@ SURVIVOR = "the current check misses this damage"
         "encloses within (0, 0) to (1.58, 1) um",
         "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the poly of what it "
         "encloses within (0.225, -0.485) to (1.355, 1.61) um"]),
-    pytest.param("mim_8x8_dummies_in", 0, ["64 active units inside a ring of 36 dummy units"],
-                 marks=pytest.mark.xfail(strict=True, reason=SURVIVOR)),
+    ("mim_8x8_dummies_in", 0, ["64 active units inside a ring of 36 dummy units"]),
 ])
 def test_damaged_cell(name, status, says, tech, tmp_path, capsys):
     clean, _ = damage_steps(name)

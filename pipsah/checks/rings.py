@@ -5,16 +5,12 @@ import argparse
 import re
 import sys
 from collections import Counter
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
 
 from pipsah import checks, draw, tech as techfile
-
-# dummy units side by side or one above the other, closer than twice this
-# edge to edge, join into one ring; diagonal neighbours do not, so a missing
-# corner unit opens the ring
-DUMMY_REACH = 1.0   # um
 
 TAP_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly", "rpm", "polyres")
 
@@ -386,11 +382,38 @@ def dummy_units(layout, top, tech):
     return dummies, actives
 
 
+def join_distance(tech):
+    # Two dummies facing each other join when their gap could not hold a capm
+    # of the kit's least width at the least capm spacing on both sides, so a
+    # missing unit always opens the ring and a join never passes over an
+    # active unit, which is apart from the ring when it lies in one of its
+    # holes.
+    return tech.rule("capm.1") + 2 * tech.rule("capm.2a")
+
+
+def joins(boxes, reach):
+    # the gap between two units side by side or one above the other, when it
+    # is narrower than reach; diagonal neighbours never join, so a missing
+    # corner unit opens the ring
+    found = db.Region()
+    for first, second in combinations(boxes, 2):
+        low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+        left, right = sorted((first, second), key=lambda box: box.left)
+        if high > low and 0 < right.left - left.right < reach:
+            found.insert(db.Box(left.right, low, right.left, high))
+
+        low, high = max(first.left, second.left), min(first.right, second.right)
+        lower, upper = sorted((first, second), key=lambda box: box.bottom)
+        if high > low and 0 < upper.bottom - lower.top < reach:
+            found.insert(db.Box(low, lower.top, high, upper.bottom))
+    return found
+
+
 def check_mim(layout, top, tech, path):
     dummies, actives = dummy_units(layout, top, tech)
-    reach = round(DUMMY_REACH / layout.dbu)
-    units = db.Region(dummies)
-    dummy_rings = rings(units.sized(reach, 0) + units.sized(0, reach))
+    reach = round(join_distance(tech) * 0.001 / layout.dbu)
+    joined = db.Region(dummies) + joins([unit.bbox() for unit in dummies], reach)
+    dummy_rings = rings(joined)
     found = []
     for polygon, holes in dummy_rings:
         around = sum(polygon.inside(unit.bbox().center()) for unit in dummies)
@@ -398,9 +421,9 @@ def check_mim(layout, top, tech, path):
         found.append(f"ring {path}: dummy, {place(layout, polygon.bbox())}, "
                      f"{counted(around, 'dummy unit')} around {counted(inside, 'active unit')}")
 
-    # units within two reaches of each other make one array
+    # units less than a join apart make one array
     findings = []
-    for array in db.Region(dummies + actives).sized(reach).merged().each():
+    for array in db.Region(dummies + actives).sized(reach // 2).merged().each():
         array_dummies = [unit for unit in dummies if array.inside(unit.bbox().center())]
         array_actives = [unit for unit in actives if array.inside(unit.bbox().center())]
         where = place(layout, db.Region(array_dummies + array_actives).bbox())
