@@ -5,19 +5,24 @@ import random
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from conftest import CASES, REAL_MAPS, ROOT
-from pipsah import draw, tech as techfile
+from conftest import CASES, MAPS, REAL_MAPS, ROOT
+from pipsah import draw, maps, tech as techfile
 from pipsah.checks import rings
+from pipsah.prims import mim, mos
 
 RINGS = CASES / "rings"
+NETLISTS = RINGS / "netlists"
+BUILT = ROOT / "build" / "netlist"
 FAULT = ROOT / "tests" / "faults" / "delete_ring.py"
 
 # isolated p-well wordings
 STRADDLE  = "NMOS gate at (2, 1.5) um straddles the dnwell edge"
 PTAP_MISS = "over dnwell is not inside a closed p-tap ring in its isolated p-well"
 NTAP_MISS = "over dnwell is not inside a closed n-tap ring on its deep n-well"
+SEAL_MISS = "n-well does not overlap the edge of the deep n-well at"
 
 
 @pytest.fixture(scope="module")
@@ -39,8 +44,8 @@ def render(name, tmp_path, tech):
     return path
 
 
-def run(paths, capsys):
-    status = rings.main([str(path) for path in paths])
+def run(paths, capsys, netlists=RINGS):
+    status = rings.main(["--netlists", str(netlists)] + [str(path) for path in paths])
     return status, capsys.readouterr().out
 
 
@@ -82,26 +87,159 @@ def test_open_or_missing_ring(name, says, tech, tmp_path, capsys):
     assert "rings: 0 of 1 layouts pass" in out
 
 
-# each missing ring on its own line, and no other
+# each missing ring or bare dnwell edge on its own line, and no other
 @pytest.mark.parametrize("name, fails", [
     ("iso_nmos", []),
     ("iso_nmos_edge", []),
+    ("iso_nwell_outer_edge", []),
+    ("iso_nwell_outer_flush", [SEAL_MISS]),
+    ("iso_nwell_one_side", [SEAL_MISS]),
     ("iso_no_ptap", [PTAP_MISS]),
     ("iso_ptap_outside", [PTAP_MISS]),
-    ("iso_ptap_past", [PTAP_MISS]),
+    ("iso_ptap_past", [PTAP_MISS, SEAL_MISS]),
     ("iso_ptap_gap", [PTAP_MISS]),
-    ("iso_ntap_apart", [NTAP_MISS]),
-    ("iso_ntap_abut", [NTAP_MISS]),
-    ("iso_straddle", [STRADDLE]),
+    ("iso_ntap_apart", [NTAP_MISS, SEAL_MISS]),
+    ("iso_ntap_abut", [NTAP_MISS, SEAL_MISS]),
+    ("iso_straddle", [STRADDLE, SEAL_MISS]),
 ])
 def test_isolated_pwell(name, fails, tech, tmp_path, capsys):
     status, out = run([render(name, tmp_path, tech)], capsys)
     assert status == (1 if fails else 0), out
-    for wording in (STRADDLE, PTAP_MISS, NTAP_MISS):
+    for wording in (STRADDLE, PTAP_MISS, NTAP_MISS, SEAL_MISS):
         assert (wording in out) == (wording in fails), out
     if not fails:
         assert "over dnwell inside the isolated p-well's p-tap ring at" in out
         assert "and the deep n-well's n-tap ring at" in out
+        assert "n-well overlaps the edge of the deep n-well at" in out
+
+
+@pytest.mark.parametrize("name, says", [
+    ("iso_nwell_outer_flush", "(-3, -3) to (7, 6) um all round, 9 um of the edge bare "
+                              "within (7, -3) to (7, 6) um"),
+    ("iso_nwell_one_side", "(-0.5, -0.5) to (6, 3.5) um all round, 16.99 um of the edge bare "
+                           "within (-0.5, -0.5) to (5.995, 3.5) um"),
+])
+def test_bare_dnwell_edge(name, says, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert status == 1
+    assert f"{SEAL_MISS} {says}" in out
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, netlist, status, says", [
+    ("iso_nmos", "iso_nmos_m2", 1, "the netlist puts the bulk of 2 NMOS fingers on bulk "
+                                   "rather than vss, but the layout has 1 NMOS gate over dnwell"),
+    ("nmos_ring", "nmos_ring_bulk", 1, "the netlist puts the bulk of 1 NMOS finger on bulk "
+                                       "rather than vss, but the layout has 0 NMOS gates over dnwell"),
+    ("nmos_ring", "nmos_ring_continued", 1, "the netlist puts the bulk of 1 NMOS finger on bulk"),
+])
+def test_bulk_off_substrate(name, netlist, status, says, tech, tmp_path, capsys):
+    path = render(name, tmp_path, tech)
+    (tmp_path / f"{name}.spice").write_text((NETLISTS / f"{netlist}.spice").read_text())
+    found, out = run([path], capsys, tmp_path)
+    assert found == status, out
+    assert says in out
+
+
+def test_bulk_on_own_net_isolated(tech, tmp_path, capsys):
+    status, out = run([render("iso_nmos", tmp_path, tech)], capsys)
+    assert status == 0, out
+    assert ("the netlist puts the bulk of 1 NMOS finger on bulk rather than vss, "
+            "and the layout has 1 NMOS gate over dnwell") in out
+
+
+@pytest.mark.parametrize("netlist, says", [
+    (None, "nmos_ring.spice: no such netlist"),
+    ("nmos_ring_unknown_card", "nmos_ring.spice:6: card not understood: R1 a b 10"),
+    ("nmos_ring_unknown_model", "nmos_ring.spice:5: device model nokit__nfet_01v8 not known"),
+    ("nmos_ring_short_card", "nmos_ring.spice:5: NMOS XM1 has 3 nodes, not 4"),
+    ("nmos_ring_other_cell", "nmos_ring.spice: no subcircuit nmos_ring"),
+    ("nmos_ring_bad_count", "nmos_ring.spice:5: m=two is not a whole count"),
+    ("nmos_ring_no_ends", "nmos_ring.spice: subcircuit nmos_ring has no .ends"),
+    ("nmos_ring_loose_continuation", "nmos_ring.spice:4: continuation line without a card"),
+])
+def test_bad_netlist(netlist, says, tech, tmp_path, capsys):
+    path = render("nmos_ring", tmp_path, tech)
+    if netlist:
+        (tmp_path / "nmos_ring.spice").write_text((NETLISTS / f"{netlist}.spice").read_text())
+    status, out = run([path], capsys, tmp_path)
+    assert status == 1
+    assert f"FAIL {tmp_path / says}" in out
+    assert "rings: 0 of 1 layouts pass" in out
+
+
+def test_garbled_netlist(tech, tmp_path, capsys):
+    path = render("nmos_ring", tmp_path, tech)
+    (tmp_path / "nmos_ring.spice").write_bytes(random.Random(1).randbytes(4096))
+    status, out = run([path], capsys, tmp_path)
+    assert status == 1
+    assert "nmos_ring.spice: not a text netlist" in out
+
+
+def test_no_netlist_folder(tech, tmp_path):
+    path = render("nmos_ring", tmp_path, tech)
+    with pytest.raises(SystemExit) as stop:
+        rings.main([str(path)])
+    assert stop.value.code == 2
+
+
+# ----------------------------------------------------------------------------
+# Ring clear of what it encloses
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("name, says", [
+    ("nmos_ring_tap_diff_abut", None),
+    ("nmos_ring_tap_diff_over", "overlaps the diffusion of what it encloses "
+                                "within (1, 1.2) to (1.005, 1.8) um"),
+    ("nmos_ring_tap_poly_abut", None),
+    ("nmos_ring_tap_poly_over", "overlaps the poly of what it encloses "
+                                "within (1.85, 2.395) to (2.15, 2.4) um"),
+])
+def test_ring_clear_of_device(name, says, tech, tmp_path, capsys):
+    status, out = run([render(name, tmp_path, tech)], capsys)
+    assert "NMOS gate at (2, 1.5) um inside the p-tap ring at (-0.5, -0.5) to (4.5, 3.5) um" in out
+    if says is None:
+        assert status == 0, out
+    else:
+        assert status == 1
+        assert f"p-tap ring at (-0.5, -0.5) to (4.5, 3.5) um {says}" in out
+        assert len([line for line in out.splitlines() if line.startswith("FAIL")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Dummy join
+# ----------------------------------------------------------------------------
+def test_join_distance(tech):
+    # the mim_join cases sit one grid step either side of this value
+    assert rings.join_distance(tech) == 2680
+
+
+@pytest.mark.parametrize("gap, joined", [(2675, True), (2680, False)])
+@pytest.mark.parametrize("across", ["side by side", "one above the other"])
+def test_joins_either_order(gap, joined, across):
+    first = db.Box(0, 0, 2000, 2000)
+    second = first.moved(2000 + gap, 0) if across == "side by side" else first.moved(0, 2000 + gap)
+    for boxes in ([first, second], [second, first]):
+        found = rings.joins(boxes, 2680)
+        assert found.count() == (1 if joined else 0)
+        if joined:
+            assert (found.bbox().width(), found.bbox().height()) in ((gap, 2000), (2000, gap))
+
+
+def test_joins_diagonal():
+    first = db.Box(0, 0, 2000, 2000)
+    assert rings.joins([first, first.moved(2500, 2500)], 2680).is_empty()
+
+
+@pytest.mark.parametrize("name, status, says", [
+    ("mim_join_inside", 0, "1 active unit inside a ring of 8 dummy units"),
+    ("mim_join_past", 1, "1 active unit not inside one ring of dummy units"),
+])
+def test_dummy_join(name, status, says, tech, tmp_path, capsys):
+    found, out = run([render(name, tmp_path, tech)], capsys)
+    assert found == status, out
+    assert says in out
 
 
 # ----------------------------------------------------------------------------
@@ -131,7 +269,8 @@ def test_top_cells(cells, says, tmp_path, capsys):
         layout.create_cell(name)
     path = tmp_path / "cells.gds"
     layout.write(str(path))
-    status, out = run([path], capsys)
+    (tmp_path / "cells.spice").write_text(f".subckt {cells[0]}\n.ends\n")
+    status, out = run([path], capsys, tmp_path)
     assert status == 1
     assert says in out
 
@@ -144,7 +283,7 @@ def test_built_mim_arrays(capsys):
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} not built, run make first")
-    status, out = run(paths, capsys)
+    status, out = run(paths, capsys, BUILT)
     assert status == 0, out
     for active, dummy in ((4, 12), (16, 20), (64, 36)):
         assert f"{active} active units inside a ring of {dummy} dummy units" in out
@@ -168,7 +307,7 @@ def test_built_cells(name, says, capsys):
     path = ROOT / "build" / "gds" / f"{name}.gds"
     if not path.is_file():
         pytest.fail(f"{path.name} not built, run make first")
-    status, out = run([path], capsys)
+    status, out = run([path], capsys, BUILT)
     assert status == 0, out
     listed = [line for line in out.splitlines() if line.startswith("ring ")]
     assert len(listed) == len(says) // 2
@@ -202,3 +341,155 @@ def test_fault_finds_nothing(tech, tmp_path):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "no dummy ring" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Damaged cells
+# ----------------------------------------------------------------------------
+def build(name, tmp_path, tech):
+    # the cell as its generator draws it, GDS and netlist side by side
+    if name in mos.CELLS:
+        layout, _ = mos.layout_cell(name, tech)
+        text = mos.spice(name, "the ring tests")
+    else:
+        placement = maps.load(MAPS / f"{name}.map")
+        layout, _ = mim.array(name, placement, tech)
+        text = mim.spice(name, placement, "the ring tests")
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    (tmp_path / f"{name}.spice").write_text(text)
+    return path
+
+
+def replace(top, index, region):
+    top.shapes(index).clear()
+    top.shapes(index).insert(region)
+
+
+def box_of(polygon, what):
+    box = polygon.bbox()
+    if db.Polygon(box) != polygon:
+        raise ValueError(f"{what} is not a rectangle")
+    return box
+
+
+def damage_edge(layout, top, tech, layer, side, distance):
+    # one edge of every shape on the layer moved in
+    top.flatten(True)
+    index = draw.layer_index(layout, tech, layer)
+    boxes = [box_of(polygon, layer) for polygon in rings.region(layout, top, tech, layer).merged().each()]
+    if not boxes:
+        raise ValueError(f"no {layer} to damage")
+    moved = db.Region()
+    for box in boxes:
+        left, bottom, right, upper = box.left, box.bottom, box.right, box.top
+        if side == "left":
+            left += distance
+        elif side == "right":
+            right -= distance
+        elif side == "bottom":
+            bottom += distance
+        elif side == "top":
+            upper -= distance
+        else:
+            raise ValueError(f"no side {side!r}")
+        moved.insert(db.Box(left, bottom, right, upper))
+    replace(top, index, moved)
+
+
+def damage_ring(layout, top, tech, layer, distance):
+    # every ring on the layer, outer and inner edge alike, moved in on every
+    # side; shapes without a hole stay
+    top.flatten(True)
+    index = draw.layer_index(layout, tech, layer)
+    kept, moved = db.Region(), db.Region()
+    for polygon in rings.region(layout, top, tech, layer).merged().each():
+        if polygon.holes() != 1:
+            kept.insert(polygon)
+            continue
+        hull = box_of(db.Polygon(list(polygon.each_point_hull())), f"{layer} ring")
+        hole = box_of(db.Polygon(list(polygon.each_point_hole(0))), f"{layer} ring hole")
+        moved += db.Region(hull.enlarged(-distance, -distance)) - db.Region(hole.enlarged(-distance, -distance))
+    if moved.is_empty():
+        raise ValueError(f"no {layer} ring to damage")
+    replace(top, index, kept + moved)
+
+
+def damage_units(top, name, distance):
+    # instances of the named cell on the outer columns and rows moved in
+    instances = [instance for instance in top.each_inst() if instance.cell.name == name]
+    if not instances:
+        raise ValueError(f"no instance of {name} to damage")
+    boxes = [instance.bbox() for instance in instances]
+    left = min(box.left for box in boxes)
+    right = max(box.right for box in boxes)
+    bottom = min(box.bottom for box in boxes)
+    upper = max(box.top for box in boxes)
+    for instance, box in zip(instances, boxes):
+        dx = distance * ((box.left == left) - (box.right == right))
+        dy = distance * ((box.bottom == bottom) - (box.top == upper))
+        instance.transform(db.Trans(dx, dy))
+
+
+def damage_steps(name):
+    # the cell of a damage case and the steps after it
+    lines = [line.split("#")[0].split() for line in (RINGS / f"{name}.damage").read_text().splitlines()]
+    steps = [fields for fields in lines if fields]
+    if not steps or steps[0][0] != "cell" or len(steps[0]) != 2:
+        raise ValueError(f"{name}.damage does not begin with its cell")
+    return steps[0][1], steps[1:]
+
+
+def damaged(name, folder, tech):
+    # the cell named in the case, built in the folder with the case's damage
+    cell, steps = damage_steps(name)
+    folder.mkdir(exist_ok=True)
+    path = build(cell, folder, tech)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def nm(text):
+        return round(float(text) / draw.DBU_UM)
+
+    for step in steps:
+        match step:
+            case ["delete", layer]:
+                top.flatten(True)
+                top.shapes(draw.layer_index(layout, tech, layer)).clear()
+            case ["edge", layer, side, distance]:
+                damage_edge(layout, top, tech, layer, side, nm(distance))
+            case ["ring", layer, "inward", distance]:
+                damage_ring(layout, top, tech, layer, nm(distance))
+            case ["units", cell, "inward", distance]:
+                damage_units(top, cell, nm(distance))
+            case _:
+                raise ValueError(f"{name}.damage: step not understood: {' '.join(step)}")
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("name, status, says", [
+    ("nsw_iso_dnwell_in", 1, [
+        "n-well does not overlap the edge of the deep n-well at (-0.87, -2.475) to (4.84, 5.13) um "
+        "all round, 5.545 um of the edge bare within (-0.87, -1.445) to (-0.87, 4.1) um"]),
+    ("nsw_iso_no_dnwell", 1, [
+        "the netlist puts the bulk of 6 NMOS fingers on bulk rather than vss, "
+        "but the layout has 0 NMOS gates over dnwell"]),
+    ("nwell_ring_inward", 1, [
+        "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the diffusion of what it "
+        "encloses within (0, 0) to (1.58, 1) um",
+        "n-well ring at (-0.315, -0.82) to (1.895, 1.975) um overlaps the poly of what it "
+        "encloses within (0.225, -0.485) to (1.355, 1.61) um"]),
+    ("mim_8x8_dummies_in", 0, ["64 active units inside a ring of 36 dummy units"]),
+])
+def test_damaged_cell(name, status, says, tech, tmp_path, capsys):
+    clean, _ = damage_steps(name)
+    assert run([build(clean, tmp_path, tech)], capsys, tmp_path)[0] == 0
+
+    path = damaged(name, tmp_path / "damaged", tech)
+    found, out = run([path], capsys, tmp_path / "damaged")
+    assert found == status, out
+    for wording in says:
+        assert wording in out, out
+    assert len([line for line in out.splitlines() if line.startswith("FAIL")]) == len(says) * status

@@ -1,19 +1,30 @@
 # ----------------------------------------------------------------------------
 # rings.py : guard and dummy rings found in GDS geometry
 # ----------------------------------------------------------------------------
+import argparse
+import re
 import sys
+from collections import Counter
+from itertools import combinations
 from pathlib import Path
 
 import klayout.db as db
 
 from pipsah import checks, draw, tech as techfile
 
-# dummy units side by side or one above the other, closer than twice this
-# edge to edge, join into one ring; diagonal neighbours do not, so a missing
-# corner unit opens the ring
-DUMMY_REACH = 1.0   # um
-
 TAP_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly", "rpm", "polyres")
+
+# an NMOS bulk on any other net needs an isolated p-well
+SUBSTRATE = "vss"
+
+MODELS = {
+    # kind: (model name, terminals)
+    "NMOS":      (re.compile(r"sky130_fd_pr__nfet_\w+"), 4),
+    "PMOS":      (re.compile(r"sky130_fd_pr__pfet_\w+"), 4),
+    "resistor":  (re.compile(r"sky130_fd_pr__res_high_po\w*"), 3),
+    "capacitor": (re.compile(r"sky130_fd_pr__cap_mim_m3_\d"), 2),
+}
+PARAMETER = re.compile(r"\w+=\S+")
 
 
 class RingError(Exception):
@@ -60,6 +71,81 @@ def counted(number, noun):
     if number == 1:
         return f"{number} {noun}"
     return f"{number} {noun[:-1]}ies" if noun.endswith("y") else f"{number} {noun}s"
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def cards(path):
+    # (line number, raw text, lower-case words) of each card, continuation
+    # lines joined
+    if not path.is_file():
+        raise RingError(f"{path}: no such netlist")
+    try:
+        text = path.read_bytes().decode("ascii")
+    except UnicodeDecodeError:
+        raise RingError(f"{path}: not a text netlist") from None
+    found = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if not found:
+                raise RingError(f"{path}:{number}: continuation line without a card")
+            found[-1][2].extend(line.lower().lstrip()[1:].split())
+            continue
+        found.append((number, line.strip(), words))
+    return found
+
+
+def device(words, where, raw):
+    # kind, nodes and finger count of an X card; names first, then
+    # parameters
+    named = [word for word in words[1:] if "=" not in word]
+    parameters = words[1 + len(named):]
+    if not named or not all(PARAMETER.fullmatch(word) for word in parameters):
+        raise RingError(f"{where}: card not understood: {raw}")
+    model, nodes = named[-1], named[:-1]
+    for kind, (pattern, terminals) in MODELS.items():
+        if pattern.fullmatch(model):
+            break
+    else:
+        raise RingError(f"{where}: device model {model} not known to the ring check")
+    if len(nodes) != terminals:
+        raise RingError(f"{where}: {kind} {raw.split()[0]} has {len(nodes)} nodes, not {terminals}")
+
+    fingers = 1
+    for word in parameters:
+        name, value = word.split("=", 1)
+        if name in ("m", "nf"):
+            if not value.isdigit() or int(value) < 1:
+                raise RingError(f"{where}: {name}={value} is not a whole count")
+            fingers *= int(value)
+    return kind, nodes, fingers
+
+
+def nmos_bulks(path, cell):
+    # bulk net of every NMOS finger of the cell's subcircuit, counted
+    bulks, inside, found = Counter(), None, False
+    for number, raw, words in cards(path):
+        where = f"{path}:{number}"
+        if words[0] == ".subckt" and len(words) >= 2 and inside is None:
+            inside = words[1]
+            found |= inside == cell.lower()
+        elif words[0] == ".ends" and inside is not None and words[1:] in ([], [inside]):
+            inside = None
+        elif words[0].startswith("x") and inside is not None:
+            kind, nodes, fingers = device(words, where, raw)
+            if kind == "NMOS" and inside == cell.lower():
+                bulks[nodes[3]] += fingers
+        else:
+            raise RingError(f"{where}: card not understood: {raw}")
+    if inside is not None:
+        raise RingError(f"{path}: subcircuit {inside} has no .ends")
+    if not found:
+        raise RingError(f"{path}: no subcircuit {cell}")
+    return bulks
 
 
 # ----------------------------------------------------------------------------
@@ -156,7 +242,54 @@ def isolated_rings(layout, path, item, deep_wells, wells, ptap_rings, ntap_rings
     return findings
 
 
-def check_taps(layout, top, tech, path):
+def sealed(layout, path, deep, wells):
+    # every edge of an isolated p-well's deep n-well under n-well, with
+    # n-well on both sides of it; an edge on the n-well's own edge is bare
+    bare = db.Region(deep).edges().outside_part(wells)
+    where = place(layout, deep.bbox())
+    if bare.is_empty():
+        return f"pass {path}: n-well overlaps the edge of the deep n-well at {where} all round"
+    return (f"FAIL {path}: n-well does not overlap the edge of the deep n-well at {where} "
+            f"all round, {microns(layout, bare.length())} um of the edge bare "
+            f"within {place(layout, bare.bbox())}")
+
+
+def isolation(path, bulks, over):
+    # the netlist's NMOS fingers off the substrate against the NMOS gates
+    # over dnwell, matched by count
+    off = {net: count for net, count in bulks.items() if net != SUBSTRATE}
+    if not off:
+        return []
+    needed = sum(off.values())
+    told = (f"the netlist puts the bulk of {counted(needed, 'NMOS finger')} on "
+            f"{', '.join(sorted(off))} rather than {SUBSTRATE}")
+    if over >= needed:
+        return [f"pass {path}: {told}, and the layout has {counted(over, 'NMOS gate')} over dnwell"]
+    return [f"FAIL {path}: {told}, but the layout has {counted(over, 'NMOS gate')} over dnwell"]
+
+
+def clear(layout, path, kind, found, items, shape):
+    # a ring's tap overlaps neither the diffusion nor the poly of anything
+    # it encloses
+    taps = shape["tap"].merged()
+    findings = []
+    for polygon, holes in found:
+        enclosed = db.Region()
+        for item in (item for group in items.values() for item in group if within(item, holes)):
+            enclosed += item
+        if enclosed.is_empty():
+            continue
+        body = taps.interacting(db.Region(polygon))
+        for noun, layer in (("diffusion", "diff"), ("poly", "poly")):
+            overlap = body & shape[layer].merged().interacting(enclosed)
+            if not overlap.is_empty():
+                findings.append(f"FAIL {path}: {kind} ring at {place(layout, polygon.bbox())} "
+                                f"overlaps the {noun} of what it encloses "
+                                f"within {place(layout, overlap.bbox())}")
+    return findings
+
+
+def check_taps(layout, top, tech, path, bulks):
     shape = {name: region(layout, top, tech, name) for name in TAP_LAYERS}
 
     # gate classes, anything left over is unclassified and fails
@@ -179,9 +312,10 @@ def check_taps(layout, top, tech, path):
     found = (listing(layout, path, "p-tap", ptap_rings, items)
              + listing(layout, path, "n-well", ntap_rings, items))
 
-    findings = []
+    findings, isolated = [], []
     for item in items["NMOS gate"]:
         if not (item & shape["dnwell"]).is_empty():
+            isolated.append(item)
             findings += isolated_rings(layout, path, item, deep_wells, wells,
                                        ptap_rings, ntap_rings)
             continue
@@ -201,6 +335,15 @@ def check_taps(layout, top, tech, path):
     for item in items["unclassified gate"]:
         findings.append(f"FAIL {path}: unclassified gate at {spot(layout, item.bbox())}, "
                         f"neither NMOS (nsdm, no nwell) nor PMOS (psdm in nwell)")
+
+    # isolated p-wells: sealed all round, and as many as the netlist asks for
+    for deep in deep_wells.each():
+        if any(not (item & db.Region(deep)).is_empty() for item in isolated):
+            findings.append(sealed(layout, path, deep, wells))
+    findings += isolation(path, bulks, len(isolated))
+
+    findings += clear(layout, path, "p-tap", ptap_rings, items, shape)
+    findings += clear(layout, path, "n-well", ntap_rings, items, shape)
     return found, findings, not (gate.is_empty() and bodies.is_empty())
 
 
@@ -239,11 +382,38 @@ def dummy_units(layout, top, tech):
     return dummies, actives
 
 
+def join_distance(tech):
+    # Two dummies facing each other join when their gap could not hold a capm
+    # of the kit's least width at the least capm spacing on both sides, so a
+    # missing unit always opens the ring and a join never passes over an
+    # active unit, which is apart from the ring when it lies in one of its
+    # holes.
+    return tech.rule("capm.1") + 2 * tech.rule("capm.2a")
+
+
+def joins(boxes, reach):
+    # the gap between two units side by side or one above the other, when it
+    # is narrower than reach; diagonal neighbours never join, so a missing
+    # corner unit opens the ring
+    found = db.Region()
+    for first, second in combinations(boxes, 2):
+        low, high = max(first.bottom, second.bottom), min(first.top, second.top)
+        left, right = sorted((first, second), key=lambda box: box.left)
+        if high > low and 0 < right.left - left.right < reach:
+            found.insert(db.Box(left.right, low, right.left, high))
+
+        low, high = max(first.left, second.left), min(first.right, second.right)
+        lower, upper = sorted((first, second), key=lambda box: box.bottom)
+        if high > low and 0 < upper.bottom - lower.top < reach:
+            found.insert(db.Box(low, lower.top, high, upper.bottom))
+    return found
+
+
 def check_mim(layout, top, tech, path):
     dummies, actives = dummy_units(layout, top, tech)
-    reach = round(DUMMY_REACH / layout.dbu)
-    units = db.Region(dummies)
-    dummy_rings = rings(units.sized(reach, 0) + units.sized(0, reach))
+    reach = round(join_distance(tech) * 0.001 / layout.dbu)
+    joined = db.Region(dummies) + joins([unit.bbox() for unit in dummies], reach)
+    dummy_rings = rings(joined)
     found = []
     for polygon, holes in dummy_rings:
         around = sum(polygon.inside(unit.bbox().center()) for unit in dummies)
@@ -251,9 +421,9 @@ def check_mim(layout, top, tech, path):
         found.append(f"ring {path}: dummy, {place(layout, polygon.bbox())}, "
                      f"{counted(around, 'dummy unit')} around {counted(inside, 'active unit')}")
 
-    # units within two reaches of each other make one array
+    # units less than a join apart make one array
     findings = []
-    for array in db.Region(dummies + actives).sized(reach).merged().each():
+    for array in db.Region(dummies + actives).sized(reach // 2).merged().each():
         array_dummies = [unit for unit in dummies if array.inside(unit.bbox().center())]
         array_actives = [unit for unit in actives if array.inside(unit.bbox().center())]
         where = place(layout, db.Region(array_dummies + array_actives).bbox())
@@ -283,9 +453,10 @@ def check_mim(layout, top, tech, path):
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def check(path, tech):
+def check(path, netlists, tech):
     layout, top = load(path)
-    tap_rings, tap_findings, has_items = check_taps(layout, top, tech, path)
+    bulks = nmos_bulks(Path(netlists) / f"{Path(path).stem}.spice", top.name)
+    tap_rings, tap_findings, has_items = check_taps(layout, top, tech, path, bulks)
     mim_rings, mim_findings, has_units = check_mim(layout, top, tech, path)
     report = tap_rings + mim_rings + tap_findings + mim_findings
     if not (has_items or has_units):
@@ -294,8 +465,12 @@ def check(path, tech):
 
 
 def main(argv=None):
-    paths = sys.argv[1:] if argv is None else argv
-    if not paths:
+    parser = argparse.ArgumentParser(prog="rings", description="guard and dummy rings of GDS layouts")
+    parser.add_argument("--netlists", required=True, metavar="DIR",
+                        help="folder holding CELL.spice for each CELL.gds")
+    parser.add_argument("layouts", nargs="*", metavar="GDS")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if not args.layouts:
         print("rings: no layout given", file=sys.stderr)
         return 2
     try:
@@ -303,7 +478,8 @@ def main(argv=None):
     except techfile.TechError as error:
         print(f"rings: {error}", file=sys.stderr)
         return 2
-    return checks.run("rings", paths, lambda path: check(path, tech), RingError, "layouts")
+    return checks.run("rings", args.layouts, lambda path: check(path, args.netlists, tech),
+                      RingError, "layouts")
 
 
 if __name__ == "__main__":
