@@ -350,7 +350,7 @@ def build(name, tmp_path, tech):
     # the cell as its generator draws it, GDS and netlist side by side
     if name in mos.CELLS:
         layout, _ = mos.layout_cell(name, tech)
-        text = mos.spice(name, "the ring tests")
+        text = mos.spice(name, "the ring tests", tech)
     else:
         placement = maps.load(MAPS / f"{name}.map")
         layout, _ = mim.array(name, placement, tech)
