@@ -168,15 +168,20 @@ configuration that must make it fail. They are listed in the table below.
      - ``centroid_moved``: one unit of ``mim_4x4`` trades places with its
        neighbour.
    * - rings (``make rings``)
-     - In every built GDS, from geometry alone, every NMOS gate lies inside
-       a closed p-tap ring, every PMOS gate inside a closed n-tap ring in
-       its own n-well, and every MiM array inside a closed ring of dummy
-       units (a unit whose capm is shorted to its own metal3 plate). A
-       missing corner unit opens a dummy ring. An NMOS over deep n-well lies
-       wholly in one deep n-well, inside a closed p-tap ring within that deep
-       n-well and inside a closed n-tap ring whose n-well overlaps it. Every
-       res_high_po body lies inside a closed n-tap ring in the n-well that
-       holds it.
+     - In every built GDS, every NMOS gate lies inside a closed p-tap ring,
+       every PMOS gate inside a closed n-tap ring in its own n-well, and
+       every MiM array inside a closed ring of dummy units (a unit whose
+       capm is shorted to its own metal3 plate). Two dummies facing each
+       other join where their gap is narrower than capm.1 + 2 capm.2a
+       (2.68 um), the gap no active unit could pass through, and a missing
+       corner unit opens the ring. An NMOS over deep n-well lies wholly in
+       one deep n-well, inside a closed p-tap ring within that deep n-well
+       and inside a closed n-tap ring whose n-well overlaps it, and the
+       deep n-well's edge lies under n-well all round. Where the cell's
+       netlist puts NMOS bulks on a net other than ``vss``, the layout has
+       at least as many NMOS gates over deep n-well. No ring's tap overlaps
+       the diffusion or poly of what it encloses. Every res_high_po body
+       lies inside a closed n-tap ring in the n-well that holds it.
      - ``ring_deleted_ptap`` (the p-tap of ``nsw``),
        ``ring_deleted_nwell`` (the n-tap of ``psw``),
        ``ring_deleted_iso_ptap`` and ``ring_deleted_iso_ntap`` (the two
@@ -199,12 +204,45 @@ configuration that must make it fail. They are listed in the table below.
        whose outer strips are drains of group A. Each copy is built and
        extracted again by the sign-off run.
 
-The ring check reads geometry only. It does not see which net a ring is on
-or whether its taps are contacted, whether the n-well ring of an isolated
-p-well seals the deep n-well's edge all round (an overlap anywhere is taken
-as the tie), or a source or drain diffusion that crosses a deep n-well's edge
-while its gate does not. A res_high_po drawn without the POLYRES marker is
-not found as a resistor body.
+The ring check reads the geometry and, from the cell's netlist beside the
+GDS, the bulk net of every NMOS finger. A missing or unreadable netlist fails
+the layout. It does not see which net a ring is on or whether its taps are
+contacted, or a source or drain diffusion that crosses a deep n-well's edge
+while its gate does not. The NMOS bulks off ``vss`` are matched to the gates
+over deep n-well by count, not by place. The deep n-well's edge is checked
+only where the deep n-well holds an NMOS gate, and the overlap rule reads a
+ring's tap, not its implant. Its netlist reader knows the kit's nfet, pfet,
+res_high_po and MiM devices only, so it will refuse a block netlist with
+subcircuit instances until it reads hierarchy. A res_high_po drawn without
+the POLYRES marker is not found as a resistor body.
+
+A random draw of 40 damaged rings on copies of the built cells (a score, not
+a gate) left four damaged cells that the earlier check judged wrongly. Each
+is now a case in the tests, and the check gives the sound verdict on all four,
+as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Cell
+     - Damage
+     - Verdict now
+   * - ``nsw_iso``
+     - the deep n-well's left edge pulled in by 1.10 um
+     - fails: 5.545 um of the deep n-well's edge bare of n-well
+   * - ``nsw_iso``
+     - the deep n-well deleted
+     - fails: the netlist puts six NMOS bulks on ``bulk`` and the layout
+       has no gate over deep n-well
+   * - ``nwell_ring``
+     - the n-tap ring moved 0.495 um inward on every side
+     - fails: the ring's tap overlaps the diffusion and poly it encloses
+   * - ``mim_8x8``
+     - every dummy unit moved 0.635 um towards the array (0.845 um from the
+       actives, DRC-clean)
+     - passes: the dummies still join into one ring around the 64 active
+       units
 
 The matching check counts the substrate with ``vss`` where the extraction ties
 it to node 0 through at most 1 Ohm, and fails on a capacitance to any other
