@@ -4,7 +4,7 @@ PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `kla
 
 ## 1 Status
 
-This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. The two groups of a MiM array are wired alike, and the matching check requires, in the netlist that the sign-off run extracts, that their plates see the same capacitance to `vss` and the substrate within 2%. The ring check requires, from the GDS alone, that every gate, every resistor body and every MiM array sits inside its ring, and that an isolated p-well has both of its rings. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
+This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. Every MOS card of the netlister carries AD, AS, PD and PS from the strips the generator draws, so schematic runs see the junction capacitance that the extraction adds. The two groups of a MiM array are wired alike, and so are the two halves of the pair, whose outer strips and end dummies sit on the shared source. The matching check requires, in the netlists that the sign-off run extracts, that the plates of the two MiM groups see the same capacitance to `vss` and the substrate within 2%, that the pair's drain junction areas agree within 2%, and that every capacitance of one pair half agrees with its twin within 5% or 0.05 fF. The ring check requires, from the GDS and the cell's netlist, that every gate, every resistor body and every MiM array sits inside its ring, that an isolated p-well has both of its rings with the deep n-well's edge under n-well all round, that every NMOS bulk off `vss` has its isolated p-well, and that no ring overlaps what it guards. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`.
 
 ## 2 Set-up
 
@@ -43,8 +43,8 @@ The repository is laid out as in the table below.
 | `pipsah/prims/res.py` | res_high_po unit strings from maps |
 | `pipsah/prims/ring.py` | p-tap and n-well guard rings, and the deep n-well of an isolated p-well |
 | `pipsah/checks/centroid.py` | common-centroid check (`make centroid`) |
-| `pipsah/checks/rings.py` | guard ring and dummy ring check on every built GDS (`make rings`) |
-| `pipsah/checks/matching.py` | MiM group parasitics in the sign-off run's extracted netlists (`make matching`) |
+| `pipsah/checks/rings.py` | guard ring and dummy ring check on every built GDS and its netlist (`make rings`) |
+| `pipsah/checks/matching.py` | MiM group and pair half parasitics in the sign-off run's extracted netlists (`make matching`) |
 | `maps/` | placement maps |
 | `signoff/` | sign-off configuration, the locked limits copy (`make lock` refreshes it), `pending` |
 | `doc/design_review.rst` | design review findings and cases, and what covers each |
