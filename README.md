@@ -65,3 +65,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | isolated switch, mirrors, interdigitated pair and resistor string | 1.2 | 2 |
 | matched MiM wiring and the matching check | 0.8 | 8 |
 | matched MiM wiring and the matching check | 0.8 | 2 |
+| balanced pair, junction areas on every card, ring check survivors | 0.6 | 8 |
+| balanced pair, junction areas on every card, ring check survivors | 0.7 | 2 |
