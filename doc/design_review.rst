@@ -493,10 +493,10 @@ review finding 23).
 
 The sums over each net and device type of ``nsw``, ``tgate`` and ``npair``
 equal the node areas and perimeters that Magic extracts in the sign-off run
-of this landing, and the test holds them within 10%. The sign-off command's
-LVS compares anonymous device classes, so it does not read these properties
-and cannot catch a wrong value. The comparison with the extraction is their
-only check.
+of this landing, and the test holds them within 10%. Every primitive passes
+LVS in the sign-off run with the new properties on its cards. The project
+does not rely on LVS to judge their values, and the comparison with the
+extraction is the check it keeps on them.
 
 Magic writes the whole area and perimeter of a node on one terminal of a
 device whose two diffusions sit on that node, on top of the shares it writes
