@@ -2,12 +2,12 @@
 # test_junction_extracted.py : card junction areas against Magic's extraction
 # ----------------------------------------------------------------------------
 import dataclasses
-from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT
 from pipsah import tech
+from pipsah.checks import matching
 from pipsah.checks.matching import NetlistError, value
 from pipsah.prims import mos
 
@@ -36,48 +36,30 @@ def kit(pdk_root):
 # ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
-def terminals(text, where):
+def terminals(netlist, where):
     # both diffusion terminals of every MOS card of a subcircuit
-    found, subckt = [], False
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        card = words[0].lower()
-        if card == ".subckt":
-            subckt = True
-            continue
-        if card == ".ends" or (card[0] in "cr" and len(words) == 4):
-            continue
-        if card[0] != "x" or len(words) < 6 or words[5] not in TYPES:
-            raise NetlistError(f"{where}:{number}: card not understood: {line.strip()}")
-
-        values = {}
-        for word in words[6:]:
-            key, equals, text_value = word.partition("=")
-            if not equals:
-                raise NetlistError(f"{where}:{number}: parameter not understood: {word}")
-            values[key.lower()] = value(text_value, f"{where}:{number}")
-        missing = [key for key in ("ad", "as", "pd", "ps") if key not in values]
+    found = []
+    for device in netlist.devices:
+        if device.model not in TYPES or len(device.nodes) != 4:
+            raise NetlistError(f"{device.where}: card not understood: {device.name} "
+                               f"{' '.join(device.nodes)} {device.model}")
+        missing = [key for key in ("ad", "as", "pd", "ps") if key not in device.params]
         if missing:
-            raise NetlistError(f"{where}:{number}: {words[0]} has no {', '.join(missing)}")
+            raise NetlistError(f"{device.where}: {device.name} has no {', '.join(missing)}")
+        values = {key: value(device.params[key], device.where) for key in ("ad", "as", "pd", "ps")}
 
-        drain, source, kind = words[1], words[3], TYPES[words[5]]
+        drain, _, source, _ = device.nodes
+        kind = TYPES[device.model]
         shorted = drain == source
-        found.append(Terminal(words[0], drain, kind, values["ad"], values["pd"], shorted))
-        found.append(Terminal(words[0], source, kind, values["as"], values["ps"], shorted))
-    if not subckt:
-        raise NetlistError(f"{where}: no .subckt card")
+        found.append(Terminal(device.name, drain, kind, values["ad"], values["pd"], shorted))
+        found.append(Terminal(device.name, source, kind, values["as"], values["ps"], shorted))
     if not found:
         raise NetlistError(f"{where}: no MOS card")
     return found
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NetlistError(f"{path}: extracted netlist not found (run the sign-off first)")
-    return terminals(path.read_text(errors="replace"), path)
+    return terminals(matching.read(path), path)
 
 
 # ----------------------------------------------------------------------------
@@ -132,7 +114,8 @@ def compare(ours, extracted):
 
 
 def card_sums(name, kit):
-    return plain_sums(terminals(mos.spice(name, "inline", kit), f"{name} cards"))
+    where = f"{name} cards"
+    return plain_sums(terminals(matching.parse(mos.spice(name, "inline", kit), where), where))
 
 
 def extraction_sums(name):

@@ -43,14 +43,18 @@ def value(text, where):
 
 
 def read(path):
-    # capacitances between net pairs (farad), the subcircuit's ports, its
-    # nets, the pairs of nets shorted by a resistor and the device cards
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: extracted netlist not found (run the sign-off first)")
+    return parse(path.read_text(errors="replace"), path)
+
+
+def parse(text, source):
+    # capacitances between net pairs (farad), the subcircuit's ports, its
+    # nets, the pairs of nets shorted by a resistor and the device cards
     caps, nets, shorts, devices, ports = {}, set(), [], [], None
-    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        where = f"{path}:{number}"
+    for number, raw in enumerate(text.splitlines(), start=1):
+        where = f"{source}:{number}"
         words = raw.split()
         if not words or words[0].startswith("*"):
             continue
@@ -79,7 +83,7 @@ def read(path):
         else:
             raise NetlistError(f"{where}: card not understood: {raw.strip()}")
     if ports is None:
-        raise NetlistError(f"{path}: no .subckt card")
+        raise NetlistError(f"{source}: no .subckt card")
     return Netlist(caps, ports, nets, shorts, devices)
 
 
