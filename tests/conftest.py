@@ -22,6 +22,8 @@ set rndseed=1
 # the checkout under test comes first
 sys.path.insert(0, str(ROOT))
 
+from pipsah import tech  # noqa: E402
+
 
 @pytest.fixture
 def pdk_root():
@@ -29,3 +31,8 @@ def pdk_root():
     if not root:
         pytest.fail("PDK_ROOT is not set, the kit cannot be found")
     return Path(root)
+
+
+@pytest.fixture
+def kit(pdk_root):
+    return tech.load("sky130A")

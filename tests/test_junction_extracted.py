@@ -6,7 +6,6 @@ import dataclasses
 import pytest
 
 from conftest import CASES, ROOT
-from pipsah import tech
 from pipsah.checks import matching
 from pipsah.checks.matching import NetlistError, value
 from pipsah.prims import mos
@@ -26,11 +25,6 @@ class Terminal:
     area: float           # um2
     perimeter: float      # um
     shorted: bool         # both diffusions of its device on this net
-
-
-@pytest.fixture
-def kit(pdk_root):
-    return tech.load("sky130A")
 
 
 # ----------------------------------------------------------------------------

@@ -9,11 +9,6 @@ from pipsah.prims import mos, ring
 from test_netlist import read_subckt
 
 
-@pytest.fixture
-def kit(pdk_root):
-    return tech.load("sky130A")
-
-
 def devices(name, kit):
     _, ports, cards = read_subckt(mos.spice(name, "inline", kit))
     return ports, cards
