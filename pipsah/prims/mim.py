@@ -12,6 +12,7 @@ from pipsah.tech import need
 
 DEVICE = "sky130_fd_pr__cap_mim_m3_1"
 GROUPS = ("A", "B")
+ONE_GROUP = ("A",)
 
 # ----------------------------------------------------------------------------
 # Design values (nm)
@@ -111,6 +112,7 @@ def unit_geometry(tech):
     need(high - low >= max(tech.rule("m4.1"), tech.rule("m2.1"),
                            geometry.via1 + 2 * CUT_ENCLOSURE), "shared gap strap", "m2.1, m4.1, via.1a")
     need(SPLIT_SPACE >= max(tech.rule("m4.2"), tech.rule("m2.2")), "SPLIT_SPACE", "m2.2, m4.2")
+    need(SPINE_GAP // 2 >= tech.rule("m2.2"), "SPINE_GAP", "m2.2 from a gap strap's end to a vss spine")
     # a stub ends inside the near strap of a shared gap, clear of the far one
     reach = geometry.height + STUB_REACH
     need(low < reach - CUT_ENCLOSURE and reach <= high, "STUB_REACH", "the lower strap of a shared gap")
@@ -172,13 +174,21 @@ def ports(placement):
     return names + ["vss"]
 
 
-def check_map(placement):
-    unknown = set(placement.groups()) - set(GROUPS)
+def check_map(placement, groups=GROUPS):
+    if tuple(groups) not in (GROUPS, ONE_GROUP):
+        raise ValueError(f"a MiM array has groups A and B, or A alone, not {''.join(groups) or 'none'}")
+    found = set(placement.groups())
+    unknown = found - set(GROUPS)
     if unknown:
         placement.fail(f"MiM arrays take groups {', '.join(GROUPS)} and dummies D, "
                        f"not {', '.join(sorted(unknown))}", placement.first_row_with(unknown))
-    if set(placement.groups()) != set(GROUPS):
-        placement.fail("a MiM array needs both groups A and B")
+    extra = found - set(groups)
+    if extra:
+        placement.fail(f"a one-group MiM array holds group A only, not {', '.join(sorted(extra))}",
+                       placement.first_row_with(extra))
+    if found != set(groups):
+        placement.fail("a MiM array needs both groups A and B, unless it is asked for as "
+                       "a one-group array of A")
     if not placement.has_dummy_ring():
         placement.fail("a MiM array must sit inside a ring of dummy units D", placement.ring_break())
 
@@ -215,8 +225,14 @@ def facing(gaps, letter, row):
     raise ValueError(f"no strap of group {letter} beside map row {row}")
 
 
-def array(name, placement, tech):
-    check_map(placement)
+def single_straps(height):
+    # one-group array: a strap in every other gap from the top, each reached
+    # from the rows on both sides of it
+    return {gap: [(ONE_GROUP[0], "whole")] for gap in range(1, height, 2)}
+
+
+def array(name, placement, tech, groups=GROUPS):
+    check_map(placement, groups)
     geometry = unit_geometry(tech)
     layout = draw.new_layout()
     top = layout.create_cell(name)
@@ -225,7 +241,7 @@ def array(name, placement, tech):
 
     # units, each active one facing its group's gap
     cells = {}
-    gaps = gap_straps(placement.height)
+    gaps = gap_straps(placement.height) if len(groups) == 2 else single_straps(placement.height)
 
     def cell_at(letter, row, column):
         side = None if letter == "D" else facing(gaps, letter, row)
@@ -237,18 +253,21 @@ def array(name, placement, tech):
 
     # the straps and spines of group B are those of group A turned half a
     # turn about the array centre, so both groups see the same wiring; a
-    # vss spine lies beyond each group spine
+    # vss spine lies beyond each group spine, or by the array's right edge
+    # when there is no group B
     right = grid.right
     spine_a = (-SPINE_GAP - SPINE, -SPINE_GAP)
     spine_b = (right + SPINE_GAP, right + SPINE_GAP + SPINE)
     vss_left = (spine_a[0] - SPINE_GAP // 2 - SPINE, spine_a[0] - SPINE_GAP // 2)
-    vss_right = (spine_b[1] + SPINE_GAP // 2, spine_b[1] + SPINE_GAP // 2 + SPINE)
+    outer = spine_b[1] if "B" in groups else right
+    vss_right = (outer + SPINE_GAP // 2, outer + SPINE_GAP // 2 + SPINE)
 
     # gap straps: metal4 to a metal4 spine for the top plates, metal2 to a
     # metal1 spine through via1 for the bottom plates
     pins = {}
-    for letter, columns, extent in (("A", spine_a, (spine_a[0], right)),
-                                    ("B", spine_b, (0, spine_b[1]))):
+    wiring = {"A": (spine_a, (spine_a[0], right)), "B": (spine_b, (0, spine_b[1]))}
+    for letter in groups:
+        columns, extent = wiring[letter]
         top_straps, bottom_straps = [], []
         for gap, straps in gaps.items():
             for group, part in straps:
@@ -278,7 +297,7 @@ def array(name, placement, tech):
     return layout, top
 
 
-def spice(name, placement, source):
+def spice(name, placement, source, groups=GROUPS):
     w = l = PLATE / 1000
 
     def card(letter, index):
@@ -288,7 +307,7 @@ def spice(name, placement, source):
             top, bottom = f"{letter.lower()}_top", f"{letter.lower()}_bot"
         return f"XC{index} {top} {bottom} {DEVICE} W={w:g} L={l:g}"
 
-    check_map(placement)
+    check_map(placement, groups)
     return netlist.subckt(name, ports(placement), netlist.map_devices(placement, card), source)
 
 
@@ -301,17 +320,20 @@ def main(argv=None):
     parser.add_argument("--gds", required=True)
     parser.add_argument("--spice", required=True)
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--groups", choices=("AB", "A"), default="AB",
+                        help="A for a one-group array such as Cb")
     args = parser.parse_args(argv)
+    groups = tuple(args.groups)
 
     name = Path(args.map).stem
     placement = maps.load(args.map)
     tech = techfile.load(args.kit)
-    layout, _ = array(name, placement, tech)
+    layout, _ = array(name, placement, tech, groups)
 
     for path in (args.gds, args.spice):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
-    Path(args.spice).write_text(spice(name, placement, args.map))
+    Path(args.spice).write_text(spice(name, placement, args.map, groups))
 
 
 if __name__ == "__main__":
