@@ -8,10 +8,12 @@ SIGNOFF     ?= signoff
 
 MAPS        := $(sort $(wildcard maps/*.map))
 MIM         := $(notdir $(basename $(wildcard maps/mim_*.map)))
+THA         := tha_hold tha_out tha_boost
+ONE_GROUP   := tha_boost
 MOS         := nsw nsw_iso psw tgate nmirror pmirror npair ptap_ring nwell_ring
 RES         := rstring
 PAIRS       := npair
-CELLS       := $(MIM) $(MOS) $(RES)
+CELLS       := $(MIM) $(MOS) $(RES) $(THA)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
@@ -35,6 +37,12 @@ $(VENV)/installed: pyproject.toml
 
 build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --gds build/gds/mim_$*.gds --spice build/netlist/mim_$*.spice
+
+# capacitor arrays of the track-and-hold; Cb is one group, drawn once and
+# mirrored for the other half
+build/gds/tha_%.gds build/netlist/tha_%.spice &: maps/tha_%.map $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m pipsah.prims.mim $< --groups $(if $(filter tha_$*,$(ONE_GROUP)),A,AB) \
+		--gds build/gds/tha_$*.gds --spice build/netlist/tha_$*.spice
 
 # a MOS cell reads one or two maps, named in pipsah/prims/mos.py
 $(MOS:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
