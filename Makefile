@@ -38,8 +38,7 @@ $(VENV)/installed: pyproject.toml
 build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --gds build/gds/mim_$*.gds --spice build/netlist/mim_$*.spice
 
-# capacitor arrays of the track-and-hold; Cb is one group, drawn once and
-# mirrored for the other half
+# track-and-hold arrays, Cb as a one-group array
 build/gds/tha_%.gds build/netlist/tha_%.spice &: maps/tha_%.map $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --groups $(if $(filter tha_$*,$(ONE_GROUP)),A,AB) \
 		--gds build/gds/tha_$*.gds --spice build/netlist/tha_$*.spice
