@@ -16,7 +16,7 @@ from test_netlist import read_subckt
 ARRAYS = {
     "tha_hold":  (("A", "B"), 8, 15, 60),
     "tha_out":   (("A", "B"), 12, 4, 24),
-    "tha_boost": (("A",), 10, 2, 20),
+    "tha_boost": (("A",), 12, 2, 24),
 }
 UNIT_CARD = ["sky130_fd_pr__cap_mim_m3_1", "W=4", "L=4"]
 
@@ -112,7 +112,7 @@ def test_boost_netlist():
     _, ports, cards = read_subckt(mim.spice("tha_boost", placement, "maps/tha_boost.map", ("A",)))
     assert ports == ["a_top", "a_bot", "vss"]
     active = [card for card in cards if card[1:3] == ["a_top", "a_bot"]]
-    assert len(active) == 20
+    assert len(active) == 24
     assert all(card[3:] == UNIT_CARD for card in active)
 
 
@@ -188,7 +188,7 @@ def test_single_straps(height):
 
 def test_boost_straps_alike_at_both_edges():
     gaps = mim.single_straps(load("tha_boost").height)
-    assert sorted(gaps) == [1, 3, 5, 7, 9, 11]
+    assert sorted(gaps) == [1, 3, 5, 7, 9, 11, 13]
 
 
 # ----------------------------------------------------------------------------
@@ -221,7 +221,7 @@ def test_boost_layout(tech, tmp_path):
     top.flatten(True)
     for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm"):
         assert not rings.region(layout, top, tech, layer).is_empty(), layer
-    assert rings.region(layout, top, tech, "capm").merged().count() == 48
+    assert rings.region(layout, top, tech, "capm").merged().count() == 56
 
     # vss spines at both sides, the right one by the array edge with no
     # group B spine between
@@ -239,7 +239,7 @@ def test_boost_layout(tech, tmp_path):
 
     passed, report = rings.check(path, tmp_path, tech)
     assert passed, "\n".join(report)
-    assert any("20 active units inside a ring of 28 dummy units" in line for line in report)
+    assert any("24 active units inside a ring of 32 dummy units" in line for line in report)
 
 
 def test_boost_refused_as_two_groups(tech):
