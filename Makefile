@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# Makefile : build and check the PIPSAH primitives
+# Makefile : build and check the PIPSAH primitives and block
 # ---------------------------------------------------------------------------
 HOST_PYTHON ?= python3
 VENV        := build/venv
@@ -19,13 +19,17 @@ SPICE       := $(CELLS:%=build/netlist/%.spice)
 SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
                $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
+SIZES       := build/sizes.json
+LOADS       := build/netlist/pipsah_tha_loads.spice
+BLOCK       := build/netlist/pipsah_tha.spice
+BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
 .PHONY: all venv centroid rings matching test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-all: $(GDS) $(SPICE)
+all: $(GDS) $(SPICE) $(SIZES) $(BLOCK) $(BENCHES)
 
 # pinned packages from pyproject.toml
 venv: $(VENV)/installed
@@ -55,6 +59,21 @@ $(RES:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
 
 $(RES:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 	test -f $@
+
+# hand sizing: the sizes file, the design-run loads and the generated report
+$(SIZES) $(LOADS) doc/sizing.rst &: $(SOURCES) maps/tha_hold.map maps/tha_out.map \
+		maps/tha_boost.map schematic/pipsah_tha.spice.j2 signoff/pipsah.limits.toml \
+		$(VENV)/installed
+	$(PYTHON) -m pipsah.sizing --sizes $(SIZES) --loads $(LOADS) --report doc/sizing.rst \
+		--runs build/sizing
+
+# block schematic with the subcircuits of its arrays
+$(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice)
+	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) \
+		--arrays $(THA:%=build/netlist/%.spice) --out $@
+
+build/benches/%.sp: benches/%.sp.j2 $(SIZES)
+	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) --out $@
 
 # ---------------------------------------------------------------------------
 # Checks

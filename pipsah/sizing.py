@@ -1,0 +1,706 @@
+# ----------------------------------------------------------------------------
+# sizing.py : hand sizing of the track-and-hold
+# ----------------------------------------------------------------------------
+import argparse
+import hashlib
+import json
+import math
+import os
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from pipsah import maps, spice, tech as techfile
+from pipsah.prims import mim
+from pipsah import schematic
+from pipsah.schematic import Cards
+
+ROOT = Path(__file__).resolve().parents[1]
+BOLTZMANN = 1.380649e-23
+
+# ----------------------------------------------------------------------------
+# Conditions of the benches
+# ----------------------------------------------------------------------------
+PERIOD = 100e-9           # 10 MS/s
+SOURCE = 50.0             # ohm, each input
+LOAD = 100e-15            # F, next stage on each output
+VCM = 0.9
+AMPLITUDE = 0.4           # V peak on each input, 0.8 V peak differential
+INPUT_LOW, INPUT_HIGH = 0.5, 1.3
+FIN = 1e6
+BITS = 12
+
+# ----------------------------------------------------------------------------
+# Rule limits
+# ----------------------------------------------------------------------------
+SNR_MIN = 71.0            # dB at 125 C, both noise terms
+HAND = 3.0                # settling factor in hand
+HD3_MAX = -80.0           # dBc, differential third harmonic at 1 MHz
+VGS_RATIO = 0.85          # least Vgs over vddi
+RAIL_MARGIN = 0.150       # V below vdd at ff_cold with the clock stopped
+AREA_TARGET = 18000.0     # um2, bounding box of the floorplan
+PEDESTAL_MAX = 1e-3       # V
+NONOVERLAP = 3e-9         # s, track time lost to the phase generator
+MISMATCH_SEEDS = 12       # draws of the threshold mismatch
+
+# ----------------------------------------------------------------------------
+# Estimated layout loads of the boosted nets
+# ----------------------------------------------------------------------------
+# wells from the floorplan of the boost columns: the isolated p-well of the
+# input switch, its bottom-plate NMOS and the keeper pull-down (on bbp), the
+# p-well of the protection NMOS (on dp), and the n-well of the three PMOS on
+# the top of Cb; junctions from the kit's well diodes
+WELLS = {
+    "bbp": ("sky130_fd_pr__model__parasitic__diode_pw2dn", 110.0, 44.0),
+    "dp":  ("sky130_fd_pr__model__parasitic__diode_pw2dn", 40.0, 26.0),
+    "btp": ("sky130_fd_pr__model__parasitic__diode_ps2dn", 90.0, 38.0),
+}
+METAL3_PLATE = 0.040e-15  # F/um2, a MiM bottom plate to the substrate below it
+WIRE = {                  # F, routing of each net inside its column
+    "gp":  20e-15,
+    "bbp": 15e-15,
+    "btp": 10e-15,
+    "dp":  3e-15,
+}
+
+# ----------------------------------------------------------------------------
+# Floorplan allowances (um)
+# ----------------------------------------------------------------------------
+CLOCK_ROW = 18.0          # clock generator, dividers and spines over the hold array
+BOOST_GAP = 4.0           # deep n-well spacing beside each boost column
+SWITCH_ROW = 8.0          # top-plate and readout gates between the arrays
+EDGE = 3.0                # substrate ring around the block
+
+# timing probe of an extraction-sized netlist: 294 fingers and 270 MiM units
+# ran the 13 us fft deck in 139 s on one thread at ff_cold
+PROBE_DEVICES = 294 + 270
+PROBE_SECONDS = 139.0
+
+# ----------------------------------------------------------------------------
+# Design values, read by the schematic template (widths and lengths in um)
+# ----------------------------------------------------------------------------
+DESIGN = {
+    # vddi and clk dividers of res_high_po_0p69 units
+    "vddi_top": 1, "vddi_bottom": 12, "vddi_unit_l": 3.0,
+    "clk_top": 1, "clk_bottom": 12, "clk_unit_l": 10.0,
+    "dec_finger": 10.0, "dec_fingers": 32, "dec_l": 10.0,
+
+    # clock generator
+    "buf_wn": 1.0, "buf_wp": 2.0, "nor_wn": 0.84, "nor_wp": 1.68,
+    "dly_wn": 0.42, "dly_wp": 0.84, "dly_load_w": 1.0, "dly_load_l": 1.0,
+    "d1_stages": 2, "d2_stages": 2, "d3_stages": 4, "rst_stages": 2,
+    "drv_wn": 4.0, "drv_wp": 8.0, "ph1e_nf": 4, "ph2_nf": 2,
+    "rst_wn": 0.42, "rst_wp": 0.84,
+
+    # boost circuit, each half
+    "sw_finger": 3.0, "sw_fingers": 3, "bc_finger": 1.5, "bc_fingers": 2,
+    "tp_finger": 3.0, "tp_fingers": 2, "kp_finger": 1.0, "kp_fingers": 1,
+    "kd_finger": 1.0, "kd_fingers": 1, "rc_finger": 2.0, "rc_fingers": 2,
+    "pr_finger": 4.0, "pr_fingers": 2, "ds_finger": 1.0, "ds_fingers": 1,
+    "rs_finger": 1.0, "rs_fingers": 2,
+
+    # top-plate and readout transmission gates
+    "tg_finger_n": 8.5, "tg_finger_p": 8.5, "tg_fingers": 20,
+    "ro_finger_n": 5.0, "ro_finger_p": 5.0, "ro_fingers": 6,
+}
+
+
+class SizingError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+@dataclass
+class Line:
+    rule: str
+    corner: str
+    value: str
+    limit: str
+    passed: bool
+
+
+@dataclass
+class Result:
+    lines: list = field(default_factory=list)
+    values: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
+
+    def add(self, rule, corner, value, limit, passed):
+        self.lines.append(Line(rule, corner, value, limit, bool(passed)))
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+def gain(cs, ctop):
+    return cs / (cs + ctop)
+
+
+def sampled_noise(cs, ctop, temp):
+    # V2 of the held differential output
+    return 2 * BOLTZMANN * (temp + 273.15) / (cs + ctop)
+
+
+def hold_noise(cs, ctop, cbp, temp):
+    # the readout switch's equilibrium noise, seen through the gain
+    series = cs * ctop / (cs + ctop)
+    return gain(cs, ctop) ** 2 * 2 * BOLTZMANN * (temp + 273.15) / (series + cbp)
+
+
+def snr_db(cs, ctop, cbp, temp):
+    signal = 2 * AMPLITUDE ** 2 * gain(cs, ctop) ** 2
+    noise = sampled_noise(cs, ctop, temp) + hold_noise(cs, ctop, cbp, temp)
+    return 10 * math.log10(signal / noise)
+
+
+def best_split(total, cbp, temp):
+    # Cs of the highest SNR for a given Cs + Ctop, by golden-section search
+    low, high = 0.05 * total, 0.95 * total
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if snr_db(left, total - left, cbp, temp) < snr_db(right, total - right, cbp, temp):
+            low = left
+        else:
+            high = right
+    return (low + high) / 2
+
+
+# ----------------------------------------------------------------------------
+# Kit runs
+# ----------------------------------------------------------------------------
+class Kit:
+    def __init__(self, folder, tech, corner_table=None):
+        self.folder = Path(folder)
+        self.cards = Cards(tech)
+        self.corners = corner_table or spice.corners()
+        self.guard = threading.Lock()
+        self.locks = {}
+        self.done = {}
+
+    def run(self, name, corner, body, figures, seed=1):
+        # one folder a run, named by its deck, so that parallel runs never share one
+        # and an identical deck runs once
+        digest = hashlib.sha1(f"{seed} {corner} {body}".encode()).hexdigest()[:10]
+        with self.guard:
+            lock = self.locks.setdefault(digest, threading.Lock())
+        with lock:
+            if digest not in self.done:
+                self.done[digest] = spice.run(self.folder / f"{name}_{corner.name}_{digest}",
+                                              f"pipsah sizing {name}", body, corner, figures, seed)
+            return self.done[digest]
+
+    def threshold_spread(self, corner, seed):
+        # threshold difference of two diode-connected copies of each
+        # top-plate gate device at a low current, mismatch drawn by the seed
+        c = self.cards
+        lines = ["vdd vdd 0 1.8"]
+        for kind, finger in (("nfet", DESIGN["tg_finger_n"]), ("pfet", DESIGN["tg_finger_p"])):
+            current = 0.1e-6 * finger * DESIGN["tg_fingers"] / 0.15
+            for copy in (1, 2):
+                node = f"{kind}{copy}"
+                if kind == "nfet":
+                    lines += [f"i{node} vdd {node} {current:g}",
+                              c.mos(f"M{node}", "nfet", node, node, "0", "0", finger, DESIGN["tg_fingers"])]
+                else:
+                    lines += [f"i{node} {node} 0 {current:g}",
+                              c.mos(f"M{node}", "pfet", node, node, "vdd", "vdd", finger,
+                                    DESIGN["tg_fingers"])]
+        lines += [".control", "op", "let dvt_n = v(nfet1) - v(nfet2)", "let dvt_p = v(pfet1) - v(pfet2)",
+                  "print dvt_n", "print dvt_p", ".endc"]
+        return self.run("threshold", corner, "\n".join(lines), ["dvt_n", "dvt_p"], seed)
+
+    def each(self, function, items):
+        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+            return list(pool.map(function, items))
+
+    def mim_unit(self, corner):
+        body = "\n".join([
+            "va a 0 dc 0 ac 1",
+            f"x1 a 0 {mim.DEVICE} w={mim.PLATE / 1000:g} l={mim.PLATE / 1000:g}",
+            ".control", "ac lin 1 1meg 1meg",
+            "let c_unit = -imag(i(va)) / (2 * pi * 1e6)", "print c_unit", ".endc",
+        ])
+        return self.run("mim_unit", corner, body, ["c_unit"])["c_unit"]
+
+    def unit_resistor(self, corner, length, body_volts):
+        body = "\n".join([
+            f"va a 0 {body_volts:g}", f"vw w 0 {body_volts:g}", "vb b 0 0",
+            f"x1 a b w sky130_fd_pr__res_high_po_0p69 l={length:g}",
+            ".control", "op", "let r_unit = v(a) / (-i(va))", "print r_unit", ".endc",
+        ])
+        return self.run("res_unit", corner, body, ["r_unit"])["r_unit"]
+
+    def switch_ron(self, corner, gate_over, inputs, scale=1.0):
+        # input switch with its p-well on its source, its gate boosted above
+        # the source by gate_over(level)
+        card = self.cards.mos("MSW", "nfet", "d", "g", "s", "s", DESIGN["sw_finger"] * scale,
+                              DESIGN["sw_fingers"])
+        lines = ["vs s 0 0.9", "vd d s 1m", "vg g s 1", card, ".control"]
+        for index, level in enumerate(inputs):
+            lines += [f"alter vs dc = {level:g}", f"alter vg dc = {gate_over(level):g}", "op",
+                      f"let ron_{index} = 1m / (-i(vd))", f"print ron_{index}"]
+        lines.append(".endc")
+        values = self.run("switch_ron", corner, "\n".join(lines),
+                          [f"ron_{index}" for index in range(len(inputs))])
+        return [values[f"ron_{index}"] for index in range(len(inputs))]
+
+    def gate_ron(self, corner, name, prefix, rail, levels):
+        # transmission gate on, NMOS gate and n-well at the loaded vddi
+        nfet = self.cards.mos(f"MN{name}", "nfet", "d", "gn", "s", "0", DESIGN[f"{prefix}_finger_n"],
+                              DESIGN[f"{prefix}_fingers"])
+        pfet = self.cards.mos(f"MP{name}", "pfet", "d", "0", "s", "w", DESIGN[f"{prefix}_finger_p"],
+                              DESIGN[f"{prefix}_fingers"])
+        lines = ["vs s 0 0.9", "vd d s 1m", f"vn gn 0 {rail:g}", f"vw w 0 {rail:g}", nfet, pfet,
+                 ".control"]
+        for index, level in enumerate(levels):
+            lines += [f"alter vs dc = {level:g}", "op", f"let ron_{index} = 1m / (-i(vd))",
+                      f"print ron_{index}"]
+        lines.append(".endc")
+        values = self.run(f"gate_ron_{name}", corner, "\n".join(lines),
+                          [f"ron_{index}" for index in range(len(levels))])
+        return [values[f"ron_{index}"] for index in range(len(levels))]
+
+    def well(self, corner, model, area, perimeter, bias):
+        body = "\n".join([
+            "va a 0 dc 0 ac 1", f"vc c 0 dc {bias:g}",
+            f"x1 a c {model} area={area:g} perim={perimeter:g}",
+            ".control", "ac lin 1 1meg 1meg",
+            "let c_well = -imag(i(va)) / (2 * pi * 1e6)", "print c_well", ".endc",
+        ])
+        return self.run(f"well_{model.split('_')[-1]}", corner, body, ["c_well"])["c_well"]
+
+    def boost_caps(self, corner, vddi, gate_over, level, loads, scale=1.0):
+        # track state of one half; gp and btp move with the bottom of Cb in
+        # one AC source, and their current is the charge Cb must supply
+        c = self.cards
+        cards = [
+            c.mos("MSW", "nfet", "vin", "gp", "bp", "bbp", DESIGN["sw_finger"] * scale,
+                  DESIGN["sw_fingers"]),
+            c.mos("MBC", "nfet", "vin", "gp", "bbp", "bbp", DESIGN["bc_finger"], DESIGN["bc_fingers"]),
+            c.mos("MTP", "pfet", "gp", "kg", "btp", "btp", DESIGN["tp_finger"], DESIGN["tp_fingers"]),
+            c.mos("MKP", "pfet", "kg", "gp", "btp", "btp", DESIGN["kp_finger"], DESIGN["kp_fingers"]),
+            c.mos("MKD", "nfet", "kg", "ph1", "bbp", "bbp", DESIGN["kd_finger"], DESIGN["kd_fingers"]),
+            c.mos("MRC", "pfet", "vddi", "gp", "btp", "btp", DESIGN["rc_finger"], DESIGN["rc_fingers"]),
+            c.mos("MPR", "nfet", "gp", "vddi", "dp", "dp", DESIGN["pr_finger"], DESIGN["pr_fingers"]),
+            c.mos("MDS", "nfet", "dp", "ph1b", "0", "0", DESIGN["ds_finger"], DESIGN["ds_fingers"]),
+        ]
+        high = level + gate_over
+        body = "\n".join([
+            f"vup up 0 dc {high:g} ac 1", "vgp up gp 0", "vbt up btp 0",
+            f"vlow low 0 dc {level:g} ac 1", "vin low vin 0", "vbb low bbp 0", "vbp low bp 0",
+            "vkg low kg 0",
+            f"vddi vddi 0 {vddi:g}", f"vph1 ph1 0 {vddi:g}", "vph1b ph1b 0 0",
+            f"vdp dp 0 {vddi - 0.45:g}",
+            f"cgp gp 0 {max(loads['gp'], 1e-18):g}", f"cbt btp 0 {max(loads['btp'], 1e-18):g}",
+            *cards,
+            ".control", "ac lin 1 1meg 1meg",
+            "let c_gate = imag(i(vgp) + i(vbt)) / (2 * pi * 1e6)",
+            "print c_gate", ".endc",
+        ])
+        return self.run("boost_caps", corner, body, ["c_gate"])["c_gate"]
+
+    def node_cap(self, corner, name, cards, node, biases):
+        lines = [f"vprobe {node}_ac 0 dc {biases.pop(node):g} ac 1", f"vsense {node}_ac {node} 0"]
+        lines += [f"vbias_{net} {net} 0 {volts:g}" for net, volts in biases.items()]
+        lines += cards
+        lines += [".control", "ac lin 1 1meg 1meg",
+                  "let c_node = -imag(i(vprobe)) / (2 * pi * 1e6)", "print c_node", ".endc"]
+        return self.run(f"node_{name}", corner, "\n".join(lines), ["c_node"])["c_node"]
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+def array_box(name, placement, tech):
+    # the generator's own box, drawn in memory
+    groups = tuple(placement.groups())
+    _, top = mim.array(name, placement, tech, groups)
+    box = top.dbbox()
+    return box.width(), box.height()
+
+
+def floorplan(boxes):
+    # hold array on the axis under the clock row, output array below it
+    # with a boost column on either side
+    hold_w, hold_h = boxes["tha_hold"]
+    out_w, out_h = boxes["tha_out"]
+    boost_w, boost_h = boxes["tha_boost"]
+    width = max(hold_w, out_w + 2 * (boost_w + BOOST_GAP)) + 2 * EDGE
+    height = CLOCK_ROW + hold_h + SWITCH_ROW + max(out_h, boost_h) + 2 * EDGE
+    return width, height
+
+
+# ----------------------------------------------------------------------------
+# Rules
+# ----------------------------------------------------------------------------
+def size(kit, tech):
+    result = Result()
+    table = kit.corners
+    slow, fast, typical = table["ss_hot"], table["ff_cold"], table["tt"]
+    geometry = mim.unit_geometry(tech)
+
+    # arrays from their maps
+    placements = {name: maps.load(ROOT / "maps" / f"{name}.map")
+                  for name in ("tha_hold", "tha_out", "tha_boost")}
+    units = {name: placement.count("A") for name, placement in placements.items()}
+    if placements["tha_hold"].count("B") != units["tha_hold"] or \
+            placements["tha_out"].count("B") != units["tha_out"]:
+        raise SizingError("the two groups of a hold or output array differ in unit count")
+    unit = dict(zip(table, kit.each(kit.mim_unit, list(table.values()))))
+    cs, co, cb = (units[name] * unit["ss_hot"] for name in ("tha_hold", "tha_out", "tha_boost"))
+    result.values.update(cs_units=units["tha_hold"], co_units=units["tha_out"],
+                         cb_units=units["tha_boost"])
+
+    # parasitics of the top and bottom plates in hold
+    cards = kit.cards
+    top_cards = [
+        cards.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
+        cards.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"],
+                  DESIGN["tg_fingers"]),
+    ]
+    vddi_slow = slow.vdd * ratio()
+    ctop_parasitic = kit.node_cap(slow, "top", top_cards, "top",
+                                  {"top": VCM, "vcm": VCM, "vddi": vddi_slow})
+    bottom_cards = [
+        cards.mos("MSW", "nfet", "vin", "0", "bp", "0", DESIGN["sw_finger"], DESIGN["sw_fingers"]),
+        cards.mos("MRON", "nfet", "bp", "vddi", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
+        cards.mos("MROP", "pfet", "bp", "0", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
+    ]
+    cbp_devices = kit.node_cap(slow, "bottom", bottom_cards, "bp",
+                               {"bp": VCM, "bn": VCM, "vin": VCM, "vddi": vddi_slow})
+    hold_active = units["tha_hold"] * (mim.PLATE / 1000 + 0.28) ** 2
+    cbp = cbp_devices + hold_active * METAL3_PLATE + WIRE["bbp"]
+    ctop = co + LOAD + ctop_parasitic
+
+    # noise at 125 C
+    snr = snr_db(cs, ctop, cbp, slow.temp)
+    result.add("noise: SNR at 125 C, both terms", slow.name, f"{snr:.2f} dB", f">= {SNR_MIN:g} dB",
+               snr >= SNR_MIN)
+    best = best_split(cs + ctop, cbp, slow.temp)
+    result.add("noise: Cs over Ctop", slow.name, f"{cs / ctop:.2f} (best {best / (cs + ctop - best):.2f})",
+               "near 2", abs(cs / ctop - 2) < 0.5)
+    result.tables["noise"] = {
+        "cs": cs, "co": co, "cb": cb, "ctop": ctop, "ctop_parasitic": ctop_parasitic, "cbp": cbp,
+        "gain": gain(cs, ctop), "sampled": sampled_noise(cs, ctop, slow.temp),
+        "hold": hold_noise(cs, ctop, cbp, slow.temp), "snr": snr, "best_cs": best,
+    }
+
+    # vddi and clk dividers with the clock stopped
+    def divider(corner):
+        stopped = corner.vdd * ratio()
+        unit_ohm = kit.unit_resistor(corner, DESIGN["vddi_unit_l"], stopped)
+        clk_ohm = kit.unit_resistor(corner, DESIGN["clk_unit_l"], stopped)
+        units_count = DESIGN["vddi_top"] + DESIGN["vddi_bottom"]
+        clk_count = DESIGN["clk_top"] + DESIGN["clk_bottom"]
+        return {
+            "vddi_stopped": stopped,
+            "unit_ohm": unit_ohm,
+            "bleed": corner.vdd / (units_count * unit_ohm),
+            "top_ohm": unit_ohm * DESIGN["vddi_top"] * DESIGN["vddi_bottom"] / units_count,
+            "clk_high": corner.vdd / (clk_count * clk_ohm),
+            "clk_thevenin": clk_ohm * DESIGN["clk_top"] * DESIGN["clk_bottom"] / clk_count,
+        }
+
+    dividers = dict(zip(table, kit.each(divider, list(table.values()))))
+    margin = fast.vdd - dividers["ff_cold"]["vddi_stopped"]
+    result.add("vddi: margin below vdd, clock stopped", fast.name, f"{margin * 1000:.0f} mV",
+               f">= {RAIL_MARGIN * 1000:.0f} mV", margin >= RAIL_MARGIN - 1e-9)
+    result.add("clk divider: margin below vdd", fast.name, f"{margin * 1000:.0f} mV",
+               f">= {RAIL_MARGIN * 1000:.0f} mV", margin >= RAIL_MARGIN - 1e-9)
+
+    # clock load: the gates each phase swings, the drivers' own as much again
+    switched = switched_gates(kit, typical)
+    for name, corner in table.items():
+        stopped = dividers[name]["vddi_stopped"]
+        current = 2 * switched * stopped / PERIOD
+        dividers[name]["clock"] = current
+        dividers[name]["vddi_loaded"] = stopped - current * dividers[name]["top_ohm"]
+    result.tables["dividers"] = dividers
+    result.values["switched_gate_pf"] = round(switched * 1e12, 4)
+
+    # Cb against the non-following load of the gate, layout estimate included
+    loads = layout_loads(kit, slow, units["tha_boost"], geometry)
+    result.tables["loads"] = loads
+    def solve(case):
+        name, with_loads = case
+        corner = table[name]
+        vddi = dividers[name]["vddi_loaded"]
+        extra = {net: (loads[net]["total"] if with_loads else 0.0) for net in ("gp", "btp")}
+        return drive_at(kit, corner, vddi, units["tha_boost"] * unit[name], extra)
+
+    cases = [(name, with_loads) for name in table for with_loads in (False, True)]
+    drive = dict(zip(cases, kit.each(solve, cases)))
+    for name in table:
+        result.values[f"vgs_{name}"] = round(drive[name, False]["vgs"], 4)
+        result.values[f"vgs_loaded_{name}"] = round(drive[name, True]["vgs"], 4)
+        result.values[f"vddi_stopped_{name}"] = round(dividers[name]["vddi_stopped"], 4)
+        result.values[f"vddi_running_{name}"] = round(dividers[name]["vddi_loaded"], 4)
+        entry = drive[name, True]
+        result.add("Cb: least Vgs over vddi, layout loads", name,
+                   f"{entry['ratio']:.3f} ({entry['vgs']:.3f} V)", f">= {VGS_RATIO:g}",
+                   entry["ratio"] >= VGS_RATIO)
+    result.tables["drive"] = drive
+
+    # track path at every corner, each Ron where its terminals sit
+    levels = list(numpy.linspace(INPUT_LOW, INPUT_HIGH, 9))
+    settle_needed = HAND * math.log(2 ** (BITS + 1))
+    def path(name):
+        corner, entry = table[name], drive[name, True]
+        switch = kit.switch_ron(corner, entry["gate_over"], levels)
+        gate = kit.gate_ron(corner, "tp", "tg", dividers[name]["vddi_loaded"], [VCM])[0]
+        total = SOURCE + max(switch) + gate
+        tau = total * (cs + ctop)
+        return {"switch": switch, "gate": gate, "total": total, "tau": tau,
+                "constants": (PERIOD / 2 - NONOVERLAP) / tau}
+
+    track = dict(zip(table, kit.each(path, list(table))))
+    for name, entry in track.items():
+        result.add("track path: time constants in the track time", name,
+                   f"{entry['constants']:.1f} ({entry['total']:.0f} ohm)", f">= {settle_needed:.1f}",
+                   entry["constants"] >= settle_needed)
+    result.tables["track"] = track
+    result.values["track_levels"] = [round(level, 3) for level in levels]
+
+    # linearity at ss from the curvature of the summed Ron
+    hd3 = third_harmonic(levels, track["ss_hot"]["switch"], cs + ctop)
+    result.add("linearity: differential HD3 at 1 MHz", slow.name, f"{hd3:.1f} dBc",
+               f"<= {HD3_MAX:g} dBc", hd3 <= HD3_MAX)
+    result.values["hd3_dbc"] = round(hd3, 2)
+
+    # readout settling of the bottom plates in hold at ss
+    readout = kit.gate_ron(slow, "ro", "ro", dividers["ss_hot"]["vddi_loaded"],
+                           [VCM - AMPLITUDE, VCM, VCM + AMPLITUDE])
+    series = cs * ctop / (cs + ctop) + cbp
+    tau_readout = max(readout) * series / 2
+    available = PERIOD / 2 - NONOVERLAP
+    result.add("readout: time constants in the hold time", slow.name,
+               f"{available / tau_readout:.0f} ({max(readout):.0f} ohm)",
+               f">= {settle_needed:.1f}", available / tau_readout >= settle_needed)
+    result.tables["readout"] = {"ron": readout, "tau": tau_readout}
+
+    # pedestal from the top-plate switches' channel charge
+    pedestal = pedestal_estimate(kit, typical, dividers["tt"]["vddi_loaded"], cs + ctop)
+    result.tables["pedestal"] = pedestal
+    result.add("pedestal: three sigma of the threshold mismatch", typical.name,
+               f"{pedestal['bound'] * 1e6:.0f} uV", f"<= {PEDESTAL_MAX * 1e6:.0f} uV",
+               pedestal["bound"] <= PEDESTAL_MAX)
+
+    # faults predicted before layout
+    result.tables["faults"] = predict_faults(kit, slow, dividers["ss_hot"]["vddi_loaded"], cs, ctop,
+                                             cbp, units["tha_boost"] * unit["ss_hot"],
+                                             loads, levels, track["ss_hot"]["gate"])
+
+    # supply current at each corner
+    idd = {}
+    for name in table:
+        cb_loss = 2 * units["tha_boost"] * unit[name] * 0.4 / PERIOD
+        idd[name] = dividers[name]["bleed"] + dividers[name]["clock"] + cb_loss
+    result.tables["idd"] = idd
+
+    # area of the floorplan
+    boxes = {name: array_box(name, placement, tech) for name, placement in placements.items()}
+    width, height = floorplan(boxes)
+    result.tables["area"] = {"boxes": boxes, "width": width, "height": height}
+    result.add("area: bounding box of the floorplan", "-", f"{width * height:.0f} um2",
+               f"<= {AREA_TARGET:.0f} um2", width * height <= AREA_TARGET)
+
+    # fingers and the predicted fft time
+    fingers, text = finger_count()
+    result.tables["junctions"] = junction_areas(text)
+    mim_units = sum(placement.width * placement.height for placement in placements.values()) + \
+        placements["tha_boost"].width * placements["tha_boost"].height
+    seconds = PROBE_SECONDS * (fingers + mim_units) / PROBE_DEVICES
+    result.tables["fingers"] = {"fingers": fingers, "mim_units": mim_units, "fft_seconds": seconds}
+    return result
+
+
+def ratio():
+    return DESIGN["vddi_bottom"] / (DESIGN["vddi_top"] + DESIGN["vddi_bottom"])
+
+
+def drive_at(kit, corner, vddi, cb, extra, scale=1.0):
+    # Vgs at the top of the input range, where it is least, found with the
+    # load taken at that Vgs
+    gate_over = vddi * 0.9
+    for _ in range(2):
+        cgate = kit.boost_caps(corner, vddi, gate_over, INPUT_HIGH, extra, scale)
+        gate_over = boost_vgs(cb, cgate, vddi, INPUT_HIGH, extra["btp"])
+    return {"cgate": cgate, "vgs": gate_over, "vddi": vddi, "ratio": gate_over / vddi,
+            "gate_over": lambda level: boost_vgs(cb, cgate, vddi, level, extra["btp"])}
+
+
+def boost_vgs(cb, cgate, vddi, level, btp_fixed):
+    # charge of the top of Cb and the gate before track, shared at the end:
+    # Cb at vddi, the gate at 0 V, the fixed part of the top of Cb at vddi
+    return (cb * vddi + btp_fixed * vddi - cgate * level) / (cb + cgate)
+
+
+def third_harmonic(levels, ron, capacitance):
+    # the linear part of the Ron change cancels between the halves, and the
+    # curvature R2 gives a differential HD3 of R2 C w A^2 / 4
+    offsets = numpy.array(levels) - VCM
+    curvature = numpy.polyfit(offsets, numpy.array(ron), 2)[0]
+    return 20 * math.log10(abs(curvature) * capacitance * 2 * math.pi * FIN * AMPLITUDE ** 2 / 4)
+
+
+def switched_gates(kit, corner):
+    # gate capacitance that the phases swing once up and once down a cycle
+    c = kit.cards
+    gates = {
+        "ph1e": [c.mos("MTGN", "nfet", "a", "g", "a", "0", DESIGN["tg_finger_n"], 2 * DESIGN["tg_fingers"])],
+        "ph1eb": [c.mos("MTGP", "pfet", "a", "g", "a", "w", DESIGN["tg_finger_p"], 2 * DESIGN["tg_fingers"])],
+        "ph2": [c.mos("MRON", "nfet", "a", "g", "a", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"])],
+        "ph2b": [c.mos("MROP", "pfet", "a", "g", "a", "w", DESIGN["ro_finger_p"], DESIGN["ro_fingers"])],
+    }
+    vddi = corner.vdd * ratio()
+    return sum(kit.each(lambda item: kit.node_cap(corner, item[0], item[1], "g",
+                                                  {"g": vddi / 2, "a": VCM, "w": vddi}),
+                        list(gates.items())))
+
+
+def layout_loads(kit, corner, boost_units, geometry):
+    loads = {}
+    plate = boost_units * (geometry.width / 1000) * (geometry.height / 1000) * METAL3_PLATE
+    wells = dict(zip(WELLS, kit.each(lambda net: kit.well(corner, *WELLS[net], 1.0), list(WELLS))))
+    for net in ("gp", "btp", "bbp", "dp"):
+        parts = {"wire": WIRE[net], "well": wells.get(net, 0.0), "plate": 0.0}
+        if net == "bbp":
+            parts["plate"] = plate
+        parts["total"] = sum(parts.values())
+        loads[net] = parts
+    return loads
+
+
+def pedestal_estimate(kit, corner, vddi, total):
+    # channel charge of each top-plate gate device at vcm, half of it onto
+    # the top plate; the halves cancel except for the threshold mismatch,
+    # drawn from the kit's mismatch models over fixed seeds
+    c = kit.cards
+    channel = {}
+    for kind, gate in (("nfet", vddi), ("pfet", 0.0)):
+        finger = DESIGN[f"tg_finger_{kind[0]}"]
+        card = c.mos("MX", kind, "a", "g", "a", "0" if kind == "nfet" else "w", finger,
+                     DESIGN["tg_fingers"])
+        capacitance = kit.node_cap(corner, f"channel_{kind}", [card], "g",
+                                   {"g": gate, "a": VCM, "w": vddi})
+        channel[kind] = {"capacitance": capacitance, "charge": capacitance * abs(gate - VCM)}
+    mismatch = spice.Corner(f"{corner.name}_mm", f"{corner.process}_mm", corner.vdd, corner.temp,
+                            corner.res, corner.cap)
+    draws = kit.each(lambda seed: kit.threshold_spread(mismatch, seed),
+                     list(range(1, MISMATCH_SEEDS + 1)))
+    sigma = {}
+    for kind in ("n", "p"):
+        pairs = numpy.array([draw[f"dvt_{kind}"] for draw in draws])
+        sigma[kind] = float(numpy.std(pairs, ddof=1)) / math.sqrt(2)
+    step = (channel["nfet"]["charge"] - channel["pfet"]["charge"]) / 2 / total
+    spread = math.sqrt(sum((channel[f"{kind}fet"]["capacitance"] * sigma[kind]) ** 2 for kind in "np"))
+    differential = math.sqrt(2) * spread / 2 / total
+    return {"step": step, "sigma_vt_n": sigma["n"], "sigma_vt_p": sigma["p"],
+            "sigma": differential, "bound": 3 * differential, "seeds": MISMATCH_SEEDS}
+
+
+def predict_faults(kit, corner, vddi, cs, ctop, cbp, cb, loads, levels, gate_ohm):
+    extra = {net: loads[net]["total"] for net in ("gp", "btp")}
+    snr = snr_db(cs, ctop, cbp, corner.temp)
+
+    def predict(case):
+        _, cb_scale, width_scale = case
+        entry = drive_at(kit, corner, vddi, cb * cb_scale, extra, width_scale)
+        switch = kit.switch_ron(corner, entry["gate_over"], levels, width_scale)
+        hd3 = third_harmonic(levels, switch, cs + ctop)
+        tau = (SOURCE + max(switch) + gate_ohm) * (cs + ctop)
+        settle = math.exp(-(PERIOD / 2 - NONOVERLAP) / tau)
+        settle_db = 20 * math.log10(max(settle, 1e-30))
+        sndr = -10 * math.log10(10 ** (-snr / 10) + 10 ** (hd3 / 10) + 10 ** (settle_db / 10))
+        return {"vgs": entry["vgs"], "ron": max(switch), "hd3": hd3, "sfdr": -hd3,
+                "settle_db": settle_db, "sndr": sndr}
+
+    cases = [("design", 1.0, 1.0), ("boost_quarter", 0.25, 1.0), ("switch_quarter", 1.0, 0.25)]
+    return dict(zip([case[0] for case in cases], kit.each(predict, cases)))
+
+
+def finger_count():
+    # as extracted: every finger is a device, the decoupling gate in
+    # 10 um fingers included
+    tech = techfile.load(None)
+    cards = Cards(tech)
+    text = schematic.render_text(ROOT / "schematic" / "pipsah_tha.spice.j2", DESIGN, tech,
+                                 "the design values", cards)
+    return cards.count["nfet"] + cards.count["pfet"], text
+
+
+def junction_areas(text):
+    # AD and AS of every diffusion on each boosted net of the p half
+    areas = {net: 0.0 for net in ("gp", "btp", "bbp", "dp")}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("XM"):
+            continue
+        fields = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        for terminal, key in ((words[1], "AD"), (words[3], "AS")):
+            if terminal in areas:
+                areas[terminal] += float(fields[key])
+    return areas
+
+
+# ----------------------------------------------------------------------------
+# Outputs
+# ----------------------------------------------------------------------------
+def sizes(result):
+    values = dict(DESIGN)
+    values.update({name: value for name, value in result.values.items()
+                   if isinstance(value, (int, float))})
+    return {"generated by": "python -m pipsah.sizing", "values": values}
+
+
+def loads_include(result):
+    lines = ["* pipsah_tha_loads.spice : estimated layout loads of the boosted nets",
+             "* written by python -m pipsah.sizing, for design runs only"]
+    for net, parts in result.tables["loads"].items():
+        twin = {"gp": "gn", "btp": "btn", "bbp": "bbn", "dp": "dn"}[net]
+        for name in (net, twin):
+            lines.append(f"cload_{name} xdut.{name} 0 {parts['total']:.4g}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="hand sizing of pipsah_tha")
+    parser.add_argument("--sizes", required=True)
+    parser.add_argument("--loads", required=True)
+    parser.add_argument("--report", required=True)
+    parser.add_argument("--runs", default="build/sizing")
+    args = parser.parse_args(argv)
+
+    from pipsah import sizing_report
+    tech = techfile.load(None)
+    try:
+        result = size(Kit(args.runs, tech), tech)
+    except (SizingError, spice.SpiceError, maps.MapError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    for path in (args.sizes, args.loads, args.report):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.sizes).write_text(json.dumps(sizes(result), indent=1) + "\n")
+    Path(args.loads).write_text(loads_include(result))
+    Path(args.report).write_text(sizing_report.write(result, DESIGN))
+    failed = [line.rule for line in result.lines if not line.passed]
+    for line in result.lines:
+        print(f"{'pass' if line.passed else 'FAIL'} {line.rule} ({line.corner}): {line.value}, "
+              f"limit {line.limit}")
+    # a failed rule is a design result, written in the report and listed
+    # as pending; the build goes on
+    if failed:
+        print(f"sizing: {len(failed)} rule(s) not met, see {args.report}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* ---------------------------------------------------------------------------
+* no_loads.spice : no added load, the sign-off runs' include
+* ---------------------------------------------------------------------------
