@@ -85,12 +85,12 @@ PROBE_SECONDS = 139.0
 # ----------------------------------------------------------------------------
 DESIGN = {
     # vddi and clk dividers of res_high_po_0p69 units
-    "vddi_top": 1, "vddi_bottom": 12, "vddi_unit_l": 3.0,
+    "vddi_top": 1, "vddi_bottom": 12, "vddi_unit_l": 2.5,
     "clk_top": 1, "clk_bottom": 12, "clk_unit_l": 10.0,
     "dec_finger": 10.0, "dec_fingers": 32, "dec_l": 10.0,
 
     # clock generator
-    "buf_wn": 1.0, "buf_wp": 2.0, "nor_wn": 0.84, "nor_wp": 1.68,
+    "buf_wn": 2.0, "buf_wp": 4.0, "nor_wn": 0.84, "nor_wp": 1.68,
     "dly_wn": 0.42, "dly_wp": 0.84, "dly_load_w": 1.0, "dly_load_l": 1.0,
     "d1_stages": 2, "d2_stages": 2, "d3_stages": 4, "rst_stages": 2,
     "drv_wn": 4.0, "drv_wp": 8.0, "ph1e_nf": 4, "ph2_nf": 2,
@@ -100,11 +100,11 @@ DESIGN = {
     "sw_finger": 3.0, "sw_fingers": 3, "bc_finger": 1.5, "bc_fingers": 2,
     "tp_finger": 3.0, "tp_fingers": 2, "kp_finger": 1.0, "kp_fingers": 1,
     "kd_finger": 1.0, "kd_fingers": 1, "rc_finger": 2.0, "rc_fingers": 2,
-    "pr_finger": 4.0, "pr_fingers": 2, "ds_finger": 1.0, "ds_fingers": 1,
+    "pr_finger": 4.0, "pr_fingers": 3, "ds_finger": 1.0, "ds_fingers": 1,
     "rs_finger": 1.0, "rs_fingers": 2,
 
     # top-plate and readout transmission gates
-    "tg_finger_n": 8.5, "tg_finger_p": 8.5, "tg_fingers": 20,
+    "tg_finger_n": 11.0, "tg_finger_p": 11.0, "tg_fingers": 20,
     "ro_finger_n": 5.0, "ro_finger_p": 5.0, "ro_fingers": 6,
 }
 
@@ -307,6 +307,25 @@ class Kit:
         ])
         return self.run("boost_caps", corner, body, ["c_gate"])["c_gate"]
 
+    def block_rail(self, corner, netlist):
+        # six clock cycles from hold, inputs at the top of their range; the
+        # rail just before a track phase charges Cb
+        body = "\n".join([
+            netlist,
+            f"vdd vdd 0 {corner.vdd:g}", "vcm vcm 0 0.9",
+            f"vclk clk 0 pulse(0 {corner.vdd:g} {PERIOD / 2:g} 100p 100p {PERIOD / 2 - 1e-10:g} {PERIOD:g})",
+            f"vinp vinp 0 {INPUT_HIGH:g}", f"vinn vinn 0 {INPUT_HIGH:g}",
+            "clp voutp 0 100f", "cln voutn 0 100f",
+            "xdut vinp vinn voutp voutn vcm clk vdd 0 pipsah_tha",
+            ".ic v(voutp)=0.9 v(voutn)=0.9",
+            ".control", f"tran 50p {6 * PERIOD:g}",
+            f"meas tran vddi_mean avg v(xdut.vddi) from={4 * PERIOD:g} to={6 * PERIOD:g}",
+            f"meas tran vddi_track find v(xdut.vddi) at={5.5 * PERIOD - 1e-9:g}",
+            f"meas tran idd_avg avg i(vdd) from={4 * PERIOD:g} to={6 * PERIOD:g}",
+            "let idd = -idd_avg", "print vddi_mean", "print vddi_track", "print idd", ".endc",
+        ])
+        return self.run("block_rail", corner, body, ["vddi_mean", "vddi_track", "idd"])
+
     def node_cap(self, corner, name, cards, node, biases):
         lines = [f"vprobe {node}_ac 0 dc {biases.pop(node):g} ac 1", f"vsense {node}_ac {node} 0"]
         lines += [f"vbias_{net} {net} 0 {volts:g}" for net, volts in biases.items()]
@@ -417,12 +436,20 @@ def size(kit, tech):
                f">= {RAIL_MARGIN * 1000:.0f} mV", margin >= RAIL_MARGIN - 1e-9)
 
     # clock load: the gates each phase swings, the drivers' own as much again
+    # the gates that the phases swing set the clock's current by hand; a
+    # short design run of the block at vin = 1.3 V gives the rail as it
+    # sits under the whole clock load
     switched = switched_gates(kit, typical)
+    block = design_netlist(tech)
+    running = dict(zip(table, kit.each(lambda corner: kit.block_rail(corner, block),
+                                       list(table.values()))))
     for name, corner in table.items():
-        stopped = dividers[name]["vddi_stopped"]
-        current = 2 * switched * stopped / PERIOD
-        dividers[name]["clock"] = current
-        dividers[name]["vddi_loaded"] = stopped - current * dividers[name]["top_ohm"]
+        entry = dividers[name]
+        entry["clock_hand"] = 2 * switched * entry["vddi_stopped"] / PERIOD
+        entry["vddi_loaded"] = running[name]["vddi_track"]
+        entry["vddi_mean"] = running[name]["vddi_mean"]
+        entry["idd_run"] = running[name]["idd"]
+        entry["clock"] = (entry["vddi_stopped"] - entry["vddi_mean"]) / entry["top_ohm"]
     result.tables["dividers"] = dividers
     result.values["switched_gate_pf"] = round(switched * 1e12, 4)
 
@@ -499,10 +526,7 @@ def size(kit, tech):
                                              loads, levels, track["ss_hot"]["gate"])
 
     # supply current at each corner
-    idd = {}
-    for name in table:
-        cb_loss = 2 * units["tha_boost"] * unit[name] * 0.4 / PERIOD
-        idd[name] = dividers[name]["bleed"] + dividers[name]["clock"] + cb_loss
+    idd = {name: dividers[name]["idd_run"] for name in table}
     result.tables["idd"] = idd
 
     # area of the floorplan
@@ -549,6 +573,17 @@ def third_harmonic(levels, ron, capacitance):
     offsets = numpy.array(levels) - VCM
     curvature = numpy.polyfit(offsets, numpy.array(ron), 2)[0]
     return 20 * math.log10(abs(curvature) * capacitance * 2 * math.pi * FIN * AMPLITUDE ** 2 / 4)
+
+
+def design_netlist(tech):
+    # the block as the schematic template renders the design values, with
+    # the subcircuits of its arrays
+    text = schematic.render_text(ROOT / "schematic" / "pipsah_tha.spice.j2", DESIGN, tech,
+                                 "the design values")
+    for name, groups in (("tha_hold", ("A", "B")), ("tha_out", ("A", "B")), ("tha_boost", ("A",))):
+        placement = maps.load(ROOT / "maps" / f"{name}.map")
+        text += mim.spice(name, placement, f"maps/{name}.map", groups)
+    return text
 
 
 def switched_gates(kit, corner):
