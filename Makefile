@@ -24,7 +24,7 @@ LOADS       := build/netlist/pipsah_tha_loads.spice
 BLOCK       := build/netlist/pipsah_tha.spice
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
-.PHONY: all venv centroid rings matching test signoff check lock clean
+.PHONY: all venv centroid rings block matching test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -86,6 +86,10 @@ centroid: $(VENV)/installed
 rings: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.rings --netlists build/netlist $(GDS)
 
+# well ties of the block schematic and the nets its benches probe
+block: $(BLOCK)
+	$(PYTHON) -m pipsah.checks.block --netlist $(BLOCK) --benches $(wildcard benches/*.sp.j2)
+
 # reads the MiM and pair netlists of the last sign-off run
 matching: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.matching $(EXTRACTED)
@@ -99,7 +103,7 @@ signoff: all
 
 # the tests run while the sign-off run is under way; the matching check
 # and the tests of its netlists wait for it
-check: all centroid rings
+check: all centroid rings block
 	@mkdir -p build; status=0; \
 	$(SIGNOFF) run signoff/pipsah.toml > build/signoff.out 2>&1 & pid=$$!; \
 	$(PYTHON) -m pytest -q -m "not signoff_netlist" tests || status=1; \
