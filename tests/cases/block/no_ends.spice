@@ -1,0 +1,4 @@
+* block check case: the top subcircuit is never closed
+.subckt pipsah_tha vinp vinn voutp voutn vcm clk vdd vss
+XRT0 vdd vddi vddi sky130_fd_pr__res_high_po_0p69 L=3
+XRB0 vddi vss vddi sky130_fd_pr__res_high_po_0p69 L=3
