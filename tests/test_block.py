@@ -2,7 +2,6 @@
 # test_block.py : block schematic checks and the sizes render
 # ----------------------------------------------------------------------------
 import json
-import re
 import subprocess
 import sys
 
