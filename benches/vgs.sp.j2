@@ -76,11 +76,16 @@ meas tran protection_n_max max protection_n
 meas tran top_pmos_p_max   max top_pmos_p
 meas tran top_pmos_n_max   max top_pmos_n
 let vpair_max_v = gate_bulk_p_max
+set worst = gate_bulk_p_max
 foreach pair gate_bulk_n_max protection_p_max protection_n_max top_pmos_p_max top_pmos_n_max
   if $pair > vpair_max_v
     let vpair_max_v = $pair
+    set worst = $pair
   end
 end
+
+* the pair, half and time that set it, for the log
+echo "largest pair: $worst, at the time its measure printed above"
 
 print vgs_min_v
 print vgs_max_v

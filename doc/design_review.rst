@@ -146,6 +146,37 @@ the part and its test exist.
        gate at least 40 mV below the clk high level, and the gate net is
        shielded from switching nets (``build:review2:case-4``).
 
+Cases 1, 3 and 4 are now answered by the block schematic, its sizing and the
+vgs bench, as listed in the table below. Case 2 waits for the noise sizing
+and the fft bench. The figures are from the sign-off run of this landing
+(item ``vgs_pairs/schematic``) and from ``doc/sizing.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Answer in the schematic
+     - Test or run
+   * - 1
+     - ``vddi`` comes from 1 over 12 res_high_po_0p69 units, 152 mV below
+       ``vdd`` at ff_cold with the clock stopped, and the track path and Cb
+       rules take ``vddi`` as it runs under the clock.
+     - The sizing's vddi rule, its test against a DC run of the divider at
+       ff_cold, and the vgs bench at every corner.
+   * - 3
+     - The input switch and every NMOS of the boost loop on a boosted net sit
+       in a p-well on the bottom of Cb, so gate-bulk is bounded by the
+       voltage on Cb. No channel rule is used anywhere.
+     - The vgs bench's gate-bulk pair of the input switch, 1.71 V at
+       ff_cold with vin at 1.3 V.
+   * - 4
+     - ``clk`` reaches the clock generator through a 1 over 12 res_high_po
+       divider with the margin of ``vddi``, and the first gate sits on
+       ``clkd``.
+     - The block check (no card but the top unit of the ``vddi`` divider
+       touches ``vdd``); the stress bench at ff_cold is not built yet.
+
 3 Layout checks of the project
 ------------------------------
 
@@ -533,3 +564,119 @@ a simulation of the extraction sees.
      - nfet
      - 3.94, 31.94
      - 7.03, 57.03
+
+8 Findings of the floorplan review and the whole-block study
+-------------------------------------------------------------
+
+The review of the revised topology, its floorplan and a scratch study of the
+whole block added findings 10 to 28. Each is listed in the table below with
+the test or run that covers it in this project. A finding whose cover is not
+built yet names its row in ``signoff/pending``. The vgs figures are those of
+the item ``vgs_pairs/schematic`` of this landing's sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Answer
+     - Covered by
+   * - 10
+     - ``vddi`` from a divider whose ratio alone gives 152 mV of margin at
+       ff_cold with the clock stopped.
+     - The sizing's vddi rule and its DC-run test. Stress and startup benches
+       not built (``build:review:finding-10``).
+   * - 11
+     - Co of 24 units a side is sized with Cs by both noise terms, 72.4 dB at
+       125 C.
+     - The sizing's noise rule. The noise tests and the fft bench are not
+       built (``build:review:finding-11``).
+   * - 12
+     - No channel rule; the input switch's p-well rides on the bottom of Cb.
+     - The vgs bench's gate-bulk pair. The monitor is not built
+       (``build:review:finding-12``).
+   * - 13
+     - ``clk`` reaches the generator through a res_high_po divider, every
+       resistor body on ``vddi``.
+     - The block check. The stress bench is not built
+       (``build:review:finding-13``).
+   * - 14
+     - The protection NMOS is 12 um against a 1 um discharge NMOS.
+     - The vgs bench's protection pair, worst 1.881 V at ss_hot (n half, the
+       first hold with vin at 1.3 V). The monitor on the extraction is not
+       built (``build:review:finding-14``).
+   * - 15
+     - The gate falls through the protection NMOS on ph1b, and the bottom of
+       Cb is reset on a delayed copy of ph1b, so it follows the gate.
+     - The vgs bench's gate-bulk and top-of-Cb PMOS pairs, worst 1.86 V
+       (top-of-Cb PMOS at ff_cold, first track). The monitor on the
+       extraction is not built (``build:review:finding-15``).
+   * - 16
+     - The ``vddi`` margin is 150 mV, and the bottom of Cb stays reset until
+       ph1 has risen through the delay of the reset copy.
+     - The sizing's vddi rule and the vgs bench. Stress and startup benches
+       are not built (``build:review:finding-16``).
+   * - 17
+     - Each Ron of the track path is taken at every corner; tt binds, with
+       28.6 time constants against 27.
+     - The sizing's track-path rule at every corner (``doc/sizing.rst``).
+   * - 18
+     - The keeper's gate is the switch gate; the charge that Cb loses each
+       cycle is part of the clock's load.
+     - The vgs bench's gate-bulk pair, and the sizing's idd, taken from a
+       design run of the block that draws that charge.
+   * - 19
+     - The discharge NMOS is 1 um; a 0.6 um device left tracks with 0.77 V of
+       Vgs at tt in a design run of this landing and was not taken.
+     - The vgs bench's least Vgs against the sizing's prediction (test of the
+       sizing). The pedestal Monte Carlo is not built
+       (``build:review:finding-19``).
+   * - 20
+     - Every pfet n-well and every resistor body of the schematic is on
+       ``vddi`` or on the top of Cb; only the top unit of the ``vddi`` divider
+       touches ``vdd``.
+     - The block check and its test with a gate's well moved to ``vdd``.
+       Stress and startup benches are not built
+       (``build:review:finding-20``).
+   * - 21
+     - The sizing counts 238 MOS fingers and 366 MiM units and predicts the
+       fft deck at about 149 s a corner.
+     - ``doc/sizing.rst`` section 10. The fft deck's own time is not
+       measured yet (``build:review:finding-21``).
+   * - 22
+     - Every probed net is a net of the schematic's top level, and the vgs
+       deck starts from its operating point with ``.ic`` on the top plates,
+       without ``uic``.
+     - The block check of every bench template against the rendered
+       schematic. The extracted netlist is not built
+       (``build:review:finding-22``).
+   * - 23
+     - Every card carries AD, AS, PD and PS, and the sizing writes the well,
+       plate and wire loads of the boosted nets into a design-run include.
+     - The vgs bench with that include at every corner (worst pair 1.838 V
+       at ff_cold). The extracted block is not built
+       (``build:review:finding-23``).
+   * - 24
+     - Cs 60, Co 24 and Cb 24 units a side; the floorplan's box is
+       17,897 um2.
+     - The sizing's area rule. The block layout is not built
+       (``build:review:finding-24``).
+   * - 25
+     - The delay chains are minimum-length inverters, each node loaded by a
+       MOS capacitor, with buffers at the outputs.
+     - The schematic template. The stress bench is not built
+       (``build:review:finding-25``).
+   * - 26
+     - Cb is sized with the estimated layout loads in its load.
+     - The sizing's Cb rule (0.907 of ``vddi`` at ss_hot) and the vgs bench
+       with the loads (1.185 V at ss_hot, 0.85 of the running ``vddi`` in
+       the design run). The extracted block is not built
+       (``build:review:finding-26``).
+   * - 27
+     - The top-plate gates are 220 um a device, sized at the running
+       ``vddi`` of a design run of the block.
+     - The sizing's track-path rule. The fft bench is not built
+       (``build:review:finding-27``).
+   * - 28
+     - Not answered yet.
+     - The droop bench is not built (``build:review:finding-28``).
