@@ -1,0 +1,181 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py : hand sizing against hand figures and own runs
+# ----------------------------------------------------------------------------
+import math
+
+import klayout.db as db
+import numpy
+import pytest
+
+from conftest import CASES, MAPS, ROOT
+from pipsah import maps, schematic, sizing, spice
+from pipsah.prims import mim
+
+TEMPLATE = ROOT / "schematic" / "pipsah_tha.spice.j2"
+CASES_SIZING = CASES / "sizing"
+HOT = 125.0               # C, the noise rule's temperature
+TOTAL = 3e-12             # F, Cs + Ctop of the split cases
+GRID = 2000               # Cs points of the brute-force split
+SPLIT_TOLERANCE = 0.005   # of the total
+RON_TOLERANCE = 0.20
+VDDI_TOLERANCE = 0.010    # V
+BOX_TOLERANCE = 0.05
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+def block_deck(tech):
+    # the block as the template draws it from the design values, with its
+    # three arrays written from their maps
+    parts = [schematic.render_text(TEMPLATE, sizing.DESIGN, tech, "the design values")]
+    for name in ("tha_hold", "tha_out", "tha_boost"):
+        placement = maps.load(MAPS / f"{name}.map")
+        parts.append(mim.spice(name, placement, f"maps/{name}.map", tuple(placement.groups())))
+    return "\n".join(parts)
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+def test_sampled_noise_of_one_picofarad():
+    # kT/C of 1 pF at 300 K: sqrt(1.380649e-23 * 300 / 1e-12) = 64.36 uV rms
+    single = math.sqrt(sizing.sampled_noise(0.7e-12, 0.3e-12, 26.85) / 2)
+    print(f"single-ended kT/C of 1 pF at 300 K: {single * 1e6:.3f} uV")
+    assert single == pytest.approx(64.36e-6, rel=0.01)
+
+
+def test_hold_noise_by_hand():
+    # Cs 2 pF, Ctop 1 pF, Cbp 0.2 pF at 125 C (398.15 K)
+    #   G       = 2 / 3, G^2 = 0.4444
+    #   series  = 2 * 1 / 3 = 0.6667 pF, plus Cbp 0.8667 pF
+    #   2kT     = 2 * 1.380649e-23 * 398.15 = 1.0994e-20 J
+    #   2kT / C = 1.0994e-20 / 0.8667e-12 = 1.2685e-8 V2
+    #   times G^2 gives 5.638e-9 V2
+    noise = sizing.hold_noise(2e-12, 1e-12, 0.2e-12, HOT)
+    print(f"hold noise: {noise:.4e} V2")
+    assert noise == pytest.approx(5.638e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("cbp", [0.0, 0.2e-12])
+def test_best_split_against_grid(cbp):
+    grid = numpy.linspace(0.0, TOTAL, GRID + 2)[1:-1]
+    snr = [sizing.snr_db(cs, TOTAL - cs, cbp, HOT) for cs in grid]
+    searched = grid[int(numpy.argmax(snr))]
+    best = sizing.best_split(TOTAL, cbp, HOT)
+    print(f"cbp {cbp * 1e12:.1f} pF: best_split {best * 1e12:.4f} pF, grid {searched * 1e12:.4f} pF")
+    assert abs(best - searched) <= SPLIT_TOLERANCE * TOTAL
+
+
+def test_best_split_without_bottom_parasitic():
+    # with Cbp = 0 the SNR goes as G^2 (1 - G), greatest at G = 2/3, so Cs = 2 Ctop
+    best = sizing.best_split(TOTAL, 0.0, HOT)
+    assert best == pytest.approx(2 / 3 * TOTAL, abs=SPLIT_TOLERANCE * TOTAL)
+
+
+def test_swapped_split_loses_snr():
+    cs = sizing.best_split(TOTAL, 0.2e-12, HOT)
+    ctop = TOTAL - cs
+    right = sizing.snr_db(cs, ctop, 0.2e-12, HOT)
+    swapped = sizing.snr_db(ctop, cs, 0.2e-12, HOT)
+    print(f"Cs {cs * 1e12:.3f} pF: SNR {right:.2f} dB, swapped {swapped:.2f} dB")
+    assert cs > ctop
+    assert swapped < right - 1.0
+
+
+# ----------------------------------------------------------------------------
+# Input switch
+# ----------------------------------------------------------------------------
+def test_switch_ron_against_own_sweep(tmp_path, kit):
+    corner = spice.corners()["tt"]
+    predicted = sizing.Kit(tmp_path / "sizing", kit).switch_ron(corner, lambda level: 1.4, [0.9])[0]
+
+    # source at 0.9 V, gate 1.4 V above it, drain swept 20 mV either side
+    card = schematic.Cards(kit).mos("MSW", "nfet", "d", "g", "s", "s", sizing.DESIGN["sw_finger"],
+                                    sizing.DESIGN["sw_fingers"])
+    body = "\n".join([
+        "vs s 0 0.9", "vg g 0 2.3", "vd d 0 0.9", card,
+        ".control", "dc vd 0.88 0.92 2m",
+        "let drain_current = -i(vd)", "wrdata sweep.txt drain_current",
+        "let points = length(drain_current)", "print points", ".endc",
+    ])
+    folder = tmp_path / "sweep"
+    points = spice.run(folder, "pipsah sizing test switch sweep", body, corner, ["points"])["points"]
+    table = numpy.loadtxt(folder / "sweep.txt")
+    assert table.shape == (points, 2) == (21, 2)
+
+    slope = numpy.polyfit(table[:, 0], table[:, 1], 1)[0]
+    print(f"tt input switch Ron: sizing {predicted:.2f} ohm, sweep {1 / slope:.2f} ohm")
+    assert 1 / slope == pytest.approx(predicted, rel=RON_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# vddi divider
+# ----------------------------------------------------------------------------
+def test_vddi_stopped_at_ff_cold(tmp_path, kit):
+    corner = spice.corners()["ff_cold"]
+    body = "\n".join([
+        block_deck(kit),
+        f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", "vcm vcm 0 0.9", "vclk clk 0 0",
+        "vinp vinp 0 0.9", "vinn vinn 0 0.9",
+        "clp voutp 0 100f", "cln voutn 0 100f",
+        "xdut vinp vinn voutp voutn vcm clk vdd vss pipsah_tha",
+        ".control", "op", "let vddi_v = v(xdut.vddi)", "print vddi_v", ".endc",
+    ])
+    vddi = spice.run(tmp_path / "divider", "pipsah sizing test vddi divider", body, corner,
+                     ["vddi_v"])["vddi_v"]
+    predicted = sizing.ratio() * corner.vdd
+    print(f"ff_cold vddi, clock stopped: sizing {predicted:.5f} V, op {vddi:.5f} V, "
+          f"margin {(corner.vdd - vddi) * 1000:.1f} mV")
+    assert abs(vddi - predicted) <= VDDI_TOLERANCE
+    assert corner.vdd - vddi >= sizing.RAIL_MARGIN
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+def test_array_box_against_built_gds(tmp_path, kit):
+    source = MAPS / "mim_8x8.map"
+    width, height = sizing.array_box("mim_8x8", maps.load(source), kit)
+
+    gds = tmp_path / "mim_8x8.gds"
+    mim.main([str(source), "--gds", str(gds), "--spice", str(tmp_path / "mim_8x8.spice")])
+    layout = db.Layout()
+    layout.read(str(gds))
+    tops = list(layout.top_cells())
+    assert len(tops) == 1, [cell.name for cell in tops]
+    box = tops[0].dbbox()
+
+    print(f"mim_8x8: estimate {width:.3f} x {height:.3f} um, GDS {box.width():.3f} x "
+          f"{box.height():.3f} um")
+    assert width == pytest.approx(box.width(), rel=BOX_TOLERANCE)
+    assert height == pytest.approx(box.height(), rel=BOX_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Garbled input
+# ----------------------------------------------------------------------------
+def test_parse_missing_figure():
+    with pytest.raises(spice.SpiceError, match="printed no vgs_max_v"):
+        spice.parse("vgs_min_v = 1.25\n", ["vgs_min_v", "vgs_max_v"], "case")
+
+
+@pytest.mark.parametrize("value", ["abc", "1.2.5", "nan"])
+def test_parse_non_numeric(value):
+    with pytest.raises(spice.SpiceError, match="vgs_min_v is"):
+        spice.parse(f"vgs_min_v = {value}\n", ["vgs_min_v"], "case")
+
+
+def test_corners_missing_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="cannot read the corners"):
+        spice.corners(tmp_path / "absent.toml")
+
+
+def test_corners_none_listed():
+    with pytest.raises(spice.SpiceError, match="no corner"):
+        spice.corners(CASES_SIZING / "no_corner.toml")
+
+
+def test_corners_garbled():
+    with pytest.raises(spice.SpiceError, match="cannot read the corners"):
+        spice.corners(CASES_SIZING / "garbled.toml")
