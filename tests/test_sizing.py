@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_sizing.py : hand sizing against hand figures and own runs
 # ----------------------------------------------------------------------------
+import hashlib
+import json
 import math
 
 import klayout.db as db
@@ -11,8 +13,11 @@ from conftest import CASES, MAPS, ROOT
 from pipsah import maps, schematic, sizing, spice
 from pipsah.prims import mim
 
+SIZES = ROOT / "build" / "sizes.json"
+SIGNOFF = ROOT / "build" / "signoff" / "pipsah"
 TEMPLATE = ROOT / "schematic" / "pipsah_tha.spice.j2"
 CASES_SIZING = CASES / "sizing"
+CORNERS = ("tt", "ss_hot", "ff_cold")
 HOT = 125.0               # C, the noise rule's temperature
 TOTAL = 3e-12             # F, Cs + Ctop of the split cases
 GRID = 2000               # Cs points of the brute-force split
@@ -20,6 +25,7 @@ SPLIT_TOLERANCE = 0.005   # of the total
 RON_TOLERANCE = 0.20
 VDDI_TOLERANCE = 0.010    # V
 BOX_TOLERANCE = 0.05
+VGS_TOLERANCE = 0.10      # of the bench figure
 
 
 # ----------------------------------------------------------------------------
@@ -33,6 +39,25 @@ def block_deck(tech):
         placement = maps.load(MAPS / f"{name}.map")
         parts.append(mim.spice(name, placement, f"maps/{name}.map", tuple(placement.groups())))
     return "\n".join(parts)
+
+
+def vgs_minimum(folder, corners):
+    # least Vgs of each corner from the vgs bench logs of a finished run
+    if not (folder / "report.json").is_file():
+        raise spice.SpiceError(f"{folder}: no report.json, the sign-off run has not finished")
+    found = {}
+    for name in corners:
+        log = folder / "spec" / "vgs" / name / "run.log"
+        try:
+            text = log.read_text()
+        except OSError:
+            raise spice.SpiceError(f"{log}: no log of the vgs bench") from None
+        found[name] = spice.parse(text, ["vgs_min_v"], log)["vgs_min_v"]
+    return found
+
+
+def sha256(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 # ----------------------------------------------------------------------------
@@ -150,6 +175,50 @@ def test_array_box_against_built_gds(tmp_path, kit):
           f"{box.height():.3f} um")
     assert width == pytest.approx(box.width(), rel=BOX_TOLERANCE)
     assert height == pytest.approx(box.height(), rel=BOX_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Predicted Vgs against the vgs bench
+# ----------------------------------------------------------------------------
+@pytest.mark.signoff_netlist
+@pytest.mark.parametrize("corner", CORNERS)
+def test_predicted_vgs_against_bench(corner):
+    predicted = json.loads(SIZES.read_text())["values"][f"vgs_{corner}"]
+
+    # the run must have read the bench and block built from these sizes
+    report = json.loads((SIGNOFF / "report.json").read_text())
+    for path in ("build/benches/vgs.sp", "build/netlist/pipsah_tha.spice"):
+        assert report["inputs"].get(path) == sha256(ROOT / path), f"the sign-off run read another {path}"
+
+    measured = vgs_minimum(SIGNOFF, [corner])[corner]
+    print(f"{corner} least Vgs: sizing {predicted:.4f} V, vgs bench {measured:.4f} V, "
+          f"{(predicted - measured) / measured:+.2%}")
+    assert abs(predicted - measured) <= VGS_TOLERANCE * measured
+
+
+def test_vgs_reader_without_report(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no report.json"):
+        vgs_minimum(tmp_path, CORNERS)
+
+
+@pytest.fixture
+def finished_run(tmp_path):
+    # a run folder with its report and a tt log that lacks the figure
+    (tmp_path / "report.json").write_text((CASES_SIZING / "report.json").read_text())
+    log = tmp_path / "spec" / "vgs" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text((CASES_SIZING / "vgs_no_figure.txt").read_text())
+    return tmp_path
+
+
+def test_vgs_reader_without_log(finished_run):
+    with pytest.raises(spice.SpiceError, match="no log of the vgs bench"):
+        vgs_minimum(finished_run, ["ss_hot"])
+
+
+def test_vgs_reader_without_figure(finished_run):
+    with pytest.raises(spice.SpiceError, match="printed no vgs_min_v"):
+        vgs_minimum(finished_run, ["tt"])
 
 
 # ----------------------------------------------------------------------------
