@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # spice.py : one-thread ngspice runs of kit devices
 # ----------------------------------------------------------------------------
+import math
 import os
 import re
 import shutil
@@ -35,9 +36,12 @@ def corners(path=LIMITS):
         table = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SpiceError(f"{path}: cannot read the corners ({error})") from None
-    found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                    entry.get("res", "nom"), entry.get("cap", "nom"))
-             for entry in table.get("corner", [])]
+    try:
+        found = [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                        entry.get("res", "nom"), entry.get("cap", "nom"))
+                 for entry in table.get("corner", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"{path}: a corner lacks or garbles {error}") from None
     if not found:
         raise SpiceError(f"{path}: no corner")
     return {corner.name: corner for corner in found}
@@ -89,9 +93,12 @@ def parse(text, figures, source):
         match = FIGURE.match(line.strip())
         if match and match.group(1) in figures:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise SpiceError(f"{source}: {match.group(1)} is {match.group(2)!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise SpiceError(f"{source}: {match.group(1)} is {match.group(2)!r}")
+            values[match.group(1)] = value
     missing = [name for name in figures if name not in values]
     if missing:
         raise SpiceError(f"{source}: ngspice printed no {', '.join(missing)}")
