@@ -126,7 +126,7 @@ def test_pfet_well_on_boost_bottom(rendered, tmp_path, capsys):
 @pytest.mark.parametrize("order", ["before", "after"])
 def test_second_card_on_vdd(rendered, tmp_path, capsys, order):
     card = "XMNX vdd ph1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
-    top = "XRT0 vdd vddi vddi sky130_fd_pr__res_high_po_0p69 L=3\n"
+    top = f"XRT0 vdd vddi vddi sky130_fd_pr__res_high_po_0p69 L={sizing.DESIGN['vddi_unit_l']:g}\n"
     text = edited(rendered, top, card + top if order == "before" else top + card)
     status, output = run(tmp_path, capsys, text)
     assert status == 1
@@ -135,7 +135,7 @@ def test_second_card_on_vdd(rendered, tmp_path, capsys, order):
 
 
 def test_second_top_unit(rendered, tmp_path, capsys):
-    top = "XRT0 vdd vddi vddi sky130_fd_pr__res_high_po_0p69 L=3\n"
+    top = f"XRT0 vdd vddi vddi sky130_fd_pr__res_high_po_0p69 L={sizing.DESIGN['vddi_unit_l']:g}\n"
     text = edited(rendered, top, top + top.replace("XRT0", "XRT9"))
     status, output = run(tmp_path, capsys, text)
     assert status == 1
