@@ -618,7 +618,8 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
        are not built (``build:review:finding-16``).
    * - 17
      - Each Ron of the track path is taken at every corner; tt binds, with
-       28.6 time constants against 27.
+       30.1 time constants against 27 in the 49.5 ns that both switches
+       are closed.
      - The sizing's track-path rule at every corner (``doc/sizing.rst``).
    * - 18
      - The keeper's gate is the switch gate; the charge that Cb loses each

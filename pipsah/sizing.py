@@ -44,7 +44,6 @@ VGS_RATIO = 0.85          # least Vgs over vddi
 RAIL_MARGIN = 0.150       # V below vdd at ff_cold with the clock stopped
 AREA_TARGET = 18000.0     # um2, bounding box of the floorplan
 PEDESTAL_MAX = 1e-3       # V
-NONOVERLAP = 3e-9         # s, track time lost to the phase generator
 MISMATCH_SEEDS = 12       # draws of the threshold mismatch
 
 # ----------------------------------------------------------------------------
@@ -309,7 +308,9 @@ class Kit:
 
     def block_rail(self, corner, netlist):
         # six clock cycles from hold, inputs at the top of their range; the
-        # rail just before a track phase charges Cb
+        # rail just before a track phase charges Cb, and both switches are
+        # closed from the rise of ph1 to the fall of ph1e
+        half = corner.vdd * ratio() / 2
         body = "\n".join([
             netlist,
             f"vdd vdd 0 {corner.vdd:g}", "vcm vcm 0 0.9",
@@ -322,9 +323,14 @@ class Kit:
             f"meas tran vddi_mean avg v(xdut.vddi) from={4 * PERIOD:g} to={6 * PERIOD:g}",
             f"meas tran vddi_track find v(xdut.vddi) at={5.5 * PERIOD - 1e-9:g}",
             f"meas tran idd_avg avg i(vdd) from={4 * PERIOD:g} to={6 * PERIOD:g}",
-            "let idd = -idd_avg", "print vddi_mean", "print vddi_track", "print idd", ".endc",
+            f"meas tran ph1_on when v(xdut.ph1)={half:g} rise=5",
+            f"meas tran ph1e_off when v(xdut.ph1e)={half:g} fall=5",
+            f"meas tran ph2_on when v(xdut.ph2)={half:g} rise=5",
+            f"meas tran ph2_off when v(xdut.ph2)={half:g} fall=6",
+            "let idd = -idd_avg", "let track = ph1e_off - ph1_on", "let hold = ph2_off - ph2_on",
+            "print vddi_mean", "print vddi_track", "print idd", "print track", "print hold", ".endc",
         ])
-        return self.run("block_rail", corner, body, ["vddi_mean", "vddi_track", "idd"])
+        return self.run("block_rail", corner, body, ["vddi_mean", "vddi_track", "idd", "track", "hold"])
 
     def node_cap(self, corner, name, cards, node, biases):
         lines = [f"vprobe {node}_ac 0 dc {biases.pop(node):g} ac 1", f"vsense {node}_ac {node} 0"]
@@ -450,6 +456,8 @@ def size(kit, tech):
         entry["vddi_mean"] = running[name]["vddi_mean"]
         entry["idd_run"] = running[name]["idd"]
         entry["clock"] = (entry["vddi_stopped"] - entry["vddi_mean"]) / entry["top_ohm"]
+        entry["track_time"] = running[name]["track"]
+        entry["hold_time"] = running[name]["hold"]
     result.tables["dividers"] = dividers
     result.values["switched_gate_pf"] = round(switched * 1e12, 4)
 
@@ -486,7 +494,7 @@ def size(kit, tech):
         total = SOURCE + max(switch) + gate
         tau = total * (cs + ctop)
         return {"switch": switch, "gate": gate, "total": total, "tau": tau,
-                "constants": (PERIOD / 2 - NONOVERLAP) / tau}
+                "constants": dividers[name]["track_time"] / tau}
 
     track = dict(zip(table, kit.each(path, list(table))))
     for name, entry in track.items():
@@ -507,7 +515,7 @@ def size(kit, tech):
                            [VCM - AMPLITUDE, VCM, VCM + AMPLITUDE])
     series = cs * ctop / (cs + ctop) + cbp
     tau_readout = max(readout) * series / 2
-    available = PERIOD / 2 - NONOVERLAP
+    available = dividers["ss_hot"]["hold_time"]
     result.add("readout: time constants in the hold time", slow.name,
                f"{available / tau_readout:.0f} ({max(readout):.0f} ohm)",
                f">= {settle_needed:.1f}", available / tau_readout >= settle_needed)
@@ -521,7 +529,7 @@ def size(kit, tech):
                pedestal["bound"] <= PEDESTAL_MAX)
 
     # faults predicted before layout
-    result.tables["faults"] = predict_faults(kit, slow, dividers["ss_hot"]["vddi_loaded"], cs, ctop,
+    result.tables["faults"] = predict_faults(kit, slow, dividers["ss_hot"], cs, ctop,
                                              cbp, units["tha_boost"] * unit["ss_hot"],
                                              loads, levels, track["ss_hot"]["gate"])
 
@@ -642,8 +650,9 @@ def pedestal_estimate(kit, corner, vddi, total):
             "sigma": differential, "bound": 3 * differential, "seeds": MISMATCH_SEEDS}
 
 
-def predict_faults(kit, corner, vddi, cs, ctop, cbp, cb, loads, levels, gate_ohm):
+def predict_faults(kit, corner, rail, cs, ctop, cbp, cb, loads, levels, gate_ohm):
     extra = {net: loads[net]["total"] for net in ("gp", "btp")}
+    vddi = rail["vddi_loaded"]
     snr = snr_db(cs, ctop, cbp, corner.temp)
 
     def predict(case):
@@ -652,7 +661,7 @@ def predict_faults(kit, corner, vddi, cs, ctop, cbp, cb, loads, levels, gate_ohm
         switch = kit.switch_ron(corner, entry["gate_over"], levels, width_scale)
         hd3 = third_harmonic(levels, switch, cs + ctop)
         tau = (SOURCE + max(switch) + gate_ohm) * (cs + ctop)
-        settle = math.exp(-(PERIOD / 2 - NONOVERLAP) / tau)
+        settle = math.exp(-rail["track_time"] / tau)
         settle_db = 20 * math.log10(max(settle, 1e-30))
         sndr = -10 * math.log10(10 ** (-snr / 10) + 10 ** (hd3 / 10) + 10 ** (settle_db / 10))
         return {"vgs": entry["vgs"], "ron": max(switch), "hd3": hd3, "sfdr": -hd3,

@@ -112,12 +112,14 @@ def write(result, design):
         5, "Track path",
         "The source, the input switch at its largest Ron over vin = 0.5 to 1.3 V and the "
         "top-plate gate at vcm with the running vddi are summed against Cs + Ctop. The "
-        "track time is half the period less 3 ns of non-overlap. The values are listed in "
-        "the table below.",
+        "track time is the time both switches are closed, from the rise of ph1 to the "
+        "fall of ph1e in the design run of section 3. The values are listed in the table "
+        "below.",
         table(["Corner", "Switch (ohm)", "Top-plate gate (ohm)", "Total (ohm)", "tau (ns)",
-               "Time constants"],
+               "Track time (ns)", "Time constants"],
               [[name, f"{max(entry['switch']):.0f}", f"{entry['gate']:.0f}",
                 f"{entry['total']:.0f}", f"{entry['tau'] * 1e9:.3f}",
+                f"{dividers[name]['track_time'] * 1e9:.2f}",
                 f"{entry['constants']:.1f}"] for name, entry in track.items()])))
 
     parts.append(section(
