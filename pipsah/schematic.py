@@ -116,7 +116,10 @@ def render(template, sizes_path, arrays, tech):
     text = render_text(template, load_sizes(sizes_path), tech, sizes_path)
     parts = [text]
     for path in arrays:
-        parts.append(Path(path).read_text())
+        try:
+            parts.append(Path(path).read_text())
+        except OSError as error:
+            raise SizesError(f"{path}: cannot read the subcircuit ({error.strerror})") from None
     return "\n".join(parts)
 
 

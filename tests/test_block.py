@@ -290,3 +290,14 @@ def test_bad_sizes_command_line(tmp_path, label, values, says):
     assert done.returncode == 1
     assert done.stderr == f"schematic: {sizes}: {says}\n"
     assert not out.exists()
+
+
+def test_render_missing_array(tmp_path, capsys):
+    sizes = tmp_path / "sizes.json"
+    sizes.write_text(json.dumps({"values": sizing.DESIGN}))
+    status = schematic.main([str(ROOT / "schematic" / "pipsah_tha.spice.j2"), "--sizes", str(sizes),
+                             "--arrays", str(tmp_path / "nosuch.spice"), "--out",
+                             str(tmp_path / "out.spice")])
+    assert status == 1
+    assert "nosuch.spice: cannot read the subcircuit" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
