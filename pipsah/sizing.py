@@ -509,6 +509,12 @@ def size(kit, tech):
     result.add("linearity: differential HD3 at 1 MHz", slow.name, f"{hd3:.1f} dBc",
                f"<= {HD3_MAX:g} dBc", hd3 <= HD3_MAX)
     result.values["hd3_dbc"] = round(hd3, 2)
+    bottom = bottom_plate(kit, slow, dividers["ss_hot"]["vddi_loaded"], levels)
+    hd3_full = tracking_harmonic(levels, track["ss_hot"]["switch"], bottom, cs)
+    result.add("linearity: HD3 with the bottom plate's junctions", slow.name,
+               f"{hd3_full:.1f} dBc", f"<= {HD3_MAX:g} dBc", hd3_full <= HD3_MAX)
+    result.values["hd3_full_dbc"] = round(hd3_full, 2)
+    result.tables["bottom"] = bottom
 
     # readout settling of the bottom plates in hold at ss
     readout = kit.gate_ron(slow, "ro", "ro", dividers["ss_hot"]["vddi_loaded"],
@@ -529,7 +535,7 @@ def size(kit, tech):
                pedestal["bound"] <= PEDESTAL_MAX)
 
     # faults predicted before layout
-    result.tables["faults"] = predict_faults(kit, slow, dividers["ss_hot"], cs, ctop,
+    result.tables["faults"] = predict_faults(kit, slow, dividers["ss_hot"], bottom, cs, ctop,
                                              cbp, units["tha_boost"] * unit["ss_hot"],
                                              loads, levels, track["ss_hot"]["gate"])
 
@@ -573,6 +579,31 @@ def boost_vgs(cb, cgate, vddi, level, btp_fixed):
     # charge of the top of Cb and the gate before track, shared at the end:
     # Cb at vddi, the gate at 0 V, the fixed part of the top of Cb at vddi
     return (cb * vddi + btp_fixed * vddi - cgate * level) / (cb + cgate)
+
+
+def bottom_plate(kit, corner, vddi, levels):
+    # the bottom plate's capacitance in track at each input level, from the
+    # off readout gate's junctions; the input switch's own junctions sit
+    # on its p-well, which follows the input, and are left out
+    c = kit.cards
+    cards = [
+        c.mos("MRON", "nfet", "bp", "0", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
+        c.mos("MROP", "pfet", "bp", "vddi", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
+    ]
+    return kit.each(lambda level: kit.node_cap(corner, "bottom_level", list(cards), "bp",
+                                               {"bp": level, "bn": 2 * VCM - level, "vddi": vddi}),
+                    list(levels))
+
+
+def tracking_harmonic(levels, ron, bottom, cs):
+    # the tracking error of each side is tau(v) dv/dt with
+    # tau = (source + Ron(v)) (Cs + Cbp(v)); its linear part cancels between
+    # the halves and the curvature tau2 gives a differential HD3 of
+    # tau2 w A^2 / 4
+    offsets = numpy.array(levels) - VCM
+    tau = (SOURCE + numpy.array(ron)) * (cs + numpy.array(bottom))
+    curvature = numpy.polyfit(offsets, tau, 2)[0]
+    return 20 * math.log10(abs(curvature) * 2 * math.pi * FIN * AMPLITUDE ** 2 / 4)
 
 
 def third_harmonic(levels, ron, capacitance):
@@ -650,7 +681,7 @@ def pedestal_estimate(kit, corner, vddi, total):
             "sigma": differential, "bound": 3 * differential, "seeds": MISMATCH_SEEDS}
 
 
-def predict_faults(kit, corner, rail, cs, ctop, cbp, cb, loads, levels, gate_ohm):
+def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, gate_ohm):
     extra = {net: loads[net]["total"] for net in ("gp", "btp")}
     vddi = rail["vddi_loaded"]
     snr = snr_db(cs, ctop, cbp, corner.temp)
@@ -659,7 +690,7 @@ def predict_faults(kit, corner, rail, cs, ctop, cbp, cb, loads, levels, gate_ohm
         _, cb_scale, width_scale = case
         entry = drive_at(kit, corner, vddi, cb * cb_scale, extra, width_scale)
         switch = kit.switch_ron(corner, entry["gate_over"], levels, width_scale)
-        hd3 = third_harmonic(levels, switch, cs + ctop)
+        hd3 = tracking_harmonic(levels, switch, bottom, cs)
         tau = (SOURCE + max(switch) + gate_ohm) * (cs + ctop)
         settle = math.exp(-rail["track_time"] / tau)
         settle_db = 20 * math.log10(max(settle, 1e-30))

@@ -124,8 +124,11 @@ def write(result, design):
 
     parts.append(section(
         6, "Linearity and fault predictions",
-        "The differential third harmonic at 1 MHz comes from the curvature of the switch's "
-        "Ron over vin = vcm +/- 0.4 V at ss, fitted with a second-order polynomial. The "
+        "The differential third harmonic at 1 MHz comes from the curvature of the tracking "
+        "time constant over vin = vcm +/- 0.4 V at ss, fitted with a second-order "
+        "polynomial: the source and the switch's Ron times Cs and the bottom plate's "
+        "capacitance, whose junctions change with the input. The rule of section 1 takes "
+        "the Ron alone against Cs + Ctop, and the line below it adds the junctions. The "
         "predicted sfdr is the third harmonic alone. The predicted sndr adds the noise of "
         "section 2, the third harmonic and the settling error of the track path. The "
         "predictions at ss_hot are listed in the table below.",
