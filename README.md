@@ -79,5 +79,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | matched MiM wiring and the matching check | 0.8 | 2 |
 | balanced pair, junction areas on every card, ring check survivors | 0.6 | 8 |
 | balanced pair, junction areas on every card, ring check survivors | 0.7 | 2 |
-| hand sizing, block schematic and the vgs bench | 3.7 | 8 |
-| hand sizing, block schematic and the vgs bench | 6.2 | 2 |
+| hand sizing, block schematic and the vgs bench | 4.0 | 8 |
+| hand sizing, block schematic and the vgs bench | 7.1 | 2 |
