@@ -14,9 +14,8 @@ from pathlib import Path
 
 import numpy
 
-from pipsah import maps, spice, tech as techfile
+from pipsah import maps, schematic, sizing_report, spice, tech as techfile
 from pipsah.prims import mim
-from pipsah import schematic
 from pipsah.schematic import Cards
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,6 +59,7 @@ WELLS = {
 }
 METAL3_PLATE = 0.040e-15  # F/um2, a MiM bottom plate to the substrate below it
 WIRE = {                  # F, routing of each net inside its column
+    "bp":  15e-15,
     "gp":  20e-15,
     "bbp": 15e-15,
     "btp": 10e-15,
@@ -402,7 +402,7 @@ def size(kit, tech):
     cbp_devices = kit.node_cap(slow, "bottom", bottom_cards, "bp",
                                {"bp": VCM, "bn": VCM, "vin": VCM, "vddi": vddi_slow})
     hold_active = units["tha_hold"] * (mim.PLATE / 1000 + 0.28) ** 2
-    cbp = cbp_devices + hold_active * METAL3_PLATE + WIRE["bbp"]
+    cbp = cbp_devices + hold_active * METAL3_PLATE + WIRE["bp"]
     ctop = co + LOAD + ctop_parasitic
 
     # noise at 125 C
@@ -438,15 +438,15 @@ def size(kit, tech):
     margin = fast.vdd - dividers["ff_cold"]["vddi_stopped"]
     result.add("vddi: margin below vdd, clock stopped", fast.name, f"{margin * 1000:.0f} mV",
                f">= {RAIL_MARGIN * 1000:.0f} mV", margin >= RAIL_MARGIN - 1e-9)
-    result.add("clk divider: margin below vdd", fast.name, f"{margin * 1000:.0f} mV",
-               f">= {RAIL_MARGIN * 1000:.0f} mV", margin >= RAIL_MARGIN - 1e-9)
+    clk_margin = fast.vdd * DESIGN["clk_top"] / (DESIGN["clk_top"] + DESIGN["clk_bottom"])
+    result.add("clk divider: margin below vdd", fast.name, f"{clk_margin * 1000:.0f} mV",
+               f">= {RAIL_MARGIN * 1000:.0f} mV", clk_margin >= RAIL_MARGIN - 1e-9)
 
-    # clock load: the gates each phase swings, the drivers' own as much again
     # the gates that the phases swing set the clock's current by hand; a
     # short design run of the block at vin = 1.3 V gives the rail as it
     # sits under the whole clock load
     switched = switched_gates(kit, typical)
-    block = design_netlist(tech)
+    block, block_cards = design_netlist(tech)
     running = dict(zip(table, kit.each(lambda corner: kit.block_rail(corner, block),
                                        list(table.values()))))
     for name, corner in table.items():
@@ -516,6 +516,19 @@ def size(kit, tech):
     result.values["hd3_full_dbc"] = round(hd3_full, 2)
     result.tables["bottom"] = bottom
 
+    # clkd edges against the non-overlap at ss: the divider's Thevenin
+    # resistance into the first inverter's gate, 10 to 90% in 2.2 tau
+    first_gate = [
+        kit.cards.mos("MNCK", "nfet", "ckb", "g", "0", "0", DESIGN["buf_wn"]),
+        kit.cards.mos("MPCK", "pfet", "ckb", "g", "vddi", "vddi", DESIGN["buf_wp"]),
+    ]
+    gate_in = kit.node_cap(slow, "clkd", first_gate, "g",
+                           {"g": vddi_slow / 2, "ckb": vddi_slow / 2, "vddi": vddi_slow})
+    edge = 2.2 * dividers["ss_hot"]["clk_thevenin"] * gate_in
+    nonoverlap = PERIOD / 2 - dividers["ss_hot"]["track_time"]
+    result.add("clk divider: clkd edge, 10 to 90%", slow.name, f"{edge * 1e12:.0f} ps",
+               f"<= {nonoverlap * 1e12:.0f} ps of non-overlap", edge <= nonoverlap)
+
     # readout settling of the bottom plates in hold at ss
     readout = kit.gate_ron(slow, "ro", "ro", dividers["ss_hot"]["vddi_loaded"],
                            [VCM - AMPLITUDE, VCM, VCM + AMPLITUDE])
@@ -551,8 +564,8 @@ def size(kit, tech):
                f"<= {AREA_TARGET:.0f} um2", width * height <= AREA_TARGET)
 
     # fingers and the predicted fft time
-    fingers, text = finger_count()
-    result.tables["junctions"] = junction_areas(text)
+    fingers = block_cards.count["nfet"] + block_cards.count["pfet"]
+    result.tables["junctions"] = junction_areas(block)
     mim_units = sum(placement.width * placement.height for placement in placements.values()) + \
         placements["tha_boost"].width * placements["tha_boost"].height
     seconds = PROBE_SECONDS * (fingers + mim_units) / PROBE_DEVICES
@@ -616,13 +629,15 @@ def third_harmonic(levels, ron, capacitance):
 
 def design_netlist(tech):
     # the block as the schematic template renders the design values, with
-    # the subcircuits of its arrays
+    # the subcircuits of its arrays, and its cards' finger count; every
+    # finger extracts as one device, the decoupling gate's included
+    cards = Cards(tech)
     text = schematic.render_text(ROOT / "schematic" / "pipsah_tha.spice.j2", DESIGN, tech,
-                                 "the design values")
+                                 "the design values", cards)
     for name, groups in (("tha_hold", ("A", "B")), ("tha_out", ("A", "B")), ("tha_boost", ("A",))):
         placement = maps.load(ROOT / "maps" / f"{name}.map")
         text += mim.spice(name, placement, f"maps/{name}.map", groups)
-    return text
+    return text, cards
 
 
 def switched_gates(kit, corner):
@@ -702,16 +717,6 @@ def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, 
     return dict(zip([case[0] for case in cases], kit.each(predict, cases)))
 
 
-def finger_count():
-    # as extracted: every finger is a device, the decoupling gate in
-    # 10 um fingers included
-    tech = techfile.load(None)
-    cards = Cards(tech)
-    text = schematic.render_text(ROOT / "schematic" / "pipsah_tha.spice.j2", DESIGN, tech,
-                                 "the design values", cards)
-    return cards.count["nfet"] + cards.count["pfet"], text
-
-
 def junction_areas(text):
     # AD and AS of every diffusion on each boosted net of the p half
     areas = {net: 0.0 for net in ("gp", "btp", "bbp", "dp")}
@@ -754,7 +759,6 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/sizing")
     args = parser.parse_args(argv)
 
-    from pipsah import sizing_report
     tech = techfile.load(None)
     try:
         result = size(Kit(args.runs, tech), tech)
@@ -770,8 +774,8 @@ def main(argv=None):
     for line in result.lines:
         print(f"{'pass' if line.passed else 'FAIL'} {line.rule} ({line.corner}): {line.value}, "
               f"limit {line.limit}")
-    # a failed rule is a design result, written in the report and listed
-    # as pending; the build goes on
+    # a rule not met is a design result, written in the report; the build
+    # goes on
     if failed:
         print(f"sizing: {len(failed)} rule(s) not met, see {args.report}")
     return 0
