@@ -15,7 +15,6 @@ from pipsah.prims import mim
 
 SIZES = ROOT / "build" / "sizes.json"
 SIGNOFF = ROOT / "build" / "signoff" / "pipsah"
-TEMPLATE = ROOT / "schematic" / "pipsah_tha.spice.j2"
 CASES_SIZING = CASES / "sizing"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 HOT = 125.0               # C, the noise rule's temperature
@@ -31,16 +30,6 @@ VGS_TOLERANCE = 0.10      # of the bench figure
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-def block_deck(tech):
-    # the block as the template draws it from the design values, with its
-    # three arrays written from their maps
-    parts = [schematic.render_text(TEMPLATE, sizing.DESIGN, tech, "the design values")]
-    for name in ("tha_hold", "tha_out", "tha_boost"):
-        placement = maps.load(MAPS / f"{name}.map")
-        parts.append(mim.spice(name, placement, f"maps/{name}.map", tuple(placement.groups())))
-    return "\n".join(parts)
-
-
 def vgs_minimum(folder, corners):
     # least Vgs of each corner from the vgs bench logs of a finished run
     if not (folder / "report.json").is_file():
@@ -140,7 +129,7 @@ def test_switch_ron_against_own_sweep(tmp_path, kit):
 def test_vddi_stopped_at_ff_cold(tmp_path, kit):
     corner = spice.corners()["ff_cold"]
     body = "\n".join([
-        block_deck(kit),
+        sizing.design_netlist(kit)[0],
         f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", "vcm vcm 0 0.9", "vclk clk 0 0",
         "vinp vinp 0 0.9", "vinn vinn 0 0.9",
         "clp voutp 0 100f", "cln voutn 0 100f",
