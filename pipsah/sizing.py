@@ -385,22 +385,8 @@ def size(kit, tech):
                          cb_units=units["tha_boost"])
 
     # parasitics of the top and bottom plates in hold
-    cards = kit.cards
-    top_cards = [
-        cards.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
-        cards.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"],
-                  DESIGN["tg_fingers"]),
-    ]
     vddi_slow = slow.vdd * ratio()
-    ctop_parasitic = kit.node_cap(slow, "top", top_cards, "top",
-                                  {"top": VCM, "vcm": VCM, "vddi": vddi_slow})
-    bottom_cards = [
-        cards.mos("MSW", "nfet", "vin", "0", "bp", "0", DESIGN["sw_finger"], DESIGN["sw_fingers"]),
-        cards.mos("MRON", "nfet", "bp", "vddi", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
-        cards.mos("MROP", "pfet", "bp", "0", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
-    ]
-    cbp_devices = kit.node_cap(slow, "bottom", bottom_cards, "bp",
-                               {"bp": VCM, "bn": VCM, "vin": VCM, "vddi": vddi_slow})
+    ctop_parasitic, cbp_devices = plate_parasitics(kit, slow)
     hold_active = units["tha_hold"] * (mim.PLATE / 1000 + 0.28) ** 2
     cbp = cbp_devices + hold_active * METAL3_PLATE + WIRE["bp"]
     ctop = co + LOAD + ctop_parasitic
@@ -571,6 +557,26 @@ def size(kit, tech):
     seconds = PROBE_SECONDS * (fingers + mim_units) / PROBE_DEVICES
     result.tables["fingers"] = {"fingers": fingers, "mim_units": mim_units, "fft_seconds": seconds}
     return result
+
+
+def plate_parasitics(kit, corner):
+    # device capacitance of a top plate and of a bottom plate in hold
+    cards = kit.cards
+    vddi = corner.vdd * ratio()
+    top_cards = [
+        cards.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
+        cards.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"],
+                  DESIGN["tg_fingers"]),
+    ]
+    top = kit.node_cap(corner, "top", top_cards, "top", {"top": VCM, "vcm": VCM, "vddi": vddi})
+    bottom_cards = [
+        cards.mos("MSW", "nfet", "vin", "0", "bp", "0", DESIGN["sw_finger"], DESIGN["sw_fingers"]),
+        cards.mos("MRON", "nfet", "bp", "vddi", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
+        cards.mos("MROP", "pfet", "bp", "0", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
+    ]
+    bottom = kit.node_cap(corner, "bottom", bottom_cards, "bp",
+                          {"bp": VCM, "bn": VCM, "vin": VCM, "vddi": vddi})
+    return top, bottom
 
 
 def ratio():
