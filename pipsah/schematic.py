@@ -99,7 +99,7 @@ class Cards:
 # ----------------------------------------------------------------------------
 # Render
 # ----------------------------------------------------------------------------
-def render_text(template, values, tech, source, cards=None):
+def render_text(template, values, tech, source, cards=None, bench=None):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(Path(template).parent)),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
@@ -107,13 +107,27 @@ def render_text(template, values, tech, source, cards=None):
     cards = cards or Cards(tech)
     try:
         return environment.get_template(Path(template).name).render(
-            s=StrictSizes(values, source), mos=cards.mos, res=cards.res)
+            s=StrictSizes(values, source), mos=cards.mos, res=cards.res, bench=bench or {})
     except jinja2.UndefinedError as error:
         raise SizesError(f"{template}: {error.message}") from None
 
 
-def render(template, sizes_path, arrays, tech):
-    text = render_text(template, load_sizes(sizes_path), tech, sizes_path)
+def merge_sizes(paths):
+    # several sizes files, none naming a size of another
+    values = {}
+    for path in paths:
+        for name, value in load_sizes(path).items():
+            if name in values:
+                raise SizesError(f"{path}: size '{name}' is also in an earlier sizes file")
+            values[name] = value
+    return values
+
+
+def render(template, sizes_paths, arrays, tech, bench=None):
+    if isinstance(sizes_paths, (str, Path)):
+        sizes_paths = [sizes_paths]
+    text = render_text(template, merge_sizes(sizes_paths), tech, " and ".join(map(str, sizes_paths)),
+                       bench=bench)
     parts = [text]
     for path in arrays:
         try:
@@ -126,7 +140,7 @@ def render(template, sizes_path, arrays, tech):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block schematic from its template and sizes")
     parser.add_argument("template")
-    parser.add_argument("--sizes", required=True)
+    parser.add_argument("--sizes", required=True, nargs="+")
     parser.add_argument("--arrays", nargs="*", default=[], help="subcircuits the block instantiates")
     parser.add_argument("--out", required=True)
     parser.add_argument("--kit", default=None)
