@@ -22,6 +22,7 @@ EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
 SIZES       := build/sizes.json
 LOADS       := build/netlist/pipsah_tha_loads.spice
 BLOCK       := build/netlist/pipsah_tha.spice
+NOISE       := build/noise.json
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
 .PHONY: all venv centroid rings block matching test signoff check lock clean
@@ -29,7 +30,7 @@ BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-all: $(GDS) $(SPICE) $(SIZES) $(BLOCK) $(BENCHES)
+all: $(GDS) $(SPICE) $(SIZES) $(BLOCK) $(NOISE) $(BENCHES)
 
 # pinned packages from pyproject.toml
 venv: $(VENV)/installed
@@ -71,6 +72,13 @@ $(SIZES) $(LOADS) doc/sizing.rst &: $(SOURCES) maps/tha_hold.map maps/tha_out.ma
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) \
 		--arrays $(THA:%=build/netlist/%.spice) --out $@
+
+# trnoise amplitudes of the fft bench from .noise of the block
+$(NOISE): $(BLOCK) pipsah/analysis/noise.py pipsah/sizing.py pipsah/spice.py
+	$(PYTHON) -m pipsah.analysis.noise --netlist $(BLOCK) --out $@ --runs build/noise
+
+build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE)
+	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) $(NOISE) --out $@
 
 build/benches/%.sp: benches/%.sp.j2 $(SIZES)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) --out $@

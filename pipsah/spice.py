@@ -103,3 +103,10 @@ def parse(text, figures, source):
     if missing:
         raise SpiceError(f"{source}: ngspice printed no {', '.join(missing)}")
     return values
+
+
+def bench_body(text, corner, netlist):
+    # a rendered bench deck for run(): its title and .end dropped, the
+    # corner's vdd and the block netlist put where the sign-off run puts them
+    lines = [line for line in text.splitlines()[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f".param vdd={corner.vdd:g}", f".include {Path(netlist).resolve()}", *lines])
