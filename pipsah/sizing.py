@@ -502,6 +502,20 @@ def size(kit, tech):
     result.values["hd3_full_dbc"] = round(hd3_full, 2)
     result.tables["bottom"] = bottom
 
+    # the top plates' junctions in hold, where the plates carry the signal
+    swing = gain(cs, ctop) * AMPLITUDE
+    offsets = list(numpy.linspace(-1.2 * swing, 1.2 * swing, 9))
+    top = top_plate(kit, slow, dividers["ss_hot"]["vddi_loaded"], offsets)
+    hd3_hold = hold_harmonic(offsets, top, cs + ctop, swing)
+    result.add("linearity: HD3 of the top plates' junctions in hold", slow.name,
+               f"{hd3_hold:.1f} dBc", f"<= {HD3_MAX:g} dBc", hd3_hold <= HD3_MAX)
+    hd3_total = summed(hd3_full, hd3_hold)
+    result.add("linearity: HD3, track and hold terms summed", slow.name, f"{hd3_total:.1f} dBc",
+               f"<= {HD3_MAX:g} dBc", hd3_total <= HD3_MAX)
+    result.values["hd3_hold_dbc"] = round(hd3_hold, 2)
+    result.values["hd3_total_dbc"] = round(hd3_total, 2)
+    result.tables["top"] = {"offsets": offsets, "capacitance": top, "swing": swing}
+
     # clkd edges against the non-overlap at ss: the divider's Thevenin
     # resistance into the first inverter's gate, 10 to 90% in 2.2 tau
     first_gate = [
@@ -536,7 +550,7 @@ def size(kit, tech):
     # faults predicted before layout
     result.tables["faults"] = predict_faults(kit, slow, dividers["ss_hot"], bottom, cs, ctop,
                                              cbp, units["tha_boost"] * unit["ss_hot"],
-                                             loads, levels, track["ss_hot"]["gate"])
+                                             loads, levels, track["ss_hot"]["gate"], hd3_hold)
 
     # supply current at each corner
     idd = {name: dividers[name]["idd_run"] for name in table}
@@ -625,6 +639,32 @@ def tracking_harmonic(levels, ron, bottom, cs):
     return 20 * math.log10(abs(curvature) * 2 * math.pi * FIN * AMPLITUDE ** 2 / 4)
 
 
+def top_plate(kit, corner, vddi, offsets):
+    # a top plate's device capacitance in hold, its gates off, at each
+    # offset from vcm
+    c = kit.cards
+    cards = [
+        c.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
+        c.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"], DESIGN["tg_fingers"]),
+    ]
+    return kit.each(lambda offset: kit.node_cap(corner, "top_level", list(cards), "top",
+                                                {"top": VCM + offset, "vcm": VCM, "vddi": vddi}),
+                    list(offsets))
+
+
+def hold_harmonic(offsets, capacitance, total, swing):
+    # the plate keeps its charge, so a capacitance c0 + c1 v + c2 v^2 on it
+    # leaves a cubic error c2 v^3 / 3 over the plate's total capacitance;
+    # the even part cancels between the halves
+    curvature = numpy.polyfit(numpy.array(offsets), numpy.array(capacitance), 2)[0]
+    return 20 * math.log10(abs(curvature) / 3 * swing ** 2 / 4 / total)
+
+
+def summed(*harmonics):
+    # terms of unknown sign, added in amplitude
+    return 20 * math.log10(sum(10 ** (value / 20) for value in harmonics))
+
+
 def third_harmonic(levels, ron, capacitance):
     # the linear part of the Ron change cancels between the halves, and the
     # curvature R2 gives a differential HD3 of R2 C w A^2 / 4
@@ -702,7 +742,7 @@ def pedestal_estimate(kit, corner, vddi, total):
             "sigma": differential, "bound": 3 * differential, "seeds": MISMATCH_SEEDS}
 
 
-def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, gate_ohm):
+def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, gate_ohm, hd3_hold):
     extra = {net: loads[net]["total"] for net in ("gp", "btp")}
     vddi = rail["vddi_loaded"]
     snr = snr_db(cs, ctop, cbp, corner.temp)
@@ -711,7 +751,7 @@ def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, 
         _, cb_scale, width_scale = case
         entry = drive_at(kit, corner, vddi, cb * cb_scale, extra, width_scale)
         switch = kit.switch_ron(corner, entry["gate_over"], levels, width_scale)
-        hd3 = tracking_harmonic(levels, switch, bottom, cs)
+        hd3 = summed(tracking_harmonic(levels, switch, bottom, cs), hd3_hold)
         tau = (SOURCE + max(switch) + gate_ohm) * (cs + ctop)
         settle = math.exp(-rail["track_time"] / tau)
         settle_db = 20 * math.log10(max(settle, 1e-30))

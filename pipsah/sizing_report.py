@@ -128,8 +128,11 @@ def write(result, design):
         "time constant over vin = vcm +/- 0.4 V at ss, fitted with a second-order "
         "polynomial: the source and the switch's Ron times Cs and the bottom plate's "
         "capacitance, whose junctions change with the input. The rule of section 1 takes "
-        "the Ron alone against Cs + Ctop, and the line below it adds the junctions. The "
-        "predicted sfdr is the third harmonic alone. The predicted sndr adds the noise of "
+        "the Ron alone against Cs + Ctop, and the line below it adds the junctions. In "
+        "hold the top plates carry the signal and keep their charge, so the curvature of "
+        "the top-plate gates' capacitance over the output swing leaves a cubic error over "
+        "Cs + Ctop; that term and the tracking term are added in amplitude, since their "
+        "signs are not known. The predicted sfdr is that sum alone. The predicted sndr adds the noise of "
         "section 2, the third harmonic and the settling error of the track path. The "
         "predictions at ss_hot are listed in the table below.",
         table(["Case", "Vgs (V)", "Largest Ron (ohm)", "HD3 (dBc)", "sfdr (dB)", "Settling (dBc)",
