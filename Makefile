@@ -75,7 +75,7 @@ $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice)
 
 # trnoise amplitudes of the fft bench from .noise of the block
 $(NOISE): $(BLOCK) pipsah/analysis/noise.py pipsah/sizing.py pipsah/spice.py
-	$(PYTHON) -m pipsah.analysis.noise --netlist $(BLOCK) --out $@ --runs build/noise
+	$(PYTHON) -m pipsah.analysis.noise --netlist $(BLOCK) --sizes $(SIZES) --out $@ --runs build/noise
 
 build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) $(NOISE) --out $@

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from pipsah import sizing, spice
+from pipsah import schematic, sizing, spice
 
 BAND = "dec 20 1e4 1e14"
 BLOCK = "xdut vinp vinn voutp voutn vcm clk vdd 0 pipsah_tha"
@@ -41,16 +41,22 @@ def gain_deck(netlist, corner):
     ])
 
 
-def track_deck(netlist, corner, gain):
+def boosted(vgs):
+    # an operating point leaves Cb uncharged and the switches' gates at the
+    # rail, so they are held where the sizing puts them in track
+    return [f"vgp xdut.gp 0 {0.9 + vgs:.4g}", f"vgn xdut.gn 0 {0.9 + vgs:.4g}"]
+
+
+def track_deck(netlist, corner, gain, vgs):
     # track, clk high: the charge each top plate will keep, over Cs + Ctop
     return "\n".join([
-        *supplies(netlist, corner, corner.vdd),
+        *supplies(netlist, corner, corner.vdd), *boosted(vgs),
         f"bhp hp 0 v = v(voutp) - {gain:.6g} * v(xdut.bn)",
         f"bhn hn 0 v = v(voutn) - {gain:.6g} * v(xdut.bp)",
         ".control",
         f"noise v(hp) vsp {BAND}", "let track_p = onoise_total", "print track_p",
         f"noise v(hn) vsp {BAND}", "let track_n = onoise_total", "print track_n",
-        "print v(xdut.gp) - v(vinp)", ".endc",
+        ".endc",
     ])
 
 
@@ -67,7 +73,7 @@ def hold_deck(netlist, corner):
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-def measure(folder, netlist, corner):
+def measure(folder, netlist, corner, vgs):
     folder = Path(folder)
     if not Path(netlist).is_file():
         raise NoiseError(f"{netlist}: no block netlist")
@@ -80,7 +86,7 @@ def measure(folder, netlist, corner):
     if not 0 < g < 1:
         raise NoiseError(f"{corner.name}: charge-sharing gain {g:.4f} is not between 0 and 1")
     track = spice.run(folder / f"track_{corner.name}", "pipsah noise track",
-                      track_deck(netlist, corner, g), corner, ["track_p", "track_n"])
+                      track_deck(netlist, corner, g, vgs), corner, ["track_p", "track_n"])
     hold = spice.run(folder / f"hold_{corner.name}", "pipsah noise hold", hold_deck(netlist, corner),
                      corner, ["hold_diff"])
     return {"gain": g, "track_v2": (track["track_p"] ** 2 + track["track_n"] ** 2) / 2,
@@ -118,15 +124,21 @@ def expected(kit, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="trnoise amplitudes of the fft bench")
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--sizes", required=True, help="sizes file with the predicted Vgs of each corner")
     parser.add_argument("--out", required=True)
     parser.add_argument("--runs", default="build/noise")
     args = parser.parse_args(argv)
     try:
         table = spice.corners()
+        sizes = schematic.load_sizes(args.sizes)
+        vgs = {name: sizes.get(f"vgs_{name}") for name in table}
+        missing = [name for name, value in vgs.items() if value is None]
+        if missing:
+            raise NoiseError(f"{args.sizes}: no predicted Vgs for {', '.join(missing)}")
         with ThreadPoolExecutor(max_workers=len(table)) as pool:
-            results = list(pool.map(lambda corner: measure(args.runs, args.netlist, corner),
-                                    table.values()))
-    except (spice.SpiceError, NoiseError) as error:
+            results = list(pool.map(lambda corner: measure(args.runs, args.netlist, corner,
+                                                           vgs[corner.name]), table.values()))
+    except (spice.SpiceError, NoiseError, schematic.SizesError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     values = amplitudes(dict(zip(table, results)))
