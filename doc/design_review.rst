@@ -26,7 +26,8 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
      - Track-path rule sums source, input switch and top-plate switch Ron at
        ss against Cs + Ctop. Top-plate and readout switches are transmission
        gates.
-     - Not yet covered (``build:review:finding-1``).
+     - The sizing's track-path rule at every corner, and the fft bench on the
+       schematic at every corner (section 9).
    * - 2
      - Protection NMOS on the grounded substrate sees 2.83 V drain-bulk from
        the boosted gate at tt.
@@ -64,21 +65,30 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
      - high
      - ``.noise`` is taken on the held quantity. A second test holds the
        variance of held samples to 2kT/(Cs + Ctop).
-     - Not yet covered (``build:review:finding-6``).
+     - The noise tests: the static track case's transient variance against
+       its ``.noise`` figure, the held samples of the fft deck against
+       2kT/(Cs + Ctop), and the hold case's ``.noise`` against its formula
+       (section 9).
    * - 7
      - The linearity rule measured the linear Ron variation, which cancels
        between the halves, and asked for a switch six to nine times wider.
      - medium
      - The rule is the differential third harmonic from the curvature of the
        summed Ron at ss.
-     - Not yet covered (``build:review:finding-7``).
+     - The sizing's third harmonic against the fft deck at ss_hot with its
+       noise at zero. The tracking term alone predicted -116.7 dBc against
+       -84.7 dBc; the sizing now adds the top plates' junctions in hold and
+       predicts -84.5 dBc (section 9).
    * - 8
      - A quarter-width input switch still settles, so switch_quarter may not
        fail the sndr row.
      - medium
      - The sizing code predicts the quarter-width SNDR. If the fault cannot
        be caught it stays a listed miss, and the design is not weakened.
-     - Not yet covered (``build:review:finding-8``).
+     - The sizing predicts 72.1 dB at ss_hot and the fault's run gives at
+       least 71.8 dB against 68 dB, so ``switch_quarter`` is a listed miss
+       (``pipsah:faults:switch_quarter``), as is ``boost_quarter``
+       (section 9).
    * - 9
      - The CI budget was 81 minutes on two cores against the 60-minute
        limit.
@@ -147,9 +157,10 @@ the part and its test exist.
        shielded from switching nets (``build:review2:case-4``).
 
 Cases 1, 3 and 4 are now answered by the block schematic, its sizing and the
-vgs bench, as listed in the table below. Case 2 waits for the noise sizing
-and the fft bench. The figures are from the sign-off run of this landing
-(item ``vgs_pairs/schematic``) and from ``doc/sizing.rst``.
+vgs bench, and case 2 by the noise sizing and the fft bench, as listed in the
+table below. The figures are from the sign-off runs of the landings that
+answered them (items ``vgs_pairs/schematic`` and ``sndr/schematic``) and from
+``doc/sizing.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +175,13 @@ and the fft bench. The figures are from the sign-off run of this landing
        rules take ``vddi`` as it runs under the clock.
      - The sizing's vddi rule, its test against a DC run of the divider at
        ff_cold, and the vgs bench at every corner.
+   * - 2
+     - The hold case's ``.noise`` is integrated over the whole band, 10 kHz
+       to 100 THz, so no bandwidth of the next stage is assumed, and enters
+       the fft bench as a second pair of noise sources on the read outputs.
+       The sndr row holds with both terms at every corner.
+     - The hold-noise test against G^2 2kT/(Cs Ctop/(Cs + Ctop) + Cbp), and
+       the fft bench's sndr at ss_hot with both terms (section 9).
    * - 3
      - The input switch and every NMOS of the boost loop on a boosted net sit
        in a p-well on the bottom of Cb, so gate-bulk is bounded by the
@@ -589,8 +607,8 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
    * - 11
      - Co of 24 units a side is sized with Cs by both noise terms, 72.4 dB at
        125 C.
-     - The sizing's noise rule. The noise tests and the fft bench are not
-       built (``build:review:finding-11``).
+     - The sizing's noise rule, the noise tests and the fft bench's sndr with
+       both terms (section 9).
    * - 12
      - No channel rule; the input switch's p-well rides on the bottom of Cb.
      - The vgs bench's gate-bulk pair. The monitor is not built
@@ -642,8 +660,8 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
    * - 21
      - The sizing counts 238 MOS fingers and 366 MiM units and predicts the
        fft deck at about 149 s a corner.
-     - ``doc/sizing.rst`` section 10. The fft deck's own time is not
-       measured yet (``build:review:finding-21``).
+     - ``doc/sizing.rst`` section 10, and the fft deck's own time on the
+       schematic, measured in section 9.
    * - 22
      - Every probed net is a net of the schematic's top level, and the vgs
        deck starts from its operating point with ``.ic`` on the top plates,
@@ -676,8 +694,142 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
    * - 27
      - The top-plate gates are 220 um a device, sized at the running
        ``vddi`` of a design run of the block.
-     - The sizing's track-path rule. The fft bench is not built
-       (``build:review:finding-27``).
+     - The sizing's track-path rule and the fft bench's sfdr at every corner
+       (section 9).
    * - 28
      - Not answered yet.
      - The droop bench is not built (``build:review:finding-28``).
+
+9 FFT bench and noise sizing
+----------------------------
+
+The fft bench reads 128 held samples of a 1.015625 MHz full-scale sine, 13
+cycles, at 45 ns into each hold phase, after 8 cycles from the operating
+point with ``.ic`` on the top plates. ``clk`` falls 0.45 ns before each
+multiple of the period, so that the top plates open on the 100 ns grid of the
+``trnoise`` sources; the opening lands between -0.09 ns (ff_cold) and
++0.18 ns (ss_hot) of the grid. The sampled noise is a unit ``trnoise``
+source in series with each input, scaled by the held quantity's ``.noise``
+figure over the charge-sharing gain G at the corner's temperature. The hold
+noise is a second pair of unit sources, delayed by 45 ns through matched
+lossless lines onto the read instants and added to the read outputs through
+B-sources. The deck runs with ``method=gear`` and ``reltol=1e-4`` at a 200 ps
+step, chosen by the time-step study (``studies/fft_step/report.rst``).
+
+The sign-off run of this landing gave the figures in the table below on the
+schematic (items ``sfdr/schematic``, ``sndr/schematic`` and
+``idd/schematic``; seconds are the wall time of each one-thread run, beside
+the other runs of the sign-off on eight cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sfdr (dB)
+     - sndr (dB)
+     - thd (dB)
+     - idd (uA)
+     - clk (uA)
+     - Seconds
+   * - tt
+     - 85.34
+     - 72.92
+     - -82.56
+     - 139.5
+     - 13.2
+     - 72
+   * - ss_hot
+     - 83.98
+     - 73.00
+     - -81.31
+     - 116.2
+     - 10.1
+     - 66
+   * - ff_cold
+     - 82.78
+     - 73.89
+     - -81.50
+     - 152.6
+     - 17.2
+     - 71
+
+The two noise terms of each corner are given in the table below, from
+``build/noise.json`` of ``make`` and the noise tests of this landing. The
+sampled term is the differential variance 2 x (held quantity's ``.noise``);
+the hold term is the differential output's ``.noise`` in hold over 10 kHz to
+100 THz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - G
+     - Sampled, .noise (uV rms)
+     - 2kT/(Cs + Ctop) (uV rms)
+     - Hold, .noise (uV rms)
+     - Hold, formula (uV rms)
+   * - tt
+     - 0.651
+     - 47.2
+     - 51.1
+     - 71.4
+     - 67.0
+   * - ss_hot
+     - 0.652
+     - 52.0
+     - 54.7
+     - 78.2
+     - 72.8
+   * - ff_cold
+     - 0.644
+     - 43.1
+     - 48.6
+     - 67.4
+     - 63.1
+
+At ss_hot the two terms add to 93.9 uV rms against a held signal of 0.369 V
+rms, 71.9 dB. The held samples of a DC run of the fft deck at ss_hot carried
+52.6 uV of sampled noise and 94.7 uV with both terms, per unit variance of
+the sources in that run.
+
+The third harmonic sets sfdr. With the noise at zero the fft deck at ss_hot
+gives -84.7 dBc, against -116.7 dBc that the sizing predicted from the
+tracking path alone. The top plates carry the signal in hold and keep their
+charge, so the curvature of the top-plate gates' junction capacitance over
+the ±0.26 V swing leaves a cubic error; the sizing now adds that term
+(-84.7 dBc) and predicts -84.5 dBc in all.
+
+The two boost faults were run by the faults check of this landing's sign-off
+run, each on a copy of the project with the fft deck at every corner, and
+neither fails its row on the schematic, as the table below gives. The check
+itself cannot judge them before the block layout exists, since the rows fail
+without the faults for want of a layout. Both stay as listed misses, and the
+design is not weakened for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - tt
+     - ss_hot
+     - ff_cold
+     - Sizing at ss_hot
+   * - boost_quarter
+     - sfdr >= 72 dB
+     - 83.6 dB
+     - 82.6 dB
+     - 84.3 dB
+     - 78.8 dB
+   * - switch_quarter
+     - sndr >= 68 dB
+     - 71.7 dB
+     - 71.9 dB
+     - 73.9 dB
+     - 72.1 dB
+
+In the sizing's prediction a quarter of Cb lowers the switch's Vgs at ss_hot
+from 1.27 V to 0.97 V, but the tracking term stays below the hold term, and
+the runs move sfdr by less than 2 dB. A quarter-width switch still
+settles to -123 dBc in the track time by the sizing, so sndr stays at its
+noise.
