@@ -577,12 +577,7 @@ def plate_parasitics(kit, corner):
     # device capacitance of a top plate and of a bottom plate in hold
     cards = kit.cards
     vddi = corner.vdd * ratio()
-    top_cards = [
-        cards.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
-        cards.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"],
-                  DESIGN["tg_fingers"]),
-    ]
-    top = kit.node_cap(corner, "top", top_cards, "top", {"top": VCM, "vcm": VCM, "vddi": vddi})
+    top = kit.node_cap(corner, "top", top_cards(kit), "top", {"top": VCM, "vcm": VCM, "vddi": vddi})
     bottom_cards = [
         cards.mos("MSW", "nfet", "vin", "0", "bp", "0", DESIGN["sw_finger"], DESIGN["sw_fingers"]),
         cards.mos("MRON", "nfet", "bp", "vddi", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
@@ -623,9 +618,8 @@ def bottom_plate(kit, corner, vddi, levels):
         c.mos("MRON", "nfet", "bp", "0", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
         c.mos("MROP", "pfet", "bp", "vddi", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
     ]
-    return kit.each(lambda level: kit.node_cap(corner, "bottom_level", list(cards), "bp",
-                                               {"bp": level, "bn": 2 * VCM - level, "vddi": vddi}),
-                    list(levels))
+    return swept(kit, corner, "bottom_level", cards, "bp",
+                 lambda level: {"bp": level, "bn": 2 * VCM - level, "vddi": vddi}, levels)
 
 
 def tracking_harmonic(levels, ron, bottom, cs):
@@ -639,17 +633,25 @@ def tracking_harmonic(levels, ron, bottom, cs):
     return 20 * math.log10(abs(curvature) * 2 * math.pi * FIN * AMPLITUDE ** 2 / 4)
 
 
-def top_plate(kit, corner, vddi, offsets):
-    # a top plate's device capacitance in hold, its gates off, at each
-    # offset from vcm
+def top_cards(kit):
+    # the top-plate gates of one plate, both off as in hold
     c = kit.cards
-    cards = [
+    return [
         c.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
         c.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"], DESIGN["tg_fingers"]),
     ]
-    return kit.each(lambda offset: kit.node_cap(corner, "top_level", list(cards), "top",
-                                                {"top": VCM + offset, "vcm": VCM, "vddi": vddi}),
-                    list(offsets))
+
+
+def top_plate(kit, corner, vddi, offsets):
+    # a top plate's device capacitance in hold at each offset from vcm
+    return swept(kit, corner, "top_level", top_cards(kit), "top",
+                 lambda offset: {"top": VCM + offset, "vcm": VCM, "vddi": vddi}, offsets)
+
+
+def swept(kit, corner, name, cards, node, biases, levels):
+    # a node's capacitance at each level, its nets biased for that level
+    return kit.each(lambda level: kit.node_cap(corner, name, list(cards), node, biases(level)),
+                    list(levels))
 
 
 def hold_harmonic(offsets, capacitance, total, swing):
