@@ -788,9 +788,10 @@ the hold term is the differential output's ``.noise`` in hold over 10 kHz to
      - 63.1
 
 At ss_hot the two terms add to 93.9 uV rms against a held signal of 0.369 V
-rms, 71.9 dB. The held samples of a DC run of the fft deck at ss_hot carried
-52.6 uV of sampled noise and 94.7 uV with both terms, per unit variance of
-the sources in that run.
+rms, 71.9 dB. The held samples of a DC run of the fft deck at ss_hot carry
+51.9 uV of sampled noise and 93.9 uV with both terms (the noise test's
+least-squares response of the samples to each unit source, so that the
+figure does not ride on the spread of 128 draws).
 
 The third harmonic sets sfdr. With the noise at zero the fft deck at ss_hot
 gives -84.7 dBc, against -116.7 dBc that the sizing predicted from the
@@ -833,3 +834,22 @@ from 1.27 V to 0.97 V, but the tracking term stays below the hold term, and
 the runs move sfdr by less than 2 dB. A quarter-width switch still
 settles to -123 dBc in the track time by the sizing, so sndr stays at its
 noise.
+
+The fft deck ran 66 to 72 s a corner on one thread on the schematic (89 MOS
+cards with 238 fingers, 366 MiM units and 26 resistor units), against 149 s
+that the sizing predicts for an extraction-sized netlist. The deck's
+``method=gear`` and ``reltol=1e-4`` cost 1.8 times its time at the default
+tolerance (66 s against 36 s at ss_hot and 200 ps), so the extracted block's
+fft deck is taken at 4.2 minutes a corner, 1.8 times the timing probe's
+139 s. With that figure the CI budget of the extracted block on two cores
+comes to about 55 to 60 minutes: build 2, tests beside the sign-off run,
+sign-off of the primitives and the block layout 6, spec rows 22 (fft
+3 x 4.2, pedestal 43 x 0.4, vgs, feedthrough, droop, stress and startup) and
+faults 26 (``boost_quarter`` and ``switch_quarter`` each re-run the hand
+sizing and the fft deck at three corners, 18 core-minutes each; three
+re-extractions; ``keeper_wrong_rail`` on the stress bench). The two boost
+faults and the pedestal Monte Carlo hold it. Building their copies from a
+patched schematic without the hand sizing would save 10 core-minutes, and
+the 500 ps step that the study also passed would save a sixth of every fft
+run. This landing's own CI, on the schematic, took 9.2 minutes on eight
+cores and 20.1 on two (``.ci/run`` on a clean clone).

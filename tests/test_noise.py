@@ -33,11 +33,19 @@ def measured():
     return json.loads(built(NOISE).read_text())["values"]
 
 
-def realised(*columns):
-    # the unit sources' own variance in this run, divided out so that the
-    # comparison does not ride on the spread of a few hundred draws, since
-    # trnoise does not repeat from run to run
-    return numpy.mean([numpy.var(column) for column in columns])
+def unit_variance(samples, *sources):
+    # variance that the samples would carry from unit-variance sources: the
+    # least-squares response to each source at its own sample and the two
+    # beside it, squared and summed; trnoise does not repeat from run to
+    # run, and this takes out the spread of a few hundred draws, which the
+    # sample variance itself would keep
+    samples = numpy.asarray(samples)[1:-1]
+    columns = [numpy.ones(samples.size)]
+    for source in sources:
+        source = numpy.asarray(source)
+        columns += [source[:-2], source[1:-1], source[2:]]
+    coefficients = numpy.linalg.lstsq(numpy.column_stack(columns), samples, rcond=None)[0]
+    return float(numpy.sum(coefficients[1:] ** 2))
 
 
 def track_transient(folder, corner, gain, amplitude, vgs):
@@ -107,8 +115,8 @@ def test_track_transient_against_noise(tmp_path):
     vgs = json.loads(built(SIZES).read_text())["values"]["vgs_ss_hot"]
     run = track_transient(tmp_path / "track", corner, values["noise_gain_ss_hot"],
                           values["fft_sampled_ss_hot"], vgs)
-    held = (numpy.var(run["held_p"]) + numpy.var(run["held_n"])) / 2 / realised(run["unit_p"],
-                                                                                 run["unit_n"])
+    held = (unit_variance(run["held_p"], run["unit_p"], run["unit_n"]) +
+            unit_variance(run["held_n"], run["unit_p"], run["unit_n"])) / 2
     figure = (values["noise_track_uv_ss_hot"] * 1e-6) ** 2
     print(f"ss_hot static track: transient {held ** 0.5 * 1e6:.2f} uV, .noise {figure ** 0.5 * 1e6:.2f} uV "
           f"on each held quantity")
@@ -118,8 +126,8 @@ def test_track_transient_against_noise(tmp_path):
 def test_held_samples_against_kt_over_c(tmp_path, kit):
     corner = spice.corners()["ss_hot"]
     run = fft_dc(tmp_path / "fft", corner, kit)
-    sampled = numpy.var(run["block"]) / realised(*run["sampled"])
-    hold = numpy.var(run["held"] - run["block"]) / realised(*run["hold"])
+    sampled = unit_variance(run["block"], *run["sampled"])
+    hold = unit_variance(run["held"] - run["block"], *run["hold"])
     expected = noise.expected(sizing.Kit(tmp_path / "kit", kit), corner)
     print(f"ss_hot held samples: sampled {sampled ** 0.5 * 1e6:.2f} uV against 2kT/(Cs + Ctop) "
           f"{expected['sampled_v2'] ** 0.5 * 1e6:.2f} uV; both {(sampled + hold) ** 0.5 * 1e6:.2f} uV "
