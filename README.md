@@ -85,3 +85,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | balanced pair, junction areas on every card, ring check survivors | 0.7 | 2 |
 | hand sizing, block schematic and the vgs bench | 4.0 | 8 |
 | hand sizing, block schematic and the vgs bench | 7.1 | 2 |
+| fft bench with sampled and hold noise, spectrum routine and boost faults | 9.2 | 8 |
+| fft bench with sampled and hold noise, spectrum routine and boost faults | 23.4 | 2 |
