@@ -852,4 +852,4 @@ faults and the pedestal Monte Carlo hold it. Building their copies from a
 patched schematic without the hand sizing would save 10 core-minutes, and
 the 500 ps step that the study also passed would save a sixth of every fft
 run. This landing's own CI, on the schematic, took 9.2 minutes on eight
-cores and 20.1 on two (``.ci/run`` on a clean clone).
+cores and 23.4 on two (``.ci/run`` on a clean clone).
