@@ -83,7 +83,7 @@ def amplitude(coefficients):
     return math.hypot(*coefficients)
 
 
-def fit(samples, cycles):
+def fit(samples, cycles, trend=False):
     values = as_samples(samples)
     count = values.size
     if isinstance(cycles, bool) or not isinstance(cycles, (int, float, np.integer, np.floating)):
@@ -93,6 +93,11 @@ def fit(samples, cycles):
 
     kept = orders(cycles, count)
     matrix, owners = design(cycles, count, kept)
+
+    # a straight line across the record, removed with DC from the residue
+    if trend:
+        matrix = np.column_stack([matrix, np.linspace(-1, 1, count)])
+        owners = np.append(owners, -1)
     if count < matrix.shape[1]:
         raise FitError(f"{count} samples for {matrix.shape[1]} unknowns")
     coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
