@@ -43,7 +43,7 @@ VGS_RATIO = 0.85          # least Vgs over vddi
 RAIL_MARGIN = 0.150       # V below vdd at ff_cold with the clock stopped
 AREA_TARGET = 18000.0     # um2, bounding box of the floorplan
 PEDESTAL_MAX = 1e-3       # V
-MISMATCH_SEEDS = 12       # draws of the threshold mismatch
+MISMATCH_SEEDS = 12       # mismatch draws of the hold network
 
 # ----------------------------------------------------------------------------
 # Estimated layout loads of the boosted nets
@@ -196,26 +196,6 @@ class Kit:
                                               f"pipsah sizing {name}", body, corner, figures, seed)
             return self.done[digest]
 
-    def threshold_spread(self, corner, seed):
-        # threshold difference of two diode-connected copies of each
-        # top-plate gate device at a low current, mismatch drawn by the seed
-        c = self.cards
-        lines = ["vdd vdd 0 1.8"]
-        for kind, finger in (("nfet", DESIGN["tg_finger_n"]), ("pfet", DESIGN["tg_finger_p"])):
-            current = 0.1e-6 * finger * DESIGN["tg_fingers"] / 0.15
-            for copy in (1, 2):
-                node = f"{kind}{copy}"
-                if kind == "nfet":
-                    lines += [f"i{node} vdd {node} {current:g}",
-                              c.mos(f"M{node}", "nfet", node, node, "0", "0", finger, DESIGN["tg_fingers"])]
-                else:
-                    lines += [f"i{node} {node} 0 {current:g}",
-                              c.mos(f"M{node}", "pfet", node, node, "vdd", "vdd", finger,
-                                    DESIGN["tg_fingers"])]
-        lines += [".control", "op", "let dvt_n = v(nfet1) - v(nfet2)", "let dvt_p = v(pfet1) - v(pfet2)",
-                  "print dvt_n", "print dvt_p", ".endc"]
-        return self.run("threshold", corner, "\n".join(lines), ["dvt_n", "dvt_p"], seed)
-
     def each(self, function, items):
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             return list(pool.map(function, items))
@@ -327,10 +307,56 @@ class Kit:
             f"meas tran ph1e_off when v(xdut.ph1e)={half:g} fall=5",
             f"meas tran ph2_on when v(xdut.ph2)={half:g} rise=5",
             f"meas tran ph2_off when v(xdut.ph2)={half:g} fall=6",
+            f"meas tran e_high when v(xdut.ph1e)={1.6 * half:g} fall=5",
+            f"meas tran e_low when v(xdut.ph1e)={0.4 * half:g} fall=5",
+            f"meas tran eb_low when v(xdut.ph1eb)={0.4 * half:g} rise=5",
+            f"meas tran eb_mid when v(xdut.ph1eb)={half:g} rise=5",
+            f"meas tran eb_high when v(xdut.ph1eb)={1.6 * half:g} rise=5",
             "let idd = -idd_avg", "let track = ph1e_off - ph1_on", "let hold = ph2_off - ph2_on",
-            "print vddi_mean", "print vddi_track", "print idd", "print track", "print hold", ".endc",
+            "let e_fall = (e_low - e_high) / 0.6", "let eb_rise = (eb_high - eb_low) / 0.6",
+            "let eb_lag = eb_mid - ph1e_off",
+            "print vddi_mean", "print vddi_track", "print idd", "print track", "print hold",
+            "print e_fall", "print eb_rise", "print eb_lag", ".endc",
         ])
-        return self.run("block_rail", corner, body, ["vddi_mean", "vddi_track", "idd", "track", "hold"])
+        return self.run("block_rail", corner, body, ["vddi_mean", "vddi_track", "idd", "track", "hold",
+                                                     "e_fall", "eb_rise", "eb_lag"])
+
+    def gate_opening(self, corner, vddi, edges, network, seed=1):
+        # two halves of the hold network, each a top plate on its gates, Cs
+        # and Co as single MiM devices of their arrays' area, so that their
+        # mismatch scales alike, and a bottom plate behind the source and the
+        # input switch; the gates ramp with the block's edges of ph1e and
+        # ph1eb, and each plate's held quantity is read a few ns later
+        c = self.cards
+        start = 1e-9
+        fall, rise, lag = edges["e_fall"], edges["eb_rise"], edges["eb_lag"]
+        side = lambda units: math.sqrt(units) * mim.PLATE / 1000
+        lines = [
+            "vcm vcm 0 0.9", f"vw w 0 {corner.vdd * ratio():g}",
+            f"vgn gn 0 pwl(0 {vddi:g} {start - fall / 2:g} {vddi:g} {start + fall / 2:g} 0)",
+            f"vgp gp 0 pwl(0 0 {start + lag - rise / 2:g} 0 {start + lag + rise / 2:g} {vddi:g})",
+        ]
+        for half in ("a", "b"):
+            lines += [
+                c.mos(f"MN{half}", "nfet", f"p{half}", "gn", "vcm", "0", DESIGN["tg_finger_n"],
+                      DESIGN["tg_fingers"]),
+                c.mos(f"MP{half}", "pfet", f"p{half}", "gp", "vcm", "w", DESIGN["tg_finger_p"],
+                      DESIGN["tg_fingers"]),
+                f"xcs{half} p{half} b{half} {mim.DEVICE} w={side(network['cs_units']):.4g} "
+                f"l={side(network['cs_units']):.4g}",
+                f"xco{half} p{half} 0 {mim.DEVICE} w={side(network['co_units']):.4g} "
+                f"l={side(network['co_units']):.4g}",
+                f"cl{half} p{half} 0 {LOAD:g}", f"cb{half} b{half} 0 {network['cbp']:g}",
+                f"rs{half} b{half} vcm {network['source']:g}",
+            ]
+        read = start + lag + rise + 3e-9
+        gain = network["gain"]
+        lines += [".control", f"tran 2p {read + 0.1e-9:g}",
+                  f"let held_a = v(pa) - {gain:.5g} * v(ba)", f"let held_b = v(pb) - {gain:.5g} * v(bb)",
+                  f"meas tran plate_a find held_a at={read:g}", f"meas tran plate_b find held_b at={read:g}",
+                  f"let shift = plate_a - {(1 - gain) * VCM:.6g}", "let split = plate_a - plate_b",
+                  "print shift", "print split", ".endc"]
+        return self.run("gate_opening", corner, "\n".join(lines), ["shift", "split"], seed)
 
     def node_cap(self, corner, name, cards, node, biases):
         lines = [f"vprobe {node}_ac 0 dc {biases.pop(node):g} ac 1", f"vsense {node}_ac {node} 0"]
@@ -444,6 +470,7 @@ def size(kit, tech):
         entry["clock"] = (entry["vddi_stopped"] - entry["vddi_mean"]) / entry["top_ohm"]
         entry["track_time"] = running[name]["track"]
         entry["hold_time"] = running[name]["hold"]
+        entry["edges"] = {key: running[name][key] for key in ("e_fall", "eb_rise", "eb_lag")}
     result.tables["dividers"] = dividers
     result.values["switched_gate_pf"] = round(switched * 1e12, 4)
 
@@ -541,9 +568,14 @@ def size(kit, tech):
     result.tables["readout"] = {"ron": readout, "tau": tau_readout}
 
     # pedestal from the top-plate switches' channel charge
-    pedestal = pedestal_estimate(kit, typical, dividers["tt"]["vddi_loaded"], cs + ctop)
+    network = {"cs_units": units["tha_hold"], "co_units": units["tha_out"],
+               "cbp": plate_parasitics(kit, typical)[1], "gain": gain(cs, ctop),
+               "source": SOURCE + track["tt"]["switch"][len(levels) // 2]}
+    pedestal = pedestal_estimate(kit, typical, dividers["tt"], network)
     result.tables["pedestal"] = pedestal
-    result.add("pedestal: three sigma of the threshold mismatch", typical.name,
+    result.values["pedestal_shift_mv"] = round(pedestal["shift"] * 1e3, 3)
+    result.values["pedestal_sigma_uv"] = round(pedestal["sigma"] * 1e6, 2)
+    result.add("pedestal: three sigma of the hold network's mismatch", typical.name,
                f"{pedestal['bound'] * 1e6:.0f} uV", f"<= {PEDESTAL_MAX * 1e6:.0f} uV",
                pedestal["bound"] <= PEDESTAL_MAX)
 
@@ -716,32 +748,20 @@ def layout_loads(kit, corner, boost_units, geometry):
     return loads
 
 
-def pedestal_estimate(kit, corner, vddi, total):
-    # channel charge of each top-plate gate device at vcm, half of it onto
-    # the top plate; the halves cancel except for the threshold mismatch,
-    # drawn from the kit's mismatch models over fixed seeds
-    c = kit.cards
-    channel = {}
-    for kind, gate in (("nfet", vddi), ("pfet", 0.0)):
-        finger = DESIGN[f"tg_finger_{kind[0]}"]
-        card = c.mos("MX", kind, "a", "g", "a", "0" if kind == "nfet" else "w", finger,
-                     DESIGN["tg_fingers"])
-        capacitance = kit.node_cap(corner, f"channel_{kind}", [card], "g",
-                                   {"g": gate, "a": VCM, "w": vddi})
-        channel[kind] = {"capacitance": capacitance, "charge": capacitance * abs(gate - VCM)}
+def pedestal_estimate(kit, corner, rail, network):
+    # the top-plate gates' opening at the typical corner: the nominal run
+    # gives each plate's shift, which the halves cancel, and runs with the
+    # kit's mismatch the spread of the difference between two plates
+    vddi, edges = rail["vddi_loaded"], rail["edges"]
+    nominal = kit.gate_opening(corner, vddi, edges, network)
     mismatch = spice.Corner(f"{corner.name}_mm", f"{corner.process}_mm", corner.vdd, corner.temp,
                             corner.res, corner.cap)
-    draws = kit.each(lambda seed: kit.threshold_spread(mismatch, seed),
+    draws = kit.each(lambda seed: kit.gate_opening(mismatch, vddi, edges, network, seed),
                      list(range(1, MISMATCH_SEEDS + 1)))
-    sigma = {}
-    for kind in ("n", "p"):
-        pairs = numpy.array([draw[f"dvt_{kind}"] for draw in draws])
-        sigma[kind] = float(numpy.std(pairs, ddof=1)) / math.sqrt(2)
-    step = (channel["nfet"]["charge"] - channel["pfet"]["charge"]) / 2 / total
-    spread = math.sqrt(sum((channel[f"{kind}fet"]["capacitance"] * sigma[kind]) ** 2 for kind in "np"))
-    differential = math.sqrt(2) * spread / 2 / total
-    return {"step": step, "sigma_vt_n": sigma["n"], "sigma_vt_p": sigma["p"],
-            "sigma": differential, "bound": 3 * differential, "seeds": MISMATCH_SEEDS}
+    sigma = float(numpy.std([draw["split"] for draw in draws], ddof=1))
+    return {"shift": nominal["shift"], "sigma": sigma, "bound": 3 * sigma, "seeds": MISMATCH_SEEDS,
+            "edges": edges}
+
 
 
 def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, gate_ohm, hd3_hold):
