@@ -648,12 +648,13 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
      - The discharge NMOS is 1 um; a 0.6 um device left tracks with 0.77 V of
        Vgs at tt in a design run of this landing and was not taken.
      - The vgs bench's least Vgs against the sizing's prediction (test of the
-       sizing). The pedestal Monte Carlo is not built
-       (``build:review:finding-19``).
+       sizing), and the pedestal bench over 40 mismatch samples at tt, worst
+       0.225 mV (section 10).
    * - 20
      - Every pfet n-well and every resistor body of the schematic is on
-       ``vddi`` or on the top of Cb; only the top unit of the ``vddi`` divider
-       touches ``vdd``.
+       ``vddi``, on the well rail ``vddw`` (finding 28) or on the top of Cb;
+       only the top units of the ``vddi`` and ``vddw`` dividers touch
+       ``vdd``.
      - The block check and its test with a gate's well moved to ``vdd``.
        Stress and startup benches are not built
        (``build:review:finding-20``).
@@ -697,8 +698,12 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
      - The sizing's track-path rule and the fft bench's sfdr at every corner
        (section 9).
    * - 28
-     - Not answered yet.
-     - The droop bench is not built (``build:review:finding-28``).
+     - The n-wells of the top-plate and readout gates sit on ``vddw``, a
+       second divider of the ``vddi`` ratio in 20 um units that carries no
+       clock current. With those wells on ``vddi`` the held output moved
+       0.198, 0.285 and 0.116 mV over the 50 ns (tt, ss_hot, ff_cold).
+     - The droop bench at every corner: 3.0, 6.1 and 2.2 uV on the
+       schematic (section 10).
 
 9 FFT bench and noise sizing
 ----------------------------
@@ -716,10 +721,12 @@ lossless lines onto the read instants and added to the read outputs through
 B-sources. The deck runs with ``method=gear`` and ``reltol=1e-4`` at a 200 ps
 step, chosen by the time-step study (``studies/fft_step/report.rst``).
 
-The sign-off run of this landing gave the figures in the table below on the
-schematic (items ``sfdr/schematic``, ``sndr/schematic`` and
-``idd/schematic``; seconds are the wall time of each one-thread run, beside
-the other runs of the sign-off on eight cores).
+The sign-off run of the hold benches' landing (section 10), with the gates'
+wells on ``vddw``, gave the figures in the table below on the schematic
+(items ``sfdr/schematic``, ``sndr/schematic`` and ``idd/schematic``; seconds
+are the wall time of each one-thread run, beside the other runs of the
+sign-off on six cores). The fft bench's own landing gave sfdr 85.3, 84.0 and
+82.8 dB and sndr 72.9, 73.0 and 73.9 dB with the wells on ``vddi``.
 
 .. list-table::
    :header-rows: 1
@@ -732,24 +739,24 @@ the other runs of the sign-off on eight cores).
      - clk (uA)
      - Seconds
    * - tt
-     - 85.34
-     - 72.92
-     - -82.56
-     - 139.5
+     - 84.86
+     - 72.88
+     - -80.57
+     - 153.2
      - 13.2
-     - 72
+     - 69
    * - ss_hot
-     - 83.98
-     - 73.00
-     - -81.31
-     - 116.2
+     - 84.90
+     - 72.26
+     - -80.33
+     - 126.4
      - 10.1
      - 66
    * - ff_cold
-     - 82.78
-     - 73.89
-     - -81.50
-     - 152.6
+     - 82.54
+     - 72.88
+     - -83.23
+     - 170.6
      - 17.2
      - 71
 
@@ -800,7 +807,7 @@ charge, so the curvature of the top-plate gates' junction capacitance over
 the ±0.26 V swing leaves a cubic error; the sizing now adds that term
 (-84.7 dBc) and predicts -84.5 dBc in all.
 
-The two boost faults were run by the faults check of this landing's sign-off
+The two boost faults were run by the faults check of the same sign-off
 run, each on a copy of the project with the fft deck at every corner, and
 neither fails its row on the schematic, as the table below gives. The check
 itself cannot judge them before the block layout exists, since the rows fail
@@ -818,20 +825,20 @@ design is not weakened for them.
      - Sizing at ss_hot
    * - boost_quarter
      - sfdr >= 72 dB
-     - 83.6 dB
-     - 82.6 dB
-     - 84.3 dB
-     - 78.8 dB
+     - 82.5 dB
+     - 81.2 dB
+     - 84.5 dB
+     - 78.7 dB
    * - switch_quarter
      - sndr >= 68 dB
-     - 71.7 dB
-     - 71.9 dB
-     - 73.9 dB
+     - 72.7 dB
+     - 72.4 dB
+     - 73.3 dB
      - 72.1 dB
 
 In the sizing's prediction a quarter of Cb lowers the switch's Vgs at ss_hot
 from 1.27 V to 0.97 V, but the tracking term stays below the hold term, and
-the runs move sfdr by less than 2 dB. A quarter-width switch still
+the runs move sfdr by less than 4 dB. A quarter-width switch still
 settles to -123 dBc in the track time by the sizing, so sndr stays at its
 noise.
 
@@ -853,3 +860,65 @@ patched schematic without the hand sizing would save 10 core-minutes, and
 the 500 ps step that the study also passed would save a sixth of every fft
 run. This landing's own CI, on the schematic, took 9.2 minutes on eight
 cores and 23.4 on two (``.ci/run`` on a clean clone).
+
+10 Hold-mode benches
+--------------------
+
+Three benches measure the block in hold. The feedthrough bench takes one
+sample at zero input, holds, and runs a 1 MHz full-scale sine for 3 us from
+200 ns; the reader fits the differential output and input over the three
+cycles with the sine fit, each with its level and a straight trend, and
+gives the ratio of the fitted amplitudes. The pedestal bench runs six cycles
+at zero differential input and gives the magnitude of the mean differential
+output at 45 ns into the hold phases after the first. The droop bench holds
+a full-scale DC input and stretches the last hold phase to 50 ns past the
+read instant; the reader gives the magnitude of the change over those 50 ns.
+The three decks run with ``method=gear`` and ``reltol=1e-5`` at a 1 ns step.
+
+The sign-off run of this landing gave the figures in the table below on the
+schematic (items ``feedthrough/schematic``, ``pedestal/schematic`` and the
+stretch row droop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Feedthrough (dB)
+     - Pedestal (mV)
+     - Droop (mV)
+   * - tt
+     - -178.3
+     - 0.225 worst of 40 samples, 0.075 rms
+     - 0.0030
+   * - ss_hot
+     - -177.1
+     - not run, the row's 40 samples are at tt
+     - 0.0061
+   * - ff_cold
+     - -204.9
+     - not run, the row's 40 samples are at tt
+     - 0.0022
+
+The schematic's feedthrough lies below the transient's resolution: an
+``.ac`` run of the static hold case gives -220.6 dB at tt, since the off
+switches are the only path and nothing couples the inputs to the plates but
+their overlaps. The extraction's wiring will set the figure. The reader is
+held to the ``.ac`` run at one point with 0.2 fF added from each input to
+the far output: -84.02 dB from the fit and -84.02 dB from ``.ac``.
+
+The sizing now estimates the pedestal from the opening of the top-plate
+gates on two halves of the hold network, their gates ramped with the edges
+of ph1e and ph1eb that its design run of the block measures, Cs and Co as
+MiM devices of their arrays' area. Each plate's held quantity moves by
+-14.62 mV in that run, against -15.22 mV in the pedestal deck at tt (the
+common mode of the plates less G times the bottom plates, which the input
+switch and the readout move as well). Over 12 mismatch draws of that run the
+differential spread is 103 uV, against 75 uV rms over the sign-off run's 40
+samples (the hold tests of this landing); a first version of the run, with
+ideal capacitors for the plates and no bottom plate, gave 37 uV.
+
+``vddw`` adds its bleed to idd: the sign-off run gives 153.2, 126.4 and
+170.6 uA (tt, ss_hot, ff_cold), against 139.5, 116.2 and 152.6 uA before. In the
+sizing's design run a divider of the ``vddi`` units put idd at 259 uA at
+ff_cold, and one of 10 um units at 188 uA.
+

@@ -161,7 +161,7 @@ def test_no_top_unit(tmp_path, tech, capsys):
 
 
 def test_well_divider_without_top_unit(rendered, tmp_path, capsys):
-    top = f"XRWT0 vdd vddw vddw sky130_fd_pr__res_high_po_0p69 L={sizing.DESIGN['vddi_unit_l']:g}\n"
+    top = f"XRWT0 vdd vddw vddw sky130_fd_pr__res_high_po_0p69 L={sizing.DESIGN['vddw_unit_l']:g}\n"
     status, output = run(tmp_path, capsys, edited(rendered, top, ""))
     assert status == 1
     assert [line.split(": ", 1)[1] for line in failures(output)] == [
