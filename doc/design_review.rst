@@ -858,8 +858,8 @@ re-extractions; ``keeper_wrong_rail`` on the stress bench). The two boost
 faults and the pedestal Monte Carlo hold it. Building their copies from a
 patched schematic without the hand sizing would save 10 core-minutes, and
 the 500 ps step that the study also passed would save a sixth of every fft
-run. This landing's own CI, on the schematic, took 9.2 minutes on eight
-cores and 23.4 on two (``.ci/run`` on a clean clone).
+run. The fft bench's landing ran its CI, on the schematic, in 9.2 minutes
+on eight cores and 23.4 on two (``.ci/run`` on a clean clone).
 
 10 Hold-mode benches
 --------------------
