@@ -88,3 +88,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | hand sizing, block schematic and the vgs bench | 7.1 | 2 |
 | fft bench with sampled and hold noise, spectrum routine and boost faults | 9.2 | 8 |
 | fft bench with sampled and hold noise, spectrum routine and boost faults | 23.4 | 2 |
+| feedthrough, pedestal and droop benches | 13.2 | 8 |
+| feedthrough, pedestal and droop benches | 22.8 | 2 |
