@@ -82,11 +82,15 @@ def split(words, where):
     return named
 
 
-def parse(path):
+def parse(path, skip_passives=False):
+    # skip_passives leaves out an extraction's own R and C cards, which are
+    # wiring and not devices
     subckts, inside = {}, None
     for number, words in lines(path):
         where = f"{path}:{number}"
         keyword = words[0]
+        if skip_passives and keyword[0] in "rc":
+            continue
 
         if keyword == ".subckt":
             if inside is not None:
