@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# no_spec.toml : corners with no specification table
+# ----------------------------------------------------------------------------
+kind = "analog"
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.8
+temp    = 27
