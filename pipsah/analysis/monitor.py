@@ -64,19 +64,25 @@ def pairs(leaf):
 # Run
 # ----------------------------------------------------------------------------
 def deck(bench, header, netlist, nets):
+    # the bench's .tran card runs from a control block that saves the
+    # terminal nets alone, since the run would otherwise write every device
+    # current as well
+    body = [line for line in Path(bench).read_text().splitlines() if line.strip().lower() != ".end"]
+    tran = [line for line in body if line.strip().lower().startswith(".tran")]
+    if len(tran) != 1:
+        raise MonitorError(f"{bench}: {len(tran)} .tran cards, the monitor runs exactly one")
+    body.remove(tran[0])
     saves = " ".join(f"v({net})" for net in sorted(nets))
-    body = Path(bench).read_text().splitlines()
-    lines = [body[0], f".include {header}", f".include {netlist}", *body[1:]]
-    lines = [line for line in lines if line.strip().lower() != ".end"]
-    return "\n".join(lines + [".options savecurrents=0", f".save {saves}", ".end", ""])
+    return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:],
+                      ".control", "set num_threads=1", "unset savecurrents", f"save {saves}",
+                      tran[0].strip()[1:], "write monitor.raw", ".endc", ".end", ""])
 
 
 def simulate(folder, text):
     folder = Path(folder)
     (folder / "monitor.sp").write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "-r", "monitor.raw", "monitor.sp"], cwd=folder,
-                          capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "monitor.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "monitor.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "simulation(s) aborted" in done.stdout + done.stderr:
         raise MonitorError(f"{folder}: ngspice did not finish, see monitor.log")
@@ -140,16 +146,19 @@ def main(argv=None):
         found = sum(leaf.kind in ("nfet", "pfet") for leaf in leaves)
         if found < needed:
             raise MonitorError(f"{netlist}: {found} MOS devices, the schematic holds {needed}")
-        nets = {node for leaf in leaves for node in leaf.nodes} | {"voutp", "voutn"}
+        nets = {node for leaf in leaves for node in leaf.nodes} | {"voutp", "voutn", "vss"}
         raw = simulate(os.environ["SIGNOFF_DIR"],
                        deck(args.bench, os.environ["SIGNOFF_HEADER"], netlist, nets - set(GROUND)))
         time, voltages = waves(raw, nets)
         worst = largest(leaves, time, voltages)
-        wells = [leaf.nodes[3] for leaf in leaves if leaf.kind == "pfet"]
-        well = max(float(np.max(voltages[net] - voltages["vss"])) for net in wells)
         print(f"largest pair: {worst.device} {worst.pair} at {worst.time * 1e9:.3f} ns")
         print(f"vmax_v = {worst.value:.6f}")
-        print(f"vwell_v = {well:.6f}")
+
+        # n-wells to the substrate, rated at 5.5 V and no terminal pair
+        wells = {leaf.nodes[3] for leaf in leaves if leaf.kind == "pfet"}
+        substrate = voltages.get("vss", 0.0)
+        if wells:
+            print(f"vwell_v = {max(float(np.max(voltages[net] - substrate)) for net in wells):.6f}")
         if args.settle:
             print(f"settle_cycles = {settle_cycles(time, voltages, args.period, args.read_at)}")
     except MonitorError as error:
