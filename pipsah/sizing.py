@@ -84,7 +84,7 @@ PROBE_SECONDS = 139.0
 # ----------------------------------------------------------------------------
 DESIGN = {
     # vddi and clk dividers of res_high_po_0p69 units
-    "vddi_top": 1, "vddi_bottom": 12, "vddi_unit_l": 2.5, "vddw_unit_l": 20.0,
+    "vddi_top": 1, "vddi_bottom": 12, "vddi_unit_l": 2.5,
     "clk_top": 1, "clk_bottom": 12, "clk_unit_l": 10.0,
     "dec_finger": 10.0, "dec_fingers": 32, "dec_l": 10.0,
 

@@ -80,15 +80,13 @@ def write(result, design):
         f"vddi comes from {design['vddi_top']} over {design['vddi_bottom']} res_high_po_0p69 units "
         f"of L {design['vddi_unit_l']:g} um, and clkd from {design['clk_top']} over "
         f"{design['clk_bottom']} units of L {design['clk_unit_l']:g} um. With the clock "
-        "stopped the ratio alone sets vddi. A second divider of the vddi units gives vddw, "
-        "the n-well rail of the top-plate and readout gates, which carries no clock current. "
-        "Running, vddi is read from a design run of the "
+        "stopped the ratio alone sets vddi. Running, vddi is read from a design run of the "
         "block (six clock cycles, both inputs at 1.3 V) just before a track phase, which is "
         "the value Cb is charged to. The clock's current is the drop of the mean vddi "
         "through the top unit, and beside it is the hand figure of twice the gate "
         "capacitance that the phases swing each cycle. The values at each corner are "
         "listed in the table below.",
-        table(["Corner", "vddi stopped (V)", "vddi running (V)", "Unit (ohm)", "Bleed, each (uA)",
+        table(["Corner", "vddi stopped (V)", "vddi running (V)", "Unit (ohm)", "Bleed (uA)",
                "Clock, run (uA)", "Clock, by hand (uA)", "clk pin, high (uA)"],
               [[name, f"{entry['vddi_stopped']:.3f}", f"{entry['vddi_loaded']:.3f}",
                 f"{entry['unit_ohm']:.0f}", f"{entry['bleed'] * 1e6:.1f}",
@@ -161,7 +159,7 @@ def write(result, design):
     parts.append(section(
         8, "Supply current",
         "The supply current is the mean current of vdd in the design run of section 3, "
-        "which holds the bleed of both dividers, the clock and the recharge of both Cb. The "
+        "which holds the divider's bleed, the clock and the recharge of both Cb. The "
         "figures are listed in the table below.",
         table(["Corner", "idd (uA)"], [[name, f"{value * 1e6:.0f}"] for name, value in idd.items()])))
 

@@ -39,13 +39,13 @@
 {{ res("RB" ~ k, "vddi" if k == 0 else "vb_" ~ k, "vss" if k == (s.vddi_bottom | int) - 1 else "vb_" ~ (k + 1), "vddi", s.vddi_unit_l) }}
 {% endfor %}
 
-* well rail vddw of the top-plate and readout gates, the vddi ratio in longer
-* units, a divider of its own that carries no clock current
+* well rail vddw of the top-plate and readout gates, a divider of its own
+* that carries no clock current
 {% for k in range(s.vddi_top | int) %}
-{{ res("RWT" ~ k, "vdd" if k == 0 else "wt_" ~ k, "vddw" if k == (s.vddi_top | int) - 1 else "wt_" ~ (k + 1), "vddw", s.vddw_unit_l) }}
+{{ res("RWT" ~ k, "vdd" if k == 0 else "wt_" ~ k, "vddw" if k == (s.vddi_top | int) - 1 else "wt_" ~ (k + 1), "vddw", s.vddi_unit_l) }}
 {% endfor %}
 {% for k in range(s.vddi_bottom | int) %}
-{{ res("RWB" ~ k, "vddw" if k == 0 else "wb_" ~ k, "vss" if k == (s.vddi_bottom | int) - 1 else "wb_" ~ (k + 1), "vddw", s.vddw_unit_l) }}
+{{ res("RWB" ~ k, "vddw" if k == 0 else "wb_" ~ k, "vss" if k == (s.vddi_bottom | int) - 1 else "wb_" ~ (k + 1), "vddw", s.vddi_unit_l) }}
 {% endfor %}
 
 * vddi decoupling
