@@ -39,15 +39,6 @@
 {{ res("RB" ~ k, "vddi" if k == 0 else "vb_" ~ k, "vss" if k == (s.vddi_bottom | int) - 1 else "vb_" ~ (k + 1), "vddi", s.vddi_unit_l) }}
 {% endfor %}
 
-* well rail vddw of the top-plate and readout gates, a divider of its own
-* that carries no clock current
-{% for k in range(s.vddi_top | int) %}
-{{ res("RWT" ~ k, "vdd" if k == 0 else "wt_" ~ k, "vddw" if k == (s.vddi_top | int) - 1 else "wt_" ~ (k + 1), "vddw", s.vddi_unit_l) }}
-{% endfor %}
-{% for k in range(s.vddi_bottom | int) %}
-{{ res("RWB" ~ k, "vddw" if k == 0 else "wb_" ~ k, "vss" if k == (s.vddi_bottom | int) - 1 else "wb_" ~ (k + 1), "vddw", s.vddi_unit_l) }}
-{% endfor %}
-
 * vddi decoupling
 {{ mos("MDEC", "nfet", "vss", "vddi", "vss", "vss", s.dec_finger, s.dec_fingers, s.dec_l) }}
 
@@ -123,11 +114,11 @@ XOUT voutn vss voutp vss vss tha_out
 
 * top-plate switches to vcm
 {{ mos("MTGNP", "nfet", "voutn", "ph1e", "vcm", "vss", s.tg_finger_n, s.tg_fingers) }}
-{{ mos("MTGPP", "pfet", "voutn", "ph1eb", "vcm", "vddw", s.tg_finger_p, s.tg_fingers) }}
+{{ mos("MTGPP", "pfet", "voutn", "ph1eb", "vcm", "vddi", s.tg_finger_p, s.tg_fingers) }}
 {{ mos("MTGNN", "nfet", "voutp", "ph1e", "vcm", "vss", s.tg_finger_n, s.tg_fingers) }}
-{{ mos("MTGPN", "pfet", "voutp", "ph1eb", "vcm", "vddw", s.tg_finger_p, s.tg_fingers) }}
+{{ mos("MTGPN", "pfet", "voutp", "ph1eb", "vcm", "vddi", s.tg_finger_p, s.tg_fingers) }}
 
 * readout switch between the bottom plates
 {{ mos("MRON", "nfet", "bp", "ph2", "bn", "vss", s.ro_finger_n, s.ro_fingers) }}
-{{ mos("MROP", "pfet", "bp", "ph2b", "bn", "vddw", s.ro_finger_p, s.ro_fingers) }}
+{{ mos("MROP", "pfet", "bp", "ph2b", "bn", "vddi", s.ro_finger_p, s.ro_fingers) }}
 .ends pipsah_tha

@@ -20,7 +20,7 @@ PORTS    = {"vinp", "vinn", "voutp", "voutn", "vcm", "clk", "vdd", "vss"}
 PROBED   = {"gp", "gn", "btp", "btn", "bbp", "bbn", "dp", "dn"}
 
 # cards of the rendered schematic that the cases edit
-TG_PFET  = "XMTGPP voutn ph1eb vcm vddw "
+TG_PFET  = "XMTGPP voutn ph1eb vcm vddi "
 DIVIDER  = "XRB5 vb_5 vb_6 vddi "
 
 
@@ -79,7 +79,7 @@ def test_rendered_schematic_passes(rendered, tmp_path, capsys):
     status, output = run(tmp_path, capsys, rendered)
     assert status == 0, output
     assert not failures(output)
-    assert "vdd reaches only the top units xrt0 of vddi, xrwt0 of vddw" in output
+    assert "vdd reaches only xrt0, the top unit of the vddi divider" in output
     assert f"top level of pipsah_tha ({', '.join(sorted(PROBED))})" in output
 
 
@@ -92,7 +92,7 @@ def test_probes_of_vgs_bench():
 def test_two_top_units_in_series_pass(tmp_path, tech, capsys):
     status, output = run(tmp_path, capsys, render(tmp_path, tech, {**sizing.DESIGN, "vddi_top": 2}))
     assert status == 0, output
-    assert "vdd reaches only the top units xrt0 of vddi, xrwt0 of vddw" in output
+    assert "vdd reaches only xrt0" in output
 
 
 # ----------------------------------------------------------------------------
@@ -102,8 +102,8 @@ def test_gate_well_on_vdd(rendered, tmp_path, capsys):
     status, output = run(tmp_path, capsys, edited(rendered, TG_PFET, "XMTGPP voutn ph1eb vcm vdd "))
     assert status == 1
     assert [line.split(": ", 1)[1] for line in failures(output)] == [
-        "pfet xmtgpp has its n-well on vdd, not on vddi, vddw, btp or btn",
-        "pfet xmtgpp touches vdd, only the top unit of the vddi or vddw divider may",
+        "pfet xmtgpp has its n-well on vdd, not on vddi, btp or btn",
+        "pfet xmtgpp touches vdd, only the top unit of the vddi divider may",
     ]
 
 
@@ -112,7 +112,7 @@ def test_resistor_body_off_vddi(rendered, tmp_path, capsys, body):
     # btp holds a pfet's n-well but never a resistor
     status, output = run(tmp_path, capsys, edited(rendered, DIVIDER, f"XRB5 vb_5 vb_6 {body} "))
     assert status == 1
-    assert f"resistor xrb5 has its body on {body}, not on vddi or vddw" in output
+    assert f"resistor xrb5 has its body on {body}, not on vddi" in output
     assert ("xrb5 touches vdd" in output) == (body == "vdd")
 
 
@@ -131,7 +131,7 @@ def test_second_card_on_vdd(rendered, tmp_path, capsys, order):
     status, output = run(tmp_path, capsys, text)
     assert status == 1
     assert [line.split(": ", 1)[1] for line in failures(output)] == [
-        "nfet xmnx touches vdd, only the top unit of the vddi or vddw divider may"]
+        "nfet xmnx touches vdd, only the top unit of the vddi divider may"]
 
 
 def test_second_top_unit(rendered, tmp_path, capsys):
@@ -149,23 +149,14 @@ def test_tap_off_the_top_chain(tmp_path, tech, capsys):
     text = edited(text, "XMNCK0 ckb clkd vss vss ", "XMNCK0 ckb vt_1 vss vss ")
     status, output = run(tmp_path, capsys, text)
     assert status == 1
-    assert "resistor xrt0 touches vdd, only the top unit of the vddi or vddw divider may" in output
+    assert "resistor xrt0 touches vdd, only the top unit of the vddi divider may" in output
 
 
 def test_no_top_unit(tmp_path, tech, capsys):
     # the render accepts a divider without a top unit, the check does not
     status, output = run(tmp_path, capsys, render(tmp_path, tech, {**sizing.DESIGN, "vddi_top": 0}))
     assert status == 1
-    assert "no divider from vdd reaches vddi, it has no top unit" in output
-    assert "no divider from vdd reaches vddw, it has no top unit" in output
-
-
-def test_well_divider_without_top_unit(rendered, tmp_path, capsys):
-    top = f"XRWT0 vdd vddw vddw sky130_fd_pr__res_high_po_0p69 L={sizing.DESIGN['vddw_unit_l']:g}\n"
-    status, output = run(tmp_path, capsys, edited(rendered, top, ""))
-    assert status == 1
-    assert [line.split(": ", 1)[1] for line in failures(output)] == [
-        "no divider from vdd reaches vddw, it has no top unit"]
+    assert "no card touches vdd, so the vddi divider has no top unit" in output
 
 
 def test_well_inside_an_array(rendered, tmp_path, capsys):

@@ -12,11 +12,11 @@ from pipsah import checks
 TOP    = "pipsah_tha"
 DUT    = "xdut"
 SUPPLY = "vdd"
-RAILS  = ("vddi", "vddw")
+RAIL   = "vddi"
 
-# a pfet may sit in an n-well on the top of its Cb, a resistor only on a rail
-PFET_WELLS     = ("vddi", "vddw", "btp", "btn")
-RESISTOR_WELLS = ("vddi", "vddw")
+# a pfet may sit in an n-well on the top of its Cb, a resistor only on vddi
+PFET_WELLS     = ("vddi", "btp", "btn")
+RESISTOR_WELLS = ("vddi",)
 
 MODELS = {
     # kind: (model name, terminals)
@@ -203,47 +203,41 @@ def well_faults(devices):
 
 
 def divider_top(leaf, devices, uses):
-    # the rail that a resistor with one end on vdd reaches through resistor
-    # ends alone, each joint shared by exactly two of them, or None
+    # a resistor with one end on vdd whose other end reaches vddi through
+    # resistor ends alone, each joint shared by exactly two of them
     if leaf.kind != "resistor" or leaf.nodes[:2].count(SUPPLY) != 1:
-        return None
+        return False
     chain = {leaf.name}
     far = leaf.nodes[1] if leaf.nodes[0] == SUPPLY else leaf.nodes[0]
-    while far not in RAILS:
+    while far != RAIL:
         if uses[far] != 2:
-            return None
+            return False
         following = [other for other in devices if other.kind == "resistor"
                      and other.name not in chain and far in other.nodes[:2]]
         if len(following) != 1:
-            return None
+            return False
         here = following[0]
         chain.add(here.name)
         far = here.nodes[1] if here.nodes[0] == far else here.nodes[0]
-    return far
+    return True
 
 
 def supply_faults(devices):
-    # (where, text) of every card on vdd other than the one top unit of each
-    # rail's divider, and the top unit of each rail
+    # (where, text) of every card on vdd other than the one top divider unit
     uses = Counter(node for leaf in devices for node in leaf.nodes)
-    tops = {rail: [] for rail in RAILS}
+    touching = [leaf for leaf in devices if SUPPLY in leaf.nodes]
+    if not touching:
+        return [(None, f"no card touches {SUPPLY}, so the {RAIL} divider has no top unit")], None
+    tops = [leaf for leaf in touching if divider_top(leaf, devices, uses)]
     faults = []
-    for leaf in devices:
-        if SUPPLY not in leaf.nodes:
-            continue
-        rail = divider_top(leaf, devices, uses)
-        if rail is None:
-            faults.append((leaf.where, f"{leaf.kind} {leaf.name} touches {SUPPLY}, only the top "
-                                       f"unit of the {either(RAILS)} divider may"))
-        else:
-            tops[rail].append(leaf)
-    for rail, found in tops.items():
-        if not found:
-            faults.append((None, f"no divider from {SUPPLY} reaches {rail}, it has no top unit"))
-        for leaf in found if len(found) > 1 else []:
-            faults.append((leaf.where, f"resistor {leaf.name} is one of {len(found)} units "
-                                       f"from {SUPPLY} to {rail}, the divider has one top unit"))
-    return faults, {rail: found[0] for rail, found in tops.items() if len(found) == 1}
+    for leaf in touching:
+        if leaf not in tops:
+            faults.append((leaf.where, f"{leaf.kind} {leaf.name} touches {SUPPLY}, "
+                                       f"only the top unit of the {RAIL} divider may"))
+        elif len(tops) > 1:
+            faults.append((leaf.where, f"resistor {leaf.name} is one of {len(tops)} units "
+                                       f"from {SUPPLY} to {RAIL}, the divider has one top unit"))
+    return faults, tops[0] if len(tops) == 1 else None
 
 
 def check_netlist(path, subckts):
@@ -259,8 +253,8 @@ def check_netlist(path, subckts):
         report.append(f"pass {path}: {pfets} pfet n-wells on {either(PFET_WELLS)}, "
                       f"{resistors} resistor bodies on {either(RESISTOR_WELLS)}")
     if not supply:
-        units = ", ".join(f"{leaf.name} of {rail}" for rail, leaf in divider.items())
-        report.append(f"pass {path}: {SUPPLY} reaches only the top units {units}")
+        report.append(f"pass {path}: {SUPPLY} reaches only {divider.name}, "
+                      f"the top unit of the {RAIL} divider")
     return not faults and not supply, report
 
 
