@@ -36,8 +36,8 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
        over deep n-well (``nsw_iso``). The top of Cb is charged through a
        PMOS with its n-well on the top of Cb.
      - ``nsw_iso`` passes DRC, LVS and extraction, and the ring check finds
-       both of its rings. The stress bench on the block is not built yet
-       (``build:review:finding-2``).
+       both of its rings. The stress and startup benches read every pair of
+       every device of the block at every corner (section 11).
    * - 3
      - The terminal-pair monitor counts wiring capacitors of an extracted
        netlist as devices, or finds no transistor at all.
@@ -45,20 +45,23 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
      - Devices are recognised by the kit's subcircuit names and terminal
        order. R and C cards of the extraction are skipped. Too few MOS
        devices or an unsaved terminal net fails.
-     - Not yet covered (``build:review:finding-3``).
+     - The monitor's tests: a wiring capacitor beside an nfet does not
+       count, a gate-bulk pair alone past 1.98 V does, a netlist without
+       devices and an unsaved net fail, and one pair agrees with a ``.meas``
+       of it (section 11).
    * - 4
      - Cb keeps its boosted top during the non-overlap gap, so the top-of-Cb
        PMOS sees 2.83 V.
      - high
      - The fall of ph1 discharges the gate and resets the bottom of Cb
        together. Only the recharge of the top of Cb waits for ph2.
-     - Not yet covered (``build:review:finding-4``).
+     - The stress bench at every corner (section 11).
    * - 5
      - Every full-supply pair overshoots 1.98 V at ff by a few millivolts.
      - high
      - Clock generator, drivers and Cb recharge run from ``vddi``, a margin
        below ``vdd`` sized from the overshoot at ff.
-     - Not yet covered (``build:review:finding-5``).
+     - The stress and startup benches at every corner (section 11).
    * - 6
      - Noise sizing on the top-plate voltage reads kT/150 fF instead of
        kT/(Cs + Ctop) and oversizes the trnoise sources by about 9 dB.
@@ -193,7 +196,7 @@ answered them (items ``vgs_pairs/schematic`` and ``sndr/schematic``) and from
        divider with the margin of ``vddi``, and the first gate sits on
        ``clkd``.
      - The block check (no card but the top unit of the ``vddi`` divider
-       touches ``vdd``); the stress bench at ff_cold is not built yet.
+       touches ``vdd``), and the stress bench at ff_cold (section 11).
 
 3 Layout checks of the project
 ------------------------------
@@ -602,8 +605,8 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
    * - 10
      - ``vddi`` from a divider whose ratio alone gives 152 mV of margin at
        ff_cold with the clock stopped.
-     - The sizing's vddi rule and its DC-run test. Stress and startup benches
-       not built (``build:review:finding-10``).
+     - The sizing's vddi rule and its DC-run test, and the stress and
+       startup benches (section 11).
    * - 11
      - Co of 24 units a side is sized with Cs by both noise terms, 72.4 dB at
        125 C.
@@ -611,13 +614,12 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
        both terms (section 9).
    * - 12
      - No channel rule; the input switch's p-well rides on the bottom of Cb.
-     - The vgs bench's gate-bulk pair. The monitor is not built
-       (``build:review:finding-12``).
+     - The vgs bench's gate-bulk pair, and the monitor, which counts every
+       pair with no channel rule (section 11).
    * - 13
      - ``clk`` reaches the generator through a res_high_po divider, every
        resistor body on ``vddi``.
-     - The block check. The stress bench is not built
-       (``build:review:finding-13``).
+     - The block check and the stress bench (section 11).
    * - 14
      - The protection NMOS is 12 um against a 1 um discharge NMOS.
      - The vgs bench's protection pair, worst 1.881 V at ss_hot (n half, the
@@ -632,8 +634,8 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
    * - 16
      - The ``vddi`` margin is 150 mV, and the bottom of Cb stays reset until
        ph1 has risen through the delay of the reset copy.
-     - The sizing's vddi rule and the vgs bench. Stress and startup benches
-       are not built (``build:review:finding-16``).
+     - The sizing's vddi rule, the vgs bench, and the stress and startup
+       benches (section 11).
    * - 17
      - Each Ron of the track path is taken at every corner; tt binds, with
        30.1 time constants against 27 in the 49.5 ns that both switches
@@ -649,15 +651,13 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
        Vgs at tt in a design run of this landing and was not taken.
      - The vgs bench's least Vgs against the sizing's prediction (test of the
        sizing), and the pedestal bench over 40 mismatch samples at tt, worst
-       0.225 mV (section 10).
+       0.172 mV (section 10).
    * - 20
      - Every pfet n-well and every resistor body of the schematic is on
-       ``vddi``, on the well rail ``vddw`` (finding 28) or on the top of Cb;
-       only the top units of the ``vddi`` and ``vddw`` dividers touch
-       ``vdd``.
-     - The block check and its test with a gate's well moved to ``vdd``.
-       Stress and startup benches are not built
-       (``build:review:finding-20``).
+       ``vddi`` or on the top of Cb; only the top unit of the ``vddi``
+       divider touches ``vdd``.
+     - The block check and its test with a gate's well moved to ``vdd``, and
+       the stress and startup benches at every corner (section 11).
    * - 21
      - The sizing counts 238 MOS fingers and 366 MiM units and predicts the
        fft deck at about 149 s a corner.
@@ -684,8 +684,7 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
    * - 25
      - The delay chains are minimum-length inverters, each node loaded by a
        MOS capacitor, with buffers at the outputs.
-     - The schematic template. The stress bench is not built
-       (``build:review:finding-25``).
+     - The schematic template and the stress bench (section 11).
    * - 26
      - Cb is sized with the estimated layout loads in its load.
      - The sizing's Cb rule (0.907 of ``vddi`` at ss_hot) and the vgs bench
@@ -698,12 +697,13 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
      - The sizing's track-path rule and the fft bench's sfdr at every corner
        (section 9).
    * - 28
-     - The n-wells of the top-plate and readout gates sit on ``vddw``, a
-       second divider of the ``vddi`` ratio in 20 um units that carries no
-       clock current. With those wells on ``vddi`` the held output moved
-       0.198, 0.285 and 0.116 mV over the 50 ns (tt, ss_hot, ff_cold).
-     - The droop bench at every corner: 3.0, 6.1 and 2.2 uV on the
-       schematic (section 10).
+     - Not answered. The n-wells of the top-plate and readout gates stay on
+       ``vddi``; a second, unloaded divider for them took the droop to a few
+       microvolts but let the gates' edges swing it from 1.10 to 2.62 V at
+       ff_cold (section 10).
+     - The droop bench at every corner: 0.198, 0.285 and 0.116 mV on the
+       schematic, above the stretch row at tt and ss_hot
+       (``build:review:finding-28``).
 
 9 FFT bench and noise sizing
 ----------------------------
@@ -721,12 +721,13 @@ lossless lines onto the read instants and added to the read outputs through
 B-sources. The deck runs with ``method=gear`` and ``reltol=1e-4`` at a 200 ps
 step, chosen by the time-step study (``studies/fft_step/report.rst``).
 
-The sign-off run of the hold benches' landing (section 10), with the gates'
-wells on ``vddw``, gave the figures in the table below on the schematic
-(items ``sfdr/schematic``, ``sndr/schematic`` and ``idd/schematic``; seconds
-are the wall time of each one-thread run, beside the other runs of the
-sign-off on six cores). The fft bench's own landing gave sfdr 85.3, 84.0 and
-82.8 dB and sndr 72.9, 73.0 and 73.9 dB with the wells on ``vddi``.
+The sign-off run of the monitor's landing (section 11) gave the figures in
+the table below on the schematic (items ``sfdr/schematic``,
+``sndr/schematic`` and ``idd/schematic``; seconds are the wall time of each
+one-thread run, beside the other runs of the sign-off on four cores). The
+fft bench's own landing gave sfdr 85.3, 84.0 and 82.8 dB and sndr 72.9, 73.0
+and 73.9 dB. ``trnoise`` does not repeat from run to run, and sndr at ss_hot
+moved by 1.9 dB between the two runs.
 
 .. list-table::
    :header-rows: 1
@@ -739,26 +740,26 @@ sign-off on six cores). The fft bench's own landing gave sfdr 85.3, 84.0 and
      - clk (uA)
      - Seconds
    * - tt
-     - 84.86
-     - 72.88
-     - -80.57
-     - 153.2
+     - 81.38
+     - 71.83
+     - -77.20
+     - 139.5
      - 13.2
-     - 69
+     - 59
    * - ss_hot
-     - 84.90
-     - 72.26
-     - -80.33
-     - 126.4
+     - 84.31
+     - 71.12
+     - -81.96
+     - 116.2
      - 10.1
-     - 66
+     - 54
    * - ff_cold
-     - 82.54
-     - 72.88
-     - -83.23
-     - 170.6
+     - 82.63
+     - 73.16
+     - -81.24
+     - 152.6
      - 17.2
-     - 71
+     - 60
 
 The two noise terms of each corner are given in the table below, from
 ``build/noise.json`` of ``make`` and the noise tests of this landing. The
@@ -877,7 +878,7 @@ The three decks run with ``method=gear`` and ``reltol=1e-5`` at a 1 ns step.
 
 The sign-off run of this landing gave the figures in the table below on the
 schematic (items ``feedthrough/schematic``, ``pedestal/schematic`` and the
-stretch row droop).
+stretch row droop; the run of the monitor's landing, section 11).
 
 .. list-table::
    :header-rows: 1
@@ -887,17 +888,17 @@ stretch row droop).
      - Pedestal (mV)
      - Droop (mV)
    * - tt
-     - -178.3
-     - 0.225 worst of 40 samples, 0.075 rms
-     - 0.0030
+     - -159.7
+     - 0.172 worst of 40 samples, 0.076 rms
+     - 0.198
    * - ss_hot
-     - -177.1
+     - -157.7
      - not run, the row's 40 samples are at tt
-     - 0.0061
+     - 0.285
    * - ff_cold
-     - -204.9
+     - -188.0
      - not run, the row's 40 samples are at tt
-     - 0.0022
+     - 0.116
 
 The schematic's feedthrough lies below the transient's resolution: an
 ``.ac`` run of the static hold case gives -220.6 dB at tt, since the off
@@ -910,15 +911,78 @@ The sizing now estimates the pedestal from the opening of the top-plate
 gates on two halves of the hold network, their gates ramped with the edges
 of ph1e and ph1eb that its design run of the block measures, Cs and Co as
 MiM devices of their arrays' area. Each plate's held quantity moves by
--14.62 mV in that run, against -15.22 mV in the pedestal deck at tt (the
+-14.79 mV in that run, against -15.94 mV in the pedestal deck at tt (the
 common mode of the plates less G times the bottom plates, which the input
 switch and the readout move as well). Over 12 mismatch draws of that run the
-differential spread is 103 uV, against 75 uV rms over the sign-off run's 40
+differential spread is 101 uV, against 76 uV rms over the sign-off run's 40
 samples (the hold tests of this landing); a first version of the run, with
 ideal capacitors for the plates and no bottom plate, gave 37 uV.
 
-``vddw`` adds its bleed to idd: the sign-off run gives 153.2, 126.4 and
-170.6 uA (tt, ss_hot, ff_cold), against 139.5, 116.2 and 152.6 uA before. In the
-sizing's design run a divider of the ``vddi`` units put idd at 259 uA at
-ff_cold, and one of 10 um units at 188 uA.
+The droop is the recovery of ``vddi`` after each clock edge, coupled onto
+the two held outputs through the n-wells of the top-plate and readout gates
+(finding 28). A second divider of the ``vddi`` ratio for those wells alone,
+in 20 um units so that its bleed kept idd at 172 uA at ff_cold, took the
+droop to 3.0, 6.1 and 2.2 uV, but with no decoupling the gates' edges swung
+that rail from 1.10 to 2.62 V at ff_cold in the stress bench, 2.62 V across
+its bottom unit's body and 2.46 V gate-bulk on the readout PMOS. Holding
+it would take, by a hand estimate, a decoupling capacitor of the size of
+that of ``vddi`` (3,200 um2 of MOS gate), which the floorplan has no room
+for, so the wells went back on ``vddi`` and the droop stays above its
+stretch row at tt and ss_hot.
 
+11 Terminal-pair monitor, stress and start-up benches
+-----------------------------------------------------
+
+The monitor runs as the command of the stress and start-up benches on the
+netlist that the sign-off run hands it. It flattens the block, keeps the
+kit's devices by subcircuit name and terminal order and skips R and C cards,
+saves every terminal net from a control block, runs ngspice once on one
+thread, reads the raw file with spicelib and takes the largest absolute
+voltage over every pair of every device at every time point. It fails on
+fewer MOS devices than the schematic's 89 cards, on a terminal net without a
+vector and on a run that does not finish. The stress bench runs a
+full-scale sine at 63/128 of the sample rate (4.92 MHz) for 20 clock
+cycles; the start-up bench starts both Cb and every boosted net at 0 V with
+a full-scale DC input. Both run at a 20 ps step with ``method=gear``.
+
+The sign-off run of this landing gave the figures in the table below on the
+schematic (items ``vmax/schematic`` and ``vmax_startup/schematic``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stress vmax (V)
+     - Its device and pair
+     - Start-up vmax (V)
+     - Its device and pair
+     - Settle (cycles)
+     - Wells to substrate (V)
+   * - tt
+     - 1.767
+     - ``MKDN`` (keeper pull-down), gate-source, 51.0 ns
+     - 1.821
+     - ``MPRP`` (protection), drain-source, 1800.7 ns
+     - 1
+     - 2.855
+   * - ss_hot
+     - 1.837
+     - ``MSWP`` (input switch), gate-source, 51.9 ns
+     - 1.792
+     - ``MPRP`` (protection), drain-source, 1701.0 ns
+     - 1
+     - 2.709
+   * - ff_cold
+     - 1.924
+     - ``MKDN`` (keeper pull-down), gate-source, 50.7 ns
+     - 1.884
+     - ``MNCK1`` (clock input), drain-source, 1500.1 ns
+     - 1
+     - 2.997
+
+The start-up bench settles in its first cycle because the first hold phase,
+before any track phase, recharges the top of Cb through the recharge PMOS
+and resets its bottom. The largest well voltage is the top of Cb's n-well,
+3.0 V at ff_cold, inside the 5.5 V of the kit's well diodes. The monitor is
+held to a ``.meas`` of one device's gate-bulk pair in its tests, 1.200000 V
+both ways.
