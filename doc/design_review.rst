@@ -986,3 +986,11 @@ and resets its bottom. The largest well voltage is the top of Cb's n-well,
 3.0 V at ff_cold, inside the 5.5 V of the kit's well diodes. The monitor is
 held to a ``.meas`` of one device's gate-bulk pair in its tests, 1.200000 V
 both ways.
+
+The fault ``keeper_wrong_rail`` puts the keeper PMOS's source and n-well on
+``vss``. On a copy, the stress bench gives 2.442, 2.237 and 2.570 V (tt,
+ss_hot, ff_cold), each on the keeper's gate-source pair, so the schematic
+item of the vmax row fails; the faults check itself cannot judge it until
+the row's layout item passes without the fault. The faults
+``reducer_swapped`` and ``corner_swapped`` swap min and max in the two
+reducers, and the reducer tests fail on each copy.
