@@ -92,3 +92,5 @@ The CI time of each landing is given in the table below. Each figure is the line
 | fft bench with sampled and hold noise, spectrum routine and boost faults | 23.4 | 2 |
 | feedthrough, pedestal and droop benches | 13.2 | 8 |
 | feedthrough, pedestal and droop benches | 22.8 | 2 |
+| terminal-pair monitor, stress and start-up benches, reducers | 9.9 | 8 |
+| terminal-pair monitor, stress and start-up benches, reducers | 26.8 | 2 |
