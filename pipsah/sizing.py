@@ -567,7 +567,7 @@ def size(kit, tech):
                f">= {settle_needed:.1f}", available / tau_readout >= settle_needed)
     result.tables["readout"] = {"ron": readout, "tau": tau_readout}
 
-    # pedestal from the top-plate switches' channel charge
+    # pedestal from the opening of the top-plate gates on the hold network
     network = {"cs_units": units["tha_hold"], "co_units": units["tha_out"],
                "cbp": plate_parasitics(kit, typical)[1], "gain": gain(cs, ctop),
                "source": SOURCE + track["tt"]["switch"][len(levels) // 2]}
