@@ -47,18 +47,52 @@ def corners(path=LIMITS):
     return {corner.name: corner for corner in found}
 
 
-def kit_lines(corner):
+def library():
     root = os.environ.get("PDK_ROOT", "")
-    combined = Path(root) / "sky130A" / "libs.tech" / "combined"
-    if not root or not (combined / "sky130.lib.spice").is_file():
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not root or not path.is_file():
         raise SpiceError("PDK_ROOT does not hold sky130A with its combined ngspice models")
+    return path
 
+
+def section(path, name):
+    # the lines of one .lib section, its includes made absolute; ngspice
+    # reads every section of a .lib file and its includes before it picks
+    # one, about 10 s of each run, and these lines are what it keeps
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SpiceError(f"{path}: cannot read the model library ({error})") from None
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".lib" and len(words) == 2:
+            if inside:
+                raise SpiceError(f"{path}: section {name} is not closed before .lib {words[1]}")
+            inside = words[1] == name
+        elif keyword == ".endl":
+            if inside:
+                return "\n".join(lines)
+        elif inside and keyword == ".include" and len(words) == 2:
+            lines.append(f".include {Path(path).parent / words[1].strip(chr(34))}")
+        elif inside and keyword == ".param":
+            lines.append(line.strip())
+        elif inside:
+            raise SpiceError(f"{path}: section {name} holds a line that is not read: {line.strip()!r}")
+    raise SpiceError(f"{path}: no closed section {name}")
+
+
+def kit_lines(corner):
     # the combined library loads nominal resistors and capacitors at every
     # process corner, so the corner's parameter files follow it
+    path = library()
     return "\n".join([
-        f".lib {combined}/sky130.lib.spice {corner.process}",
-        f".include {combined}/continuous/parameters_res_{corner.res}.spice",
-        f".include {combined}/continuous/parameters_cap_{corner.cap}.spice",
+        section(path, corner.process),
+        f".include {path.parent}/continuous/parameters_res_{corner.res}.spice",
+        f".include {path.parent}/continuous/parameters_cap_{corner.cap}.spice",
         f".temp {corner.temp:g}",
     ])
 

@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from conftest import MAPS, SPICEINIT
-from pipsah import maps
+from pipsah import maps, spice
 from pipsah.prims import mim
 
 FREQUENCY = 1e6        # Hz
@@ -19,7 +19,7 @@ TOLERANCE = 0.15
 
 DECK = """\
 * group A of mim_8x8, AC drive on a_top
-.lib {models} tt
+{models}
 .include mim_8x8.spice
 
 Vdrive a_top 0 DC 0 AC {drive}
@@ -49,7 +49,7 @@ def test_group_a_capacitance(tmp_path, pdk_root):
     (tmp_path / "mim_8x8.spice").write_text(mim.spice("mim_8x8", placement, "maps/mim_8x8.map"))
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     (tmp_path / "deck.spice").write_text(
-        DECK.format(models=models, drive=DRIVE, frequency=f"{FREQUENCY:g}"))
+        DECK.format(models=spice.section(models, "tt"), drive=DRIVE, frequency=f"{FREQUENCY:g}"))
 
     run = subprocess.run([ngspice, "-b", "deck.spice"], cwd=tmp_path,
                          capture_output=True, text=True, timeout=120)

@@ -9,6 +9,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, SPICEINIT
+from pipsah import spice
 from pipsah.checks import matching
 
 # the sign-off run must have finished: make check runs this after it
@@ -25,7 +26,7 @@ TOLERANCE = 0.01
 # the four port sources do not carry flows to vss and to the substrate
 DECK = """\
 * a_top of the extracted mim_8x8 to vss and substrate
-.lib {models} tt
+{models}
 .include {netlist}
 
 Vdrive a_top 0 DC 0 AC 1
@@ -99,7 +100,7 @@ def test_a_top_against_ngspice(tmp_path, pdk_root):
     assert ports.split() == ["a_top", "a_bot", "b_top", "b_bot", "vss"]
 
     simulated, vss_only = simulate(tmp_path, DECK.format(
-        models=models, netlist=NETLIST, ports=ports, frequency=f"{FREQUENCY:g}"))
+        models=spice.section(models, "tt"), netlist=NETLIST, ports=ports, frequency=f"{FREQUENCY:g}"))
     summed = matching.figures(NETLIST)["a_top"]
     print(f"a_top of mim_8x8 to vss and substrate: check {summed * 1e15:.3f} fF, "
           f"ngspice {simulated * 1e15:.3f} fF, of which vss {vss_only * 1e15:.3f} fF")
@@ -128,7 +129,7 @@ def pair_deck(drain, netlist, models, ports):
     held = [port for port in ports.split() if port not in (drain, "vss")]
     return PAIR_DECK.format(
         drain=drain, netlist=netlist, ports=ports, frequency=f"{FREQUENCY:g}",
-        models=f".lib {models} tt" if models else "",
+        models=spice.section(models, "tt") if models else "",
         holds="\n".join(f"Vhold{port} {port} 0 0" for port in held),
         held=" + ".join(f"i(vhold{port})" for port in held))
 

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from pipsah import draw, maps, tech
+from pipsah import draw, maps, spice, tech
 from pipsah.prims import res
 from test_netlist import read_subckt
 
@@ -126,7 +126,7 @@ def test_string_resistance_against_hand_figure(pdk_root, tmp_path):
     (tmp_path / "rstring.spice").write_text(res.spice("rstring", "maps/rstring.map"))
     (tmp_path / "bench.spice").write_text(
         "* rstring end to end\n"
-        f".lib {library} tt\n"
+        f"{spice.section(library, 'tt')}\n"
         ".include rstring.spice\n"
         ".options seed=1\n"
         "Xstring a 0 a rstring\n"
@@ -144,6 +144,7 @@ def test_string_resistance_against_hand_figure(pdk_root, tmp_path):
         pytest.fail(f"ngspice gave no current (exit {run.returncode}):\n{run.stdout[-2000:]}"
                     f"\n{run.stderr[-2000:]}")
     measured = -1.0 / float(found[1])
+    print(f"rstring at tt: {measured / 1e3:.2f} kOhm")
 
     # N x rsheet x L / W leaves out two terms of the 0p69 card: its head,
     # 390 ohm a unit, 8.5% of the hand figure, and its body, 491 ohm/um or

@@ -1,0 +1,3 @@
+* the file ends inside the section
+.lib first
+.include models/first.spice
