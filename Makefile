@@ -16,7 +16,13 @@ PAIRS       := npair
 CELLS       := $(MIM) $(MOS) $(RES) $(THA)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
-SOURCES     := $(wildcard pipsah/*.py pipsah/prims/*.py)
+COMMON      := pipsah/__init__.py pipsah/draw.py pipsah/maps.py pipsah/netlist.py pipsah/tech.py \
+               pipsah/tiler.py pipsah/prims/__init__.py
+MIM_SOURCES := $(COMMON) pipsah/prims/mim.py
+MOS_SOURCES := $(COMMON) pipsah/prims/mos.py pipsah/prims/ring.py
+RES_SOURCES := $(COMMON) pipsah/prims/res.py pipsah/prims/ring.py
+RENDER      := $(MOS_SOURCES) pipsah/schematic.py
+SIZING      := $(sort $(MIM_SOURCES) $(RENDER)) pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
                $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
 SIZES       := build/sizes.json
@@ -25,12 +31,15 @@ BLOCK       := build/netlist/pipsah_tha.spice
 NOISE       := build/noise.json
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
-.PHONY: all venv centroid rings block matching test signoff check lock clean
+.PHONY: all cells fault-fft venv centroid rings block matching test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
 all: $(GDS) $(SPICE) $(SIZES) $(BLOCK) $(NOISE) $(BENCHES)
+
+# the cells alone, for the faults of the primitives
+cells: $(GDS) $(SPICE)
 
 # pinned packages from pyproject.toml
 venv: $(VENV)/installed
@@ -40,36 +49,36 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e ".[test]"
 	touch $@
 
-build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(SOURCES) $(VENV)/installed
+build/gds/mim_%.gds build/netlist/mim_%.spice &: maps/mim_%.map $(MIM_SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --gds build/gds/mim_$*.gds --spice build/netlist/mim_$*.spice
 
 # track-and-hold arrays, Cb as a one-group array
-build/gds/tha_%.gds build/netlist/tha_%.spice &: maps/tha_%.map $(SOURCES) $(VENV)/installed
+build/gds/tha_%.gds build/netlist/tha_%.spice &: maps/tha_%.map $(MIM_SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mim $< --groups $(if $(filter tha_$*,$(ONE_GROUP)),A,AB) \
 		--gds build/gds/tha_$*.gds --spice build/netlist/tha_$*.spice
 
 # a MOS cell reads one or two maps, named in pipsah/prims/mos.py
-$(MOS:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
+$(MOS:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(MOS_SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.mos $* --gds $@ --spice build/netlist/$*.spice
 
 $(MOS:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 	test -f $@
 
-$(RES:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(SOURCES) $(VENV)/installed
+$(RES:%=build/gds/%.gds): build/gds/%.gds: $(MAPS) $(RES_SOURCES) $(VENV)/installed
 	$(PYTHON) -m pipsah.prims.res $* --gds $@ --spice build/netlist/$*.spice
 
 $(RES:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 	test -f $@
 
 # hand sizing: the sizes file, the design-run loads and the generated report
-$(SIZES) $(LOADS) doc/sizing.rst &: $(SOURCES) maps/tha_hold.map maps/tha_out.map \
+$(SIZES) $(LOADS) doc/sizing.rst &: $(SIZING) maps/tha_hold.map maps/tha_out.map \
 		maps/tha_boost.map schematic/pipsah_tha.spice.j2 signoff/pipsah.limits.toml \
 		$(VENV)/installed
 	$(PYTHON) -m pipsah.sizing --sizes $(SIZES) --loads $(LOADS) --report doc/sizing.rst \
 		--runs build/sizing
 
 # block schematic with the subcircuits of its arrays
-$(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice)
+$(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice) $(RENDER)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) \
 		--arrays $(THA:%=build/netlist/%.spice) --out $@
 
@@ -77,11 +86,21 @@ $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice)
 $(NOISE): $(BLOCK) pipsah/analysis/noise.py pipsah/sizing.py pipsah/spice.py
 	$(PYTHON) -m pipsah.analysis.noise --netlist $(BLOCK) --sizes $(SIZES) --out $@ --runs build/noise
 
-build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE)
+build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE) $(RENDER)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) $(NOISE) --out $@
 
-build/benches/%.sp: benches/%.sp.j2 $(SIZES)
+build/benches/%.sp: benches/%.sp.j2 $(SIZES) $(RENDER)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) --out $@
+
+# a sizing fault's copy: sizes from its patched design values and maps with
+# no kit run, since the design runs only predict, then its block and fft
+# bench; the noise amplitudes stay those of the built design, because
+# neither Cs, Co nor the load changes under such a patch
+fault-fft: $(THA:%=build/netlist/%.spice) $(VENV)/installed
+	$(PYTHON) -m pipsah.sizing --design-values --sizes $(SIZES)
+	$(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --sizes $(SIZES) \
+		--arrays $(THA:%=build/netlist/%.spice) --out $(BLOCK)
+	$(PYTHON) -m pipsah.schematic benches/fft.sp.j2 --sizes $(SIZES) $(NOISE) --out build/benches/fft.sp
 
 # ---------------------------------------------------------------------------
 # Checks
