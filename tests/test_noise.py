@@ -2,6 +2,7 @@
 # test_noise.py : noise sizing against kT/C and transient runs
 # ----------------------------------------------------------------------------
 import json
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 import pytest
@@ -17,6 +18,9 @@ TEMPLATE = ROOT / "benches" / "fft.sp.j2"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 PERIOD = 100e-9
 TRACK_POINTS = 200
+TRACK_STOP = (TRACK_POINTS + 2.5) * PERIOD   # half a step off the noise grid
+TRACK_RUNS = 3            # draws of the static track deck, each must finish
+HELD_SAMPLES = 32         # held samples of the fft deck at zero input
 TOLERANCE = 0.20
 
 
@@ -51,26 +55,8 @@ def unit_variance(samples, *sources):
 def track_transient(folder, corner, gain, amplitude, vgs):
     # clk held high, DC inputs, the sampled sources of the fft bench in
     # series with each input; the held quantity read on the noise grid
-    body = "\n".join([
-        f".include {built(BLOCK)}",
-        f"vdd vdd 0 {corner.vdd:g}", "vcm vcm 0 0.9", f"vclk clk 0 {corner.vdd:g}",
-        *noise.boosted(vgs),
-        "vsp sp 0 0.9", "vsn sn 0 0.9",
-        f"vnsp nsp 0 dc 0 trnoise(1 {PERIOD:g} 0 0)", f"vnsn nsn 0 dc 0 trnoise(1 {PERIOD:g} 0 0)",
-        f"bnsp sp sqp v = v(nsp) * {amplitude:g}", f"bnsn sn sqn v = v(nsn) * {amplitude:g}",
-        "rsp sqp vinp 50", "rsn sqn vinn 50", "clp voutp 0 100f", "cln voutn 0 100f",
-        noise.BLOCK,
-        f"bhp hp 0 v = v(voutp) - {gain:.6g} * v(xdut.bn)",
-        f"bhn hn 0 v = v(voutn) - {gain:.6g} * v(xdut.bp)",
-        ".option method=gear",
-        ".control", f"tran 1n {(TRACK_POINTS + 2) * PERIOD:g}",
-        *[line for k in range(1, TRACK_POINTS + 1) for line in (
-            f"meas tran held_p_{k} find v(hp) at={k * PERIOD:g}",
-            f"meas tran held_n_{k} find v(hn) at={k * PERIOD:g}",
-            f"meas tran unit_p_{k} find v(nsp) at={k * PERIOD:g}",
-            f"meas tran unit_n_{k} find v(nsn) at={k * PERIOD:g}")],
-        ".endc",
-    ])
+    body = noise.track_transient_deck(built(BLOCK), corner, gain, amplitude, vgs, TRACK_POINTS,
+                                      TRACK_STOP, PERIOD)
     names = [f"{kind}_{side}_{k}" for kind in ("held", "unit") for side in "pn"
              for k in range(1, TRACK_POINTS + 1)]
     values = spice.run(folder, "pipsah noise test static track", body, corner, names)
@@ -81,8 +67,11 @@ def track_transient(folder, corner, gain, amplitude, vgs):
 
 
 def fft_dc(folder, corner, tech):
-    # the fft deck with its inputs at the common mode, noise sources on
-    text = schematic.render(TEMPLATE, [built(SIZES), built(NOISE)], [], tech, {"amplitude": 0})
+    # the fft deck with its inputs at the common mode, noise sources on;
+    # every source is a regressor of the held samples, so a short record
+    # gives their weights
+    text = schematic.render(TEMPLATE, [built(SIZES), built(NOISE)], [], tech,
+                            {"amplitude": 0, "samples": HELD_SAMPLES})
     spice.run(folder, "pipsah noise test held samples", spice.bench_body(text, corner, built(BLOCK)),
               corner, ["idd_ua"])
     load = lambda name: numpy.loadtxt(folder / name)
@@ -109,17 +98,43 @@ def test_hold_noise_against_capacitances(tmp_path, kit, corner):
 # ----------------------------------------------------------------------------
 # Transient runs with the trnoise sources
 # ----------------------------------------------------------------------------
-def test_track_transient_against_noise(tmp_path):
+@pytest.fixture(scope="module")
+def track_runs(tmp_path_factory):
+    # the static track deck at ss_hot, once for each of a fixed number of
+    # draws; a run that stops is kept as its error
     corner = spice.corners()["ss_hot"]
     values = measured()
     vgs = json.loads(built(SIZES).read_text())["values"]["vgs_ss_hot"]
-    run = track_transient(tmp_path / "track", corner, values["noise_gain_ss_hot"],
-                          values["fft_sampled_ss_hot"], vgs)
-    held = (unit_variance(run["held_p"], run["unit_p"], run["unit_n"]) +
-            unit_variance(run["held_n"], run["unit_p"], run["unit_n"])) / 2
+    folder = tmp_path_factory.mktemp("track")
+
+    def one(index):
+        try:
+            return track_transient(folder / f"run_{index}", corner, values["noise_gain_ss_hot"],
+                                   values["fft_sampled_ss_hot"], vgs)
+        except spice.SpiceError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=TRACK_RUNS) as pool:
+        return list(pool.map(one, range(TRACK_RUNS)))
+
+
+def test_track_transient_every_draw_finishes(track_runs):
+    stopped = [str(run) for run in track_runs if isinstance(run, Exception)]
+    print(f"ss_hot static track: {len(track_runs) - len(stopped)} of {len(track_runs)} draws finished")
+    assert not stopped
+
+
+def test_track_transient_against_noise(track_runs):
+    finished = [run for run in track_runs if not isinstance(run, Exception)]
+    if len(finished) < len(track_runs):
+        pytest.fail(f"{len(track_runs) - len(finished)} of {len(track_runs)} draws stopped")
+    values = measured()
+    held = numpy.mean([(unit_variance(run["held_p"], run["unit_p"], run["unit_n"]) +
+                        unit_variance(run["held_n"], run["unit_p"], run["unit_n"])) / 2
+                       for run in finished])
     figure = (values["noise_track_uv_ss_hot"] * 1e-6) ** 2
     print(f"ss_hot static track: transient {held ** 0.5 * 1e6:.2f} uV, .noise {figure ** 0.5 * 1e6:.2f} uV "
-          f"on each held quantity")
+          f"on each held quantity, mean of {len(finished)} draws")
     assert held == pytest.approx(figure, rel=TOLERANCE)
 
 

@@ -60,6 +60,32 @@ def track_deck(netlist, corner, gain, vgs):
     ])
 
 
+def track_transient_deck(netlist, corner, gain, amplitude, vgs, points, stop, period=100e-9):
+    # track with clk held high and DC inputs, the fft bench's sampled
+    # sources in series with each input; the held quantities and the unit
+    # sources are read on the noise grid
+    return "\n".join([
+        f".include {Path(netlist).resolve()}",
+        f"vdd vdd 0 {corner.vdd:g}", "vcm vcm 0 0.9", f"vclk clk 0 {corner.vdd:g}",
+        *boosted(vgs),
+        "vsp sp 0 0.9", "vsn sn 0 0.9",
+        f"vnsp nsp 0 dc 0 trnoise(1 {period:g} 0 0)", f"vnsn nsn 0 dc 0 trnoise(1 {period:g} 0 0)",
+        f"bnsp sp sqp v = v(nsp) * {amplitude:g}", f"bnsn sn sqn v = v(nsn) * {amplitude:g}",
+        "rsp sqp vinp 50", "rsn sqn vinn 50", "clp voutp 0 100f", "cln voutn 0 100f",
+        BLOCK,
+        f"bhp hp 0 v = v(voutp) - {gain:.6g} * v(xdut.bn)",
+        f"bhn hn 0 v = v(voutn) - {gain:.6g} * v(xdut.bp)",
+        ".option method=gear",
+        ".control", f"tran 1n {stop:g}",
+        *[line for k in range(1, points + 1) for line in (
+            f"meas tran held_p_{k} find v(hp) at={k * period:g}",
+            f"meas tran held_n_{k} find v(hn) at={k * period:g}",
+            f"meas tran unit_p_{k} find v(nsp) at={k * period:g}",
+            f"meas tran unit_n_{k} find v(nsn) at={k * period:g}")],
+        ".endc",
+    ])
+
+
 def hold_deck(netlist, corner):
     # hold, clk low: the readout switch's noise on the differential output;
     # the band starts far above the pole of the off top-plate switches
