@@ -3,8 +3,8 @@ pipsah_tha coherent fft testbench with sampled and hold noise
 * fft.sp.j2 : coherent held samples, noise sources and supply current
 * ---------------------------------------------------------------------------
 {% set period = 100e-9 %}
-{% set record = 128 %}
-{% set cycles = 13 %}
+{% set record = bench.record | default(128) %}
+{% set cycles = bench.cycles | default(13) %}
 {% set samples = bench.samples | default(record) %}
 {% set warmup = 8 %}
 {% set fin = cycles / record / period %}

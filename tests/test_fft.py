@@ -15,7 +15,8 @@ BLOCK = ROOT / "build" / "netlist" / "pipsah_tha.spice"
 NOISE = ROOT / "build" / "noise.json"
 SIZES = ROOT / "build" / "sizes.json"
 TEMPLATE = ROOT / "benches" / "fft.sp.j2"
-CYCLES = 13
+RECORD = 29               # samples of a short coherent record
+CYCLES = 3                # 1.034 MHz, near the bench's 1.016 MHz
 HD3_TOLERANCE = 3.0       # dB, half of a factor of 2
 
 
@@ -27,9 +28,11 @@ def built(path):
 
 def test_third_harmonic_against_sizing(tmp_path, kit):
     # the fft deck at ss_hot with its noise sources at zero, since the
-    # harmonic sits below the noise of a 128-sample record
+    # harmonic sits below the noise of a 128-sample record; with no noise a
+    # short coherent record gives the harmonic as well
     corner = spice.corners()["ss_hot"]
-    text = schematic.render(TEMPLATE, [built(SIZES), built(NOISE)], [], kit, {"noise": 0})
+    text = schematic.render(TEMPLATE, [built(SIZES), built(NOISE)], [], kit,
+                            {"noise": 0, "record": RECORD, "cycles": CYCLES})
     folder = tmp_path / "fft"
     spice.run(folder, "pipsah fft test third harmonic", spice.bench_body(text, corner, built(BLOCK)),
               corner, ["idd_ua"])
