@@ -131,10 +131,12 @@ signoff: all
 # the tests run while the sign-off run is under way; the matching check
 # and the tests of its netlists wait for it
 check: all centroid rings block
-	@mkdir -p build; status=0; \
+	@mkdir -p build; status=0; start=$$(date +%s); \
 	$(SIGNOFF) run signoff/pipsah.toml > build/signoff.out 2>&1 & pid=$$!; \
 	$(PYTHON) -m pytest -q -m "not signoff_netlist" tests || status=1; \
+	echo "check: pytest ended $$(( $$(date +%s) - start )) s after the sign-off run started"; \
 	wait $$pid || status=1; \
+	echo "check: the sign-off run took $$(( $$(date +%s) - start )) s"; \
 	cat build/signoff.out; \
 	$(MAKE) --no-print-directory matching || status=1; \
 	$(PYTHON) -m pytest -q -m signoff_netlist tests || status=1; \
