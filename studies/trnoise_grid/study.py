@@ -37,7 +37,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="trnoise runs on and off the noise grid")
     parser.add_argument("--runs", default="build/studies/trnoise_grid")
     parser.add_argument("--corner", default="ss_hot")
-    parser.add_argument("--draws", type=int, default=10)
+    parser.add_argument("--draws", type=int, default=20)
     args = parser.parse_args(argv)
     corner = spice.corners()[args.corner]
     values = json.loads(NOISE.read_text())["values"]
