@@ -13,7 +13,9 @@ Two commands build and check the project on a fresh machine:
     make          # Python environment, GDS and netlists of every cell, sizing, block schematic, noise sizing, benches
     make check    # centroid, ring and block checks, tests and the sign-off run, matching check, then the pending list
 
-`make` creates `build/venv` with the pinned packages of `pyproject.toml` (klayout, Jinja2, NumPy, spicelib, pytest) and writes `build/gds/`, `build/netlist/`, `build/sizes.json`, the fft bench's noise amplitudes `build/noise.json` and `build/benches/`, and rewrites the generated `doc/sizing.rst`. `.ci/run` is the CI entry. It checks the tools, installs the packages and calls `make check`.
+`make` creates `build/venv` with the pinned packages of `pyproject.toml` (klayout, Jinja2, NumPy, spicelib, pytest) and writes `build/gds/`, `build/netlist/`, `build/sizes.json`, the fft bench's noise amplitudes `build/noise.json` and `build/benches/`, and rewrites the generated `doc/sizing.rst`. `make -j` builds on every core. `.ci/run` is the CI entry. It checks the tools, installs the packages, builds with `make -j` and calls `make check`, printing the time of each stage.
+
+The faults' copies use two narrower targets. `make cells` remakes the cells alone, and `make fault-fft` writes the sizes from the design values and maps without the sizing's kit runs, then the block and its fft bench.
 
 A design run adds the estimated layout loads of the boosted nets to a bench, and is never a sign-off:
 
@@ -68,6 +70,7 @@ The repository is laid out as in the table below.
 | `doc/design_review.rst` | design review findings and cases, and what covers each |
 | `studies/review2/` | ngspice decks and report of the second review's cases (`run.sh`) |
 | `studies/fft_step/` | time-step study of the fft deck at ss_hot (`study.py`) and its report |
+| `studies/trnoise_grid/` | static track deck stopping on and off the trnoise grid (`study.py`) and its report |
 | `tests/` | pytest tests, `cases/` (own inputs), `faults/` (deliberate-bug patches and the ring-deleting build) |
 
 ## 4 CI time
