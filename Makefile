@@ -94,8 +94,9 @@ build/benches/%.sp: benches/%.sp.j2 $(SIZES) $(RENDER)
 
 # a sizing fault's copy: sizes from its patched design values and maps with
 # no kit run, since the design runs only predict, then its block and fft
-# bench; the noise amplitudes stay those of the built design, because
-# neither Cs, Co nor the load changes under such a patch
+# bench; the noise amplitudes stay those of the built design, since Cs, Co
+# and the load are unchanged and a narrower switch's smaller junction on
+# the bottom plate moves the hold noise by well under 1%
 fault-fft: $(THA:%=build/netlist/%.spice) $(VENV)/installed
 	$(PYTHON) -m pipsah.sizing --design-values --sizes $(SIZES)
 	$(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --sizes $(SIZES) \
