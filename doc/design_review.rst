@@ -99,7 +99,8 @@ finding that no test or run covers yet names its row in ``signoff/pending``.
      - Budget in core-minutes, short pedestal and droop decks, an fft deck
        from an initialised state, tests beside the sign-off run.
      - The CI time of each landing is recorded in the README. The budget is
-       not closed until every bench runs in CI (``build:review:finding-9``).
+       not closed until every bench runs in CI (``build:review:finding-9``),
+       and section 12 projects the extracted block past it.
 
 2 Cases of the second review
 ----------------------------
@@ -994,3 +995,161 @@ item of the vmax row fails and the faults check counts the fault as caught.
 The faults
 ``reducer_swapped`` and ``corner_swapped`` swap min and max in the two
 reducers, and the reducer tests fail on each copy.
+
+12 CI time before the layout
+----------------------------
+
+The CI time was brought down before the block layout, without a gate, row,
+corner or fault leaving the run. Each figure in the table below comes from
+``.ci/run`` on a clean clone with an empty HOME and CI=true on one machine,
+the two-core runs confined by ``taskset -c 0,1``. The runs before are of the
+monitor landing (commit 2118f9a) and the runs after of commit d905c49. The
+stages are read from the lines that ``.ci/run`` and ``make check`` print and
+from the check times of the sign-off run, in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 8 cores, before
+     - 8 cores, after
+     - 2 cores, before
+     - 2 cores, after
+   * - venv
+     - 60
+     - 44
+     - 68
+     - 45
+   * - build and sizing
+     - 336
+     - 35
+     - 557
+     - 54
+   * - pytest beside the sign-off run
+     - 1,208
+     - 239
+     - 1,189
+     - 481
+   * - sign-off of the cells (drc, lvs and pex, summed)
+     - 30
+     - 20
+     - 60
+     - 67
+   * - spec rows
+     - 490
+     - 325
+     - 1,639
+     - 1,328
+   * - faults
+     - 1,264
+     - 434
+     - 2,019
+     - 914
+   * - whole run (minutes)
+     - 36.4
+     - 14.0
+     - 72.0
+     - 39.1
+
+Both runs before ended green. The sign-off runs before and after give the
+same verdicts: drc, lvs and pex pass 13 of 13 cells, 9 of 17 spec items
+pass with the rest on the pending list, and the faults check catches 12 of
+14 faults, ``boost_quarter`` and ``switch_quarter`` staying listed misses.
+
+Most of the time went into loading the kit's models. ngspice reads every
+section of a ``.lib`` file, and every file that each section includes,
+before it keeps the one asked for, which took about 10 s of each run on the
+combined library's 19 sections. The project's own runs now write the
+corner's section out as its ``.include`` lines, as the sign-off command does
+for its benches. The 79 runs of the sizing went from 877 to 105
+run-seconds and the 9 noise-sizing runs from 93 to 12, with the same sizes
+and noise files to the byte, and a test holds one mismatch draw of an nfet
+and a MiM unit equal through both forms.
+
+The fault copies no longer run the sizing. The faults of the primitives
+build the cells alone (``make cells``). ``boost_quarter`` and
+``switch_quarter`` write their sizes from the patched design values and maps
+with no kit run (``make fault-fft``, about 2 s against 8 minutes of sizing
+on two cores) and keep the design's noise amplitudes, since neither patch
+changes Cs, Co or the load. Each build rule now depends on the files that
+its tool imports, and a test holds every list in the Makefile to the import
+closure of its module. In the eight-core run before, the copies of
+``boost_quarter``, ``switch_quarter`` and ``straps_alternate`` re-ran the
+sizing (finding 31), and that of ``pair_drains_outer`` rebuilt its MOS and
+resistor cells alone.
+
+Three tests ran the whole fft deck or an old library. The held-sample test
+reads 32 samples instead of 128, and gives the same figures to the printed
+digit (51.93 uV sampled against 54.70 uV of 2kT/(Cs + Ctop), 93.85 uV with
+the hold noise against 91.07 uV), because the least-squares weights of the
+noise sources do not depend on the draw. The third-harmonic test runs a
+coherent record of 29 samples and 3 cycles (1.034 MHz) with the noise off,
+and reads -84.7 dBc as the 128-sample record did, against the sizing's
+-84.5 dBc. Side by side on one core each, the two tests took 80 and 63 s
+against 301 and 254 s. The resistor string test reads the section of the
+kit's ngspice library and took 8.5 s against 38.8 s.
+
+The sign-off benches use ngspice's KLU solver. Run side by side on three
+cores each, the spec benches took 2,017 core-seconds with KLU against 2,119
+with the default solver (stress 12%, pedestal 9% and fft 4% less, vgs the
+same), and every figure that does not carry noise agreed to four digits or
+better: vmax, vmax_startup and the vgs figures to six, the 40 pedestal
+samples within 29 nV, droop within 0.15 uV and idd within 0.003 uA. The fft
+deck at tt with its noise off gave sfdr 88.73 dB with KLU and 88.74 dB
+without, its held samples within 1.5 uV.
+
+pytest-xdist was not taken. pytest takes about 4 minutes of one core beside
+a sign-off run of 12.7 minutes on eight cores, and on two cores the tests
+and the sign-off run share the same two cores, so spreading the tests
+shortens neither run.
+
+The static track deck of the noise tests stopped on a step of its
+``trnoise`` grid, and one draw in 20 stopped with "Timestep too small" at
+that instant (``studies/trnoise_grid/report.rst``). It now stops half a step
+off the grid, runs three draws in every CI run and requires each to finish.
+
+The block's sign-off will simulate the extracted netlist, in which Magic
+gives every finger a device of its own. The fft deck at tt on the schematic
+with one card a finger (238 MOS cards against 89) ran in 549 s against
+160 s for the schematic, side by side on one core each, 3.4 times as long
+before any wire piece is added. The projection of the extracted block's CI
+time from that factor and the benches' one-core times on the schematic
+(KLU side-by-side run) is given in the table below, in core-minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Core-minutes
+     - 8 cores (min)
+     - 2 cores (min)
+   * - venv, build, sizing and noise runs
+     - 3
+     - 2
+     - 2
+   * - pytest beside the sign-off run
+     - 5
+     - 4
+     - 3
+   * - sign-off of the primitives and the block's cells, extraction of the block
+     - 8
+     - 5
+     - 6
+   * - spec rows on the extraction (fft 3 x 11.3, vgs 3 x 8.6, startup 3 x 6.7, stress 3 x 5.1, pedestal 40 x 0.42, feedthrough and droop 2.4)
+     - 114
+     - 15
+     - 57
+   * - faults as serial chains (``boost_quarter`` and ``switch_quarter``: extraction and fft 3 x 11.3 each; ``keeper_wrong_rail``: extraction and stress 3 x 5.1)
+     - 96
+     - 38
+     - 48
+   * - total
+     - 226
+     - 64
+     - 116
+
+Neither column fits 60 minutes. On eight cores the fault chains set the
+time, because the sign-off command gives each of the 14 faults one core of
+eight. The levers left, before the layout is drawn, are fewer and wider
+fingers, the fft bench's short form in CI with the 128-sample record kept
+for the datasheet, and a shorter pedestal deck (architecture section 7).
