@@ -77,17 +77,21 @@ $(SIZES) $(LOADS) doc/sizing.rst &: $(SIZING) maps/tha_hold.map maps/tha_out.map
 	$(PYTHON) -m pipsah.sizing --sizes $(SIZES) --loads $(LOADS) --report doc/sizing.rst \
 		--runs build/sizing
 
-# block schematic with the subcircuits of its arrays
+# block schematic with the subcircuits of its arrays, and the fft bench
+RENDER_BLOCK = $(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --sizes $(SIZES) \
+		--arrays $(THA:%=build/netlist/%.spice) --out $(BLOCK)
+RENDER_FFT   = $(PYTHON) -m pipsah.schematic benches/fft.sp.j2 --sizes $(SIZES) $(NOISE) \
+		--out build/benches/fft.sp
+
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice) $(RENDER)
-	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) \
-		--arrays $(THA:%=build/netlist/%.spice) --out $@
+	$(RENDER_BLOCK)
 
 # trnoise amplitudes of the fft bench from .noise of the block
 $(NOISE): $(BLOCK) pipsah/analysis/noise.py pipsah/sizing.py pipsah/spice.py
 	$(PYTHON) -m pipsah.analysis.noise --netlist $(BLOCK) --sizes $(SIZES) --out $@ --runs build/noise
 
 build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE) $(RENDER)
-	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) $(NOISE) --out $@
+	$(RENDER_FFT)
 
 build/benches/%.sp: benches/%.sp.j2 $(SIZES) $(RENDER)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) --out $@
@@ -99,9 +103,8 @@ build/benches/%.sp: benches/%.sp.j2 $(SIZES) $(RENDER)
 # the bottom plate moves the hold noise by well under 1%
 fault-fft: $(THA:%=build/netlist/%.spice) $(VENV)/installed
 	$(PYTHON) -m pipsah.sizing --design-values --sizes $(SIZES)
-	$(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --sizes $(SIZES) \
-		--arrays $(THA:%=build/netlist/%.spice) --out $(BLOCK)
-	$(PYTHON) -m pipsah.schematic benches/fft.sp.j2 --sizes $(SIZES) $(NOISE) --out build/benches/fft.sp
+	$(RENDER_BLOCK)
+	$(RENDER_FFT)
 
 # ---------------------------------------------------------------------------
 # Checks

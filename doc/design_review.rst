@@ -1004,8 +1004,10 @@ corner or fault leaving the run. Each figure in the table below comes from
 ``.ci/run`` on a clean clone with an empty HOME and CI=true on one machine,
 the two-core runs confined by ``taskset -c 0,1``. The runs before are of the
 monitor landing (commit 2118f9a) and the runs after of commit d905c49. The
-stages are read from the lines that ``.ci/run`` and ``make check`` print and
-from the check times of the sign-off run, in seconds.
+stages of the runs after are read from the lines that ``.ci/run`` and
+``make check`` print, those of the runs before, which print no stage lines,
+from the times of the files each stage wrote and from pytest's own line, and
+the sign-off stages from its check times, all in seconds.
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "pipsah.limits.toml"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(\S+)")
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nset rndseed={seed}\n"
+QUOTES = "\"'"
 
 
 class SpiceError(Exception):
@@ -77,7 +78,7 @@ def section(path, name):
             if inside:
                 return "\n".join(lines)
         elif inside and keyword == ".include" and len(words) == 2:
-            lines.append(f".include {Path(path).parent / words[1].strip(chr(34))}")
+            lines.append(f".include {Path(path).parent / words[1].strip(QUOTES)}")
         elif inside and keyword == ".param":
             lines.append(line.strip())
         elif inside:

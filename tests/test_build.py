@@ -78,10 +78,11 @@ def test_source_list_is_the_import_closure(tmp_path, variable, module):
     assert listed == found, f"{variable}: missing {sorted(found - listed)}, extra {sorted(listed - found)}"
 
 
-def test_closure_follows_a_new_import(tmp_path):
-    # the helper itself: a module that imports fmcw reaches it
-    assert "pipsah/fmcw.py" not in closure("pipsah.sizing")
-    assert "pipsah/fmcw.py" in closure("pipsah.fmcw")
+def test_closure_leaves_out_what_is_not_imported():
+    # the helper itself: the sizing imports neither the resistor string
+    # nor the beat-frequency module, and the MiM compiler not the MOS one
+    assert not {"pipsah/fmcw.py", "pipsah/prims/res.py"} & closure("pipsah.sizing")
+    assert "pipsah/prims/mos.py" not in closure("pipsah.prims.mim")
 
 
 # ----------------------------------------------------------------------------
@@ -95,7 +96,7 @@ def test_design_values_render_the_built_block(tmp_path, kit):
     arrays = [built(path) for path in ARRAYS]
     full = schematic.render(ROOT / "schematic" / "pipsah_tha.spice.j2", [built(SIZES)], arrays, kit)
     alone = schematic.render(ROOT / "schematic" / "pipsah_tha.spice.j2", [quick], arrays, kit)
-    assert alone.replace(str(quick), "SIZES") == full.replace(str(SIZES), "SIZES")
+    assert alone == full
 
 
 def test_design_values_follow_a_map(tmp_path):

@@ -27,10 +27,11 @@ def draw(folder, corner, values, vgs, stop):
     try:
         spice.run(folder, "pipsah trnoise grid study", body, corner, ["held_p_1"])
         return ""
-    except spice.SpiceError:
-        log = (Path(folder) / "run.log").read_text(errors="replace")
-        lines = [line for line in log.splitlines() if "too small" in line or "rror" in line]
-        return lines[0].strip() if lines else "ngspice stopped"
+    except spice.SpiceError as error:
+        log = Path(folder) / "run.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        lines = [line for line in text.splitlines() if "too small" in line or "error" in line.lower()]
+        return lines[0].strip() if lines else str(error)
 
 
 def main(argv=None):

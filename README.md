@@ -100,7 +100,7 @@ The CI time of each landing is given in the table below. Each figure is the line
 | CI time before the layout: kit sections, fault builds, short tests, KLU | 14.0 | 8 |
 | CI time before the layout: kit sections, fault builds, short tests, KLU | 39.1 | 2 |
 
-The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, and each sizing fault is a chain of three fft runs on one core.
+The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, and each sizing fault is a chain of three fft runs on one core.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
