@@ -68,6 +68,8 @@ RULES = {
     "nwell.2a":   _both("nwell.2a"),
     "nwell.6":    {"klayout": "nwell.6"},
     "dnwell.2":   {"klayout": "dnwell.1", "magic": "dnwell.2"},
+    "dnwell.3":   {"klayout": "dnwell.2", "magic": "dnwell.3"},
+    "nwell.7":    {"magic": "nwell.7"},
     "nsdm.2":     {"klayout": "nsdm.2"},
     "psdm.2":     {"klayout": "psdm.2"},
     "psd.5a":     {"magic": "psd.5a"},

@@ -1,0 +1,512 @@
+# ----------------------------------------------------------------------------
+# generator.py : cell layout from its netlist and floorplan
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from pipsah import draw
+from pipsah.block import reader
+from pipsah.prims import mos, ring
+from pipsah.tech import need
+
+ORIENTATIONS = {"R0": db.Trans.R0, "MY": db.Trans.M90}
+PIN_ORDER = ("g", "d", "s")
+
+# ----------------------------------------------------------------------------
+# Design values (nm)
+# ----------------------------------------------------------------------------
+SOURCE_GAP = 140      # diffusion to the source bus beneath it
+SLOT_GAP = 300        # last contact column to the first stub column
+STUB_PITCH = 700      # metal3 stubs, pad 370 and m3.2 apart
+TRACK_PITCH = 550     # metal2 trunks of a channel
+TRACK_CLEAR = 600     # channel to the band above or below it
+ROW_GAP = 600         # device rows within a region
+REGION_GAP = 600      # least gap between two regions' drawn shapes
+SPINE_GAP = 1500      # widest band to the first spine
+JUMPER = 400          # metal width of a block pin's jumper
+JUMPER_STEP = 2000    # between the jumpers of one block
+
+
+class LayoutError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Floorplan table
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Place:
+    region: str
+    row: int = 0
+    orientation: str = "R0"
+
+
+@dataclass(frozen=True)
+class Region:
+    band: int
+    order: int
+
+
+@dataclass
+class Floorplan:
+    cell: str
+    regions: dict         # region name: Region
+    places: dict          # instance name: Place
+    substrate: str = "vss"
+    deep_well: str = "vddi"
+    blocks: dict = field(default_factory=dict)  # subcircuit: GDS path
+
+
+def check(plan, subckt):
+    # every instance placed once and every place an instance, before any
+    # shape is drawn
+    cell = plan.cell
+    for name in subckt.names():
+        if name not in plan.places:
+            raise LayoutError(f"{cell}: {name}: instance of the netlist has no place in the floorplan")
+    for name, place in plan.places.items():
+        if name not in subckt.devices and name not in subckt.instances:
+            raise LayoutError(f"{cell}: {name}: floorplan entry with no instance in the netlist")
+        if place.region not in plan.regions:
+            raise LayoutError(f"{cell}: {name}: region {place.region!r} is not in the floorplan")
+        if place.orientation not in ORIENTATIONS:
+            raise LayoutError(f"{cell}: {name}: orientation {place.orientation!r} is neither "
+                              f"{' nor '.join(ORIENTATIONS)}")
+        if not isinstance(place.row, int) or place.row < 0:
+            raise LayoutError(f"{cell}: {name}: row {place.row!r} is not a row number")
+    for name, instance in subckt.instances.items():
+        if instance.subckt not in plan.blocks:
+            raise LayoutError(f"{cell}: {name}: no layout given for subcircuit {instance.subckt}")
+
+
+# ----------------------------------------------------------------------------
+# Wells from the bulk nets
+# ----------------------------------------------------------------------------
+@dataclass
+class Well:
+    kind: str             # substrate, isolated, nwell or block
+    net: str              # bulk net, None for a block
+    members: list
+
+
+def wells(plan, subckt):
+    # one well for each region, on the one bulk net of its devices; two
+    # bulk nets in one region would tie a device's bulk to its neighbours'
+    cell = plan.cell
+    found = {}
+    for region in plan.regions:
+        members = [name for name, place in plan.places.items() if place.region == region]
+        if not members:
+            raise LayoutError(f"{cell}: region {region} holds no instance")
+        blocks = [name for name in members if name in subckt.instances]
+        if blocks:
+            if len(blocks) != len(members):
+                raise LayoutError(f"{cell}: {blocks[0]}: a subcircuit shares region {region} "
+                                  f"with devices")
+            found[region] = Well("block", None, members)
+            continue
+        kinds = {subckt.devices[name].kind for name in members}
+        if len(kinds) > 1:
+            name = next(name for name in members if subckt.devices[name].kind != subckt.devices[members[0]].kind)
+            raise LayoutError(f"{cell}: {name}: nfet and pfet in one region {region}")
+        bulks = {}
+        for name in members:
+            bulks.setdefault(subckt.devices[name].nets["b"], name)
+        if len(bulks) > 1:
+            (first, one), (second, other) = list(bulks.items())[:2]
+            raise LayoutError(f"{cell}: {other}: bulk {second} would share one well with bulk "
+                              f"{first} of {one} in region {region}")
+        net = next(iter(bulks))
+        if kinds == {"pfet"}:
+            kind = "nwell"
+        elif net == plan.substrate:
+            kind = "substrate"
+        else:
+            kind = "isolated"
+        found[region] = Well(kind, net, members)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Via stacks
+# ----------------------------------------------------------------------------
+def square(cell, tech, layer, x, y, size):
+    half = size // 2
+    return draw.rect(cell, tech, layer, x - half, y - half, x - half + size, y - half + size)
+
+
+def pad_sizes(tech):
+    via1 = tech.rule("via.1a_a")
+    via2 = tech.rule("via2.1a_a")
+    via3 = tech.rule("via3.1_a")
+    wide1 = max(tech.rule("via.5a"), tech.rule("m2.5"))
+    wide2 = max(tech.rule("via2.5"), tech.rule("m3.4"))
+    wide3 = max(tech.rule("via3.5"), tech.rule("m4.3"))
+    return {
+        "via1": via1, "via2": via2, "via3": via3,
+        "pad1": via1 + 2 * wide1, "pad2": via2 + 2 * wide2, "pad3": via3 + 2 * wide3,
+    }
+
+
+def stack(cell, tech, x, y, low, high):
+    # cuts and pads from metal `low` up to metal `high` at (x, y); returns
+    # the pad on `high`
+    sizes = pad_sizes(tech)
+    x, y = x // draw.GRID * draw.GRID, y // draw.GRID * draw.GRID
+    metals = ["met1", "met2", "met3", "met4"]
+    pads = {"met1": sizes["pad1"], "met2": max(sizes["pad1"], sizes["pad2"]),
+            "met3": max(sizes["pad2"], sizes["pad3"]), "met4": sizes["pad3"]}
+    cuts = {"met1": ("via1", sizes["via1"]), "met2": ("via2", sizes["via2"]),
+            "met3": ("via3", sizes["via3"])}
+    first, last = metals.index(low), metals.index(high)
+    box = None
+    for index in range(first, last + 1):
+        metal = metals[index]
+        box = square(cell, tech, metal, x, y, pads[metal])
+        if index < last:
+            name, cut = cuts[metal]
+            square(cell, tech, name, x, y, cut)
+    return box
+
+
+# ----------------------------------------------------------------------------
+# Finger row of one device
+# ----------------------------------------------------------------------------
+@dataclass
+class Drawn:
+    cell: db.Cell
+    pins: dict            # terminal: (metal, box)
+    box: db.Box           # everything drawn, origin at the diffusion's corner
+
+
+def finger_row(layout, tech, plan, device):
+    # the fingers, contacts and gate bar of pipsah/prims/mos.py with the
+    # netlist's sizes; the drain strips join on a metal2 bus over the top of
+    # the diffusion and the source strips on one beneath it, so that a
+    # single narrow finger still gets both buses
+    geometry = mos.finger_geometry(tech, device.finger, round(device.length * 1000), buses=1)
+    need(SOURCE_GAP >= tech.rule("m2.2"), "SOURCE_GAP", "m2.2")
+    cell = layout.create_cell(f"{plan.cell}_{device.name.lower()}")
+    count = device.fingers
+    row_width = geometry.row_width(count)
+    draw.rect(cell, tech, "diff", 0, 0, row_width, geometry.width)
+
+    finger = mos.active_finger(layout, tech, geometry, f"{cell.name}_finger", 1)
+    for index in range(count):
+        cell.insert(db.CellInstArray(finger.cell_index(), db.Trans(geometry.gate_left(index), 0)))
+
+    drain_bar = (geometry.width - geometry.bus, geometry.width)
+    source_bar = (-SOURCE_GAP - geometry.bus, -SOURCE_GAP)
+    for index in range(count + 1):
+        x = geometry.contact_x(index, count)
+        if index % 2:
+            mos.contact_column(cell, tech, geometry, x, drain_bar)
+            continue
+        mos.contact_column(cell, tech, geometry, x, source_bar)
+        left = x + geometry.licon // 2 - geometry.column // 2
+        draw.rect(cell, tech, "met1", left, source_bar[0], left + geometry.column, 0)
+
+    pins = {
+        "d": ("met2", draw.rect(cell, tech, "met2", 0, drain_bar[0], row_width, drain_bar[1])),
+        "s": ("met2", draw.rect(cell, tech, "met2", 0, source_bar[0], row_width, source_bar[1])),
+        "g": ("met1", mos.gate_bar(cell, tech, geometry, list(range(count)), 1)),
+    }
+    return Drawn(cell, pins, cell.bbox())
+
+
+# ----------------------------------------------------------------------------
+# Regions
+# ----------------------------------------------------------------------------
+@dataclass
+class Stub:
+    net: str
+    x: int
+    y: int                # top of the stub, at its pad
+
+
+@dataclass
+class Laid:
+    cell: db.Cell
+    box: db.Box           # every shape, wells and implants included
+    stubs: list           # in the region's frame
+    dnwell: db.Box = None
+    nwells: list = field(default_factory=list)
+    jumpers: list = field(default_factory=list)   # (net, metal, box) of a block's pins
+
+
+class Columns:
+    # stub columns of one region, each used once
+    def __init__(self):
+        self.used = []
+
+    def take(self, start):
+        x = start // draw.GRID * draw.GRID
+        while any(abs(x - other) < STUB_PITCH for other in self.used):
+            x += STUB_PITCH // 2
+        self.used.append(x)
+        return x
+
+
+def lay_devices(layout, tech, plan, subckt, region, well):
+    # rows of devices from the top, each device followed by its own stub
+    # columns; the region's ring taps take the first columns
+    cell = layout.create_cell(f"{plan.cell}_{region}")
+    pad = pad_sizes(tech)["pad2"]
+    columns = Columns()
+    ring_columns = [columns.take(pad)]
+    if well.kind == "isolated":
+        ring_columns.append(columns.take(ring_columns[0] + STUB_PITCH))
+    start = max(ring_columns) + STUB_PITCH
+
+    stubs, y_top = [], 0
+    for row in sorted({plan.places[name].row for name in well.members}):
+        names = [name for name in well.members if plan.places[name].row == row]
+        x, height = start, 0
+        for name in names:
+            device = subckt.devices[name]
+            item = finger_row(layout, tech, plan, device)
+            origin_x, origin_y = x - item.box.left, y_top - item.box.top
+            cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(origin_x, origin_y)))
+            height = max(height, item.box.height())
+            # two terminals on one net share a column
+            column = origin_x + item.box.right + SLOT_GAP + pad // 2
+            taken = {}
+            for terminal in PIN_ORDER:
+                metal, box = item.pins[terminal]
+                box = box.moved(origin_x, origin_y)
+                net = device.nets[terminal]
+                if net not in taken:
+                    taken[net] = columns.take(column)
+                    column = taken[net] + STUB_PITCH
+                at = taken[net]
+                draw.rect(cell, tech, metal, box.left, box.bottom, at + pad // 2, box.top)
+                top = stack(cell, tech, at, box.center().y, metal, "met3")
+                stubs.append(Stub(net, at, top.top))
+            x = column
+        y_top -= height + ROW_GAP
+
+    # rings round the devices, each tapped on its own column
+    contents = cell.bbox() + db.Box(0, cell.bbox().bottom, 1, cell.bbox().top)
+    if well.kind == "nwell":
+        tap = ring.around(cell, tech, "ntap", contents)
+        laid = Laid(cell, tap.bounds, stubs, nwells=[tap.bounds])
+        taps = [(tap, well.net)]
+    else:
+        tap = ring.around(cell, tech, "ptap", contents)
+        laid = Laid(cell, tap.outer, stubs)
+        taps = [(tap, well.net)]
+        if well.kind == "isolated":
+            outer = ring.isolate(cell, tech, tap)
+            laid.nwells = [outer.bounds]
+            laid.dnwell = outer.bounds.enlarged(-ring.DNWELL_OVERLAP, -ring.DNWELL_OVERLAP)
+            taps.append((outer, plan.deep_well))
+    for (tap, net), x in zip(taps, ring_columns):
+        top = stack(cell, tech, x, tap.sides["bottom"].center().y, "met1", "met3")
+        stubs.append(Stub(net, x, top.top))
+    laid.box = laid.box + cell.bbox()
+    return laid
+
+
+def block_pins(cell, tech, layout):
+    # pin boxes of a block's top cell by the labels on them
+    pins = {}
+    for metal in ("met1", "met2", "met3", "met4"):
+        index = layout.find_layer(*tech.layer(f"{metal}.pin"))
+        if index is None:
+            continue
+        texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+        for shape in cell.shapes(index).each():
+            if not shape.is_box():
+                continue
+            for text in texts:
+                if shape.box.contains(text.text_pos):
+                    pins[text.text_string] = (metal, shape.box)
+    return pins
+
+
+def lay_block(layout, tech, plan, subckt, region, well):
+    # a subcircuit's own layout, its pins found by label
+    name = well.members[0]
+    if len(well.members) > 1:
+        raise LayoutError(f"{plan.cell}: {well.members[1]}: a block region holds one subcircuit")
+    instance = subckt.instances[name]
+    path = Path(plan.blocks[instance.subckt])
+    if not path.is_file():
+        raise LayoutError(f"{plan.cell}: {name}: no layout {path} for {instance.subckt}")
+    source = db.Layout()
+    source.read(str(path))
+    found = [item for item in source.top_cells() if item.name == instance.subckt]
+    if not found:
+        raise LayoutError(f"{plan.cell}: {name}: {path} has no top cell {instance.subckt}")
+    pins = block_pins(found[0], tech, source)
+
+    cell = layout.create_cell(f"{plan.cell}_{region}")
+    target = layout.create_cell(instance.subckt)
+    target.copy_tree(found[0])
+    trans = db.Trans(ORIENTATIONS[plan.places[name].orientation], 0, 0)
+    cell.insert(db.CellInstArray(target.cell_index(), trans))
+    jumpers = []
+    for port, net in instance.nets.items():
+        if port in pins:
+            metal, box = pins[port]
+            jumpers.append((net, metal, box.transformed(trans)))
+    # capm keeps capm.11 from every metal3 of another net, and the trunks
+    # and stubs round the block are such metal3
+    keepout = tech.rule("capm.11")
+    return Laid(cell, cell.bbox().enlarged(keepout, keepout), [], jumpers=jumpers)
+
+
+# ----------------------------------------------------------------------------
+# Spacing between regions
+# ----------------------------------------------------------------------------
+def shapes(laid, at):
+    items = [("any", laid.box.moved(*at))]
+    items += [("nwell", box.moved(*at)) for box in laid.nwells]
+    if laid.dnwell:
+        items.append(("dnwell", laid.dnwell.moved(*at)))
+    return items
+
+
+def spacing(tech, first, second):
+    if first == second == "any":
+        return REGION_GAP
+    rules = {("dnwell", "dnwell"): tech.rule("dnwell.3"),
+             ("dnwell", "nwell"): tech.rule("nwell.7"),
+             ("nwell", "dnwell"): tech.rule("nwell.7"),
+             ("nwell", "nwell"): tech.rule("nwell.2a")}
+    return rules.get((first, second), 0)
+
+
+def least_x(tech, placed, laid, y):
+    # least x of a region right of every placed one, every well rule kept
+    x = -laid.box.left
+    for other, at in placed:
+        for kind, box in shapes(other, at):
+            for own, mine in shapes(laid, (0, y)):
+                x = max(x, box.right + spacing(tech, kind, own) - mine.left)
+    return x
+
+
+def most_y(tech, placed, laid, x, y):
+    # highest y of a region below every placed one
+    for other, at in placed:
+        for kind, box in shapes(other, at):
+            for own, mine in shapes(laid, (x, 0)):
+                y = min(y, box.bottom - spacing(tech, kind, own) - mine.top)
+    return y
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+def generate(plan, subckt, tech):
+    check(plan, subckt)
+    found = wells(plan, subckt)
+    for port in subckt.ports:
+        items = list(subckt.devices.values()) + list(subckt.instances.values())
+        if not any(port in item.nets.values() for item in items):
+            raise LayoutError(f"{plan.cell}: port {port} reaches no instance")
+
+    layout = draw.new_layout()
+    top = layout.create_cell(plan.cell)
+    pad = pad_sizes(tech)["pad2"]
+
+    # bands from the top, regions left to right, a channel under each band
+    placed, channels, jumpers, y_top = [], [], [], 0
+    for band in sorted({region.band for region in plan.regions.values()}):
+        names = [name for _, name in sorted((item.order, name) for name, item
+                                            in plan.regions.items() if item.band == band)]
+        laid_out = []
+        for name in names:
+            well = found[name]
+            if well.kind == "block":
+                laid_out.append(lay_block(layout, tech, plan, subckt, name, well))
+            else:
+                laid_out.append(lay_devices(layout, tech, plan, subckt, name, well))
+        in_band = []
+        for laid in laid_out:
+            x = least_x(tech, in_band, laid, 0)
+            in_band.append((laid, (x, 0)))
+        band_top = min(most_y(tech, placed, laid, at[0], y_top - laid.box.top) + laid.box.top
+                       for laid, at in in_band)
+        in_band = [(laid, (at[0], band_top - laid.box.top)) for laid, at in in_band]
+        for laid, at in in_band:
+            top.insert(db.CellInstArray(laid.cell.cell_index(), db.Trans(*at)))
+            jumpers += [(net, metal, box.moved(*at)) for net, metal, box in laid.jumpers]
+
+        bottom = min(laid.box.bottom + at[1] for laid, at in in_band)
+        stubs = [(stub.net, stub.x + at[0], stub.y + at[1]) for laid, at in in_band
+                 for stub in laid.stubs]
+        nets = list(dict.fromkeys(net for net, _, _ in stubs))
+        tracks = {net: bottom - TRACK_CLEAR - pad // 2 - index * TRACK_PITCH
+                  for index, net in enumerate(nets)}
+        channels.append((stubs, tracks))
+        placed += in_band
+        y_top = (min(tracks.values()) - pad // 2 if tracks else bottom) - TRACK_CLEAR
+
+    # spines right of everything, for nets in more than one channel or on a
+    # block's pin
+    count = {}
+    for _, tracks in channels:
+        for net in tracks:
+            count[net] = count.get(net, 0) + 1
+    spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
+    spine_nets += [net for net, _, _ in jumpers]
+    spine_nets = list(dict.fromkeys(spine_nets))
+    right = top.bbox().right + SPINE_GAP
+    spines = {net: right + index * STUB_PITCH for index, net in enumerate(spine_nets)}
+    reach = {net: [] for net in spines}
+
+    # stubs down to their trunks, trunks along to their spines
+    trunks = {}
+    for stubs, tracks in channels:
+        for net, x, y in stubs:
+            track = tracks[net]
+            draw.rect(top, tech, "met3", x - pad // 2, track - pad // 2, x + pad // 2, y)
+            stack(top, tech, x, track, "met2", "met3")
+        for net, track in tracks.items():
+            xs = [x for name, x, _ in stubs if name == net]
+            if net in spines:
+                xs.append(spines[net])
+                stack(top, tech, spines[net], track, "met2", "met3")
+                reach[net].append(track)
+            box = draw.rect(top, tech, "met2", min(xs) - pad // 2, track - pad // 2,
+                            max(xs) + pad // 2, track + pad // 2)
+            trunks.setdefault(net, box)
+
+    # block pins out to their spines on their own metal
+    for index, (net, metal, box) in enumerate(jumpers):
+        y = (box.top - JUMPER_STEP * (index + 1)) // draw.GRID * draw.GRID
+        if y - JUMPER // 2 < box.bottom:
+            raise LayoutError(f"{plan.cell}: pin of {net} too short for its jumper")
+        x = spines[net]
+        draw.rect(top, tech, metal, box.left, y - JUMPER // 2, x + pad // 2, y + JUMPER // 2)
+        low, high = sorted((metal, "met3"), key=lambda name: int(name[-1]))
+        stack(top, tech, x, y, low, high)
+        reach[net].append(y)
+
+    boxes = {}
+    for net, x in spines.items():
+        low, high = min(reach[net]), max(reach[net])
+        boxes[net] = draw.rect(top, tech, "met3", x - pad // 2, low - pad // 2, x + pad // 2,
+                               high + pad // 2)
+
+    # ports labelled on their spine, or else on their trunk
+    for port in subckt.ports:
+        if port in boxes:
+            draw.pin(top, tech, "met3", boxes[port], port)
+        elif port in trunks:
+            draw.pin(top, tech, "met2", trunks[port], port)
+        else:
+            raise LayoutError(f"{plan.cell}: port {port} has no trunk to label")
+    return layout, top
+
+
+def build(plan, netlist, gds, tech):
+    # nothing is written unless the whole cell is drawn
+    subckt = reader.read(netlist, plan.cell)
+    layout, _ = generate(plan, subckt, tech)
+    Path(gds).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))

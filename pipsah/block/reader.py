@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# reader.py : cell subcircuits read from a rendered netlist
+# ----------------------------------------------------------------------------
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": "nfet",
+    "sky130_fd_pr__pfet_01v8": "pfet",
+}
+TERMINALS = ("d", "g", "s", "b")
+GRID = 0.005          # um
+FINGERS = re.compile(r"\*\s*fingers\s+(\S+)\s+(\S+)\s*$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str             # nfet or pfet
+    model: str
+    nets: dict            # terminal: net
+    width: float          # W of the card, um
+    length: float
+    fingers: int
+
+    @property
+    def finger(self):
+        # one finger's width, nm
+        return round(self.width / self.fingers * 1000)
+
+
+@dataclass
+class Instance:
+    name: str
+    subckt: str
+    nets: dict            # the subcircuit's port: net
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    devices: dict = field(default_factory=dict)
+    instances: dict = field(default_factory=dict)
+
+    def names(self):
+        return list(self.devices) + list(self.instances)
+
+
+# ----------------------------------------------------------------------------
+# Cards
+# ----------------------------------------------------------------------------
+def number(text, cell, name, what):
+    if not NUMBER.match(text or ""):
+        raise NetlistError(f"{cell}: {name}: {what} {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise NetlistError(f"{cell}: {name}: {what} {text!r} is not a positive size")
+    return value
+
+
+def device(cell, tokens, fingers):
+    name = tokens[0]
+    words = [token for token in tokens[1:] if "=" not in token]
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            params[key.upper()] = value
+    if len(words) != len(TERMINALS) + 1:
+        raise NetlistError(f"{cell}: {name}: {len(words) - 1} nets where a MOS card has four")
+    model = words[-1]
+    width = number(params.get("W"), cell, name, "W")
+    length = number(params.get("L"), cell, name, "L")
+    if name not in fingers:
+        raise NetlistError(f"{cell}: {name}: no '* fingers {name} N' line before the card")
+    count = fingers[name]
+    finger = width / count
+    if abs(finger / GRID - round(finger / GRID)) > 1e-6:
+        raise NetlistError(f"{cell}: {name}: W {width:g} um over {count} fingers is off the "
+                           f"{GRID * 1000:g} nm grid")
+    return Device(name, MODELS[model], model, dict(zip(TERMINALS, words[:-1])), width, length,
+                  count)
+
+
+def finger_count(cell, line):
+    match = FINGERS.match(line)
+    if not match:
+        return None
+    name, text = match.groups()
+    if not text.isdigit() or int(text) < 1:
+        raise NetlistError(f"{cell}: {name}: finger count {text!r} is not a whole number")
+    return name, int(text)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+def split(text, source):
+    # the cards of every subcircuit, each with its own finger counts
+    cells, current = {}, None
+    for index, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if line.startswith("+"):
+            raise NetlistError(f"{source}:{index}: continuation lines are not read")
+        if not line or (line.startswith("*") and current is None):
+            continue
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            if current:
+                raise NetlistError(f"{source}:{index}: .subckt inside {current[0]}")
+            if len(tokens) < 2:
+                raise NetlistError(f"{source}:{index}: .subckt without a name")
+            if tokens[1] in cells:
+                raise NetlistError(f"{source}: subcircuit {tokens[1]} is defined twice")
+            current = (tokens[1], tokens[2:], [])
+        elif keyword == ".ends":
+            if not current:
+                raise NetlistError(f"{source}:{index}: .ends outside a subcircuit")
+            cells[current[0]] = current
+            current = None
+        elif current is None:
+            raise NetlistError(f"{source}:{index}: card outside a subcircuit: {line}")
+        else:
+            current[2].append(line)
+    if current:
+        raise NetlistError(f"{source}: subcircuit {current[0]} has no .ends")
+    return cells
+
+
+def parse(text, cell, source="<netlist>"):
+    # one subcircuit: its MOS cards, which the generator draws, and its
+    # instances of the file's other subcircuits, which it places
+    cells = split(text, source)
+    if cell not in cells:
+        raise NetlistError(f"{source}: no subcircuit {cell}")
+    _, ports, lines = cells[cell]
+    subckt, fingers = Subckt(cell, ports), {}
+    for line in lines:
+        if line.startswith("*"):
+            found = finger_count(cell, line)
+            if found:
+                fingers[found[0]] = found[1]
+            continue
+        tokens = line.split()
+        name = tokens[0]
+        if name in subckt.devices or name in subckt.instances:
+            raise NetlistError(f"{cell}: {name}: instance named twice")
+        if not name.upper().startswith("X"):
+            raise NetlistError(f"{cell}: {name}: only X cards are read, not {name[0]}")
+        words = [token for token in tokens[1:] if "=" not in token]
+        if not words:
+            raise NetlistError(f"{cell}: {name}: card with no model or subcircuit")
+        if words[-1] in MODELS:
+            subckt.devices[name] = device(cell, tokens, fingers)
+            continue
+        if words[-1] not in cells:
+            raise NetlistError(f"{cell}: {name}: model {words[-1]} is neither one the generator "
+                               f"draws nor a subcircuit of the file")
+        other = cells[words[-1]][1]
+        if len(words) - 1 != len(other):
+            raise NetlistError(f"{cell}: {name}: {len(words) - 1} nets for the {len(other)} ports "
+                               f"of {words[-1]}")
+        subckt.instances[name] = Instance(name, words[-1], dict(zip(other, words[:-1])))
+    return subckt
+
+
+def read(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{path}: cannot read the netlist ({error})") from None
+    return parse(text, cell, str(path))
