@@ -17,6 +17,7 @@ def test_real_map_accepted(name):
     ("group_c.map", 5, "not C"),
     ("only_a.map", 4, "both groups A and B"),
     ("open_ring.map", 5, "ring of dummy units"),
+    ("rings/pair_bare.map", 4, "ring of dummy units"),
 ])
 def test_map_refused(name, line, says):
     path = CASES / name

@@ -140,6 +140,8 @@ def test_only_a_accepted_as_one_group():
     (CASES / "only_b.map", 5, "a one-group MiM array holds group A only, not B"),
     (CASES / "group_c.map", 5, "not C"),
     (CASES / "only_a_open.map", 7, "ring of dummy units"),
+    (CASES / "only_a_stray.map", 5, "a full ring of dummy units D or no dummy at all"),
+    (CASES / "only_a_odd.map", 6, "needs an even number of rows, not 3"),
 ])
 def test_one_group_refused(path, line, says):
     with pytest.raises(maps.MapError) as caught:
@@ -240,6 +242,18 @@ def test_boost_layout(tech, tmp_path):
     passed, report = rings.check(path, tmp_path, tech)
     assert passed, "\n".join(report)
     assert any("24 active units inside a ring of 32 dummy units" in line for line in report)
+
+
+def test_ringed_one_group_layout(tech):
+    # a one-group map with its ring keeps the vss spines on both sides
+    placement = maps.load(CASES / "only_a.map")
+    layout, top = mim.array("only_a", placement, tech, ("A",))
+    assert labels(layout, top, tech, "met2.pin") == ["vss"]
+    geometry = mim.unit_geometry(tech)
+    right = (placement.width - 1) * geometry.pitch_x + geometry.width
+    side = mim.SPINE_GAP // 2 + mim.SPINE
+    assert top.bbox().left == -mim.SPINE_GAP - mim.SPINE - side
+    assert top.bbox().right == right + side
 
 
 def test_boost_refused_as_two_groups(tech):

@@ -168,6 +168,8 @@ def unit_cell(layout, tech, geometry, letter, side):
 # Array
 # ----------------------------------------------------------------------------
 def ports(placement):
+    # vss stays a port of an array with no dummy, unconnected inside, so
+    # that its instance in the block's schematic keeps its nodes
     names = []
     for letter in placement.groups():
         names += [f"{letter.lower()}_top", f"{letter.lower()}_bot"]
@@ -189,8 +191,22 @@ def check_map(placement, groups=GROUPS):
     if found != set(groups):
         placement.fail("a MiM array needs both groups A and B, unless it is asked for as "
                        "a one-group array of A")
-    if not placement.has_dummy_ring():
+    if placement.has_dummy_ring():
+        return
+    if tuple(groups) == GROUPS:
         placement.fail("a MiM array must sit inside a ring of dummy units D", placement.ring_break())
+
+    # one group with no dummy ring: no dummy at all, and rows in pairs that
+    # share a strap, since a last odd row would have none beside it; a
+    # stray dummy is shown where the ring breaks when the top row starts one
+    if placement.count(maps.DUMMY):
+        started = maps.DUMMY in placement.rows[0]
+        placement.fail("a one-group MiM array holds a full ring of dummy units D or no dummy "
+                       "at all", placement.ring_break() if started else
+                       placement.first_row_with(maps.DUMMY))
+    if placement.height % 2:
+        placement.fail(f"a one-group MiM array without a dummy ring needs an even number "
+                       f"of rows, not {placement.height}", placement.height - 1)
 
 
 def other(letter):
@@ -285,14 +301,15 @@ def array(name, placement, tech, groups=GROUPS):
 
     # dummies: metal2 track across the middle of each row, from one vss
     # spine to the other, so that it crosses both groups' spines alike
-    mid_low, mid_high = geometry.mid
-    straps = tiler.straps(top, tech, grid, tiler.rows_with(grid, "D"), "met2",
-                          mid_low, mid_high, vss_left[0], vss_right[1])
-    pins["vss"] = ("met2", tiler.spine(top, tech, "met2", *vss_left, straps))
-    tiler.spine(top, tech, "met2", *vss_right, straps)
+    dummy_rows = tiler.rows_with(grid, maps.DUMMY)
+    if dummy_rows:
+        mid_low, mid_high = geometry.mid
+        straps = tiler.straps(top, tech, grid, dummy_rows, "met2",
+                              mid_low, mid_high, vss_left[0], vss_right[1])
+        pins["vss"] = ("met2", tiler.spine(top, tech, "met2", *vss_left, straps))
+        tiler.spine(top, tech, "met2", *vss_right, straps)
 
-    for net in ports(placement):
-        metal, box = pins[net]
+    for net, (metal, box) in pins.items():
         draw.pin(top, tech, metal, box, net)
     return layout, top
 
