@@ -113,9 +113,10 @@ centroid: $(VENV)/installed
 	$(PYTHON) -m pipsah.checks.centroid $(MAPS)
 
 # reads the GDS and netlists as built and never rebuilds them, so that a
-# damaged copy is what gets checked
+# damaged copy is what gets checked; an array without a dummy ring passes
+# only as a one-group array whose map has none
 rings: $(VENV)/installed
-	$(PYTHON) -m pipsah.checks.rings --netlists build/netlist $(GDS)
+	$(PYTHON) -m pipsah.checks.rings --netlists build/netlist --maps maps $(GDS)
 
 # well ties of the block schematic and the nets its benches probe
 block: $(BLOCK)

@@ -30,22 +30,26 @@ def tech():
     return techfile.load()
 
 
-def render(name, tmp_path, tech):
+def rects(cell, tech, name):
     # one rectangle a line, "layer x1 y1 x2 y2" in um
-    layout = draw.new_layout()
-    cell = layout.create_cell(name)
     for line in (RINGS / f"{name}.rects").read_text().splitlines():
         fields = line.split("#")[0].split()
         if fields:
             layer, *corners = fields
             draw.rect(cell, tech, layer, *(round(float(value) / draw.DBU_UM) for value in corners))
+
+
+def render(name, tmp_path, tech):
+    layout = draw.new_layout()
+    rects(layout.create_cell(name), tech, name)
     path = tmp_path / f"{name}.gds"
     layout.write(str(path))
     return path
 
 
-def run(paths, capsys, netlists=RINGS):
-    status = rings.main(["--netlists", str(netlists)] + [str(path) for path in paths])
+def run(paths, capsys, netlists=RINGS, map_folder=RINGS):
+    status = rings.main(["--netlists", str(netlists), "--maps", str(map_folder)]
+                        + [str(path) for path in paths])
     return status, capsys.readouterr().out
 
 
@@ -178,10 +182,11 @@ def test_garbled_netlist(tech, tmp_path, capsys):
     assert "nmos_ring.spice: not a text netlist" in out
 
 
-def test_no_netlist_folder(tech, tmp_path):
+@pytest.mark.parametrize("arguments", [[], ["--maps", str(RINGS)], ["--netlists", str(RINGS)]])
+def test_no_netlist_or_map_folder(arguments, tech, tmp_path):
     path = render("nmos_ring", tmp_path, tech)
     with pytest.raises(SystemExit) as stop:
-        rings.main([str(path)])
+        rings.main(arguments + [str(path)])
     assert stop.value.code == 2
 
 
@@ -283,7 +288,7 @@ def test_built_mim_arrays(capsys):
     missing = [path.name for path in paths if not path.is_file()]
     if missing:
         pytest.fail(f"{', '.join(missing)} not built, run make first")
-    status, out = run(paths, capsys, BUILT)
+    status, out = run(paths, capsys, BUILT, MAPS)
     assert status == 0, out
     for active, dummy in ((4, 12), (16, 20), (64, 36)):
         assert f"{active} active units inside a ring of {dummy} dummy units" in out
@@ -493,3 +498,198 @@ def test_damaged_cell(name, status, says, tech, tmp_path, capsys):
     for wording in says:
         assert wording in out, out
     assert len([line for line in out.splitlines() if line.startswith("FAIL")]) == len(says) * status
+
+
+# ----------------------------------------------------------------------------
+# Arrays without a dummy ring
+# ----------------------------------------------------------------------------
+def drawn(name, folder, tech, source=None):
+    # a case map drawn by the generator under the given cell name, with its
+    # netlist beside it
+    placement = maps.load(RINGS / f"{source or name}.map")
+    groups = tuple(placement.groups())
+    layout, _ = mim.array(name, placement, tech, groups)
+    path = folder / f"{name}.gds"
+    layout.write(str(path))
+    (folder / f"{name}.spice").write_text(mim.spice(name, placement, "the ring tests", groups))
+    return path
+
+
+def delete(kind, path):
+    subprocess.run([sys.executable, str(FAULT), kind, str(path)], cwd=ROOT, check=True,
+                   capture_output=True)
+
+
+def own_map(tmp_path, text):
+    # a map folder of its own holding cb_bare.map
+    folder = tmp_path / "maps"
+    folder.mkdir()
+    path = folder / "cb_bare.map"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    else:
+        path.write_text(text)
+    return folder, path
+
+
+def fails(out):
+    return [line for line in out.splitlines() if line.startswith("FAIL")]
+
+
+def test_one_group_without_ring(tech, tmp_path, capsys):
+    path = drawn("cb_bare", tmp_path, tech)
+    status, out = run([path], capsys, tmp_path)
+    assert status == 0, out
+    assert (f"pass {path}: MiM array cb_bare at (0.14, 0.14) to (21.66, 9.62) um, 8 active units "
+            f"of one group, exempt from the dummy ring as its map {RINGS / 'cb_bare.map'} "
+            f"has none") in out
+
+
+def test_built_boost(capsys):
+    path = ROOT / "build" / "gds" / "tha_boost.gds"
+    if not path.is_file():
+        pytest.fail(f"{path.name} not built, run make first")
+    status, out = run([path], capsys, BUILT, MAPS)
+    assert status == 0, out
+    assert (f"24 active units of one group, exempt from the dummy ring as its map "
+            f"{MAPS / 'tha_boost.map'} has none") in out
+
+
+@pytest.mark.parametrize("name, source, map_folder, says", [
+    ("mim_8x8", None, MAPS, "64 active units not inside one ring of dummy units, "
+                            f"though its map {MAPS / 'mim_8x8.map'} draws one"),
+    ("cb_ringed", "cb_ringed", RINGS, "4 active units not inside one ring of dummy units, "
+                                      f"though its map {RINGS / 'cb_ringed.map'} draws one"),
+    ("pair_bare", "pair_ringed", RINGS, f"its map {RINGS / 'pair_bare.map'} holds groups A and B, "
+                                        "where only a one-group array may go without a dummy ring"),
+])
+def test_ring_deleted(name, source, map_folder, says, tech, tmp_path, capsys):
+    path = drawn(name, tmp_path, tech, source) if source else build(name, tmp_path, tech)
+    status, out = run([path], capsys, tmp_path, map_folder)
+    assert status == 0, out
+
+    delete("dummy", path)
+    status, out = run([path], capsys, tmp_path, map_folder)
+    assert status == 1
+    assert [line.endswith(says) for line in fails(out)] == [True], out
+
+
+@pytest.mark.parametrize("folder", ["maps", "absent"])
+def test_map_missing(folder, tech, tmp_path, capsys):
+    path = drawn("cb_bare", tmp_path, tech)
+    (tmp_path / "maps").mkdir()
+    status, out = run([path], capsys, tmp_path, tmp_path / folder)
+    assert status == 1
+    assert (f"8 active units not inside one ring of dummy units, and its map cannot be read: "
+            f"{tmp_path / folder / 'cb_bare.map'}: map file not found") in out
+
+
+@pytest.mark.parametrize("text, says", [
+    (random.Random(1).randbytes(512), "not a text map"),
+    ("AAAA\nAA?A\n", ":2: unknown unit '?'"),
+    ("AAAA\nAAA\n", ":2: row of 3 units, the first row has 4"),
+    ("# nothing but a comment\n", ":1: map has no rows"),
+])
+def test_map_garbled(text, says, tech, tmp_path, capsys):
+    path = drawn("cb_bare", tmp_path, tech)
+    folder, source = own_map(tmp_path, text)
+    status, out = run([path], capsys, tmp_path, folder)
+    assert status == 1
+    assert len(fails(out)) == 1, out
+    assert f"and its map cannot be read: {source}" in out and says in out
+
+
+@pytest.mark.parametrize("text, says", [
+    ("AA\nAA\n", "the layout's 8 active units and 0 dummy units differ from the 4 and 0"),
+    ("AAAA\nAAAA\nAAAA\nAAAA\n", "the layout's 8 active units and 0 dummy units differ from "
+                                   "the 16 and 0"),
+    ("AAAA\nADDA\n", "the layout's 8 active units and 0 dummy units differ from the 6 and 2"),
+    ("ABBA\nBAAB\n", "holds groups A and B, where only a one-group array may go without"),
+])
+def test_map_differs_from_layout(text, says, tech, tmp_path, capsys):
+    path = drawn("cb_bare", tmp_path, tech)
+    folder, _ = own_map(tmp_path, text)
+    status, out = run([path], capsys, tmp_path, folder)
+    assert status == 1
+    assert len(fails(out)) == 1 and says in out, out
+
+
+def test_two_groups_under_one_group_map(tech, tmp_path, capsys):
+    # four active units of two groups with their ring deleted, under a map
+    # of four units of one group
+    path = drawn("cb_bare", tmp_path, tech, "pair_ringed")
+    delete("dummy", path)
+    folder, source = own_map(tmp_path, "AA\nAA\n")
+    status, out = run([path], capsys, tmp_path, folder)
+    assert status == 1
+    assert (f"4 active units not inside one ring of dummy units, and its active units lie on "
+            f"2 top-plate nets and 2 bottom-plate nets, not on the one group that its map "
+            f"{source} holds") in out
+
+
+def test_active_unit_without_plate(tech, tmp_path, capsys):
+    path = drawn("cb_bare", tmp_path, tech)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    top.flatten(True)
+    top.shapes(draw.layer_index(layout, tech, "met3")).clear()
+    layout.write(str(path))
+    status, out = run([path], capsys, tmp_path)
+    assert status == 1
+    assert fails(out)[0].endswith("8 active units not inside one ring of dummy units, and an "
+                                  "active unit of it has no metal3 plate under its capm"), out
+
+
+def holder(tmp_path, tech, offsets, flat=False):
+    # cb_bare as a subcell of a larger cell, beside an NMOS in its p-tap
+    # ring, once for each offset in um
+    layout, array = mim.array("cb_bare", maps.load(RINGS / "cb_bare.map"), tech, ("A",))
+    top = layout.create_cell("holder")
+    for x, y in offsets:
+        top.insert(db.CellInstArray(array.cell_index(), db.Trans(round(x / draw.DBU_UM),
+                                                                  round(y / draw.DBU_UM))))
+    rects(top, tech, "nmos_ring")
+    if flat:
+        top.flatten(True)
+    path = tmp_path / "holder.gds"
+    layout.write(str(path))
+    (tmp_path / "holder.spice").write_text(
+        ".subckt holder a b g vss\nXM1 a g b vss sky130_fd_pr__nfet_01v8 W=1 L=0.3\n.ends holder\n")
+    return path
+
+
+@pytest.mark.parametrize("offsets", [[(20, 0)], [(20, 0), (20, 40)]])
+def test_exemption_follows_the_array_cell(offsets, tech, tmp_path, capsys):
+    status, out = run([holder(tmp_path, tech, offsets)], capsys, tmp_path)
+    assert status == 0, out
+    assert "NMOS gate at (2, 1.5) um inside the p-tap ring at (-0.5, -0.5) to (4.5, 3.5) um" in out
+    for x, y in offsets:
+        assert (f"MiM array cb_bare at ({x + 0.14:g}, {y + 0.14:g}) to ({x + 21.66:g}, "
+                f"{y + 9.62:g}) um, 8 active units of one group, exempt from the dummy ring") in out
+
+
+@pytest.mark.parametrize("offsets, flat, says", [
+    ([(20, 0)], True, "8 active units"),
+    ([(20, 0), (20, 10.3)], False, "16 active units"),
+])
+def test_exemption_not_for_the_top_cell(offsets, flat, says, tech, tmp_path, capsys):
+    # flattened, or two instances close enough to make one array, the
+    # units belong to the holder, which has no map
+    status, out = run([holder(tmp_path, tech, offsets, flat)], capsys, tmp_path)
+    assert status == 1
+    assert len(fails(out)) == 1, out
+    assert (f"MiM array holder at (20.14, 0.14) to (41.66, {offsets[-1][1] + 9.62:g}) um, {says} "
+            f"not inside one ring of dummy units, and its map cannot be read: "
+            f"{RINGS / 'holder.map'}: map file not found") in out
+
+
+def test_tap_ring_deleted_beside_the_array(tech, tmp_path, capsys):
+    # the copy keeps the array's cell, and with it the exemption
+    path = holder(tmp_path, tech, [(20, 0)])
+    delete("ptap", path)
+    status, out = run([path], capsys, tmp_path)
+    assert status == 1
+    assert fails(out) == [f"FAIL {path}: NMOS gate at (2, 1.5) um is not inside a closed p-tap ring"]
+    assert ("MiM array cb_bare at (20.14, 0.14) to (41.66, 9.62) um, 8 active units of one group, "
+            "exempt from the dummy ring") in out

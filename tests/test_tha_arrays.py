@@ -239,7 +239,7 @@ def test_boost_layout(tech, tmp_path):
     assert labels(layout, top, tech, "met2.pin") == ["vss"]
     assert labels(layout, top, tech, "met3.pin") == []
 
-    passed, report = rings.check(path, tmp_path, tech)
+    passed, report = rings.check(path, tmp_path, MAPS, tech)
     assert passed, "\n".join(report)
     assert any("24 active units inside a ring of 32 dummy units" in line for line in report)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pipsah import checks, draw, tech as techfile
+from pipsah import checks, draw, maps, tech as techfile
 
 TAP_LAYERS = ("nwell", "dnwell", "diff", "tap", "nsdm", "psdm", "poly", "rpm", "polyres")
 
@@ -45,9 +45,7 @@ def load(path):
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RingError(f"{path}: {len(tops)} top cells, a layout must have exactly one")
-    top = tops[0]
-    top.flatten(True)
-    return layout, top
+    return layout, tops[0]
 
 
 def region(layout, top, tech, name):
@@ -382,6 +380,62 @@ def dummy_units(layout, top, tech):
     return dummies, actives
 
 
+def plate_nets(layout, top, tech, units):
+    # the top-plate and bottom-plate nets of the units, capm up through
+    # via3 to metal4 and metal3 down through via2 and via1 to metal1; the
+    # layout must be flat, since cluster ids are counted within one cell
+    names = ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm")
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layer = {name: l2n.make_polygon_layer(draw.layer_index(layout, tech, name), name) for name in names}
+    via3_top = layer["via3"] & layer["capm"]
+    via3_plate = layer["via3"] - layer["capm"]
+    l2n.register(via3_top, "via3_top")
+    l2n.register(via3_plate, "via3_plate")
+    stack = [layer[name] for name in ("met1", "via1", "met2", "via2", "met3")]
+    stack += [via3_plate, layer["met4"]]
+    for item in stack + [via3_top, layer["capm"]]:
+        l2n.connect(item)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    l2n.connect(layer["capm"], via3_top)
+    l2n.connect(via3_top, layer["met4"])
+    l2n.extract_netlist()
+
+    tops, bottoms = set(), set()
+    for unit in units:
+        centre = unit.bbox().center()
+        for found, name in ((tops, "capm"), (bottoms, "met3")):
+            net = l2n.probe_net(layer[name], centre)
+            found.add(None if net is None else net.cluster_id)
+    return tops, bottoms
+
+
+def unit_paths(layout, top, tech):
+    # each capm shape in the top cell's frame, with the instances down to
+    # it as (cell name, placement) pairs, read before the layout is
+    # flattened
+    found = []
+    shapes = top.begin_shapes_rec(draw.layer_index(layout, tech, "capm"))
+    while not shapes.at_end():
+        path = tuple((layout.cell(element.cell_inst().cell_index).name,
+                      str(element.specific_cplx_trans())) for element in shapes.path())
+        found.append((shapes.shape().bbox().transformed(shapes.trans()), path))
+        shapes.next()
+    return found
+
+
+def array_cell(top, paths, array):
+    # the deepest cell of which one instance holds every unit of the array
+    held = [path for box, path in paths if array.inside(box.center())]
+    common = held[0] if held else ()
+    for path in held[1:]:
+        depth = 0
+        while depth < min(len(common), len(path)) and common[depth] == path[depth]:
+            depth += 1
+        common = common[:depth]
+    return common[-1][0] if common else top.name
+
+
 def join_distance(tech):
     # Two dummies facing each other join when their gap could not hold a capm
     # of the kit's least width at the least capm spacing on both sides, so a
@@ -409,7 +463,41 @@ def joins(boxes, reach):
     return found
 
 
-def check_mim(layout, top, tech, path):
+def ringless(layout, top, tech, path, name, where, dummies, actives, folder):
+    # an array outside every dummy ring passes only as a one-group array
+    # whose own map has no ring either, and only with the units its map
+    # draws
+    told = (f"FAIL {path}: MiM array {name} at {where}, "
+            f"{counted(len(actives), 'active unit')} not inside one ring of dummy units")
+    try:
+        placement = maps.load(Path(folder) / f"{name}.map")
+    except maps.MapError as error:
+        return f"{told}, and its map cannot be read: {error}"
+    groups = list(placement.groups())
+    if placement.has_dummy_ring():
+        return f"{told}, though its map {placement.path} draws one"
+    if len(groups) != 1:
+        return (f"{told}, and its map {placement.path} holds groups {' and '.join(groups)}, "
+                f"where only a one-group array may go without a dummy ring")
+
+    drawn = (len(actives), len(dummies))
+    mapped = (placement.count(groups[0]), placement.count(maps.DUMMY))
+    if drawn != mapped:
+        return (f"{told}, and the layout's {counted(drawn[0], 'active unit')} and "
+                f"{counted(drawn[1], 'dummy unit')} differ from the {mapped[0]} and {mapped[1]} "
+                f"of its map {placement.path}")
+    tops, bottoms = plate_nets(layout, top, tech, actives)
+    if None in bottoms:
+        return f"{told}, and an active unit of it has no metal3 plate under its capm"
+    if len(tops) != 1 or len(bottoms) != 1:
+        return (f"{told}, and its active units lie on {counted(len(tops), 'top-plate net')} and "
+                f"{counted(len(bottoms), 'bottom-plate net')}, not on the one group that "
+                f"its map {placement.path} holds")
+    return (f"pass {path}: MiM array {name} at {where}, {counted(len(actives), 'active unit')} "
+            f"of one group, exempt from the dummy ring as its map {placement.path} has none")
+
+
+def check_mim(layout, top, tech, path, paths, folder):
     dummies, actives = dummy_units(layout, top, tech)
     reach = round(join_distance(tech) * 0.001 / layout.dbu)
     joined = db.Region(dummies) + joins([unit.bbox() for unit in dummies], reach)
@@ -426,9 +514,10 @@ def check_mim(layout, top, tech, path):
     for array in db.Region(dummies + actives).sized(reach // 2).merged().each():
         array_dummies = [unit for unit in dummies if array.inside(unit.bbox().center())]
         array_actives = [unit for unit in actives if array.inside(unit.bbox().center())]
+        name = array_cell(top, paths, array)
         where = place(layout, db.Region(array_dummies + array_actives).bbox())
         if not array_actives:
-            findings.append(f"pass {path}: MiM array at {where}, "
+            findings.append(f"pass {path}: MiM array {name} at {where}, "
                             f"{counted(len(array_dummies), 'dummy unit')} and no active unit")
             continue
 
@@ -440,24 +529,27 @@ def check_mim(layout, top, tech, path):
                 break
         if ring:
             ring_dummies = sum(ring.inside(unit.bbox().center()) for unit in array_dummies)
-            findings.append(f"pass {path}: MiM array at {where}, "
+            findings.append(f"pass {path}: MiM array {name} at {where}, "
                             f"{counted(len(array_actives), 'active unit')} inside a ring of "
                             f"{counted(ring_dummies, 'dummy unit')}")
         else:
-            findings.append(f"FAIL {path}: MiM array at {where}, "
-                            f"{counted(len(array_actives), 'active unit')} "
-                            f"not inside one ring of dummy units")
+            findings.append(ringless(layout, top, tech, path, name, where, array_dummies,
+                                     array_actives, folder))
     return found, findings, bool(dummies or actives)
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
-def check(path, netlists, tech):
+def check(path, netlists, folder, tech):
+    # the array cells are found before the layout is flattened
     layout, top = load(path)
+    paths = unit_paths(layout, top, tech)
+    top.flatten(True)
+
     bulks = nmos_bulks(Path(netlists) / f"{Path(path).stem}.spice", top.name)
     tap_rings, tap_findings, has_items = check_taps(layout, top, tech, path, bulks)
-    mim_rings, mim_findings, has_units = check_mim(layout, top, tech, path)
+    mim_rings, mim_findings, has_units = check_mim(layout, top, tech, path, paths, folder)
     report = tap_rings + mim_rings + tap_findings + mim_findings
     if not (has_items or has_units):
         report.append(f"FAIL {path}: no gate, no MiM unit and no resistor body, nothing to check")
@@ -468,6 +560,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="rings", description="guard and dummy rings of GDS layouts")
     parser.add_argument("--netlists", required=True, metavar="DIR",
                         help="folder holding CELL.spice for each CELL.gds")
+    parser.add_argument("--maps", required=True, metavar="DIR",
+                        help="folder holding CELL.map for each MiM array cell")
     parser.add_argument("layouts", nargs="*", metavar="GDS")
     args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     if not args.layouts:
@@ -478,7 +572,7 @@ def main(argv=None):
     except techfile.TechError as error:
         print(f"rings: {error}", file=sys.stderr)
         return 2
-    return checks.run("rings", args.layouts, lambda path: check(path, args.netlists, tech),
+    return checks.run("rings", args.layouts, lambda path: check(path, args.netlists, args.maps, tech),
                       RingError, "layouts")
 
 

@@ -27,6 +27,21 @@ def ring_area(kind, layout, top, tech):
     return "tap", shape["tap"] & shape["nsdm"] & shape["nwell"]
 
 
+def expose(layout, top, index):
+    # the layer's shapes brought up into the top cell one level at a time,
+    # so that a cell without any (a MiM array beside a tap ring) keeps its
+    # name, which the ring check looks its map up by
+    while True:
+        holding = next((instance for instance in top.each_inst()
+                        if not instance.cell.bbox(index).empty()), None)
+        if holding is None:
+            break
+        holding.flatten(1)
+    for cell in layout.top_cells():
+        if cell.cell_index() != top.cell_index():
+            cell.prune_cell()
+
+
 def main(argv):
     if len(argv) != 2 or argv[0] not in KINDS:
         print(f"usage: delete_ring.py {'|'.join(KINDS)} GDS", file=sys.stderr)
@@ -38,11 +53,18 @@ def main(argv):
         print(f"delete_ring: {error}", file=sys.stderr)
         return 1
     tech = techfile.load()
-    layer, area = ring_area(kind, layout, top, tech)
+
+    # the ring is found on a flattened copy, since the dummy test compares
+    # nets that are one cluster only in a flat layout
+    flat = layout.dup()
+    flat.top_cell().flatten(True)
+    layer, area = ring_area(kind, flat, flat.top_cell(), tech)
+    index = draw.layer_index(layout, tech, layer)
+    expose(layout, top, index)
 
     # a shape goes when any part of it is ring, so no partly covered
     # tap is left behind to close the ring again
-    shapes = top.shapes(draw.layer_index(layout, tech, layer))
+    shapes = top.shapes(index)
     doomed = [shape for shape in shapes.each(db.Shapes.SRegions)
               if not (db.Region(shape.polygon) & area).is_empty()]
     if not doomed:
