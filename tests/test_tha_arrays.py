@@ -12,11 +12,11 @@ from pipsah.checks import centroid, rings
 from pipsah.prims import mim
 from test_netlist import read_subckt
 
-# map: groups, active rows and columns, units a group
+# map: groups, active rows and columns, units a group, dummy ring
 ARRAYS = {
-    "tha_hold":  (("A", "B"), 8, 15, 60),
-    "tha_out":   (("A", "B"), 12, 4, 24),
-    "tha_boost": (("A",), 12, 2, 24),
+    "tha_hold":  (("A", "B"), 8, 15, 60, True),
+    "tha_out":   (("A", "B"), 12, 4, 24, True),
+    "tha_boost": (("A",), 6, 4, 24, False),
 }
 UNIT_CARD = ["sky130_fd_pr__cap_mim_m3_1", "W=4", "L=4"]
 
@@ -39,13 +39,14 @@ def active_block(placement):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("name", ARRAYS)
 def test_map_accepted(name):
-    groups, rows, columns, units = ARRAYS[name]
+    groups, rows, columns, units, ring = ARRAYS[name]
     placement = load(name)
     mim.check_map(placement, groups)
 
-    assert (placement.height, placement.width) == (rows + 2, columns + 2)
-    assert placement.has_dummy_ring()
-    assert placement.count("D") == 2 * (rows + columns) + 4
+    border = 2 if ring else 0
+    assert (placement.height, placement.width) == (rows + border, columns + border)
+    assert placement.has_dummy_ring() == ring
+    assert placement.count("D") == (2 * (rows + columns) + 4 if ring else 0)
     assert {letter: placement.count(letter) for letter in placement.groups()} == \
         {letter: units for letter in groups}
     assert len(groups) * units == rows * columns
@@ -93,7 +94,7 @@ def test_half_turn_swaps_groups(name):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("name", ARRAYS)
 def test_active_units_in_netlist(name):
-    groups, _, _, units = ARRAYS[name]
+    groups, _, _, units, _ = ARRAYS[name]
     placement = load(name)
     subckt, ports, cards = read_subckt(mim.spice(name, placement, f"maps/{name}.map", groups))
 
@@ -103,17 +104,16 @@ def test_active_units_in_netlist(name):
     for card in cards:
         assert card[3:] == UNIT_CARD
     terminals = Counter((card[1], card[2]) for card in cards)
-    assert terminals == {**{(f"{letter.lower()}_top", f"{letter.lower()}_bot"): units for letter in groups},
-                         ("vss", "vss"): placement.count("D")}
+    assert terminals == Counter({**{(f"{letter.lower()}_top", f"{letter.lower()}_bot"): units
+                                    for letter in groups}, ("vss", "vss"): placement.count("D")})
 
 
 def test_boost_netlist():
     placement = load("tha_boost")
     _, ports, cards = read_subckt(mim.spice("tha_boost", placement, "maps/tha_boost.map", ("A",)))
     assert ports == ["a_top", "a_bot", "vss"]
-    active = [card for card in cards if card[1:3] == ["a_top", "a_bot"]]
-    assert len(active) == 24
-    assert all(card[3:] == UNIT_CARD for card in active)
+    assert len(cards) == 24
+    assert all(card[1:] == ["a_top", "a_bot"] + UNIT_CARD for card in cards)
 
 
 # ----------------------------------------------------------------------------
@@ -190,7 +190,7 @@ def test_single_straps(height):
 
 def test_boost_straps_alike_at_both_edges():
     gaps = mim.single_straps(load("tha_boost").height)
-    assert sorted(gaps) == [1, 3, 5, 7, 9, 11, 13]
+    assert sorted(gaps) == [1, 3, 5]
 
 
 # ----------------------------------------------------------------------------
@@ -205,6 +205,28 @@ def labels(layout, top, tech, layer):
         assert pins.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
         found.append(shape.text.string)
     return found
+
+
+def plate_nets(layout, top, tech):
+    # the pin names reached from each unit's top plate and bottom plate
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    layer = {name: l2n.make_polygon_layer(draw.layer_index(layout, tech, name), name)
+             for name in ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm")}
+    for item in layer.values():
+        l2n.connect(item)
+    for lower, upper in (("capm", "via3"), ("via3", "met4"), ("met3", "via2"), ("via2", "met2"),
+                         ("met2", "via1"), ("via1", "met1")):
+        l2n.connect(layer[lower], layer[upper])
+    for metal in ("met1", "met4"):
+        label = l2n.make_text_layer(draw.layer_index(layout, tech, f"{metal}.pin"), f"{metal}_pin")
+        l2n.connect(layer[metal], label)
+    l2n.extract_netlist()
+
+    nets = []
+    for unit in rings.region(layout, top, tech, "capm").merged().each():
+        centre = unit.bbox().center()
+        nets.append(tuple(l2n.probe_net(layer[name], centre).name for name in ("capm", "met3")))
+    return nets
 
 
 def test_boost_layout(tech, tmp_path):
@@ -223,25 +245,25 @@ def test_boost_layout(tech, tmp_path):
     top.flatten(True)
     for layer in ("met1", "via1", "met2", "via2", "met3", "via3", "met4", "capm"):
         assert not rings.region(layout, top, tech, layer).is_empty(), layer
-    assert rings.region(layout, top, tech, "capm").merged().count() == 56
 
-    # vss spines at both sides, the right one by the array edge with no
-    # group B spine between
+    # every unit's plates on the group's two nets
+    assert plate_nets(layout, top, tech) == [("a_top", "a_bot")] * 24
+
+    # the group's spines at the left, and no vss spine on either side
     geometry = mim.unit_geometry(tech)
     right = (placement.width - 1) * geometry.pitch_x + geometry.width
     upper = (placement.height - 1) * geometry.pitch_y + geometry.height
-    side = mim.SPINE_GAP // 2 + mim.SPINE
-    assert top.bbox() == db.Box(-mim.SPINE_GAP - mim.SPINE - side, 0, right + side, upper)
+    assert top.bbox() == db.Box(-mim.SPINE_GAP - mim.SPINE, 0, right, upper)
 
-    # ports on their pin layers, and nothing of a group B
+    # ports on their pin layers, and nothing of a group B or of vss
     assert labels(layout, top, tech, "met4.pin") == ["a_top"]
     assert labels(layout, top, tech, "met1.pin") == ["a_bot"]
-    assert labels(layout, top, tech, "met2.pin") == ["vss"]
+    assert labels(layout, top, tech, "met2.pin") == []
     assert labels(layout, top, tech, "met3.pin") == []
 
     passed, report = rings.check(path, tmp_path, MAPS, tech)
     assert passed, "\n".join(report)
-    assert any("24 active units inside a ring of 32 dummy units" in line for line in report)
+    assert any("24 active units of one group, exempt from the dummy ring" in line for line in report)
 
 
 def test_ringed_one_group_layout(tech):
