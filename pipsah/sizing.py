@@ -69,10 +69,11 @@ WIRE = {                  # F, routing of each net inside its column
 # ----------------------------------------------------------------------------
 # Floorplan allowances (um)
 # ----------------------------------------------------------------------------
-CLOCK_ROW = 18.0          # clock generator, dividers and spines over the hold array
-BOOST_GAP = 4.0           # deep n-well spacing beside each boost column
-SWITCH_ROW = 8.0          # top-plate and readout gates between the arrays
-EDGE = 3.0                # substrate ring around the block
+CLOCK_ROW = 18.0          # tha_clock and the dividers, in the middle row
+SWITCH_ROW = 8.0          # tha_gates, in the middle row
+BOOST_GAP = 4.0           # deep n-well spacing beside each bootstrap column
+RAIL_ROW = 0.0            # tha_rail's decoupling under the output array
+EDGE = 3.0                # p-tap ring around the block
 
 # timing probe of an extraction-sized netlist: 294 fingers and 270 MiM units
 # ran the 13 us fft deck in 139 s on one thread at ff_cold
@@ -378,21 +379,31 @@ def array_box(name, placement, tech):
     return box.width(), box.height()
 
 
-def floorplan(boxes):
-    # hold array on the axis under the clock row, output array below it
-    # with a boost column on either side
-    hold_w, hold_h = boxes["tha_hold"]
-    out_w, out_h = boxes["tha_out"]
-    boost_w, boost_h = boxes["tha_boost"]
-    width = max(hold_w, out_w + 2 * (boost_w + BOOST_GAP)) + 2 * EDGE
-    height = CLOCK_ROW + hold_h + SWITCH_ROW + max(out_h, boost_h) + 2 * EDGE
+def ringed_boost(units, tech):
+    # the box of Cb drawn as before it dropped its dummy ring, two units
+    # wide inside the ring, which stands in for a bootstrap column
+    if units % 2:
+        raise SizingError(f"Cb of {units} units does not fill two columns")
+    rows = ["DDDD"] + ["DAAD"] * (units // 2) + ["DDDD"]
+    placement = maps.parse("\n".join(rows), "Cb with its dummy ring")
+    return array_box("tha_boost", placement, tech)
+
+
+def floorplan(hold, output, bootstrap, middle, rail=RAIL_ROW):
+    # boxes as (width, height): tha_hold on the axis at the top, the middle
+    # row of tha_gates and tha_clock under it, tha_out on the axis below
+    # with a tha_bootstrap column on either side, tha_rail in a bottom row
+    # of the given height, and the p-tap ring around the block
+    width = max(hold[0], output[0] + 2 * (bootstrap[0] + BOOST_GAP)) + 2 * EDGE
+    height = hold[1] + middle + max(output[1], bootstrap[1]) + rail + 2 * EDGE
     return width, height
 
 
 # ----------------------------------------------------------------------------
 # Rules
 # ----------------------------------------------------------------------------
-def size(kit, tech):
+def size(kit, tech, bootstrap=None):
+    # bootstrap: (width, height) in um of the drawn tha_bootstrap cell
     result = Result()
     table = kit.corners
     slow, fast, typical = table["ss_hot"], table["ff_cold"], table["tt"]
@@ -588,10 +599,22 @@ def size(kit, tech):
     idd = {name: dividers[name]["idd_run"] for name in table}
     result.tables["idd"] = idd
 
-    # area of the floorplan
+    # area of the floorplan; until the cells are drawn, the middle row
+    # stacks the old clock and gate rows, and each bootstrap column is Cb
+    # with its dummy ring, as the box was before Cb dropped its ring
     boxes = {name: array_box(name, placement, tech) for name, placement in placements.items()}
-    width, height = floorplan(boxes)
-    result.tables["area"] = {"boxes": boxes, "width": width, "height": height}
+    middle = CLOCK_ROW + SWITCH_ROW
+    columns = {"allowance": ringed_boost(units["tha_boost"], tech), "drawn": bootstrap}
+    plans = {kind: floorplan(boxes["tha_hold"], boxes["tha_out"], column, middle)
+             for kind, column in columns.items() if column}
+    judged = "drawn" if bootstrap else "allowance"
+    width, height = plans[judged]
+    result.tables["area"] = {
+        "boxes": boxes, "middle": middle, "columns": columns, "plans": plans, "judged": judged,
+        "cb_units": units["tha_boost"],
+        "allowances": {"clock_row": CLOCK_ROW, "switch_row": SWITCH_ROW, "boost_gap": BOOST_GAP,
+                       "edge": EDGE, "target": AREA_TARGET},
+    }
     result.add("area: bounding box of the floorplan", "-", f"{width * height:.0f} um2",
                f"<= {AREA_TARGET:.0f} um2", width * height <= AREA_TARGET)
 

@@ -22,6 +22,44 @@ def section(number, title, text, *tables):
     return "\n".join(parts) + "\n"
 
 
+def area_section(number, area):
+    boxes, allowances = area["boxes"], area["allowances"]
+    parts = [[name, f"{width:.1f}", f"{height:.1f}"] for name, (width, height) in boxes.items()]
+    parts.append(["middle row", "", f"{area['middle']:.1f}"])
+
+    # the block with each kind of bootstrap column
+    names = {"allowance": "Cb with its dummy ring", "drawn": "drawn tha_bootstrap"}
+    plans = []
+    for kind, column in area["columns"].items():
+        if kind not in area["plans"]:
+            plans.append([names[kind], "not drawn yet", "", ""])
+            continue
+        width, height = area["plans"][kind]
+        plans.append([names[kind], f"{column[0]:.1f} x {column[1]:.1f}",
+                      f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"])
+    width, height = area["plans"][area["judged"]]
+    judged = {"allowance": "the allowance for each bootstrap column until tha_bootstrap is drawn",
+              "drawn": "the drawn tha_bootstrap in each bootstrap column"}[area["judged"]]
+
+    return section(
+        number, "Area",
+        "The floorplan puts tha_hold on the axis at the top and the middle row of tha_gates "
+        "and tha_clock under it. tha_out sits on the axis below with a tha_bootstrap column on "
+        f"either side, {allowances['boost_gap']:g} um of deep n-well spacing from it, tha_rail "
+        f"lies under the output array's vss plates, and a p-tap ring of {allowances['edge']:g} "
+        "um goes around the block. The arrays are measured at the generator's pitches, and Cb "
+        "(tha_boost) has no dummy ring. Until tha_gates and tha_clock are drawn, the middle row "
+        f"is the {allowances['clock_row']:g} um clock row and the {allowances['switch_row']:g} "
+        "um gate row of the earlier floorplan, stacked. The parts are listed in the table below.",
+        table(["Part", "Width (um)", "Height (um)"], parts),
+        "Each bootstrap column is taken two ways, as the earlier allowance of Cb "
+        f"({area['cb_units']} units) with its dummy ring and as the drawn tha_bootstrap cell. "
+        "The boxes are listed in the table below.",
+        table(["Bootstrap column", "Column (um)", "Block (um)", "Block (um2)"], plans),
+        f"The area rule takes the block's box with {judged}, {width * height:.0f} um2 against "
+        f"a target of {allowances['target']:.0f} um2.")
+
+
 def write(result, design):
     noise = result.tables["noise"]
     dividers = result.tables["dividers"]
@@ -163,17 +201,7 @@ def write(result, design):
         "figures are listed in the table below.",
         table(["Corner", "idd (uA)"], [[name, f"{value * 1e6:.0f}"] for name, value in idd.items()])))
 
-    boxes = area["boxes"]
-    parts.append(section(
-        9, "Area",
-        "The arrays are measured at the generator's pitches. The hold array sits under the "
-        "clock row, the output array below it with a boost column on either side. The "
-        "boxes and the block's bounding box are listed in the table below.",
-        table(["Part", "Width (um)", "Height (um)"],
-              [[name, f"{width:.1f}", f"{height:.1f}"] for name, (width, height) in boxes.items()]
-              + [["block", f"{area['width']:.1f}", f"{area['height']:.1f}"]]),
-        f"The bounding box is {area['width'] * area['height']:.0f} um2 against a target of "
-        "18000 um2."))
+    parts.append(area_section(9, area))
 
     parts.append(section(
         10, "Fingers and fft time",

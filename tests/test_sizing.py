@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from conftest import CASES, MAPS, ROOT
-from pipsah import maps, schematic, sizing, spice
+from pipsah import maps, schematic, sizing, sizing_report, spice, tech as techfile
 from pipsah.prims import mim
 
 SIZES = ROOT / "build" / "sizes.json"
@@ -25,6 +25,11 @@ RON_TOLERANCE = 0.20
 VDDI_TOLERANCE = 0.010    # V
 BOX_TOLERANCE = 0.05
 VGS_TOLERANCE = 0.10      # of the bench figure
+
+# Cb drawn before it dropped its dummy ring, and the block's box of the
+# earlier floorplan with it (um)
+RINGED_CB = (27.16, 75.52)
+EARLIER_BLOCK = (111.08, 161.12)
 
 
 # ----------------------------------------------------------------------------
@@ -164,6 +169,77 @@ def test_array_box_against_built_gds(tmp_path, kit):
           f"{box.height():.3f} um")
     assert width == pytest.approx(box.width(), rel=BOX_TOLERANCE)
     assert height == pytest.approx(box.height(), rel=BOX_TOLERANCE)
+
+
+@pytest.fixture(scope="module")
+def array_boxes():
+    kit = techfile.load("sky130A")
+    return {name: sizing.array_box(name, maps.load(MAPS / f"{name}.map"), kit)
+            for name in ("tha_hold", "tha_out")}
+
+
+def test_ringed_boost_is_the_earlier_cb(kit):
+    assert sizing.ringed_boost(24, kit) == pytest.approx(RINGED_CB)
+
+
+def test_ringed_boost_odd_units(kit):
+    with pytest.raises(sizing.SizingError, match="Cb of 7 units does not fill two columns"):
+        sizing.ringed_boost(7, kit)
+
+
+def test_floorplan_stand_ins_keep_the_earlier_box(array_boxes):
+    box = sizing.floorplan(array_boxes["tha_hold"], array_boxes["tha_out"], RINGED_CB,
+                           sizing.CLOCK_ROW + sizing.SWITCH_ROW)
+    assert box == pytest.approx(EARLIER_BLOCK)
+
+
+@pytest.mark.parametrize("column, grows", [
+    ((20.0, 60.0), (0.0, 0.0)),        # the hold array and tha_out set the box
+    ((40.0, 60.0), (23.76, 0.0)),      # the lower row wider than the hold array
+    ((20.0, 90.0), (0.0, 14.48)),      # the column taller than tha_out
+    ((40.0, 90.0), (23.76, 14.48)),
+])
+def test_floorplan_follows_the_column(column, grows, array_boxes):
+    hold, output = array_boxes["tha_hold"], array_boxes["tha_out"]
+    base = sizing.floorplan(hold, output, (0.0, 0.0), 26.0)
+    box = sizing.floorplan(hold, output, column, 26.0)
+    assert (box[0] - base[0], box[1] - base[1]) == pytest.approx(grows)
+
+
+@pytest.mark.parametrize("middle, rail", [(10.0, 0.0), (26.0, 0.0), (26.0, 5.0), (40.0, 12.5)])
+def test_floorplan_rows_add_height(middle, rail, array_boxes):
+    hold, output = array_boxes["tha_hold"], array_boxes["tha_out"]
+    width, height = sizing.floorplan(hold, output, RINGED_CB, middle, rail)
+    assert width == pytest.approx(EARLIER_BLOCK[0])
+    assert height == pytest.approx(hold[1] + middle + output[1] + rail + 2 * sizing.EDGE)
+
+
+def area_table(drawn):
+    columns = {"allowance": RINGED_CB, "drawn": drawn}
+    plans = {"allowance": EARLIER_BLOCK}
+    if drawn:
+        plans["drawn"] = (120.0, 170.0)
+    return {"boxes": {"tha_hold": (105.08, 53.6), "tha_out": (40.84, 75.52),
+                      "tha_boost": (24.16, 31.68)},
+            "middle": 26.0, "columns": columns, "plans": plans,
+            "judged": "drawn" if drawn else "allowance", "cb_units": 24,
+            "allowances": {"clock_row": 18.0, "switch_row": 8.0, "boost_gap": 4.0, "edge": 3.0,
+                           "target": 18000.0}}
+
+
+def test_area_report_before_the_column_is_drawn():
+    text = sizing_report.area_section(9, area_table(None))
+    assert "Cb with its dummy ring  27.2 x 75.5    111.1 x 161.1  17897" in text
+    assert "drawn tha_bootstrap     not drawn yet" in text
+    assert "with the allowance for each bootstrap column until tha_bootstrap is drawn, " \
+           "17897 um2 against a target of 18000 um2" in text
+
+
+def test_area_report_with_the_drawn_column():
+    text = sizing_report.area_section(9, area_table((35.0, 80.0)))
+    assert "Cb with its dummy ring  27.2 x 75.5  111.1 x 161.1  17897" in text
+    assert "drawn tha_bootstrap     35.0 x 80.0  120.0 x 170.0  20400" in text
+    assert "with the drawn tha_bootstrap in each bootstrap column, 20400 um2 against" in text
 
 
 # ----------------------------------------------------------------------------
