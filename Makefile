@@ -14,6 +14,9 @@ MOS         := nsw nsw_iso psw tgate nmirror pmirror npair ptap_ring nwell_ring
 RES         := rstring
 PAIRS       := npair
 CELLS       := $(MIM) $(MOS) $(RES) $(THA)
+SCHEMATICS  := tha_bootstrap tha_gates tha_clock tha_rail
+TEMPLATES   := schematic/pipsah_tha.spice.j2 schematic/logic.spice.j2 \
+               $(SCHEMATICS:%=schematic/%.spice.j2)
 GDS         := $(CELLS:%=build/gds/%.gds)
 SPICE       := $(CELLS:%=build/netlist/%.spice)
 COMMON      := pipsah/__init__.py pipsah/draw.py pipsah/maps.py pipsah/netlist.py pipsah/tech.py \
@@ -28,10 +31,12 @@ EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
 SIZES       := build/sizes.json
 LOADS       := build/netlist/pipsah_tha_loads.spice
 BLOCK       := build/netlist/pipsah_tha.spice
+BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spice \
+               build/netlist/tha_out.spice
 NOISE       := build/noise.json
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
-.PHONY: all cells fault-fft venv centroid rings block matching test signoff check lock clean
+.PHONY: all cells fault-block fault-fft venv centroid rings block matching test signoff check lock clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -72,18 +77,38 @@ $(RES:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 
 # hand sizing: the sizes file, the design-run loads and the generated report
 $(SIZES) $(LOADS) doc/sizing.rst &: $(SIZING) maps/tha_hold.map maps/tha_out.map \
-		maps/tha_boost.map schematic/pipsah_tha.spice.j2 signoff/pipsah.limits.toml \
-		$(VENV)/installed
+		maps/tha_boost.map $(TEMPLATES) signoff/pipsah.limits.toml $(VENV)/installed
 	$(PYTHON) -m pipsah.sizing --sizes $(SIZES) --loads $(LOADS) --report doc/sizing.rst \
 		--runs build/sizing
 
-# block schematic with the subcircuits of its arrays, and the fft bench
+# schematic cells, each netlist with every subcircuit it uses; the block
+# with its cells and arrays; the fft bench
+RENDER_CELL  = $(PYTHON) -m pipsah.schematic schematic/$(1).spice.j2 \
+		--sizes $(SIZES)$(if $(2), --arrays $(2)) --out build/netlist/$(1).spice
 RENDER_BLOCK = $(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --sizes $(SIZES) \
-		--arrays $(THA:%=build/netlist/%.spice) --out $(BLOCK)
+		--arrays $(BLOCK_PARTS) --out $(BLOCK)
 RENDER_FFT   = $(PYTHON) -m pipsah.schematic benches/fft.sp.j2 --sizes $(SIZES) $(NOISE) \
 		--out build/benches/fft.sp
 
-$(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(THA:%=build/netlist/%.spice) $(RENDER)
+define RENDER_CELLS
+$(call RENDER_CELL,tha_bootstrap,build/netlist/tha_boost.spice)
+$(call RENDER_CELL,tha_gates)
+$(call RENDER_CELL,tha_clock)
+$(call RENDER_CELL,tha_rail)
+endef
+
+build/netlist/tha_bootstrap.spice: schematic/tha_bootstrap.spice.j2 schematic/logic.spice.j2 \
+		$(SIZES) build/netlist/tha_boost.spice $(RENDER)
+	$(call RENDER_CELL,tha_bootstrap,build/netlist/tha_boost.spice)
+
+build/netlist/tha_clock.spice: schematic/tha_clock.spice.j2 schematic/logic.spice.j2 $(SIZES) $(RENDER)
+	$(call RENDER_CELL,tha_clock)
+
+build/netlist/tha_gates.spice build/netlist/tha_rail.spice: build/netlist/%.spice: \
+		schematic/%.spice.j2 $(SIZES) $(RENDER)
+	$(call RENDER_CELL,$*)
+
+$(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)
 
 # trnoise amplitudes of the fft bench from .noise of the block
@@ -96,13 +121,20 @@ build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE) $(RENDER)
 build/benches/%.sp: benches/%.sp.j2 $(SIZES) $(RENDER)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) --out $@
 
+# a wiring fault's copy: its cells and block from the built sizes, with no
+# sizing run, since the sizes file depends on the patched template
+fault-block: $(THA:%=build/netlist/%.spice) $(VENV)/installed
+	$(RENDER_CELLS)
+	$(RENDER_BLOCK)
+
 # a sizing fault's copy: sizes from its patched design values and maps with
-# no kit run, since the design runs only predict, then its block and fft
-# bench; the noise amplitudes stay those of the built design, since Cs, Co
-# and the load are unchanged and a narrower switch's smaller junction on
+# no kit run, since the design runs only predict, then its cells, block and
+# fft bench; the noise amplitudes stay those of the built design, since Cs,
+# Co and the load are unchanged and a narrower switch's smaller junction on
 # the bottom plate moves the hold noise by well under 1%
 fault-fft: $(THA:%=build/netlist/%.spice) $(VENV)/installed
 	$(PYTHON) -m pipsah.sizing --design-values --sizes $(SIZES)
+	$(RENDER_CELLS)
 	$(RENDER_BLOCK)
 	$(RENDER_FFT)
 

@@ -458,7 +458,7 @@ def size(kit, tech):
     # short design run of the block at vin = 1.3 V gives the rail as it
     # sits under the whole clock load
     switched = switched_gates(kit, typical)
-    block, block_cards = design_netlist(tech)
+    block = design_netlist(tech)
     running = dict(zip(table, kit.each(lambda corner: kit.block_rail(corner, block),
                                        list(table.values()))))
     for name, corner in table.items():
@@ -595,8 +595,9 @@ def size(kit, tech):
     result.add("area: bounding box of the floorplan", "-", f"{width * height:.0f} um2",
                f"<= {AREA_TARGET:.0f} um2", width * height <= AREA_TARGET)
 
-    # fingers and the predicted fft time
-    fingers = block_cards.count["nfet"] + block_cards.count["pfet"]
+    # fingers and the predicted fft time; every finger extracts as one
+    # device, the decoupling gate's included
+    fingers = schematic.finger_count(block)
     result.tables["junctions"] = junction_areas(block)
     mim_units = sum(placement.width * placement.height for placement in placements.values()) + \
         placements["tha_boost"].width * placements["tha_boost"].height
@@ -708,16 +709,13 @@ def third_harmonic(levels, ron, capacitance):
 
 
 def design_netlist(tech):
-    # the block as the schematic template renders the design values, with
-    # the subcircuits of its arrays, and its cards' finger count; every
-    # finger extracts as one device, the decoupling gate's included
-    cards = Cards(tech)
-    text = schematic.render_text(ROOT / "schematic" / "pipsah_tha.spice.j2", DESIGN, tech,
-                                 "the design values", cards)
+    # the block as make builds it from the design values, with the
+    # subcircuits of its arrays
+    arrays = {}
     for name, groups in (("tha_hold", ("A", "B")), ("tha_out", ("A", "B")), ("tha_boost", ("A",))):
         placement = maps.load(ROOT / "maps" / f"{name}.map")
-        text += mim.spice(name, placement, f"maps/{name}.map", groups)
-    return text, cards
+        arrays[name] = mim.spice(name, placement, f"maps/{name}.map", groups)
+    return schematic.block_text(DESIGN, tech, "the design values", arrays)
 
 
 def switched_gates(kit, corner):
@@ -788,14 +786,12 @@ def predict_faults(kit, corner, rail, bottom, cs, ctop, cbp, cb, loads, levels, 
 def junction_areas(text):
     # AD and AS of every diffusion on each boosted net of the p half
     areas = {net: 0.0 for net in ("gp", "btp", "bbp", "dp")}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("XM"):
+    for device in schematic.flatten(text):
+        if device.model not in schematic.MODELS.values():
             continue
-        fields = dict(word.split("=", 1) for word in words[6:] if "=" in word)
-        for terminal, key in ((words[1], "AD"), (words[3], "AS")):
+        for terminal, key in ((device.nodes[0], "AD"), (device.nodes[2], "AS")):
             if terminal in areas:
-                areas[terminal] += float(fields[key])
+                areas[terminal] += float(device.parameters[key])
     return areas
 
 
@@ -853,7 +849,7 @@ def main(argv=None):
     tech = techfile.load(None)
     try:
         result = size(Kit(args.runs, tech), tech)
-    except (SizingError, spice.SpiceError, maps.MapError) as error:
+    except (SizingError, spice.SpiceError, maps.MapError, schematic.SizesError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     for path in (args.sizes, args.loads, args.report):

@@ -13,6 +13,7 @@ from pipsah.checks import block
 from pipsah.prims import mim
 
 BLOCK    = CASES / "block"
+FINGERS  = CASES / "fingers"
 TEMPLATE = ROOT / "schematic" / "pipsah_tha.spice.j2"
 VGS      = ROOT / "benches" / "vgs.sp.j2"
 ARRAYS   = {"tha_hold": mim.GROUPS, "tha_out": mim.GROUPS, "tha_boost": mim.ONE_GROUP}
@@ -35,13 +36,17 @@ def write_sizes(path, values):
 
 
 def render(folder, tech, values=sizing.DESIGN):
+    # each cell netlist with the arrays it holds, then the block, as make does
     sizes = write_sizes(folder / "sizes.json", values)
-    arrays = []
     for name, groups in ARRAYS.items():
         path = folder / f"{name}.spice"
         path.write_text(mim.spice(name, maps.load(MAPS / f"{name}.map"), f"maps/{name}.map", groups))
-        arrays.append(path)
-    return schematic.render(TEMPLATE, sizes, arrays, tech)
+    for cell, held in schematic.CELLS.items():
+        (folder / f"{cell}.spice").write_text(schematic.render(
+            schematic.TEMPLATES / f"{cell}.spice.j2", sizes, [folder / f"{name}.spice" for name in held],
+            tech))
+    parts = [folder / f"{name}.spice" for name in [*schematic.CELLS, *schematic.ARRAYS]]
+    return schematic.render(TEMPLATE, sizes, parts, tech)
 
 
 @pytest.fixture(scope="module")
@@ -52,6 +57,15 @@ def rendered(tmp_path_factory, tech):
 def edited(text, old, new):
     assert text.count(old) == 1, old
     return text.replace(old, new)
+
+
+def wired(text, cell, net):
+    # the cell gains a port on the top-level net of the same name
+    ports = next(line for line in text.splitlines() if line.startswith(f".subckt {cell} "))
+    text = edited(text, ports + "\n", f"{ports} {net}\n")
+    instance = [line for line in text.splitlines() if line.startswith("X") and line.endswith(f" {cell}")]
+    assert len(instance) == 1, instance
+    return edited(text, instance[0] + "\n", f"{instance[0][:-len(cell)]}{net} {cell}\n")
 
 
 def run(tmp_path, capsys, text=None, netlist=None, benches=(VGS,)):
@@ -73,13 +87,13 @@ def test_rendered_schematic_passes(rendered, tmp_path, capsys):
     netlist = tmp_path / "rendered.spice"
     netlist.write_text(rendered)
     nets = block.top_nets(block.parse(netlist))
-    assert PORTS | PROBED | {"vddi", "clkd", "bp", "bn", "ph1", "ph1e", "ph2"} <= nets
-    assert not nets & {"a_top", "a_bot", "b_top", "b_bot"}
+    assert PORTS | PROBED | {"vddi", "clkd", "bp", "bn", "ph1", "ph1e", "ph2", "rstp", "rstn"} <= nets
+    assert not nets & {"a_top", "a_bot", "b_top", "b_bot", "rst"}
 
     status, output = run(tmp_path, capsys, rendered)
     assert status == 0, output
     assert not failures(output)
-    assert "vdd reaches only xrt0, the top unit of the vddi divider" in output
+    assert "vdd reaches only xrail.xrt0, the top unit of the vddi divider" in output
     assert f"top level of pipsah_tha ({', '.join(sorted(PROBED))})" in output
 
 
@@ -92,35 +106,42 @@ def test_probes_of_vgs_bench():
 def test_two_top_units_in_series_pass(tmp_path, tech, capsys):
     status, output = run(tmp_path, capsys, render(tmp_path, tech, {**sizing.DESIGN, "vddi_top": 2}))
     assert status == 0, output
-    assert "vdd reaches only xrt0" in output
+    assert "vdd reaches only xrail.xrt0" in output
 
 
 # ----------------------------------------------------------------------------
 # Wells and supply (finding 20)
 # ----------------------------------------------------------------------------
 def test_gate_well_on_vdd(rendered, tmp_path, capsys):
-    status, output = run(tmp_path, capsys, edited(rendered, TG_PFET, "XMTGPP voutn ph1eb vcm vdd "))
+    text = edited(wired(rendered, "tha_gates", "vdd"), TG_PFET, "XMTGPP voutn ph1eb vcm vdd ")
+    status, output = run(tmp_path, capsys, text)
     assert status == 1
     assert [line.split(": ", 1)[1] for line in failures(output)] == [
-        "pfet xmtgpp has its n-well on vdd, not on vddi, btp or btn",
-        "pfet xmtgpp touches vdd, only the top unit of the vddi divider may",
+        "pfet xgates.xmtgpp has its n-well on vdd, not on vddi, btp or btn",
+        "pfet xgates.xmtgpp touches vdd, only the top unit of the vddi divider may",
     ]
 
 
 @pytest.mark.parametrize("body", ["vdd", "btp", "vss"])
 def test_resistor_body_off_vddi(rendered, tmp_path, capsys, body):
-    # btp holds a pfet's n-well but never a resistor
-    status, output = run(tmp_path, capsys, edited(rendered, DIVIDER, f"XRB5 vb_5 vb_6 {body} "))
+    # btp holds a pfet's n-well but never a resistor; the rail cell reaches
+    # it through a port of its own
+    text = rendered if body in ("vdd", "vss") else wired(rendered, "tha_rail", body)
+    status, output = run(tmp_path, capsys, edited(text, DIVIDER, f"XRB5 vb_5 vb_6 {body} "))
     assert status == 1
-    assert f"resistor xrb5 has its body on {body}, not on vddi" in output
-    assert ("xrb5 touches vdd" in output) == (body == "vdd")
+    assert f"resistor xrail.xrb5 has its body on {body}, not on vddi" in output
+    assert ("xrail.xrb5 touches vdd" in output) == (body == "vdd")
 
 
 def test_pfet_well_on_boost_bottom(rendered, tmp_path, capsys):
-    text = edited(rendered, "XMKPP kgp gp btp btp ", "XMKPP kgp gp btp bbp ")
+    # one card of the bootstrap cell, so both halves fail
+    text = edited(rendered, "XMKP kg g bt bt ", "XMKP kg g bt bb ")
     status, output = run(tmp_path, capsys, text)
     assert status == 1
-    assert "pfet xmkpp has its n-well on bbp" in output
+    assert [line.split(": ", 1)[1] for line in failures(output)] == [
+        "pfet xbootp.xmkp has its n-well on bbp, not on vddi, btp or btn",
+        "pfet xbootn.xmkp has its n-well on bbn, not on vddi, btp or btn",
+    ]
 
 
 @pytest.mark.parametrize("order", ["before", "after"])
@@ -131,7 +152,7 @@ def test_second_card_on_vdd(rendered, tmp_path, capsys, order):
     status, output = run(tmp_path, capsys, text)
     assert status == 1
     assert [line.split(": ", 1)[1] for line in failures(output)] == [
-        "nfet xmnx touches vdd, only the top unit of the vddi divider may"]
+        "nfet xrail.xmnx touches vdd, only the top unit of the vddi divider may"]
 
 
 def test_second_top_unit(rendered, tmp_path, capsys):
@@ -140,16 +161,16 @@ def test_second_top_unit(rendered, tmp_path, capsys):
     status, output = run(tmp_path, capsys, text)
     assert status == 1
     assert len(failures(output)) == 2
-    assert "resistor xrt9 is one of 2 units from vdd to vddi, the divider has one top unit" in output
+    assert "resistor xrail.xrt9 is one of 2 units from vdd to vddi, the divider has one top unit" in output
 
 
 def test_tap_off_the_top_chain(tmp_path, tech, capsys):
     # a joint of the top chain that also feeds a gate makes it no divider
     text = render(tmp_path, tech, {**sizing.DESIGN, "vddi_top": 2})
-    text = edited(text, "XMNCK0 ckb clkd vss vss ", "XMNCK0 ckb vt_1 vss vss ")
+    text = edited(text, "XMDEC vss vddi vss vss ", "XMDEC vss vt_1 vss vss ")
     status, output = run(tmp_path, capsys, text)
     assert status == 1
-    assert "resistor xrt0 touches vdd, only the top unit of the vddi divider may" in output
+    assert "resistor xrail.xrt0 touches vdd, only the top unit of the vddi divider may" in output
 
 
 def test_no_top_unit(tmp_path, tech, capsys):
@@ -254,7 +275,7 @@ def test_command_line_fails(rendered, tmp_path):
     done = subprocess.run([sys.executable, "-m", "pipsah.checks.block", "--netlist", str(netlist),
                            "--benches", str(VGS)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
-    assert "resistor xrb5 has its body on vdd" in done.stdout
+    assert "resistor xrail.xrb5 has its body on vdd" in done.stdout
 
 
 # ----------------------------------------------------------------------------
@@ -265,27 +286,32 @@ def without(name):
 
 
 SIZES = [
-    ("missing", without("tg_fingers"), "size 'tg_fingers' is missing from the sizes file"),
-    ("missing_count", without("vddi_top"), "size 'vddi_top' is missing from the sizes file"),
-    ("string", {**sizing.DESIGN, "tg_fingers": "20"}, "size 'tg_fingers' is '20', not a finite number"),
-    ("nan", {**sizing.DESIGN, "tg_fingers": float("nan")}, "size 'tg_fingers' is nan, not a finite number"),
-    ("true", {**sizing.DESIGN, "tg_fingers": True}, "size 'tg_fingers' is True, not a finite number"),
+    ("missing", "tha_gates", without("tg_fingers"), "size 'tg_fingers' is missing from the sizes file"),
+    ("missing_count", "tha_rail", without("vddi_top"), "size 'vddi_top' is missing from the sizes file"),
+    ("missing_macro", "tha_bootstrap", without("dly_wn"), "size 'dly_wn' is missing from the sizes file"),
+    ("string", "tha_gates", {**sizing.DESIGN, "tg_fingers": "20"},
+     "size 'tg_fingers' is '20', not a finite number"),
+    ("nan", "tha_gates", {**sizing.DESIGN, "tg_fingers": float("nan")},
+     "size 'tg_fingers' is nan, not a finite number"),
+    ("true", "tha_gates", {**sizing.DESIGN, "tg_fingers": True},
+     "size 'tg_fingers' is True, not a finite number"),
 ]
 
 
-@pytest.mark.parametrize("label, values, says", SIZES, ids=[case[0] for case in SIZES])
-def test_bad_sizes_refused(tmp_path, tech, label, values, says):
+@pytest.mark.parametrize("label, cell, values, says", SIZES, ids=[case[0] for case in SIZES])
+def test_bad_sizes_refused(tmp_path, tech, label, cell, values, says):
     sizes = write_sizes(tmp_path / f"{label}.json", values)
     with pytest.raises(schematic.SizesError) as caught:
-        schematic.render(TEMPLATE, sizes, [], tech)
+        schematic.render(schematic.TEMPLATES / f"{cell}.spice.j2", sizes, [], tech)
     assert str(caught.value) == f"{sizes}: {says}"
 
 
-@pytest.mark.parametrize("label, values, says", SIZES, ids=[case[0] for case in SIZES])
-def test_bad_sizes_command_line(tmp_path, label, values, says):
+@pytest.mark.parametrize("label, cell, values, says", SIZES, ids=[case[0] for case in SIZES])
+def test_bad_sizes_command_line(tmp_path, label, cell, values, says):
     sizes = write_sizes(tmp_path / f"{label}.json", values)
-    out = tmp_path / "pipsah_tha.spice"
-    done = subprocess.run([sys.executable, "-m", "pipsah.schematic", str(TEMPLATE), "--sizes", str(sizes),
+    out = tmp_path / f"{cell}.spice"
+    done = subprocess.run([sys.executable, "-m", "pipsah.schematic",
+                           str(schematic.TEMPLATES / f"{cell}.spice.j2"), "--sizes", str(sizes),
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr == f"schematic: {sizes}: {says}\n"
@@ -301,3 +327,89 @@ def test_render_missing_array(tmp_path, capsys):
     assert status == 1
     assert "nosuch.spice: cannot read the subcircuit" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+# ----------------------------------------------------------------------------
+# Finger lines and the flattened block
+# ----------------------------------------------------------------------------
+def test_card_unchanged_under_its_finger_line(tech):
+    # the card as the last landing's block carried it, with no nf= or m=
+    text = schematic.Cards(tech).mos("MSWP", "nfet", "vinp", "gp", "bp", "bbp", 3.0, 3)
+    assert text.split("\n") == [
+        "* fingers XMSWP 3",
+        "XMSWP vinp gp bp bbp sky130_fd_pr__nfet_01v8 W=9 L=0.15 AD=1.695 AS=1.695 PD=13.13 PS=13.13",
+    ]
+
+
+def test_every_mos_card_has_its_finger_line(rendered):
+    lines = rendered.splitlines()
+    cards = [index for index, line in enumerate(lines)
+             if len(line.split()) > 5 and line.split()[5] in schematic.MODELS.values()]
+    assert len(cards) == rendered.count("\n* fingers ")
+    for index in cards:
+        words = lines[index - 1].split()
+        assert words[:3] == ["*", "fingers", lines[index].split()[0]] and int(words[3]) >= 1
+
+
+def test_finger_count_of_the_block(rendered):
+    # decoupling 32, top-plate gates 4 x 20 and readout 2 x 6, clock 70, and
+    # the bootstrap cell's 27 (17 of the boost circuit, 10 of its reset
+    # delay and buffer) once for each half
+    assert schematic.finger_count(rendered) == 32 + 92 + 70 + 2 * 27
+
+
+def test_nested_cells():
+    text = (FINGERS / "nested.spice").read_text()
+    devices = {device.name: device for device in schematic.flatten(text)}
+    assert list(devices) == ["X1.XM1", "X1.XL.XM2", "X1.XL.XR1", "X2.XM1", "X2.XL.XM2", "X2.XL.XR1",
+                             "XM9"]
+    assert devices["X1.XM1"].nodes == ["m", "a", "X1.inner", "vss"]
+    assert devices["X2.XL.XM2"].nodes == ["X2.inner", "vss", "vss", "vss"]
+    assert devices["X2.XL.XR1"].fingers is None
+    assert devices["X1.XM1"].parameters["AS"] == "0.25"
+    assert schematic.finger_count(text) == 4 + 2 * (3 + 1)
+
+    # the cell placed once
+    assert schematic.finger_count(text.replace("X2 b m vss half\n", "")) == 4 + 3 + 1
+
+
+def test_junction_areas_of_the_p_half(rendered):
+    # the bootstrap cell's own cards, read on its ports, against the sizing's
+    # sums on the p half's nets
+    cell = rendered[rendered.index(".subckt tha_bootstrap "):rendered.index(".ends tha_bootstrap")]
+    expected = {"gp": 0.0, "btp": 0.0, "bbp": 0.0, "dp": 0.0}
+    port = {"g": "gp", "bt": "btp", "bb": "bbp", "d": "dp"}
+    for line in cell.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM"):
+            fields = dict(word.split("=") for word in words[6:])
+            for node, key in ((words[1], "AD"), (words[3], "AS")):
+                if node in port:
+                    expected[port[node]] += float(fields[key])
+    assert sizing.junction_areas(rendered) == pytest.approx(expected)
+    assert expected["gp"] > 0 and expected["dp"] > 0
+
+
+@pytest.mark.parametrize("case, says", [
+    ("no_line", "line 3: MOS card XM1 has no finger line above it"),
+    ("comment_between", "line 3: finger line of XM1 not directly above its card"),
+    ("garbled_count", "line 3: finger line not understood: * fingers XM1 two"),
+    ("zero_count", "line 3: finger line not understood: * fingers XM1 0"),
+    ("other_card", "line 3: finger line of XM2 not directly above its card"),
+    ("resistor_line", "line 3: finger line of XR1, which is no MOS card"),
+    ("last_line", "line 5: finger line of XM1 not directly above its card"),
+    ("unknown_cell", "X1: hlaf is neither a .subckt of the netlist nor a kit device"),
+    ("port_count", "X1: 1 nodes for the 2 ports of .subckt half"),
+    ("no_ends", ".subckt pipsah_tha has no .ends"),
+    ("plain_card", "line 3: line not understood: c1 a vss 1p"),
+    ("self_instance", ".subckt half instantiates itself"),
+])
+def test_unreadable_finger_netlist(case, says):
+    with pytest.raises(schematic.NetlistError) as caught:
+        schematic.finger_count((FINGERS / f"{case}.spice").read_text())
+    assert str(caught.value) == says
+
+
+def test_flatten_without_the_top():
+    with pytest.raises(schematic.NetlistError, match="no .subckt pipsah_tha in the netlist"):
+        schematic.flatten((FINGERS / "nested.spice").read_text().replace("pipsah_tha", "other"))

@@ -5,14 +5,17 @@ import ast
 import json
 import shutil
 import subprocess
+from pathlib import Path
 
+import jinja2
 import pytest
 
 from conftest import MAPS, ROOT
 from pipsah import maps, schematic, sizing
 
 SIZES = ROOT / "build" / "sizes.json"
-ARRAYS = [ROOT / "build" / "netlist" / f"{name}.spice" for name in ("tha_hold", "tha_out", "tha_boost")]
+BLOCK = ROOT / "build" / "netlist" / "pipsah_tha.spice"
+ARRAYS = {name: ROOT / "build" / "netlist" / f"{name}.spice" for name in ("tha_hold", "tha_out", "tha_boost")}
 
 
 # ----------------------------------------------------------------------------
@@ -62,6 +65,29 @@ def built(path):
     return path
 
 
+def prerequisites(target):
+    # what make's database lists for the target
+    done = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "-pnq", target],
+                          capture_output=True, text=True)
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{target}:")]
+    assert lines, done.stderr
+    return {word for line in lines for word in line.split(":", 1)[1].split()}
+
+
+def loaded(monkeypatch, action):
+    # the templates that Jinja reads while the action runs
+    names, original = set(), jinja2.FileSystemLoader.get_source
+
+    def get_source(self, environment, template):
+        source = original(self, environment, template)
+        names.add(str(Path(source[1]).relative_to(ROOT)))
+        return source
+
+    monkeypatch.setattr(jinja2.FileSystemLoader, "get_source", get_source)
+    action()
+    return names
+
+
 # ----------------------------------------------------------------------------
 # Source lists
 # ----------------------------------------------------------------------------
@@ -78,6 +104,33 @@ def test_source_list_is_the_import_closure(tmp_path, variable, module):
     assert listed == found, f"{variable}: missing {sorted(found - listed)}, extra {sorted(listed - found)}"
 
 
+def test_sizes_depend_on_every_template_the_sizing_renders(monkeypatch, kit):
+    read = loaded(monkeypatch, lambda: sizing.design_netlist(kit))
+    assert read == {"schematic/pipsah_tha.spice.j2", "schematic/logic.spice.j2",
+                    *(f"schematic/{cell}.spice.j2" for cell in schematic.CELLS)}
+    assert read <= prerequisites("build/sizes.json")
+
+
+@pytest.mark.parametrize("cell", [*schematic.CELLS, "pipsah_tha"])
+def test_netlist_depends_on_its_templates(monkeypatch, kit, cell):
+    read = loaded(monkeypatch, lambda: schematic.render_text(
+        schematic.TEMPLATES / f"{cell}.spice.j2", sizing.DESIGN, kit, "the design values"))
+    assert read <= prerequisites(f"build/netlist/{cell}.spice")
+    assert ("schematic/logic.spice.j2" in read) == (cell in ("tha_bootstrap", "tha_clock"))
+
+
+def test_block_holds_each_cell_once():
+    # the block's netlist is made of the cell netlists and the arrays, each
+    # cell netlist with the arrays it holds
+    needed = prerequisites("build/netlist/pipsah_tha.spice")
+    parts = [f"build/netlist/{name}.spice" for name in [*schematic.CELLS, *schematic.ARRAYS]]
+    assert set(parts) <= needed
+    assert "build/netlist/tha_boost.spice" in prerequisites("build/netlist/tha_bootstrap.spice")
+    text = built(BLOCK).read_text()
+    for name in ["pipsah_tha", *schematic.CELLS, *schematic.ARRAYS, "tha_boost"]:
+        assert text.count(f".subckt {name} ") == 1, name
+
+
 def test_closure_leaves_out_what_is_not_imported():
     # the helper itself: the sizing imports neither the resistor string
     # nor the beat-frequency module, and the MiM compiler not the MOS one
@@ -88,15 +141,14 @@ def test_closure_leaves_out_what_is_not_imported():
 # ----------------------------------------------------------------------------
 # Sizes of a fault's copy
 # ----------------------------------------------------------------------------
-def test_design_values_render_the_built_block(tmp_path, kit):
+def test_design_values_render_the_built_block(kit):
     # without a patch, the block made from the design values alone equals
-    # the one made from the whole sizing
-    quick = tmp_path / "sizes.json"
-    quick.write_text(json.dumps(sizing.design_sizes()))
-    arrays = [built(path) for path in ARRAYS]
-    full = schematic.render(ROOT / "schematic" / "pipsah_tha.spice.j2", [built(SIZES)], arrays, kit)
-    alone = schematic.render(ROOT / "schematic" / "pipsah_tha.spice.j2", [quick], arrays, kit)
-    assert alone == full
+    # the one made from the whole sizing, the one make built, and the one
+    # the sizing's design runs simulate
+    arrays = {name: built(path).read_text() for name, path in ARRAYS.items()}
+    full = schematic.block_text(schematic.load_sizes(built(SIZES)), kit, "the sizes", arrays)
+    alone = schematic.block_text(sizing.design_sizes()["values"], kit, "the design values", arrays)
+    assert alone == full == built(BLOCK).read_text() == sizing.design_netlist(kit)
 
 
 def test_design_values_follow_a_map(tmp_path):

@@ -129,7 +129,7 @@ def test_switch_ron_against_own_sweep(tmp_path, kit):
 def test_vddi_stopped_at_ff_cold(tmp_path, kit):
     corner = spice.corners()["ff_cold"]
     body = "\n".join([
-        sizing.design_netlist(kit)[0],
+        sizing.design_netlist(kit),
         f"vdd vdd 0 {corner.vdd:g}", "vss vss 0 0", "vcm vcm 0 0.9", "vclk clk 0 0",
         "vinp vinp 0 0.9", "vinn vinn 0 0.9",
         "clp voutp 0 100f", "cln voutn 0 100f",

@@ -1,0 +1,4 @@
+* finger case: the top subcircuit is never closed
+.subckt pipsah_tha a vss
+* fingers XM1 1
+XM1 a a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 AD=1 AS=1 PD=6 PS=6
