@@ -660,8 +660,9 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
      - The block check and its test with a gate's well moved to ``vdd``, and
        the stress and startup benches at every corner (section 11).
    * - 21
-     - The sizing counts 238 MOS fingers and 366 MiM units and predicts the
-       fft deck at about 149 s a corner.
+     - The sizing counts 248 MOS fingers and 366 MiM units and predicts the
+       fft deck at about 151 s a corner (238 fingers and 149 s before each
+       bootstrap cell got a Cb reset chain of its own).
      - ``doc/sizing.rst`` section 10, and the fft deck's own time on the
        schematic, measured in section 9.
    * - 22

@@ -4,7 +4,7 @@ PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `kla
 
 ## 1 Status
 
-This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. Every MOS card of the netlister carries AD, AS, PD and PS from the strips the generator draws, so schematic runs see the junction capacitance that the extraction adds. The two groups of a MiM array are wired alike, and so are the two halves of the pair, whose outer strips and end dummies sit on the shared source. The matching check requires, in the netlists that the sign-off run extracts, that the plates of the two MiM groups see the same capacitance to `vss` and the substrate within 2%, that the pair's drain junction areas agree within 2%, and that every capacitance of one pair half agrees with its twin within 5% or 0.05 fF. The ring check requires, from the GDS and the cell's netlist, that every gate, every resistor body and every MiM array sits inside its ring, that an isolated p-well has both of its rings with the deep n-well's edge under n-well all round, that every NMOS bulk off `vss` has its isolated p-well, and that no ring overlaps what it guards. The block `pipsah_tha` is designed on paper and in SPICE. `pipsah/sizing.py` sets its sizes at each rule's worst corner with the kit's models (report in `doc/sizing.rst`), the schematic template renders them into `build/netlist/pipsah_tha.spice` with the clock and rail dividers, the non-overlap clock generator, both boost circuits, the top-plate and readout gates and the capacitor arrays of `maps/tha_*.map`, and the vgs bench holds the pairs where the boost rules bind below 1.98 V at every corner on that schematic (the project's own row `vgs_pairs`). The fft bench measures sfdr, sndr and idd on that schematic at every corner from 128 coherent held samples, with the sampled and the hold noise as `trnoise` sources sized by `.noise` of the block (`pipsah/analysis/noise.py`), and its samples go through the spectrum routine, which a least-squares sine fit cross-checks. The feedthrough, pedestal and droop benches measure the block in hold, the pedestal over 40 mismatch samples at tt, and their records go through `pipsah/analysis/hold.py`. The stress and start-up benches run the terminal-pair monitor (`pipsah/analysis/monitor.py`), which reads every pair of terminals of every kit device at every instant of one ngspice run, with no channel excused, through spicelib's raw-file reader. The block has no layout yet. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run signoff/pipsah.toml`, is a sign-off.
+This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. Every MOS card of the netlister carries AD, AS, PD and PS from the strips the generator draws, so schematic runs see the junction capacitance that the extraction adds. The two groups of a MiM array are wired alike, and so are the two halves of the pair, whose outer strips and end dummies sit on the shared source. The matching check requires, in the netlists that the sign-off run extracts, that the plates of the two MiM groups see the same capacitance to `vss` and the substrate within 2%, that the pair's drain junction areas agree within 2%, and that every capacitance of one pair half agrees with its twin within 5% or 0.05 fF. The ring check requires, from the GDS and the cell's netlist, that every gate, every resistor body and every MiM array sits inside its ring, that an isolated p-well has both of its rings with the deep n-well's edge under n-well all round, that every NMOS bulk off `vss` has its isolated p-well, and that no ring overlaps what it guards. The block `pipsah_tha` is designed on paper and in SPICE. `pipsah/sizing.py` sets its sizes at each rule's worst corner with the kit's models (report in `doc/sizing.rst`), the schematic templates render them into the cell netlists `tha_bootstrap` (one half's input switch and boost circuit, with a Cb reset of its own), `tha_gates` (the top-plate and readout gates), `tha_clock` (the clock divider and the non-overlap clock generator) and `tha_rail` (the `vddi` divider and decoupling), which `build/netlist/pipsah_tha.spice` places with the capacitor arrays of `maps/tha_*.map`; a comment line above each MOS card gives its finger count, and the vgs bench holds the pairs where the boost rules bind below 1.98 V at every corner on that schematic (the project's own row `vgs_pairs`). The fft bench measures sfdr, sndr and idd on that schematic at every corner from 128 coherent held samples, with the sampled and the hold noise as `trnoise` sources sized by `.noise` of the block (`pipsah/analysis/noise.py`), and its samples go through the spectrum routine, which a least-squares sine fit cross-checks. The feedthrough, pedestal and droop benches measure the block in hold, the pedestal over 40 mismatch samples at tt, and their records go through `pipsah/analysis/hold.py`. The stress and start-up benches run the terminal-pair monitor (`pipsah/analysis/monitor.py`), which reads every pair of terminals of every kit device at every instant of one ngspice run, with no channel excused, through spicelib's raw-file reader. The block has no layout yet. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run signoff/pipsah.toml`, is a sign-off.
 
 ## 2 Set-up
 
@@ -15,7 +15,7 @@ Two commands build and check the project on a fresh machine:
 
 `make` creates `build/venv` with the pinned packages of `pyproject.toml` (klayout, Jinja2, NumPy, spicelib, pytest) and writes `build/gds/`, `build/netlist/`, `build/sizes.json`, the fft bench's noise amplitudes `build/noise.json` and `build/benches/`, and rewrites the generated `doc/sizing.rst`. `make -j` builds on every core. `.ci/run` is the CI entry. It checks the tools, installs the packages, builds with `make -j` and calls `make check`, printing the time of each stage.
 
-The faults' copies use two narrower targets. `make cells` remakes the cells alone, and `make fault-fft` writes the sizes from the design values and maps without the sizing's kit runs, then the block and its fft bench.
+The faults' copies use three narrower targets. `make cells` remakes the cells alone, `make fault-block` renders the schematic cells and the block again from the built sizes file without the sizing, and `make fault-fft` writes the sizes from the design values and maps without the sizing's kit runs, then the schematic cells, the block and its fft bench.
 
 A design run adds the estimated layout loads of the boosted nets to a bench, and is never a sign-off:
 
@@ -54,7 +54,7 @@ The repository is laid out as in the table below.
 | `pipsah/checks/block.py` | n-wells and resistor bodies of the block schematic, and the nets its benches probe (`make block`) |
 | `pipsah/sizing.py`, `pipsah/sizing_report.py` | hand sizing of `pipsah_tha`, its sizes file, design-run loads and report |
 | `pipsah/spice.py` | one-thread ngspice runs of kit decks at the specification's corners |
-| `pipsah/schematic.py` | renders the block schematic and the bench templates from the sizes file |
+| `pipsah/schematic.py` | renders the schematic cells, the block and the bench templates from the sizes file; reads a rendered netlist's finger lines through its hierarchy |
 | `pipsah/fmcw.py` | beat frequency of the radar and the range a 1 MHz input covers |
 | `pipsah/analysis/spectrum.py` | SFDR, SNDR and THD of coherent held samples, the fft bench's post |
 | `pipsah/analysis/sinefit.py` | least-squares sine fit of the fundamental and harmonics, the spectrum's cross-check |
@@ -62,7 +62,9 @@ The repository is laid out as in the table below.
 | `pipsah/analysis/hold.py` | feedthrough, pedestal and droop from the hold benches' records |
 | `pipsah/analysis/monitor.py` | largest voltage over every terminal pair of every kit device, the stress and start-up benches' command |
 | `pipsah/analysis/reduce.py` | largest pair over devices, pairs and time; worst corner of a figure in the sense of its row |
-| `schematic/pipsah_tha.spice.j2` | block schematic template |
+| `schematic/pipsah_tha.spice.j2` | block schematic template, which places the cells and arrays |
+| `schematic/tha_bootstrap.spice.j2`, `tha_gates.spice.j2`, `tha_clock.spice.j2`, `tha_rail.spice.j2` | schematic cells: one half's input switch and boost circuit with its Cb reset, the top-plate and readout gates, the clock divider and phase generator, the `vddi` divider and decoupling |
+| `schematic/logic.spice.j2` | inverter, NOR, delay and buffer macros of the cells |
 | `benches/` | ngspice bench templates (`vgs.sp.j2`, `fft.sp.j2`, `feedthrough.sp.j2`, `pedestal.sp.j2`, `droop.sp.j2`, `stress.sp.j2`, `startup.sp.j2`) |
 | `doc/sizing.rst` | sizing report, generated by `python -m pipsah.sizing` |
 | `maps/` | placement maps |
