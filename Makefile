@@ -34,6 +34,9 @@ BLOCK       := build/netlist/pipsah_tha.spice
 BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spice \
                build/netlist/tha_out.spice
 NOISE       := build/noise.json
+LAYOUTS     := build/gds/tha_bootstrap.gds
+BLOCK_DRAW  := $(MOS_SOURCES) pipsah/block/__init__.py pipsah/block/reader.py \
+               pipsah/block/generator.py
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
 .PHONY: all cells fault-block fault-fft venv centroid rings block matching test signoff check lock clean
@@ -41,7 +44,7 @@ BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-all: $(GDS) $(SPICE) $(SIZES) $(BLOCK) $(NOISE) $(BENCHES)
+all: $(GDS) $(SPICE) $(SIZES) $(BLOCK) $(NOISE) $(BENCHES) $(LAYOUTS)
 
 # the cells alone, for the faults of the primitives
 cells: $(GDS) $(SPICE)
@@ -108,6 +111,11 @@ build/netlist/tha_gates.spice build/netlist/tha_rail.spice: build/netlist/%.spic
 		schematic/%.spice.j2 $(SIZES) $(RENDER)
 	$(call RENDER_CELL,$*)
 
+# the bootstrap cell drawn from its rendered netlist
+build/gds/tha_bootstrap.gds: build/netlist/tha_bootstrap.spice build/gds/tha_boost.gds \
+		$(BLOCK_DRAW) pipsah/block/bootstrap.py
+	$(PYTHON) -m pipsah.block.bootstrap --netlist build/netlist/tha_bootstrap.spice --gds $@
+
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)
 
@@ -148,7 +156,7 @@ centroid: $(VENV)/installed
 # damaged copy is what gets checked; an array without a dummy ring passes
 # only as a one-group array whose map has none
 rings: $(VENV)/installed
-	$(PYTHON) -m pipsah.checks.rings --netlists build/netlist --maps maps $(GDS)
+	$(PYTHON) -m pipsah.checks.rings --netlists build/netlist --maps maps $(GDS) $(LAYOUTS)
 
 # well ties of the block schematic and the nets its benches probe
 block: $(BLOCK)

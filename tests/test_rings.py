@@ -138,6 +138,10 @@ def test_bare_dnwell_edge(name, says, tech, tmp_path, capsys):
     ("nmos_ring", "nmos_ring_bulk", 1, "the netlist puts the bulk of 1 NMOS finger on bulk "
                                        "rather than vss, but the layout has 0 NMOS gates over dnwell"),
     ("nmos_ring", "nmos_ring_continued", 1, "the netlist puts the bulk of 1 NMOS finger on bulk"),
+    ("iso_nmos", "iso_nmos_fingers", 1, "the netlist puts the bulk of 2 NMOS fingers on bulk "
+                                        "rather than vss, but the layout has 1 NMOS gate over dnwell"),
+    ("nmos_ring", "nmos_ring_instance", 1, "the netlist puts the bulk of 1 NMOS finger on bulk "
+                                           "rather than vss, but the layout has 0 NMOS gates over dnwell"),
 ])
 def test_bulk_off_substrate(name, netlist, status, says, tech, tmp_path, capsys):
     path = render(name, tmp_path, tech)
@@ -163,6 +167,8 @@ def test_bulk_on_own_net_isolated(tech, tmp_path, capsys):
     ("nmos_ring_bad_count", "nmos_ring.spice:5: m=two is not a whole count"),
     ("nmos_ring_no_ends", "nmos_ring.spice: subcircuit nmos_ring has no .ends"),
     ("nmos_ring_loose_continuation", "nmos_ring.spice:4: continuation line without a card"),
+    ("nmos_ring_instance_short", "nmos_ring.spice:8: XI1 has 3 nodes for the 4 ports of inner"),
+    ("nmos_ring_bad_fingers", "nmos_ring.spice:5: finger line not understood: * fingers XM1 two"),
 ])
 def test_bad_netlist(netlist, says, tech, tmp_path, capsys):
     path = render("nmos_ring", tmp_path, tech)

@@ -16,7 +16,7 @@ from test_netlist import read_subckt
 ARRAYS = {
     "tha_hold":  (("A", "B"), 8, 15, 60, True),
     "tha_out":   (("A", "B"), 12, 4, 24, True),
-    "tha_boost": (("A",), 6, 4, 24, False),
+    "tha_boost": (("A",), 4, 6, 24, False),
 }
 UNIT_CARD = ["sky130_fd_pr__cap_mim_m3_1", "W=4", "L=4"]
 
@@ -190,7 +190,7 @@ def test_single_straps(height):
 
 def test_boost_straps_alike_at_both_edges():
     gaps = mim.single_straps(load("tha_boost").height)
-    assert sorted(gaps) == [1, 3, 5]
+    assert sorted(gaps) == [1, 3]
 
 
 # ----------------------------------------------------------------------------

@@ -86,6 +86,9 @@ def cards(path):
     found = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.lower().split()
+        if words[:2] == ["*", "fingers"]:
+            found.append((number, line.strip(), words))
+            continue
         if not words or words[0].startswith("*"):
             continue
         if words[0].startswith("+"):
@@ -97,14 +100,20 @@ def cards(path):
     return found
 
 
-def device(words, where, raw):
+def device(words, where, raw, subckts=()):
     # kind, nodes and finger count of an X card; names first, then
-    # parameters
+    # parameters. An instance of a subcircuit of the same file is of kind
+    # "instance", its model the subcircuit's name
     named = [word for word in words[1:] if "=" not in word]
     parameters = words[1 + len(named):]
     if not named or not all(PARAMETER.fullmatch(word) for word in parameters):
         raise RingError(f"{where}: card not understood: {raw}")
     model, nodes = named[-1], named[:-1]
+    if model in subckts:
+        if len(nodes) != len(subckts[model]):
+            raise RingError(f"{where}: {raw.split()[0]} has {len(nodes)} nodes for the "
+                            f"{len(subckts[model])} ports of {model}")
+        return "instance", nodes, model
     for kind, (pattern, terminals) in MODELS.items():
         if pattern.fullmatch(model):
             break
@@ -123,26 +132,56 @@ def device(words, where, raw):
     return kind, nodes, fingers
 
 
-def nmos_bulks(path, cell):
-    # bulk net of every NMOS finger of the cell's subcircuit, counted
-    bulks, inside, found = Counter(), None, False
+def subcircuits(path):
+    # each subcircuit's ports and its cards, with the finger count that a
+    # '* fingers NAME N' line gives the card below it
+    found, inside = {}, None
     for number, raw, words in cards(path):
         where = f"{path}:{number}"
-        if words[0] == ".subckt" and len(words) >= 2 and inside is None:
+        if words[0] == "*":
+            if inside is None or len(words) != 4 or not words[3].isdigit() or int(words[3]) < 1:
+                raise RingError(f"{where}: finger line not understood: {raw}")
+            found[inside][2][words[2]] = int(words[3])
+        elif words[0] == ".subckt" and len(words) >= 2 and inside is None:
             inside = words[1]
-            found |= inside == cell.lower()
+            found[inside] = (words[2:], [], {})
         elif words[0] == ".ends" and inside is not None and words[1:] in ([], [inside]):
             inside = None
         elif words[0].startswith("x") and inside is not None:
-            kind, nodes, fingers = device(words, where, raw)
-            if kind == "NMOS" and inside == cell.lower():
-                bulks[nodes[3]] += fingers
+            found[inside][1].append((where, raw, words))
         else:
             raise RingError(f"{where}: card not understood: {raw}")
     if inside is not None:
         raise RingError(f"{path}: subcircuit {inside} has no .ends")
-    if not found:
+    return found
+
+
+def nmos_bulks(path, cell):
+    # bulk net of every NMOS finger of the cell's subcircuit and of the
+    # subcircuits it places, counted
+    found = subcircuits(path)
+    ports = {name: item[0] for name, item in found.items()}
+    if cell.lower() not in found:
         raise RingError(f"{path}: no subcircuit {cell}")
+    for name, (_, lines, _) in found.items():
+        for where, raw, words in lines:
+            device(words, where, raw, ports)
+
+    bulks = Counter()
+
+    def count(name, nets, depth):
+        if depth > len(found):
+            raise RingError(f"{path}: subcircuit {name} places itself")
+        own, lines, fingers = found[name]
+        for where, raw, words in lines:
+            kind, nodes, extra = device(words, where, raw, ports)
+            nodes = [nets.get(node, node) for node in nodes]
+            if kind == "instance":
+                count(extra, dict(zip(ports[extra], nodes)), depth + 1)
+            elif kind == "NMOS":
+                bulks[nodes[3]] += extra * fingers.get(words[0], 1)
+
+    count(cell.lower(), {}, 0)
     return bulks
 
 
