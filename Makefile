@@ -25,7 +25,10 @@ MIM_SOURCES := $(COMMON) pipsah/prims/mim.py
 MOS_SOURCES := $(COMMON) pipsah/prims/mos.py pipsah/prims/ring.py
 RES_SOURCES := $(COMMON) pipsah/prims/res.py pipsah/prims/ring.py
 RENDER      := $(MOS_SOURCES) pipsah/schematic.py
-SIZING      := $(sort $(MIM_SOURCES) $(RENDER)) pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
+BLOCK_DRAW  := $(MOS_SOURCES) pipsah/block/__init__.py pipsah/block/reader.py \
+               pipsah/block/generator.py
+SIZING      := $(sort $(MIM_SOURCES) $(RENDER) $(BLOCK_DRAW)) pipsah/block/bootstrap.py \
+               pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
                $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
 SIZES       := build/sizes.json
@@ -35,8 +38,6 @@ BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spic
                build/netlist/tha_out.spice
 NOISE       := build/noise.json
 LAYOUTS     := build/gds/tha_bootstrap.gds
-BLOCK_DRAW  := $(MOS_SOURCES) pipsah/block/__init__.py pipsah/block/reader.py \
-               pipsah/block/generator.py
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
 .PHONY: all cells fault-block fault-fft venv centroid rings block matching test signoff check lock clean

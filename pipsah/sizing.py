@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy
 
 from pipsah import maps, schematic, sizing_report, spice, tech as techfile
+from pipsah.block import bootstrap as bootstrap_cell, generator, reader
 from pipsah.prims import mim
 from pipsah.schematic import Cards
 
@@ -389,6 +390,23 @@ def ringed_boost(units, tech):
     return array_box("tha_boost", placement, tech)
 
 
+def bootstrap_box(block, tech, folder):
+    # tha_bootstrap drawn in memory by the layout generator from the design
+    # netlist, with its Cb written beside the sizing's runs for it to place
+    placement = maps.load(ROOT / "maps" / "tha_boost.map")
+    layout, _ = mim.array("tha_boost", placement, tech, tuple(placement.groups()))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "tha_boost.gds"))
+    try:
+        subckt = reader.parse(block, bootstrap_cell.CELL, "the design netlist")
+        _, top = generator.generate(bootstrap_cell.floorplan(str(folder)), subckt, tech)
+    except (reader.NetlistError, generator.LayoutError) as error:
+        raise SizingError(f"tha_bootstrap not drawn: {error}") from None
+    box = top.dbbox()
+    return round(box.width(), 2), round(box.height(), 2)
+
+
 def floorplan(hold, output, bootstrap, middle, rail=RAIL_ROW):
     # boxes as (width, height): tha_hold on the axis at the top, the middle
     # row of tha_gates and tha_clock under it, tha_out on the axis below
@@ -604,6 +622,7 @@ def size(kit, tech, bootstrap=None):
     # with its dummy ring, as the box was before Cb dropped its ring
     boxes = {name: array_box(name, placement, tech) for name, placement in placements.items()}
     middle = CLOCK_ROW + SWITCH_ROW
+    bootstrap = bootstrap or bootstrap_box(block, tech, kit.folder / "bootstrap")
     columns = {"allowance": ringed_boost(units["tha_boost"], tech), "drawn": bootstrap}
     plans = {kind: floorplan(boxes["tha_hold"], boxes["tha_out"], column, middle)
              for kind, column in columns.items() if column}

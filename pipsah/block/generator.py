@@ -455,8 +455,21 @@ def generate(plan, subckt, tech):
     spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
     spine_nets += [net for net, _, _ in jumpers]
     spine_nets = list(dict.fromkeys(spine_nets))
-    right = top.bbox().right + SPINE_GAP
-    spines = {net: right + index * STUB_PITCH for index, net in enumerate(spine_nets)}
+    # a spine that reaches no block's pin stops above the blocks, so it may
+    # run over them and need only clear the devices
+    pinned = list(dict.fromkeys(net for net, _, _ in jumpers))
+    devices = [at[0] + laid.cell.bbox().right for laid, at in placed if not laid.jumpers]
+    blocks = [at[0] + laid.cell.bbox().right for laid, at in placed if laid.jumpers]
+    x = max(devices) + SPINE_GAP
+    spines = {}
+    for net in spine_nets:
+        if net not in pinned:
+            spines[net] = x
+            x += STUB_PITCH
+    x = max([x] + [right + SPINE_GAP for right in blocks])
+    for net in pinned:
+        spines[net] = x
+        x += STUB_PITCH
     reach = {net: [] for net in spines}
 
     # stubs down to their trunks, trunks along to their spines
