@@ -27,6 +27,7 @@ EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
                $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
 SIZES       := build/sizes.json
 LOADS       := build/netlist/pipsah_tha_loads.spice
+PHASE_LOADS := build/netlist/pipsah_tha_phases.spice
 BLOCK       := build/netlist/pipsah_tha.spice
 NOISE       := build/noise.json
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
@@ -71,11 +72,11 @@ $(RES:%=build/netlist/%.spice): build/netlist/%.spice: build/gds/%.gds
 	test -f $@
 
 # hand sizing: the sizes file, the design-run loads and the generated report
-$(SIZES) $(LOADS) doc/sizing.rst &: $(SIZING) maps/tha_hold.map maps/tha_out.map \
+$(SIZES) $(LOADS) $(PHASE_LOADS) doc/sizing.rst &: $(SIZING) maps/tha_hold.map maps/tha_out.map \
 		maps/tha_boost.map schematic/pipsah_tha.spice.j2 signoff/pipsah.limits.toml \
 		$(VENV)/installed
-	$(PYTHON) -m pipsah.sizing --sizes $(SIZES) --loads $(LOADS) --report doc/sizing.rst \
-		--runs build/sizing
+	$(PYTHON) -m pipsah.sizing --sizes $(SIZES) --loads $(LOADS) --phase-loads $(PHASE_LOADS) \
+		--report doc/sizing.rst --runs build/sizing
 
 # block schematic with the subcircuits of its arrays, and the fft bench
 RENDER_BLOCK = $(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --sizes $(SIZES) \

@@ -29,6 +29,7 @@ def write(result, design):
     track = result.tables["track"]
     faults = result.tables["faults"]
     loads = result.tables["loads"]
+    phases = result.tables["phases"]
     junctions = result.tables["junctions"]
     area = result.tables["area"]
     fingers = result.tables["fingers"]
@@ -142,7 +143,7 @@ def write(result, design):
                for name, entry in faults.items()])))
 
     parts.append(section(
-        7, "Loads of the boosted nets",
+        7, "Loads of the boosted nets and the phase wires",
         "The junction areas are those that the schematic's cards carry. The well "
         "capacitance is the kit's well diode at 1 V over the well areas of the floorplan, "
         "the plate is the metal3 of the Cb array over the substrate, and the wiring is an "
@@ -153,7 +154,21 @@ def write(result, design):
                "Added load (fF)"],
               [[net, f"{junctions[net]:.2f}", f"{parts['well'] * 1e15:.1f}",
                 f"{parts['plate'] * 1e15:.1f}", f"{parts['wire'] * 1e15:.1f}",
-                f"{parts['total'] * 1e15:.1f}"] for net, parts in loads.items()])))
+                f"{parts['total'] * 1e15:.1f}"] for net, parts in loads.items()]),
+        "The phases leave the clock in the middle row in two bundles. ph1 and ph1b run "
+        "side by side to both bootstrap columns, and their length is that of the two "
+        "branches together. ph1e, ph1eb, ph2 and ph2b run side by side, in that order, to "
+        "the gates beside the clock. Each bundle is taken as metal2 at the minimum width "
+        "and spacing over the substrate, with per-um values from a Magic extraction of "
+        "parallel wires, so a wire between two others has little capacitance to the "
+        "substrate and most of it to its neighbours. Crossings with other metal are not "
+        "counted. These wires go into the same include and, alone, into "
+        "build/netlist/pipsah_tha_phases.spice, which the design runs with an extracted "
+        "bootstrap cell use, since that cell's nets carry their own loads. The wires are "
+        "listed in the table below.",
+        table(["Wire", "Length (um)", "Load (fF)"],
+              [[f"{net} to {neighbour or 'vss'}", f"{length:.0f}", f"{farad * 1e15:.2f}"]
+               for net, neighbour, length, farad in phases])))
 
     idd = result.tables["idd"]
     parts.append(section(

@@ -167,6 +167,40 @@ def test_array_box_against_built_gds(tmp_path, kit):
 
 
 # ----------------------------------------------------------------------------
+# Phase wires and the design-run includes
+# ----------------------------------------------------------------------------
+def test_phase_wires_by_hand():
+    # three wires of 10 um: the outer two 10 x 41.5 aF to the substrate, the
+    # middle one 10 x 4.9 aF, each pair of neighbours 10 x 113.6 aF
+    wires = sizing.phase_wires(((("a", "b", "c"), 10.0),))
+    assert [(net, neighbour, length) for net, neighbour, length, _ in wires] == [
+        ("a", None, 10.0), ("b", None, 10.0), ("c", None, 10.0), ("a", "b", 10.0), ("b", "c", 10.0)]
+    assert [farad for *_, farad in wires] == pytest.approx([0.415e-15, 0.049e-15, 0.415e-15,
+                                                            1.136e-15, 1.136e-15])
+
+
+def test_lone_phase_wire_refused():
+    with pytest.raises(sizing.SizingError, match="a lone wire has no neighbour value"):
+        sizing.phase_wires(((("ph1",), 10.0),))
+
+
+def test_includes_with_and_without_the_boosted_nets():
+    result = sizing.Result()
+    result.tables["loads"] = {"gp": {"total": 20e-15}, "btp": {"total": 45e-15}}
+    result.tables["phases"] = [("ph1", None, 110.0, 4.565e-15), ("ph1", "ph1b", 110.0, 12.5e-15)]
+    phases = ["cwire_ph1 xdut.ph1 0 4.565e-15", "cside_ph1_ph1b xdut.ph1 xdut.ph1b 1.25e-14"]
+
+    schematic = sizing.loads_include(result, "loads.spice").splitlines()
+    assert schematic[0] == "* loads.spice : estimated layout loads of the boosted nets and the phase wires"
+    assert schematic[2:] == ["cload_gp xdut.gp 0 2e-14", "cload_gn xdut.gn 0 2e-14",
+                             "cload_btp xdut.btp 0 4.5e-14", "cload_btn xdut.btn 0 4.5e-14", *phases]
+
+    extracted = sizing.loads_include(result, "phases.spice", boosted=False).splitlines()
+    assert extracted[0] == "* phases.spice : estimated layout loads of the phase wires alone"
+    assert extracted[2:] == phases
+
+
+# ----------------------------------------------------------------------------
 # Predicted Vgs against the vgs bench
 # ----------------------------------------------------------------------------
 @pytest.mark.signoff_netlist
