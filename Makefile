@@ -30,9 +30,13 @@ LOADS       := build/netlist/pipsah_tha_loads.spice
 PHASE_LOADS := build/netlist/pipsah_tha_phases.spice
 BLOCK       := build/netlist/pipsah_tha.spice
 NOISE       := build/noise.json
+DESIGN      := build/design
+DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
+DESIGN_RUNS := vgs_tt vgs_ss_hot vgs_ff_cold stress_ff_cold
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
-.PHONY: all cells fault-fft venv centroid rings block matching test signoff check lock clean
+.PHONY: all cells fault-fft venv centroid rings block matching test signoff check design-run \
+	lock clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -138,7 +142,7 @@ signoff: all
 check: all centroid rings block
 	@mkdir -p build; status=0; start=$$(date +%s); \
 	$(SIGNOFF) run signoff/pipsah.toml > build/signoff.out 2>&1 & pid=$$!; \
-	$(PYTHON) -m pytest -q -m "not signoff_netlist" tests || status=1; \
+	$(PYTHON) -m pytest -q -m "not signoff_netlist and not design_run" tests || status=1; \
 	echo "check: pytest ended $$(( $$(date +%s) - start )) s after the sign-off run started"; \
 	wait $$pid || status=1; \
 	echo "check: the sign-off run took $$(( $$(date +%s) - start )) s"; \
@@ -147,6 +151,41 @@ check: all centroid rings block
 	$(PYTHON) -m pytest -q -m signoff_netlist tests || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Design runs
+# ---------------------------------------------------------------------------
+# the vgs and stress benches on the schematic with the estimated loads, and
+# on the block with the extracted tha_bootstrap and the phase wires alone;
+# the eight runs go two at a time whatever -j the caller gave. A missed row
+# is a design result, listed under the table, and does not stop the target.
+design-run: $(BLOCK) $(LOADS) $(PHASE_LOADS) $(BENCHES)
+	$(SIGNOFF) extract signoff/pipsah.toml tha_bootstrap
+	rm -rf $(DESIGN)
+	$(PYTHON) -m pipsah.block.design tha_bootstrap --block $(BLOCK) --extracted build/extracted \
+		--out $(DESIGN_BLOCK)
+	$(MAKE) --no-print-directory -j2 $(foreach variant,schematic extracted,\
+		$(DESIGN_RUNS:%=$(DESIGN)/$(variant)/%.out))
+	@echo; echo "design-run: $(BLOCK) with $(LOADS), against $(DESIGN_BLOCK) with $(PHASE_LOADS)"
+	$(PYTHON) -m pipsah.analysis.design_run --schematic $(DESIGN)/schematic \
+		--extracted $(DESIGN)/extracted
+	$(PYTHON) -m pipsah.analysis.loads build/extracted/tha_bootstrap.spice --estimates doc/sizing.rst
+	$(PYTHON) -m pytest -q -m design_run tests
+
+# one bench at one corner; signoff sim exits 1 on a missed row as on a
+# failed run, so its status is kept beside its output and the table tells
+# the two apart
+DESIGN_SIM = $(SIGNOFF) sim signoff/pipsah.toml $(firstword $(subst _, ,$*)) \
+	--corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) --schematic -j 1
+
+$(DESIGN)/schematic/%.out:
+	@mkdir -p $(@D)
+	$(DESIGN_SIM) -D loads=$(LOADS) --out $(@D)/$* > $@; echo $$? > $(@D)/$*.status
+
+$(DESIGN)/extracted/%.out:
+	@mkdir -p $(@D)
+	$(DESIGN_SIM) -D block=$(DESIGN_BLOCK) -D loads=$(PHASE_LOADS) --out $(@D)/$* > $@; \
+		echo $$? > $(@D)/$*.status
 
 # ---------------------------------------------------------------------------
 # Locked specification
