@@ -17,9 +17,11 @@ Two commands build and check the project on a fresh machine:
 
 The faults' copies use three narrower targets. `make cells` remakes the cells alone, `make fault-block` renders the schematic cells and the block again from the built sizes file without the sizing, and `make fault-fft` writes the sizes from the design values and maps without the sizing's kit runs, then the schematic cells, the block and its fft bench.
 
-A design run adds the estimated layout loads of the boosted nets to a bench, and is never a sign-off:
+A design run adds estimated layout loads to a bench, and is never a sign-off. On the schematic it takes the boosted nets' estimates and the floorplan's phase wires:
 
     signoff sim signoff/pipsah.toml vgs --schematic -D loads=build/netlist/pipsah_tha_loads.spice
+
+`make design-run` extracts `tha_bootstrap` and writes `build/design/pipsah_tha.spice`, the block netlist with that cell's extraction in place of its subcircuit. It runs the vgs bench at every corner and the stress bench at ff_cold on the schematic with those loads, and on that netlist (`-D block=build/design/pipsah_tha.spice`) with the phase wires alone (`build/netlist/pipsah_tha_phases.spice`), two runs at a time. It then prints both sets of figures in one table, the extracted loads of the boosted nets beside the sizing's estimates, and runs the test of Cb on the extraction.
 
 The tools below must be on the machine.
 
@@ -62,6 +64,11 @@ The repository is laid out as in the table below.
 | `pipsah/analysis/hold.py` | feedthrough, pedestal and droop from the hold benches' records |
 | `pipsah/analysis/monitor.py` | largest voltage over every terminal pair of every kit device, the stress and start-up benches' command |
 | `pipsah/analysis/reduce.py` | largest pair over devices, pairs and time; worst corner of a figure in the sense of its row |
+| `pipsah/analysis/design_run.py` | the design runs' figures, schematic and extracted cell side by side |
+| `pipsah/analysis/loads.py` | capacitance and junction area of each boosted net in an extraction, beside the sizing's estimates |
+| `pipsah/block/design.py` | the block netlist with extracted cells in place of their subcircuits |
+| `pipsah/block/reader.py`, `pipsah/block/generator.py` | cell netlist reader, and the layout generator: finger rows, wells from the bulk nets, stubs, channel trunks and spines |
+| `pipsah/block/bootstrap.py` | floorplan table and layout of `tha_bootstrap` |
 | `schematic/pipsah_tha.spice.j2` | block schematic template, which places the cells and arrays |
 | `schematic/tha_bootstrap.spice.j2`, `tha_gates.spice.j2`, `tha_clock.spice.j2`, `tha_rail.spice.j2` | schematic cells: one half's input switch and boost circuit with its Cb reset, the top-plate and readout gates, the clock divider and phase generator, the `vddi` divider and decoupling |
 | `schematic/logic.spice.j2` | inverter, NOR, delay and buffer macros of the cells |
@@ -73,6 +80,7 @@ The repository is laid out as in the table below.
 | `studies/review2/` | ngspice decks and report of the second review's cases (`run.sh`) |
 | `studies/fft_step/` | time-step study of the fft deck at ss_hot (`study.py`) and its report |
 | `studies/trnoise_grid/` | static track deck stopping on and off the trnoise grid (`study.py`) and its report |
+| `studies/metal2_wires/` | Magic extraction of parallel metal2 wires (`run.sh`), the per-um values of the phase wires |
 | `tests/` | pytest tests, `cases/` (own inputs), `faults/` (deliberate-bug patches and the ring-deleting build) |
 
 ## 4 CI time
