@@ -77,8 +77,13 @@ METAL2_INNER = 4.9e-18    # F/um to the substrate, a wire between two
 METAL2_SIDE = 113.6e-18   # F/um to each neighbour
 BRANCH = 55.0             # um, clock to one bootstrap column
 GATES_RUN = 30.0          # um, clock to the gates beside it
+SHIELD = "vss"            # a shield wire of a bundle, loaded by nothing here
+
+# ph1 and ph1b each run between vss wires: side by side at the minimum
+# spacing, the fall of ph1 pulled ph1b below vss through their 12.5 fF and
+# put 2.086 V across the PMOS of the ph1b inverter at ff_cold in a design run
 PHASE_BUNDLES = (         # wires side by side in this order, and their length in um
-    (("ph1", "ph1b"), 2 * BRANCH),
+    ((SHIELD, "ph1", SHIELD, "ph1b", SHIELD), 2 * BRANCH),
     (("ph1e", "ph1eb", "ph2", "ph2b"), GATES_RUN),
 )
 
@@ -812,6 +817,8 @@ def phase_wires(bundles=PHASE_BUNDLES):
         if len(nets) < 2:
             raise SizingError(f"phase bundle {' '.join(nets)}: a lone wire has no neighbour value")
         for index, net in enumerate(nets):
+            if net == SHIELD:
+                continue
             outer = index in (0, len(nets) - 1)
             wires.append((net, None, length, length * (METAL2_OUTER if outer else METAL2_INNER)))
         for first, second in zip(nets, nets[1:]):

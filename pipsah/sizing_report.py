@@ -194,8 +194,8 @@ def write(result, design):
                 f"{parts['plate'] * 1e15:.1f}", f"{parts['wire'] * 1e15:.1f}",
                 f"{parts['total'] * 1e15:.1f}"] for net, parts in loads.items()]),
         "The phases leave the clock in the middle row in two bundles. ph1 and ph1b run "
-        "side by side to both bootstrap columns, and their length is that of the two "
-        "branches together. ph1e, ph1eb, ph2 and ph2b run side by side, in that order, to "
+        "to both bootstrap columns, each between two vss wires, and their length is that "
+        "of the two branches together. ph1e, ph1eb, ph2 and ph2b run side by side, in that order, to "
         "the gates beside the clock. Each bundle is taken as metal2 at the minimum width "
         "and spacing over the substrate, with per-um values from a Magic extraction of "
         "parallel wires, so a wire between two others has little capacitance to the "

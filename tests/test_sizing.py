@@ -255,6 +255,16 @@ def test_phase_wires_by_hand():
                                                             1.136e-15, 1.136e-15])
 
 
+def test_shielded_phase_wire_by_hand():
+    # a wire of 10 um between two vss wires: 10 x 4.9 aF to the substrate
+    # and 10 x 113.6 aF to each shield, the shields themselves loading
+    # nothing
+    wires = sizing.phase_wires(((("vss", "a", "vss"), 10.0),))
+    assert [(net, neighbour) for net, neighbour, _, _ in wires] == [
+        ("a", None), ("vss", "a"), ("a", "vss")]
+    assert [farad for *_, farad in wires] == pytest.approx([0.049e-15, 1.136e-15, 1.136e-15])
+
+
 def test_lone_phase_wire_refused():
     with pytest.raises(sizing.SizingError, match="a lone wire has no neighbour value"):
         sizing.phase_wires(((("ph1",), 10.0),))
