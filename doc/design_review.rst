@@ -660,9 +660,10 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
      - The block check and its test with a gate's well moved to ``vdd``, and
        the stress and startup benches at every corner (section 11).
    * - 21
-     - The sizing counts 248 MOS fingers and 366 MiM units and predicts the
-       fft deck at about 151 s a corner (238 fingers and 149 s before each
-       bootstrap cell got a Cb reset chain of its own).
+     - The sizing counts 248 MOS fingers and 302 MiM units and predicts the
+       fft deck at about 136 s a corner (238 fingers, 366 units and 149 s
+       before each bootstrap cell got a Cb reset chain of its own and Cb
+       dropped its dummy ring).
      - ``doc/sizing.rst`` section 10, and the fft deck's own time on the
        schematic, measured in section 9.
    * - 22
@@ -1156,3 +1157,215 @@ time, because the sign-off command gives each of the 14 faults one core of
 eight. The levers left, before the layout is drawn, are fewer and wider
 fingers, the fft bench's short form in CI with the 128-sample record kept
 for the datasheet, and a shorter pedestal deck (architecture section 7).
+
+13 Cell schematics and the bootstrap cell
+-----------------------------------------
+
+The block schematic is built from four cell templates rendered from the
+sizes file: ``tha_bootstrap`` (one half's input switch, boost circuit and Cb
+with its own Cb reset delay and buffer, driven from that half's ``ph1b``),
+``tha_gates``, ``tha_clock`` and ``tha_rail``. ``pipsah_tha`` places them
+with the two capacitor arrays, and every probed net stays a net of its top
+level. A flattened comparison of the block netlists before and after the
+split found all 481 earlier devices with their models, sizes and junction
+areas. The ten new fingers are the n half's own reset chain, and the one
+shared ``rst`` became ``rstp`` and ``rstn`` (finding 29). With the noise
+sources off, the fft deck at ss_hot gave an sfdr of 84.654 dB on the block
+before the split and 84.659 dB after it, so the 79.7 dB of the sign-off run
+of commit 976f1af at ss_hot is the sampled noise in the third harmonic's
+bin. That run's figures are set beside the last landing's CI run in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Last landing (CI run)
+     - Commit 976f1af (sign-off run)
+   * - sfdr (tt, ss_hot, ff_cold)
+     - 83.5, 81.0, 84.3 dB
+     - 85.1, 79.7, 84.2 dB
+   * - sndr (tt, ss_hot, ff_cold)
+     - 72.8, 71.8, 72.9 dB
+     - 72.7, 70.7, 72.8 dB
+   * - idd at ff_cold
+     - 152.6 uA
+     - 153.2 uA
+   * - vmax at ff_cold
+     - 1.924 V (MKD gate-source, n half)
+     - 1.921 V (``xbootn.xmkd`` gate-source)
+   * - vmax_startup at ff_cold
+     - 1.884 V
+     - 1.884 V
+   * - vgs_pairs, most
+     - 1.881 V
+     - 1.882 V (tt)
+   * - pedestal, largest of 40
+     - 0.172 mV
+     - 0.160 mV
+
+The layout generator (``pipsah/block/``) reads a cell's rendered netlist:
+its MOS cards with model, W, L and the net on each terminal, the finger
+count from the ``* fingers NAME N`` line that the schematic writer puts
+above each card, and its instances of the file's other subcircuits. A
+floorplan table in Python gives each instance its region, its row within
+the region and its orientation, and each region its band and its place in
+the band. Each device is a finger row of ``pipsah/prims/mos.py`` at the
+netlist's finger width and length, its drain strips joined on a metal2 bus
+over the top of the diffusion and its source strips on one beneath it. Each
+terminal reaches a stub column of its own beside its device, a metal3 stub
+takes it down to its net's metal2 trunk in the channel under the band, and
+a net on more than one channel or on a block's pin gets a metal3 spine
+beside the bands. Each region's well comes from the bulk nets of its
+devices: the substrate inside a p-tap ring, an isolated p-well with its
+p-tap ring on the bulk net inside a deep n-well whose n-tap ring is on
+``vddi``, or an n-well whose n-tap ring is on the bulk net. Two bulk nets in
+one region, an instance with no place, a place with no instance, an unknown
+model and a garbled or off-grid size each stop the generator with the cell
+and the instance named, and no GDS is written. Regions keep the kit's deep
+n-well and n-well spacings, and a block keeps its capm clear of other
+metal3 by capm.11.
+
+The regions of ``tha_bootstrap`` are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Well
+     - Devices
+   * - switch
+     - isolated p-well on ``bb``
+     - MSW, MBC, MKD
+   * - protect
+     - isolated p-well on ``d``
+     - MPR
+   * - top
+     - n-well on ``bt``
+     - MTP, MKP, MRC
+   * - logic_p
+     - n-well on ``vddi``
+     - the PMOS of the reset delay and buffer
+   * - logic_n
+     - substrate, p-tap ring on ``vss``
+     - MDS, MRS, the NMOS and MOS loads of the reset delay and buffer
+   * - cb
+     - none (metal)
+     - Cb, 24 units six wide and four tall with no dummy ring
+
+The cell passes DRC, LVS and extraction in the sign-off run, and the ring
+check reports its three p-tap rings, four n-well rings and the Cb array's
+exemption. It measures 41.6 x 66.2 um (``tha_bootstrap.area_um2`` 2751.5).
+The sizing draws it in memory from the design values for the floorplan's
+bootstrap columns, which puts the block's box at 138.0 x 161.1 um
+(22,228 um2), against 111.1 x 161.1 um (17,897 um2) with the earlier
+allowance of a ringed Cb for each column. The width comes from the stub
+columns, one for each terminal of each device of a band, and from the
+spines.
+
+``make design-run`` extracts ``tha_bootstrap`` with ``signoff extract`` and
+runs the vgs bench at every corner and the stress bench at ff_cold through
+``signoff sim``: on the schematic with the estimated loads of the boosted
+nets and the phase wires, and on the block with both bootstrap cells
+replaced by the extraction and the phase wires alone. The extraction gave
+every boosted net more capacitance to its other nets than the sizing's
+estimates, which are listed in the table below beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimated before (fF)
+     - Extracted (fF)
+   * - ``g`` (``gp``)
+     - 20.0
+     - 30.9
+   * - ``bt`` (``btp``)
+     - 45.3
+     - 60.8
+   * - ``bb`` (``bbp``)
+     - 87.0
+     - 87.7
+   * - ``d`` (``dp``)
+     - 25.9
+     - 32.5
+
+The sizing's added loads now follow the extraction (``doc/sizing.rst``
+section 7). Its Cb rule still holds at 0.876 of ``vddi`` at ss_hot with
+them, so Cb stays at 24 units. The design runs gave the figures in the
+table below. The first column is the schematic with the estimates before
+they followed the extraction, the second with the estimates after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, first estimates
+     - Schematic, estimates after
+     - Extracted tha_bootstrap
+   * - vgs_min_v (tt, ss_hot, ff_cold)
+     - 1.318, 1.177, 1.461 V
+     - 1.261, 1.130, 1.394 V
+     - 1.262, 1.147, 1.455 V
+   * - vpair_max_v (tt, ss_hot, ff_cold)
+     - 1.752, 1.756, 1.828 V
+     - 1.702, 1.713, 1.828 V
+     - 1.747, 1.760, 1.905 V
+   * - stress vmax_v at ff_cold
+     - 2.111 V
+     - 2.111 V
+     - 1.976 V
+
+In all three the stress bench's largest pair is the drain-source of the
+PMOS of the ph1b inverter in the clock (``xclock.xmppc``) at 100.446 ns.
+With ph1 and ph1b side by side at the minimum spacing, a first estimate
+that put 12.5 fF between them gave 2.086 V there, so the estimate now runs
+each between two ``vss`` wires. The shielded wires still take the
+schematic to 2.111 V, and the same inverter at twice its width gave
+1.965 V, so the phase buffers must be sized for their wires when
+``tha_clock`` is drawn (``miss:design:phase_buffers``). The extracted cell's
+largest vgs pair at ff_cold is the top-of-Cb PMOS at 1.905 V, against
+1.828 V on the schematic. Cb between ``bt`` and ``bb`` of the extraction is
+988.6 fF at ss_hot in an ngspice AC run, 2.50% above the sizing's 964.4 fF
+for 24 units. The extraction's capacitor cards between the two nets,
+24.1 fF, make up the difference (``miss:test:cb_extracted``).
+
+Findings 29 to 33 are listed in the table below with what answers and
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Answer
+     - Covered by
+   * - 29
+     - The Cb reset delay and buffer sit in each ``tha_bootstrap`` and are
+       driven from that half's ``ph1b``, so ``rst`` is local. The design
+       runs carry the phase wires.
+     - The stress bench at ff_cold in ``make design-run`` with the
+       extracted cell (1.976 V). The extracted block is not built
+       (``build:review:finding-29``).
+   * - 30
+     - Each well is drawn from the bulk nets of its region, and two bulk
+       nets in one region stop the generator with the instance named.
+     - ``tests/test_block_layout.py``, whose two-bulk case is refused and
+       whose one-bulk case gives one n-well. The ``keeper_wrong_rail``
+       fault on the layout is not built (``build:review:finding-30``).
+   * - 31
+     - Fault builds remake no sizing, and this landing measures the CI
+       stages on eight and two cores.
+     - The README's CI table and its stage table.
+   * - 32
+     - ``tha_clock`` sits in the middle row of the sizing's floorplan.
+     - ``tha_clock`` and the top cell are not drawn
+       (``build:review:finding-32``).
+   * - 33
+     - Cb drops its dummy ring. Its map says so, the ring check exempts
+       exactly a one-group array whose map has no ring, and
+       ``boost_quarter`` patches the new map. The sizing's box takes the
+       drawn bootstrap column.
+     - The ring check's tests and its report on ``tha_bootstrap``, and
+       ``tha_bootstrap.area_um2`` against the box. ``pipsah_tha.area_um2``
+       is not built (``build:review:finding-33``).

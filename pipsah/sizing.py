@@ -87,6 +87,16 @@ PHASE_BUNDLES = (         # wires side by side in this order, and their length i
     (("ph1e", "ph1eb", "ph2", "ph2b"), GATES_RUN),
 )
 
+# capacitance of each boosted net to every other net in the extraction of
+# tha_bootstrap (make design-run of the bootstrap landing); each passed the
+# sum above, so the added load follows it
+EXTRACTED = {
+    "gp":  30.9e-15,
+    "btp": 60.8e-15,
+    "bbp": 87.7e-15,
+    "dp":  32.5e-15,
+}
+
 # ----------------------------------------------------------------------------
 # Floorplan allowances (um)
 # ----------------------------------------------------------------------------
@@ -804,7 +814,8 @@ def layout_loads(kit, corner, boost_units, geometry):
         parts = {"wire": WIRE[net], "well": wells.get(net, 0.0), "plate": 0.0}
         if net == "bbp":
             parts["plate"] = plate
-        parts["total"] = sum(parts.values())
+        parts["total"] = max(sum(parts.values()), EXTRACTED[net])
+        parts["extracted"] = EXTRACTED[net]
         loads[net] = parts
     return loads
 

@@ -185,14 +185,21 @@ def write(result, design):
         "The junction areas are those that the schematic's cards carry. The well "
         "capacitance is the kit's well diode at 1 V over the well areas of the floorplan, "
         "the plate is the metal3 of the Cb array over the substrate, and the wiring is an "
-        "estimate for each net within its column. The well, plate and wire loads go into "
-        "the design-run include build/netlist/pipsah_tha_loads.spice, on both halves. The "
-        "values are listed in the table below.",
+        "estimate for each net within its column. The extraction of the drawn tha_bootstrap "
+        "gave each net more capacitance to its other nets than the sum of these three, so the "
+        "added load is the extraction's figure wherever it is the larger. The added loads go "
+        "into the design-run include build/netlist/pipsah_tha_loads.spice, on both halves, "
+        "and into the sizing's Cb rule. The values are listed in the table below.",
         table(["Net", "Junction area (um2)", "Well (fF)", "Plate (fF)", "Wire (fF)",
                "Added load (fF)"],
               [[net, f"{junctions[net]:.2f}", f"{parts['well'] * 1e15:.1f}",
                 f"{parts['plate'] * 1e15:.1f}", f"{parts['wire'] * 1e15:.1f}",
                 f"{parts['total'] * 1e15:.1f}"] for net, parts in loads.items()]),
+        "The extraction's figures, which the added loads follow, are listed in the table "
+        "below with the sum of the estimates.",
+        table(["Net", "Sum of the estimates (fF)", "Extracted (fF)"],
+              [[net, f"{(parts['well'] + parts['plate'] + parts['wire']) * 1e15:.1f}",
+                f"{parts['extracted'] * 1e15:.1f}"] for net, parts in loads.items()]),
         "The phases leave the clock in the middle row in two bundles. ph1 and ph1b run "
         "to both bootstrap columns, each between two vss wires, and their length is that "
         "of the two branches together. ph1e, ph1eb, ph2 and ph2b run side by side, in that order, to "

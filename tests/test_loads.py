@@ -80,10 +80,12 @@ def test_estimates_of_the_case():
 
 
 def test_estimates_of_the_generated_report():
-    # the parser must keep up with the report that make writes
+    # the parser must keep up with the report that make writes, whose added
+    # load is the sum of the estimates or the extraction's figure, whichever
+    # is the larger
     found = loads.estimates(ROOT / "doc" / "sizing.rst")
     for entry in found.values():
-        assert entry["total"] == pytest.approx(entry["wire"] + entry["well"] + entry["plate"], abs=0.11)
+        assert entry["total"] >= entry["wire"] + entry["well"] + entry["plate"] - 0.11
 
 
 @pytest.mark.parametrize("case, says", [
