@@ -24,7 +24,7 @@ TRACK_PITCH = 550     # metal2 trunks of a channel
 TRACK_CLEAR = 600     # channel to the band above or below it
 ROW_GAP = 600         # device rows within a region
 REGION_GAP = 600      # least gap between two regions' drawn shapes
-SPINE_GAP = 1500      # widest band to the first spine
+SPINE_GAP = 1500      # devices, or a block, to the first spine beside them
 JUMPER = 400          # metal width of a block pin's jumper
 JUMPER_STEP = 2000    # between the jumpers of one block
 
