@@ -1257,9 +1257,12 @@ The cell passes DRC, LVS and extraction in the sign-off run, and the ring
 check reports its three p-tap rings, four n-well rings and the Cb array's
 exemption. It measures 41.6 x 66.2 um (``tha_bootstrap.area_um2`` 2751.5).
 The sizing draws it in memory from the design values for the floorplan's
-bootstrap columns, which puts the block's box at 138.0 x 161.1 um
-(22,228 um2), against 111.1 x 161.1 um (17,897 um2) with the earlier
-allowance of a ringed Cb for each column. The width comes from the stub
+bootstrap columns, and ``tha_gates`` as well from a first floorplan of its
+own (35.4 x 38.4 um, neither drawn as a GDS nor signed off yet) for the
+middle row beside the clock row's allowance. That puts the block's box at
+138.0 x 173.5 um (23,940 um2), against 111.1 x 161.1 um (17,897 um2) with
+the earlier allowances of a ringed Cb for each column and the stacked
+clock and gate rows. The bootstrap cell's width comes from the stub
 columns, one for each terminal of each device of a band, and from the
 spines.
 
@@ -1365,7 +1368,7 @@ covers each.
      - Cb drops its dummy ring. Its map says so, the ring check exempts
        exactly a one-group array whose map has no ring, and
        ``boost_quarter`` patches the new map. The sizing's box takes the
-       drawn bootstrap column.
+       drawn bootstrap column and the drawn ``tha_gates``.
      - The ring check's tests and its report on ``tha_bootstrap``, and
        ``tha_bootstrap.area_um2`` against the box. ``pipsah_tha.area_um2``
        is not built (``build:review:finding-33``).

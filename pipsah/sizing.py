@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy
 
 from pipsah import maps, schematic, sizing_report, spice, tech as techfile
-from pipsah.block import bootstrap as bootstrap_cell, generator, reader
+from pipsah.block import bootstrap as bootstrap_cell, gates as gates_cell, generator, reader
 from pipsah.prims import mim
 from pipsah.schematic import Cards
 
@@ -428,11 +428,16 @@ def bootstrap_box(block, tech, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / "tha_boost.gds"))
+    return cell_box(block, tech, bootstrap_cell.floorplan(str(folder)))
+
+
+def cell_box(block, tech, plan):
+    # a cell of the design netlist drawn in memory by the layout generator
     try:
-        subckt = reader.parse(block, bootstrap_cell.CELL, "the design netlist")
-        _, top = generator.generate(bootstrap_cell.floorplan(str(folder)), subckt, tech)
+        subckt = reader.parse(block, plan.cell, "the design netlist")
+        _, top = generator.generate(plan, subckt, tech)
     except (reader.NetlistError, generator.LayoutError) as error:
-        raise SizingError(f"tha_bootstrap not drawn: {error}") from None
+        raise SizingError(f"{plan.cell} not drawn: {error}") from None
     box = top.dbbox()
     return round(box.width(), 2), round(box.height(), 2)
 
@@ -648,19 +653,22 @@ def size(kit, tech, bootstrap=None):
     idd = {name: dividers[name]["idd_run"] for name in table}
     result.tables["idd"] = idd
 
-    # area of the floorplan; until the cells are drawn, the middle row
-    # stacks the old clock and gate rows, and each bootstrap column is Cb
-    # with its dummy ring, as the box was before Cb dropped its ring
+    # area of the floorplan, once with the earlier allowances (the clock
+    # and gate rows stacked, each bootstrap column Cb with its dummy ring)
+    # and once with tha_bootstrap and tha_gates as the generator draws them,
+    # the clock row's allowance beside the gates
     boxes = {name: array_box(name, placement, tech) for name, placement in placements.items()}
-    middle = CLOCK_ROW + SWITCH_ROW
+    gates = cell_box(block, tech, gates_cell.floorplan())
+    middles = {"allowance": CLOCK_ROW + SWITCH_ROW, "drawn": max(gates[1], CLOCK_ROW)}
     bootstrap = bootstrap or bootstrap_box(block, tech, kit.folder / "bootstrap")
     columns = {"allowance": ringed_boost(units["tha_boost"], tech), "drawn": bootstrap}
-    plans = {kind: floorplan(boxes["tha_hold"], boxes["tha_out"], column, middle)
+    plans = {kind: floorplan(boxes["tha_hold"], boxes["tha_out"], column, middles[kind])
              for kind, column in columns.items() if column}
     judged = "drawn" if bootstrap else "allowance"
     width, height = plans[judged]
     result.tables["area"] = {
-        "boxes": boxes, "middle": middle, "columns": columns, "plans": plans, "judged": judged,
+        "boxes": boxes, "gates": gates, "middles": middles, "columns": columns, "plans": plans,
+        "judged": judged,
         "cb_units": units["tha_boost"],
         "allowances": {"clock_row": CLOCK_ROW, "switch_row": SWITCH_ROW, "boost_gap": BOOST_GAP,
                        "edge": EDGE, "target": AREA_TARGET},

@@ -25,21 +25,23 @@ def section(number, title, text, *tables):
 def area_section(number, area):
     boxes, allowances = area["boxes"], area["allowances"]
     parts = [[name, f"{width:.1f}", f"{height:.1f}"] for name, (width, height) in boxes.items()]
-    parts.append(["middle row", "", f"{area['middle']:.1f}"])
+    parts.append(["tha_gates", f"{area['gates'][0]:.1f}", f"{area['gates'][1]:.1f}"])
 
-    # the block with each kind of bootstrap column
-    names = {"allowance": "Cb with its dummy ring", "drawn": "drawn tha_bootstrap"}
+    # the block with the allowances and with the drawn cells
+    names = {"allowance": "earlier allowances", "drawn": "drawn cells"}
     plans = []
     for kind, column in area["columns"].items():
+        middle = f"{area['middles'][kind]:.1f}"
         if kind not in area["plans"]:
-            plans.append([names[kind], "not drawn yet", "", ""])
+            plans.append([names[kind], "not drawn yet", middle, "", ""])
             continue
         width, height = area["plans"][kind]
-        plans.append([names[kind], f"{column[0]:.1f} x {column[1]:.1f}",
+        plans.append([names[kind], f"{column[0]:.1f} x {column[1]:.1f}", middle,
                       f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"])
     width, height = area["plans"][area["judged"]]
-    judged = {"allowance": "the allowance for each bootstrap column until tha_bootstrap is drawn",
-              "drawn": "the drawn tha_bootstrap in each bootstrap column"}[area["judged"]]
+    judged = {"allowance": "the earlier allowances until tha_bootstrap is drawn",
+              "drawn": "the drawn tha_bootstrap in each bootstrap column and the drawn "
+                       "tha_gates in the middle row"}[area["judged"]]
 
     return section(
         number, "Area",
@@ -48,14 +50,17 @@ def area_section(number, area):
         f"either side, {allowances['boost_gap']:g} um of deep n-well spacing from it, tha_rail "
         f"lies under the output array's vss plates, and a p-tap ring of {allowances['edge']:g} "
         "um goes around the block. The arrays are measured at the generator's pitches, and Cb "
-        "(tha_boost) has no dummy ring. Until tha_gates and tha_clock are drawn, the middle row "
-        f"is the {allowances['clock_row']:g} um clock row and the {allowances['switch_row']:g} "
-        "um gate row of the earlier floorplan, stacked. The parts are listed in the table below.",
+        "(tha_boost) has no dummy ring. tha_gates is drawn in memory by the layout generator "
+        "from the design values. The parts are listed in the table below.",
         table(["Part", "Width (um)", "Height (um)"], parts),
-        "Each bootstrap column is taken two ways, as the earlier allowance of Cb "
-        f"({area['cb_units']} units) with its dummy ring and as the drawn tha_bootstrap cell. "
-        "The boxes are listed in the table below.",
-        table(["Bootstrap column", "Column (um)", "Block (um)", "Block (um2)"], plans),
+        "The block is taken two ways. The earlier allowances take each bootstrap column as Cb "
+        f"({area['cb_units']} units) with its dummy ring and the middle row as the "
+        f"{allowances['clock_row']:g} um clock row and the {allowances['switch_row']:g} um gate "
+        "row, stacked. The drawn plan takes the tha_bootstrap and tha_gates cells as the "
+        f"generator draws them, with the clock row's {allowances['clock_row']:g} um beside "
+        "the gates until tha_clock is drawn. The boxes are listed in the table below.",
+        table(["Plan", "Bootstrap column (um)", "Middle row (um)", "Block (um)",
+               "Block (um2)"], plans),
         f"The area rule takes the block's box with {judged}, {width * height:.0f} um2 against "
         f"a target of {allowances['target']:.0f} um2.")
 

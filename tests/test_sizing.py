@@ -221,7 +221,8 @@ def area_table(drawn):
         plans["drawn"] = (120.0, 170.0)
     return {"boxes": {"tha_hold": (105.08, 53.6), "tha_out": (40.84, 75.52),
                       "tha_boost": (24.16, 31.68)},
-            "middle": 26.0, "columns": columns, "plans": plans,
+            "gates": (35.4, 38.4), "middles": {"allowance": 26.0, "drawn": 38.4},
+            "columns": columns, "plans": plans,
             "judged": "drawn" if drawn else "allowance", "cb_units": 24,
             "allowances": {"clock_row": 18.0, "switch_row": 8.0, "boost_gap": 4.0, "edge": 3.0,
                            "target": 18000.0}}
@@ -229,17 +230,17 @@ def area_table(drawn):
 
 def test_area_report_before_the_column_is_drawn():
     text = sizing_report.area_section(9, area_table(None))
-    assert "Cb with its dummy ring  27.2 x 75.5    111.1 x 161.1  17897" in text
-    assert "drawn tha_bootstrap     not drawn yet" in text
-    assert "with the allowance for each bootstrap column until tha_bootstrap is drawn, " \
+    assert "earlier allowances  27.2 x 75.5            26.0             111.1 x 161.1  17897" in text
+    assert "drawn cells         not drawn yet          38.4" in text
+    assert "with the earlier allowances until tha_bootstrap is drawn, " \
            "17897 um2 against a target of 18000 um2" in text
 
 
 def test_area_report_with_the_drawn_column():
     text = sizing_report.area_section(9, area_table((35.0, 80.0)))
-    assert "Cb with its dummy ring  27.2 x 75.5  111.1 x 161.1  17897" in text
-    assert "drawn tha_bootstrap     35.0 x 80.0  120.0 x 170.0  20400" in text
-    assert "with the drawn tha_bootstrap in each bootstrap column, 20400 um2 against" in text
+    assert "earlier allowances  27.2 x 75.5            26.0             111.1 x 161.1  17897" in text
+    assert "drawn cells         35.0 x 80.0            38.4             120.0 x 170.0  20400" in text
+    assert "in the middle row, 20400 um2 against" in text
 
 
 # ----------------------------------------------------------------------------

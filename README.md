@@ -21,7 +21,7 @@ A design run adds estimated layout loads to a bench, and is never a sign-off. On
 
     signoff sim signoff/pipsah.toml vgs --schematic -D loads=build/netlist/pipsah_tha_loads.spice
 
-`make design-run` extracts `tha_bootstrap` and writes `build/design/pipsah_tha.spice`, the block netlist with that cell's extraction in place of its subcircuit. It runs the vgs bench at every corner and the stress bench at ff_cold on the schematic with those loads, and on that netlist (`-D block=build/design/pipsah_tha.spice`) with the phase wires alone (`build/netlist/pipsah_tha_phases.spice`), two runs at a time. It then prints both sets of figures in one table, the extracted loads of the boosted nets beside the sizing's estimates, and runs the test of Cb on the extraction.
+`make design-run` extracts `tha_bootstrap` and writes `build/design/pipsah_tha.spice`, the block netlist with that cell's extraction in place of its subcircuit. It runs the vgs bench at every corner and the stress bench at ff_cold on the schematic with those loads, and on that netlist (`-D block=build/design/pipsah_tha.spice`) with the phase wires alone (`build/netlist/pipsah_tha_phases.spice`), two runs at a time. It then prints both sets of figures in one table, the extracted loads of the boosted nets beside the sizing's estimates, and runs the test of Cb on the extraction. That test fails at present by 0.5% past its 2% (`miss:test:cb_extracted` in `signoff/pending`), so the target ends with an error after printing everything.
 
 The tools below must be on the machine.
 
