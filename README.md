@@ -110,15 +110,17 @@ The CI time of each landing is given in the table below. Each figure is the line
 | terminal-pair monitor, stress and start-up benches, reducers | 26.8 | 2 |
 | CI time before the layout: kit sections, fault builds, short tests, KLU | 14.0 | 8 |
 | CI time before the layout: kit sections, fault builds, short tests, KLU | 39.1 | 2 |
+| cell schematics, layout generator and the bootstrap cell | 21.8 | 8 |
+| cell schematics, layout generator and the bootstrap cell | 48.8 | 2 |
 
-The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, and each sizing fault is a chain of three fft runs on one core.
+The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print, the time of the venv's last file and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, each sizing fault is a chain of three fft runs on one core, and Magic's resistance extraction of `tha_bootstrap` shares the two cores with pytest.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| venv | 44 | 45 |
-| build and sizing | 35 | 54 |
-| pytest beside the sign-off run | 239 | 481 |
-| sign-off of the cells (drc, lvs and pex, summed) | 20 | 67 |
-| spec rows | 325 | 1,328 |
-| faults | 434 | 914 |
-| whole run (minutes) | 14.0 | 39.1 |
+| venv | 57 | 61 |
+| build and sizing | 44 | 86 |
+| pytest beside the sign-off run | 319 | 575 |
+| sign-off of the cells (drc, lvs and pex, summed) | 55 | 1214 |
+| spec rows | 473 | 1632 |
+| faults | 738 | 1149 |
+| whole run (minutes) | 21.8 | 48.8 |
