@@ -41,7 +41,9 @@ NOISE       := build/noise.json
 LAYOUTS     := build/gds/tha_bootstrap.gds
 DESIGN      := build/design
 DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
-DESIGN_RUNS := vgs_tt vgs_ss_hot vgs_ff_cold stress_ff_cold
+DESIGN_RUNS := fft_ss_hot fft_ff_cold vgs_tt vgs_ss_hot vgs_ff_cold stress_ss_hot stress_ff_cold \
+               startup_ff_cold
+DESIGN_CELLS := tha_bootstrap tha_clock tha_gates tha_rail
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
 .PHONY: all cells fault-block fault-fft venv centroid rings block matching test signoff check \
@@ -197,15 +199,17 @@ check: all centroid rings block
 # ---------------------------------------------------------------------------
 # Design runs
 # ---------------------------------------------------------------------------
-# the vgs and stress benches on the schematic with the estimated loads, and
-# on the block with the extracted tha_bootstrap and the phase wires alone;
-# the eight runs go two at a time whatever -j the caller gave. A missed row
-# is a design result, listed under the table, and does not stop the target.
+# the fft, vgs, stress and start-up benches on the schematic with the
+# estimated loads, and on the block with the extracted cells, whose halves
+# take ph1 and ph1b through the estimated branches of the top-level wires;
+# the sixteen runs go two at a time whatever -j the caller gave. A missed
+# row is a design result, listed under the table, and does not stop the
+# target.
 design-run: $(BLOCK) $(LOADS) $(PHASE_LOADS) $(BENCHES)
-	$(SIGNOFF) extract signoff/pipsah.toml tha_bootstrap
+	$(SIGNOFF) extract signoff/pipsah.toml $(DESIGN_CELLS)
 	rm -rf $(DESIGN)
-	$(PYTHON) -m pipsah.block.design tha_bootstrap --block $(BLOCK) --extracted build/extracted \
-		--out $(DESIGN_BLOCK)
+	$(PYTHON) -m pipsah.block.design $(DESIGN_CELLS) --block $(BLOCK) --extracted build/extracted \
+		--out $(DESIGN_BLOCK) --branch ph1 ph1b --half XBOOTP=p XBOOTN=n
 	$(MAKE) --no-print-directory -j2 $(foreach variant,schematic extracted,\
 		$(DESIGN_RUNS:%=$(DESIGN)/$(variant)/%.out))
 	@echo; echo "design-run: $(BLOCK) with $(LOADS), against $(DESIGN_BLOCK) with $(PHASE_LOADS)"

@@ -75,7 +75,11 @@ WIRE = {                  # F, routing of each net inside its column
 METAL2_OUTER = 41.5e-18   # F/um to the substrate, a wire with one neighbour
 METAL2_INNER = 4.9e-18    # F/um to the substrate, a wire between two
 METAL2_SIDE = 113.6e-18   # F/um to each neighbour
+METAL2_SHEET = 0.125      # ohm per square, typical, from the kit's Magic tech file
+METAL2_WIDTH = 0.14       # um
 BRANCH = 55.0             # um, clock to one bootstrap column
+BRANCHED = ("ph1", "ph1b")  # one branch to each half, for a copy that splits them
+HALVES = ("p", "n")
 GATES_RUN = 30.0          # um, clock to the gates beside it
 SHIELD = "vss"            # a shield wire of a bundle, loaded by nothing here
 
@@ -126,6 +130,13 @@ DESIGN = {
     "d1_stages": 2, "d2_stages": 2, "d3_stages": 4, "rst_stages": 2,
     "drv_wn": 4.0, "drv_wp": 8.0, "ph1e_nf": 4, "ph2_nf": 2,
     "rst_wn": 0.42, "rst_wp": 0.84,
+
+    # the ph1b inverter at three fingers: at one, the fall of ph1 kicked
+    # ph1b 0.31 V below vss through the inverter's own gate-drain charge and
+    # put 2.111 V across its PMOS at ff_cold with the phase wires (make
+    # design-run); two and four fingers reached 1.962 and 1.954 V, three
+    # 1.930 V, in scratch runs of the same stress bench
+    "ph1b_nf": 3,
 
     # boost circuit, each half
     "sw_finger": 3.0, "sw_fingers": 3, "bc_finger": 1.5, "bc_fingers": 2,
@@ -915,7 +926,9 @@ def design_sizes(folder=ROOT / "maps"):
 
 def loads_include(result, name, boosted=True):
     # the phase wires always; the boosted nets' estimates only for the
-    # schematic, since an extracted bootstrap cell carries its own
+    # schematic, since an extracted bootstrap cell carries its own. Without
+    # them the include is for a copy whose halves take ph1 and ph1b as
+    # NET_p and NET_n, and each branch is a pi of its metal2 resistance.
     title = "the boosted nets and the phase wires" if boosted else "the phase wires alone"
     lines = [f"* {name} : estimated layout loads of {title}",
              "* written by python -m pipsah.sizing, for design runs only"]
@@ -924,11 +937,25 @@ def loads_include(result, name, boosted=True):
             twin = {"gp": "gn", "btp": "btn", "bbp": "bbn", "dp": "dn"}[net]
             for load in (net, twin):
                 lines.append(f"cload_{load} xdut.{load} 0 {parts['total']:.4g}")
+    else:
+        ohms = METAL2_SHEET * BRANCH / METAL2_WIDTH
+        lines += [f"rwire_{net}_{half} xdut.{net} xdut.{net}_{half} {ohms:.4g}"
+                  for net in BRANCHED for half in HALVES]
     for net, neighbour, _, farad in result.tables["phases"]:
-        if neighbour is None:
-            lines.append(f"cwire_{net} xdut.{net} 0 {farad:.4g}")
-        else:
-            lines.append(f"cside_{net}_{neighbour} xdut.{net} xdut.{neighbour} {farad:.4g}")
+        label = f"cside_{net}_{neighbour}" if neighbour else f"cwire_{net}"
+        ends = [f"xdut.{net}", f"xdut.{neighbour}" if neighbour else "0"]
+        split = [index for index, item in enumerate((net, neighbour)) if item in BRANCHED]
+        if boosted or not split:
+            lines.append(f"{label} {ends[0]} {ends[1]} {farad:.4g}")
+            continue
+        if len(split) > 1:
+            raise SizingError(f"phase wires {net} and {neighbour} are both branched and side by side")
+        # a quarter of the bundle's length at either end of each branch
+        for half in HALVES:
+            far = list(ends)
+            far[split[0]] += f"_{half}"
+            lines.append(f"{label}_{half}a {ends[0]} {ends[1]} {farad / 4:.4g}")
+            lines.append(f"{label}_{half}b {far[0]} {far[1]} {farad / 4:.4g}")
     return "\n".join(lines) + "\n"
 
 

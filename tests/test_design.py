@@ -80,3 +80,42 @@ def test_continuation_without_card(tmp_path):
     path.write_text("+ vin b g\n.subckt tha_bootstrap vin\n.ends\n")
     with pytest.raises(design.DesignError, match="continuation line without a card"):
         design.definitions(design.read(path, "netlist"), path)
+
+
+# ----------------------------------------------------------------------------
+# Branches of the phase wires
+# ----------------------------------------------------------------------------
+def branched(tmp_path, halves, nets=("ph1", "ph1b")):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    (folder / "tha_bootstrap.spice").write_text((CASES_DESIGN / "extracted.spice").read_text())
+    out = tmp_path / "pipsah_tha.spice"
+    design.write(CASES_DESIGN / "block.spice", folder, ["tha_bootstrap"], out, nets, halves)
+    return out
+
+
+def test_each_half_takes_its_branch(tmp_path):
+    out = branched(tmp_path, {"xbootp": "p", "xbootn": "n"})
+    leaves = {leaf.name: leaf.nodes for leaf in
+              block.leaves(block.parse(out, skip_passives=True))}
+    cards = {line.split()[0]: line.split() for line in out.read_text().splitlines()
+             if line.startswith("XBOOT")}
+    assert cards["XBOOTP"][9:11] == ["ph1_p", "ph1b_p"]
+    assert cards["XBOOTN"][9:11] == ["ph1_n", "ph1b_n"]
+    # the rest of the top level keeps the clock's own net
+    assert leaves["xmextra"] == ["voutp", "ph1", "vcm", "vss"]
+
+
+@pytest.mark.parametrize("halves, nets, says", [
+    ({"xbootp": "p", "xbootq": "n"}, ("ph1",), "no instance xbootq"),
+    ({"xbootp": "p"}, ("ph1", "ph2"), "XBOOTP is not on ph2"),
+])
+def test_branch_refused(tmp_path, halves, nets, says):
+    with pytest.raises(design.DesignError, match=says):
+        branched(tmp_path, halves, nets)
+
+
+def test_half_without_suffix_refused(capsys):
+    status = design.main(["tha_bootstrap", "--branch", "ph1", "--half", "XBOOTP="])
+    assert status == 1
+    assert "is not INSTANCE=SUFFIX" in capsys.readouterr().err

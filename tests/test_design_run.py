@@ -1,13 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_design_run.py : reading the design runs' signoff sim output
 # ----------------------------------------------------------------------------
+import numpy as np
 import pytest
 
 from conftest import CASES
-from pipsah.analysis import design_run
+from pipsah.analysis import design_run, phases
 from pipsah.analysis.design_run import DesignRunError
 
 CASES_RUN = CASES / "design_run"
+SKEW = 12e-12             # s, the n half's ph1 after the p half's in the fake record
 
 
 # ----------------------------------------------------------------------------
@@ -15,23 +17,49 @@ CASES_RUN = CASES / "design_run"
 # ----------------------------------------------------------------------------
 def runs_folder(folder, vgs="vgs_tt.out", stress="stress_ff_cold.out", log="monitor.txt",
                 shift=0.0, stress_status="0"):
-    # one variant's outputs laid out as make design-run writes them; the
-    # tt output stands in for every vgs corner, its least Vgs moved by shift
+    # one variant's outputs laid out as make design-run writes them; the tt
+    # output stands in for every vgs corner, its least Vgs moved by shift,
+    # the ss_hot one for every fft corner, and the stress run at ff_cold for
+    # the other monitor runs, which take the given output, status and log
+    # only at stress ff_cold
     folder.mkdir(parents=True)
     for bench, corner, _ in design_run.POINTS:
-        name = vgs if bench == "vgs" else stress
-        text = (CASES_RUN / name).read_text().replace("vgs tt:", f"vgs {corner}:")
+        chosen = (bench, corner) == ("stress", "ff_cold")
+        if bench == "vgs":
+            text = (CASES_RUN / vgs).read_text().replace("vgs tt:", f"vgs {corner}:")
+        elif bench == "fft":
+            text = (CASES_RUN / "fft_ss_hot.out").read_text().replace("fft ss_hot:", f"fft {corner}:")
+        else:
+            name = stress if chosen else "stress_ff_cold.out"
+            text = (CASES_RUN / name).read_text().replace("stress ff_cold:", f"{bench} {corner}:")
         if shift:
             text = text.replace("vgs_min_v=1.325,", f"vgs_min_v={1.325 + shift:.4f},")
         (folder / f"{bench}_{corner}.out").write_text(text)
-        status = stress_status if bench == "stress" else "0"
+        status = stress_status if chosen else "0"
         if status is not None:
             (folder / f"{bench}_{corner}.status").write_text(f"{status}\n")
-    logs = folder / "stress_ff_cold" / "spec" / "stress" / "ff_cold"
-    logs.mkdir(parents=True)
-    if log:
-        (logs / "command.log").write_text((CASES_RUN / log).read_text())
+        if bench in design_run.PAIR_BENCHES:
+            logs = folder / f"{bench}_{corner}" / "spec" / bench / corner
+            logs.mkdir(parents=True)
+            text = (CASES_RUN / "monitor.txt").read_text()
+            if chosen:
+                text = (CASES_RUN / log).read_text() if log else None
+            if text:
+                (logs / "command.log").write_text(text)
     return folder
+
+
+@pytest.fixture(autouse=True)
+def phase_records(monkeypatch):
+    # the monitor runs' phases from a synthetic record, the n half's ph1
+    # SKEW after the p half's
+    def record(folder, bench, corner, names):
+        found = phases.read_record(CASES / "phases" / "inside_track.txt",
+                                   ["vddi", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b"])
+        found["ph1_p"] = found["ph1"]
+        found["ph1_n"] = np.interp(found["time"] - SKEW, found["time"], found["ph1"])
+        return {name: found[name] for name in ["time", *names]}
+    monkeypatch.setattr(design_run, "phase_record", record)
 
 
 # ----------------------------------------------------------------------------
@@ -50,8 +78,34 @@ def test_table_of_both_variants(tmp_path, capsys):
     assert all("1.2839" in line for line in lines if line.startswith("vgs.vgs_min_v"))
     assert any(line.split()[:5] == ["stress.vmax_v", "(V)", "ff_cold", "1.9228", "1.9228"]
                for line in lines)
-    assert out.count("xdut.xmkdn gate-source at 50.779 ns") == 2
+    assert out.count("xdut.xmkdn gate-source at 50.779 ns") == 6
     assert sum(line.startswith("vgs.vpair_max_v") for line in lines) == 3
+    assert any(line.split()[:4] == ["fft.sfdr_db", "(dB)", "ss_hot", "80.12"] for line in lines)
+    assert any(line.split()[:4] == ["fft.idd_ua", "(uA)", "ff_cold", "120.4"] for line in lines)
+
+    # the least gap and its pair in both variants; the skew only where the
+    # halves have their own ph1
+    gaps = [line for line in lines if line.startswith("phases: least non-overlap")]
+    assert len(gaps) == 2 and all(line.count("210 (ph1 to ph2)") == 2 for line in gaps)
+    skews = [line.split() for line in lines if line.startswith("phases: ph1 skew")]
+    assert [words[-4:] for words in skews] == [["ss_hot", "one", "net", "12.0"],
+                                               ["ff_cold", "one", "net", "12.0"]]
+
+
+def test_phase_that_never_switches_refused(tmp_path, monkeypatch):
+    folder = runs_folder(tmp_path / "run")
+    def stuck(folder, bench, corner, names):
+        return phases.read_record(CASES / "phases" / "stuck.txt", names)
+    monkeypatch.setattr(design_run, "phase_record", stuck)
+    with pytest.raises(DesignRunError, match="stress ss_hot: ph2 never switches"):
+        design_run.variant(folder)
+
+
+def test_missing_raw_refused(tmp_path, monkeypatch):
+    folder = runs_folder(tmp_path / "run")
+    monkeypatch.undo()
+    with pytest.raises(DesignRunError, match="monitor.raw: raw file not found"):
+        design_run.variant(folder)
 
 
 @pytest.mark.parametrize("case, says", [

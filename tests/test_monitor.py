@@ -82,6 +82,16 @@ def test_unsaved_net(tmp_path, monkeypatch, capsys):
         monitor.waves(raw, {"vinp", "xdut.ghost"})
 
 
+def test_nets_between_cells_are_saved(tmp_path, monkeypatch, capsys):
+    # xdut.mid joins the top level to a cell through a resistor alone, as an
+    # extracted cell's port does, and is kept beside the terminal nets
+    status, out, err = run(tmp_path, monkeypatch, capsys, CASES_MONITOR / "cell_port.spice")
+    assert status == 0, err
+    raw = monitor.RawRead(str(tmp_path / "run" / "monitor.raw"))
+    time, found = monitor.waves(raw, {"xdut.mid", "xdut.xone.n1"})
+    assert found["xdut.mid"].max() == pytest.approx(0.9, abs=0.01)
+
+
 def test_missing_netlist(tmp_path, monkeypatch, capsys):
     status, out, err = run(tmp_path, monkeypatch, capsys, tmp_path / "absent.spice")
     assert status == 1

@@ -274,8 +274,10 @@ def test_lone_phase_wire_refused():
 def test_includes_with_and_without_the_boosted_nets():
     result = sizing.Result()
     result.tables["loads"] = {"gp": {"total": 20e-15}, "btp": {"total": 45e-15}}
-    result.tables["phases"] = [("ph1", None, 110.0, 4.565e-15), ("ph1", "ph1b", 110.0, 12.5e-15)]
-    phases = ["cwire_ph1 xdut.ph1 0 4.565e-15", "cside_ph1_ph1b xdut.ph1 xdut.ph1b 1.25e-14"]
+    result.tables["phases"] = [("ph1", None, 110.0, 4.565e-15), ("vss", "ph1", 110.0, 12.5e-15),
+                               ("ph2", "ph2b", 30.0, 3.4e-15)]
+    phases = ["cwire_ph1 xdut.ph1 0 4.565e-15", "cside_vss_ph1 xdut.vss xdut.ph1 1.25e-14",
+              "cside_ph2_ph2b xdut.ph2 xdut.ph2b 3.4e-15"]
 
     schematic = sizing.loads_include(result, "loads.spice").splitlines()
     assert schematic[0] == "* loads.spice : estimated layout loads of the boosted nets and the phase wires"
@@ -284,7 +286,25 @@ def test_includes_with_and_without_the_boosted_nets():
 
     extracted = sizing.loads_include(result, "phases.spice", boosted=False).splitlines()
     assert extracted[0] == "* phases.spice : estimated layout loads of the phase wires alone"
-    assert extracted[2:] == phases
+    # each half's branch of ph1: its metal2 resistance, and a quarter of the
+    # bundle's capacitance at either end
+    ohms = sizing.METAL2_SHEET * sizing.BRANCH / sizing.METAL2_WIDTH
+    assert ohms == pytest.approx(49.1, abs=0.1)
+    assert extracted[2:6] == [f"rwire_{net}_{half} xdut.{net} xdut.{net}_{half} {ohms:.4g}"
+                              for net in ("ph1", "ph1b") for half in ("p", "n")]
+    assert extracted[6:] == [
+        "cwire_ph1_pa xdut.ph1 0 1.141e-15", "cwire_ph1_pb xdut.ph1_p 0 1.141e-15",
+        "cwire_ph1_na xdut.ph1 0 1.141e-15", "cwire_ph1_nb xdut.ph1_n 0 1.141e-15",
+        "cside_vss_ph1_pa xdut.vss xdut.ph1 3.125e-15", "cside_vss_ph1_pb xdut.vss xdut.ph1_p 3.125e-15",
+        "cside_vss_ph1_na xdut.vss xdut.ph1 3.125e-15", "cside_vss_ph1_nb xdut.vss xdut.ph1_n 3.125e-15",
+        phases[2]]
+
+
+def test_branched_neighbours_refused():
+    result = sizing.Result()
+    result.tables["phases"] = [("ph1", "ph1b", 110.0, 12.5e-15)]
+    with pytest.raises(sizing.SizingError, match="both branched and side by side"):
+        sizing.loads_include(result, "phases.spice", boosted=False)
 
 
 # ----------------------------------------------------------------------------

@@ -7,20 +7,29 @@ import re
 import sys
 from pathlib import Path
 
+from pipsah.analysis import phases
 from pipsah.sizing_report import table
 
 # (bench, corner, figures) of each run, in the order of the table
 POINTS = (
+    ("fft", "ss_hot", ("sfdr_db", "sndr_db")),
+    ("fft", "ff_cold", ("idd_ua",)),
     ("vgs", "tt", ("vgs_min_v", "vpair_max_v")),
     ("vgs", "ss_hot", ("vgs_min_v", "vpair_max_v")),
     ("vgs", "ff_cold", ("vgs_min_v", "vpair_max_v")),
+    ("stress", "ss_hot", ("vmax_v",)),
     ("stress", "ff_cold", ("vmax_v",)),
+    ("startup", "ff_cold", ("vmax_v",)),
 )
-PAIR_BENCH = "stress"
+PAIR_BENCHES = ("stress", "startup")
+PHASE_BENCH = "stress"
+UNITS = {"v": "V", "db": "dB", "ua": "uA"}
 VARIANTS = (
     ("schematic", "Schematic, estimated loads"),
-    ("extracted", "Extracted tha_bootstrap, phase wires"),
+    ("extracted", "Extracted cells, top-level wires"),
 )
+# each half's copy of ph1 in a copy that branches it
+SKEW = ("ph1_p", "ph1_n")
 FIGURE_LINE = re.compile(r"^([a-z]\w*) (\w+): (.*)$")
 ITEM = re.compile(r"^([a-z]\w*)=(\S+)$")
 PAIR_LINE = re.compile(r"^largest pair: (\S+) (\S+) at (\S+) ns$")
@@ -113,7 +122,28 @@ def missed_rows(output, status):
     return missed
 
 
-def variant(folder):
+def phase_record(folder, bench, corner, names):
+    # the phases of a monitor run, from its raw file
+    raw = Path(folder) / f"{bench}_{corner}" / "spec" / bench / corner / "monitor.raw"
+    try:
+        return phases.read_raw(raw, names)
+    except phases.PhaseError as error:
+        raise DesignRunError(str(error)) from None
+
+
+def timing(folder, corner, branched):
+    # least non-overlap with its pair, and the skew of the halves' ph1
+    names = ["vddi", *phases.SENSE] + (list(SKEW) if branched else [])
+    record = phase_record(folder, PHASE_BENCH, corner, names)
+    try:
+        (first, second), (gap, _) = phases.least(phases.nonoverlap(record))
+        skew = f"{phases.skew(record, *SKEW) * 1e12:.1f}" if branched else "one net"
+    except phases.PhaseError as error:
+        raise DesignRunError(f"{folder}: {PHASE_BENCH} {corner}: {error}") from None
+    return {"nonoverlap": f"{gap * 1e12:.0f} ({first} to {second})", "skew": skew}
+
+
+def variant(folder, branched=False):
     # every figure of one variant's runs, by (bench, corner, name), and the
     # rows they missed
     folder = Path(folder)
@@ -123,9 +153,12 @@ def variant(folder):
         output = folder / f"{point}.out"
         for name, value in figures(output, bench, corner, wanted).items():
             found[bench, corner, name] = value
-        if bench == PAIR_BENCH:
+        if bench in PAIR_BENCHES:
             log = folder / point / "spec" / bench / corner / "command.log"
             found[bench, corner, "pair"] = largest_pair(log)
+        if bench == PHASE_BENCH:
+            for name, value in timing(folder, corner, branched).items():
+                found[bench, corner, name] = value
         missed += [f"{folder.name}, {bench}: {line}" for line in
                    missed_rows(output, folder / f"{point}.status")]
     return found, missed
@@ -134,12 +167,23 @@ def variant(folder):
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
+def label(bench, name):
+    if name == "pair":
+        return f"{bench} largest pair"
+    if name == "nonoverlap":
+        return "phases: least non-overlap (ps)"
+    if name == "skew":
+        return "phases: ph1 skew, n half after p (ps)"
+    return f"{bench}.{name} ({UNITS[name.rsplit('_', 1)[-1]]})"
+
+
 def rows(runs):
     lines = []
     for bench, corner, wanted in POINTS:
-        for name in wanted + (("pair",) if bench == PAIR_BENCH else ()):
-            label = f"{bench} largest pair" if name == "pair" else f"{bench}.{name} (V)"
-            lines.append([label, corner] + [run[bench, corner, name] for run in runs])
+        extra = (("pair",) if bench in PAIR_BENCHES else ()) + \
+            (("nonoverlap", "skew") if bench == PHASE_BENCH else ())
+        for name in wanted + extra:
+            lines.append([label(bench, name), corner] + [run[bench, corner, name] for run in runs])
     return lines
 
 
@@ -150,7 +194,8 @@ def main(argv=None):
     parser.add_argument("--extracted", required=True, help="folder of the extracted cell's runs")
     args = parser.parse_args(argv)
     try:
-        (schematic, missed), (extracted, also) = variant(args.schematic), variant(args.extracted)
+        (schematic, missed), (extracted, also) = variant(args.schematic), \
+            variant(args.extracted, branched=True)
     except DesignRunError as error:
         print(f"design_run: {error}", file=sys.stderr)
         return 1

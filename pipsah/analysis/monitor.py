@@ -49,6 +49,18 @@ def devices(path):
     return named
 
 
+def top_nets(path):
+    # the block's own nets, named as the bench's vectors, so that a run
+    # keeps the nets between cells as well as every device terminal
+    try:
+        subckts = block.parse(path, skip_passives=True)
+        ports = subckts[block.TOP].ports if block.TOP in subckts else []
+        nets = block.top_nets(subckts) if ports else set()
+    except block.BlockError as error:
+        raise MonitorError(str(error)) from None
+    return {net if net in ports or net in GROUND else f"{INSTANCE}.{net}" for net in nets}
+
+
 def mos_count(path):
     return sum(leaf.kind in ("nfet", "pfet") for leaf in devices(path))
 
@@ -147,6 +159,7 @@ def main(argv=None):
         if found < needed:
             raise MonitorError(f"{netlist}: {found} MOS devices, the schematic holds {needed}")
         nets = {node for leaf in leaves for node in leaf.nodes} | {"voutp", "voutn", "vss"}
+        nets |= top_nets(netlist)
         raw = simulate(os.environ["SIGNOFF_DIR"],
                        deck(args.bench, os.environ["SIGNOFF_HEADER"], netlist, nets - set(GROUND)))
         time, voltages = waves(raw, nets)

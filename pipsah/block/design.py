@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 KIT_PREFIX = "sky130_fd_pr__"
+TOP = "pipsah_tha"
 
 
 class DesignError(Exception):
@@ -114,12 +115,44 @@ def replace(block, block_where, extracted, extracted_where, name):
     return block[:ours.first] + inserted + block[ours.last + 1:]
 
 
-def write(block_path, extracted_folder, names, out):
+# ----------------------------------------------------------------------------
+# Branches
+# ----------------------------------------------------------------------------
+def branch(lines, where, top, nets, halves):
+    # each half's instance takes its own copy of the branched nets, NET_p
+    # or NET_n, so that the estimated top-level wire of each branch can sit
+    # between the clock's port and that half
+    ours = definition(lines, where, top.lower())
+    found = {}
+    lines = list(lines)
+    for first, last, words in cards(lines[ours.first:ours.last + 1], where):
+        name = words[0].lower()
+        if name not in halves:
+            continue
+        if first != last:
+            raise DesignError(f"{where}: {words[0]} runs over continuation lines, not split")
+        index = ours.first + first
+        tokens = lines[index].split()
+        missing = [net for net in nets if net not in tokens[1:]]
+        if missing:
+            raise DesignError(f"{where}: {words[0]} is not on {', '.join(missing)}")
+        lines[index] = " ".join([tokens[0]] + [f"{token}_{halves[name]}" if token in nets else token
+                                              for token in tokens[1:]])
+        found[name] = True
+    absent = sorted(set(halves) - set(found))
+    if absent:
+        raise DesignError(f"{where}: no instance {', '.join(absent)} in .subckt {top}")
+    return lines
+
+
+def write(block_path, extracted_folder, names, out, nets=(), halves=None):
     lines = read(block_path, "block netlist")
     for name in names:
         path = Path(extracted_folder) / f"{name}.spice"
         lines = replace(lines, block_path, read(path, f"extraction of {name} (run signoff extract)"),
                         path, name)
+    if nets:
+        lines = branch(lines, block_path, TOP, nets, halves or {})
     header = f"* design-run copy of {block_path} with {', '.join(names)} as extracted"
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join([header, *lines]) + "\n")
@@ -132,9 +165,20 @@ def main(argv=None):
     parser.add_argument("--block", default="build/netlist/pipsah_tha.spice")
     parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract")
     parser.add_argument("--out", default="build/design/pipsah_tha.spice")
+    parser.add_argument("--branch", nargs="*", default=[], metavar="NET",
+                        help="nets that each half takes as NET_SUFFIX")
+    parser.add_argument("--half", nargs="*", default=[], metavar="INSTANCE=SUFFIX")
     args = parser.parse_args(argv)
     try:
-        write(args.block, args.extracted, args.cells, args.out)
+        halves = {}
+        for item in args.half:
+            name, _, suffix = item.partition("=")
+            if not name or not suffix.isalnum():
+                raise DesignError(f"--half {item!r} is not INSTANCE=SUFFIX")
+            halves[name.lower()] = suffix
+        if bool(args.branch) != bool(halves):
+            raise DesignError("--branch and --half go together")
+        write(args.block, args.extracted, args.cells, args.out, args.branch, halves)
     except DesignError as error:
         print(f"design: {error}", file=sys.stderr)
         return 1
