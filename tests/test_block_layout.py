@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_block_layout.py : netlist reader, floorplan and wells of the generator
+# test_block_layout.py : reader, floorplan, wells and symmetry of the generator
 # ----------------------------------------------------------------------------
 import klayout.db as db
 import pytest
@@ -128,3 +128,104 @@ def test_ports_labelled(kit, tmp_path):
         labels |= {shape.text_string for shape in layout.top_cell().shapes(index).each()
                    if shape.is_text()}
     assert labels == {"a", "b", "c", "vddi", "vss"}
+
+
+# ----------------------------------------------------------------------------
+# Mirrored regions and symmetric bands
+# ----------------------------------------------------------------------------
+def drawn(layout, cell):
+    # merged shapes of a cell and its children, by layer
+    found = {}
+    for index in layout.layer_indexes():
+        shapes = db.Region(cell.begin_shapes_rec(index)).merged()
+        if not shapes.is_empty():
+            found[layout.get_info(index).to_s()] = shapes
+    return found
+
+
+def region_cell(kit, mirror):
+    regions = {"n": Region(band=0, order=0, mirror=mirror), "p": Region(band=1, order=0)}
+    subckt = reader.read(LAYOUT / "small.spice", "small")
+    layout, _ = generator.generate(plan(regions=regions), subckt, kit)
+    return drawn(layout, layout.cell("small_n"))
+
+
+def test_mirrored_region_is_the_mirror_image(kit):
+    plain, turned = region_cell(kit, False), region_cell(kit, True)
+    flip = db.Trans(db.Trans.M90)
+    assert plain.keys() == turned.keys()
+    for layer, shapes in plain.items():
+        assert (turned[layer] ^ shapes.transformed(flip)).is_empty(), layer
+    # the region is not its own mirror image, so the test can tell
+    assert not (plain["69/20"] ^ plain["69/20"].transformed(flip)).is_empty()
+
+
+def boxes(gds, cell):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return {item.cell.name.removeprefix(f"{cell}_"): item.bbox()
+            for item in layout.top_cell().each_inst()}
+
+
+@pytest.mark.parametrize("left, right", [("XMP", "XMN"), ("XMN", "XMP")])
+def test_symmetric_band_has_equal_gaps(left, right, kit, tmp_path):
+    # a PMOS beside the axis PMOS needs the n-well spacing, an NMOS less;
+    # both sides get the wider gap, whichever side the PMOS is on
+    regions = {"left": Region(band=0, order=0, mirror=True), "axis": Region(band=0, order=1),
+               "right": Region(band=0, order=2), "under": Region(band=1, order=0)}
+    places = {left: Place("left"), "XMQ": Place("axis"), right: Place("right"),
+              "XMM": Place("under")}
+    gds = tmp_path / "wells.gds"
+    generator.build(Floorplan("wells", regions, places, symmetric=True), LAYOUT / "wells.spice",
+                    gds, kit)
+    found = boxes(gds, "wells")
+    assert found["axis"].left - found["left"].right == kit.rule("nwell.2a")
+    assert found["right"].left - found["axis"].right == kit.rule("nwell.2a")
+    for name in ("axis", "under"):
+        assert abs(found[name].left + found[name].right) <= 2 * 5, name
+
+
+def twins(kit, tmp_path):
+    regions = {"a": Region(band=0, order=0, mirror=True), "b": Region(band=0, order=1)}
+    places = {"XMA": Place("a"), "XMB": Place("b")}
+    gds = tmp_path / "twins.gds"
+    generator.build(Floorplan("twins", regions, places, symmetric=True), LAYOUT / "twins.spice",
+                    gds, kit)
+    return gds
+
+
+def test_even_band_splits_its_gap_about_the_axis(kit, tmp_path):
+    found = boxes(twins(kit, tmp_path), "twins")
+    assert -found["a"].right == found["b"].left > 0
+
+
+def test_twins_share_a_track_and_the_cell_is_its_own_mirror(kit, tmp_path):
+    gds = twins(kit, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    pins = {}
+    index = layout.find_layer(*kit.layer("met2.pin"))
+    texts = [shape for shape in layout.top_cell().shapes(index).each() if shape.is_text()]
+    for shape in layout.top_cell().shapes(index).each():
+        for text in texts:
+            if shape.is_box() and shape.box.contains(text.text_pos):
+                pins[text.text_string] = shape.box
+    assert pins["a"].transformed(db.Trans(db.Trans.M90)) == pins["b"]
+    assert pins["a"].right < 0
+    flip = db.Trans(db.Trans.M90)
+    for layer, shapes in drawn(layout, layout.top_cell()).items():
+        assert (shapes ^ shapes.transformed(flip)).is_empty(), layer
+
+
+@pytest.mark.parametrize("regions, symmetric, words", [
+    ({**REGIONS, "n": Region(band=0, order=0, mirror="yes")}, False,
+     "small: region n: mirror 'yes' is neither True nor False"),
+    (REGIONS, "both", "small: symmetric 'both' is neither True nor False"),
+])
+def test_bad_symmetry_option_fails(regions, symmetric, words, kit, tmp_path):
+    gds = tmp_path / "small.gds"
+    with pytest.raises(generator.LayoutError) as caught:
+        generator.build(Floorplan("small", regions, PLACES, symmetric=symmetric),
+                        LAYOUT / "small.spice", gds, kit)
+    assert words in str(caught.value)
+    assert not gds.exists()

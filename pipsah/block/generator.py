@@ -27,6 +27,7 @@ REGION_GAP = 600      # least gap between two regions' drawn shapes
 SPINE_GAP = 1500      # devices, or a block, to the first spine beside them
 JUMPER = 400          # metal width of a block pin's jumper
 JUMPER_STEP = 2000    # between the jumpers of one block
+TWIN_SLACK = 350      # mirrored stubs of twin nets, an n-well's margin apart
 
 
 class LayoutError(Exception):
@@ -47,6 +48,7 @@ class Place:
 class Region:
     band: int
     order: int
+    mirror: bool = False  # stubs left of the devices, taps on the right
 
 
 @dataclass
@@ -57,6 +59,7 @@ class Floorplan:
     substrate: str = "vss"
     deep_well: str = "vddi"
     blocks: dict = field(default_factory=dict)  # subcircuit: GDS path
+    symmetric: bool = False   # every band centred on the axis x = 0
 
 
 def check(plan, subckt):
@@ -79,6 +82,12 @@ def check(plan, subckt):
     for name, instance in subckt.instances.items():
         if instance.subckt not in plan.blocks:
             raise LayoutError(f"{cell}: {name}: no layout given for subcircuit {instance.subckt}")
+    for name, region in plan.regions.items():
+        if not isinstance(region.mirror, bool):
+            raise LayoutError(f"{cell}: region {name}: mirror {region.mirror!r} is neither True "
+                              f"nor False")
+    if not isinstance(plan.symmetric, bool):
+        raise LayoutError(f"{cell}: symmetric {plan.symmetric!r} is neither True nor False")
 
 
 # ----------------------------------------------------------------------------
@@ -358,6 +367,19 @@ def lay_block(layout, tech, plan, subckt, region, well):
     return Laid(cell, cell.bbox().enlarged(keepout, keepout), [], jumpers=jumpers)
 
 
+def mirrored(laid):
+    # the region turned about its own vertical axis, x to -x
+    flip = db.Trans(db.Trans.M90)
+    laid.cell.transform(flip)
+    laid.box = laid.box.transformed(flip)
+    laid.stubs = [Stub(stub.net, -stub.x, stub.y) for stub in laid.stubs]
+    laid.nwells = [box.transformed(flip) for box in laid.nwells]
+    if laid.dnwell:
+        laid.dnwell = laid.dnwell.transformed(flip)
+    laid.jumpers = [(net, metal, box.transformed(flip)) for net, metal, box in laid.jumpers]
+    return laid
+
+
 # ----------------------------------------------------------------------------
 # Spacing between regions
 # ----------------------------------------------------------------------------
@@ -389,6 +411,45 @@ def least_x(tech, placed, laid, y):
     return x
 
 
+def most_x(tech, placed, laid, y):
+    # greatest x of a region left of every placed one
+    x = None
+    for other, at in placed:
+        for kind, box in shapes(other, at):
+            for own, mine in shapes(laid, (0, y)):
+                bound = box.left - spacing(tech, own, kind) - mine.right
+                x = bound if x is None else min(x, bound)
+    return x
+
+
+def centred(tech, laid_out):
+    # regions paired from the axis x = 0 outwards, the two of a pair at one
+    # gap from what lies inside them, the wider of the two they need; an
+    # odd band has its middle region on the axis
+    count, middle = len(laid_out), len(laid_out) // 2
+    if count % 2:
+        axis = laid_out[middle].box
+        placed = {middle: -((axis.left + axis.right) // 2) // draw.GRID * draw.GRID}
+        left, right = middle - 1, middle + 1
+    else:
+        first, second = laid_out[middle - 1], laid_out[middle]
+        gap = least_x(tech, [(first, (0, 0))], second, 0) + second.box.left - first.box.right
+        half = -(-gap // (2 * draw.GRID)) * draw.GRID
+        placed = {middle - 1: -half - first.box.right, middle: half - second.box.left}
+        left, right = middle - 2, middle + 1
+    while left >= 0:
+        items = [(laid_out[index], (x, 0)) for index, x in placed.items()]
+        inner = min(laid_out[index].box.left + x for index, x in placed.items())
+        outer = max(laid_out[index].box.right + x for index, x in placed.items())
+        before, after = laid_out[left], laid_out[right]
+        gap = max(inner - most_x(tech, items, before, 0) - before.box.right,
+                  least_x(tech, items, after, 0) + after.box.left - outer)
+        placed[left] = inner - gap - before.box.right
+        placed[right] = outer + gap - after.box.left
+        left, right = left - 1, right + 1
+    return [(laid, (placed[index], 0)) for index, laid in enumerate(laid_out)]
+
+
 def most_y(tech, placed, laid, x, y):
     # highest y of a region below every placed one
     for other, at in placed:
@@ -396,6 +457,52 @@ def most_y(tech, placed, laid, x, y):
             for own, mine in shapes(laid, (x, 0)):
                 y = min(y, box.bottom - spacing(tech, kind, own) - mine.top)
     return y
+
+
+# ----------------------------------------------------------------------------
+# Tracks of a symmetric cell
+# ----------------------------------------------------------------------------
+def spanning(plan, subckt, found):
+    # nets that will get spines: on the stubs of more than one band, or on a
+    # block
+    bands, nets = {}, set()
+    for name, well in found.items():
+        if well.kind == "block":
+            nets |= {net for member in well.members for net in subckt.instances[member].nets.values()}
+            continue
+        own = {well.net} | ({plan.deep_well} if well.kind == "isolated" else set())
+        own |= {subckt.devices[member].nets[terminal] for member in well.members
+                for terminal in PIN_ORDER}
+        for net in own:
+            bands.setdefault(net, set()).add(plan.regions[name].band)
+    return nets | {net for net, found_in in bands.items() if len(found_in) > 1}
+
+
+def twin_rows(stubs, spines, clearance):
+    # a net whose stubs mirror another's about the axis shares its track,
+    # their trunks apart; a net with a spine crosses the axis. An n-well
+    # region across from a p-tap one sits its margin further out, so the
+    # mirror is taken to within TWIN_SLACK.
+    nets = list(dict.fromkeys(net for net, _, _ in stubs))
+    xs = {net: sorted(x for name, x, _ in stubs if name == net) for net in nets}
+    rows, taken = [], set()
+    for net in nets:
+        if net in taken:
+            continue
+        row = [net]
+        for other in nets:
+            if net in spines or other in taken or other in spines or other == net:
+                continue
+            apart = (max(xs[net]) + clearance <= min(xs[other])
+                     or max(xs[other]) + clearance <= min(xs[net]))
+            mirror = sorted(-x for x in xs[other])
+            if apart and len(mirror) == len(xs[net]) and \
+                    all(abs(one - two) <= TWIN_SLACK for one, two in zip(mirror, xs[net])):
+                row.append(other)
+                break
+        taken.update(row)
+        rows.append(row)
+    return rows
 
 
 # ----------------------------------------------------------------------------
@@ -412,6 +519,7 @@ def generate(plan, subckt, tech):
     layout = draw.new_layout()
     top = layout.create_cell(plan.cell)
     pad = pad_sizes(tech)["pad2"]
+    crossing = spanning(plan, subckt, found) if plan.symmetric else set()
 
     # bands from the top, regions left to right, a channel under each band
     placed, channels, jumpers, y_top = [], [], [], 0
@@ -425,10 +533,15 @@ def generate(plan, subckt, tech):
                 laid_out.append(lay_block(layout, tech, plan, subckt, name, well))
             else:
                 laid_out.append(lay_devices(layout, tech, plan, subckt, name, well))
-        in_band = []
-        for laid in laid_out:
-            x = least_x(tech, in_band, laid, 0)
-            in_band.append((laid, (x, 0)))
+            if plan.regions[name].mirror:
+                mirrored(laid_out[-1])
+        if plan.symmetric:
+            in_band = centred(tech, laid_out)
+        else:
+            in_band = []
+            for laid in laid_out:
+                x = least_x(tech, in_band, laid, 0)
+                in_band.append((laid, (x, 0)))
         band_top = min(most_y(tech, placed, laid, at[0], y_top - laid.box.top) + laid.box.top
                        for laid, at in in_band)
         in_band = [(laid, (at[0], band_top - laid.box.top)) for laid, at in in_band]
@@ -439,9 +552,12 @@ def generate(plan, subckt, tech):
         bottom = min(laid.box.bottom + at[1] for laid, at in in_band)
         stubs = [(stub.net, stub.x + at[0], stub.y + at[1]) for laid, at in in_band
                  for stub in laid.stubs]
-        nets = list(dict.fromkeys(net for net, _, _ in stubs))
+        if plan.symmetric:
+            rows = twin_rows(stubs, crossing, pad + tech.rule("m2.2"))
+        else:
+            rows = [[net] for net in dict.fromkeys(net for net, _, _ in stubs)]
         tracks = {net: bottom - TRACK_CLEAR - pad // 2 - index * TRACK_PITCH
-                  for index, net in enumerate(nets)}
+                  for index, row in enumerate(rows) for net in row}
         channels.append((stubs, tracks))
         placed += in_band
         y_top = (min(tracks.values()) - pad // 2 if tracks else bottom) - TRACK_CLEAR
@@ -460,6 +576,10 @@ def generate(plan, subckt, tech):
     pinned = list(dict.fromkeys(net for net, _, _ in jumpers))
     devices = [at[0] + laid.cell.bbox().right for laid, at in placed if not laid.jumpers]
     blocks = [at[0] + laid.cell.bbox().right for laid, at in placed if laid.jumpers]
+    if plan.symmetric:
+        # each spine twinned at -x, so both reach past the wider side
+        devices += [-at[0] - laid.cell.bbox().left for laid, at in placed if not laid.jumpers]
+        blocks += [-at[0] - laid.cell.bbox().left for laid, at in placed if laid.jumpers]
     x = max(devices) + SPINE_GAP
     spines = {}
     for net in spine_nets:
@@ -471,6 +591,9 @@ def generate(plan, subckt, tech):
         spines[net] = x
         x += STUB_PITCH
     reach = {net: [] for net in spines}
+    if set(spines) - crossing and plan.symmetric:
+        net = sorted(set(spines) - crossing)[0]
+        raise LayoutError(f"{plan.cell}: {net}: a spine not foreseen for the twin tracks")
 
     # stubs down to their trunks, trunks along to their spines
     trunks = {}
@@ -485,6 +608,9 @@ def generate(plan, subckt, tech):
                 xs.append(spines[net])
                 stack(top, tech, spines[net], track, "met2", "met3")
                 reach[net].append(track)
+                if plan.symmetric:
+                    xs.append(-spines[net])
+                    stack(top, tech, -spines[net], track, "met2", "met3")
             box = draw.rect(top, tech, "met2", min(xs) - pad // 2, track - pad // 2,
                             max(xs) + pad // 2, track + pad // 2)
             trunks.setdefault(net, box)
@@ -505,6 +631,9 @@ def generate(plan, subckt, tech):
         low, high = min(reach[net]), max(reach[net])
         boxes[net] = draw.rect(top, tech, "met3", x - pad // 2, low - pad // 2, x + pad // 2,
                                high + pad // 2)
+        if plan.symmetric:
+            draw.rect(top, tech, "met3", -x - pad // 2, low - pad // 2, -x + pad // 2,
+                      high + pad // 2)
 
     # ports labelled on their spine, or else on their trunk
     for port in subckt.ports:
