@@ -38,7 +38,7 @@ BLOCK       := build/netlist/pipsah_tha.spice
 BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spice \
                build/netlist/tha_out.spice
 NOISE       := build/noise.json
-LAYOUTS     := build/gds/tha_bootstrap.gds
+LAYOUTS     := build/gds/tha_bootstrap.gds build/gds/tha_gates.gds
 DESIGN      := build/design
 DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
 DESIGN_RUNS := vgs_tt vgs_ss_hot vgs_ff_cold stress_ff_cold
@@ -117,10 +117,13 @@ build/netlist/tha_gates.spice build/netlist/tha_rail.spice: build/netlist/%.spic
 		schematic/%.spice.j2 $(SIZES) $(RENDER)
 	$(call RENDER_CELL,$*)
 
-# the bootstrap cell drawn from its rendered netlist
+# the bootstrap and gate cells drawn from their rendered netlists
 build/gds/tha_bootstrap.gds: build/netlist/tha_bootstrap.spice build/gds/tha_boost.gds \
 		$(BLOCK_DRAW) pipsah/block/bootstrap.py
 	$(PYTHON) -m pipsah.block.bootstrap --netlist build/netlist/tha_bootstrap.spice --gds $@
+
+build/gds/tha_gates.gds: build/netlist/tha_gates.spice $(BLOCK_DRAW) pipsah/block/gates.py
+	$(PYTHON) -m pipsah.block.gates --netlist build/netlist/tha_gates.spice --gds $@
 
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)

@@ -1,6 +1,11 @@
 # ----------------------------------------------------------------------------
-# gates.py : floorplan of tha_gates
+# gates.py : floorplan and layout of tha_gates
 # ----------------------------------------------------------------------------
+import argparse
+import sys
+
+from pipsah import tech as techfile
+from pipsah.block import generator, reader
 from pipsah.block.generator import Floorplan, Place, Region
 
 CELL = "tha_gates"
@@ -8,22 +13,52 @@ CELL = "tha_gates"
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# the PMOS of the three gates in an n-well on vddi over their NMOS on the
-# substrate, the top-plate gates either side of the readout gate
+# mirror-symmetric about x = 0: the readout gate on the axis at the top,
+# its channel of bp and bn towards the hold array; the top-plate gates
+# under it, the voutp half left and the voutn half mirrored right, NMOS
+# towards the axis and the PMOS n-wells outside, their channel of voutp
+# and voutn towards the output array
 REGIONS = {
-    "gates_p": Region(band=0, order=0),
-    "gates_n": Region(band=1, order=0),
+    "readout_p":  Region(band=0, order=0, mirror=True),
+    "readout_n":  Region(band=0, order=1),
+    "top_p_pfet": Region(band=1, order=0, mirror=True),
+    "top_p_nfet": Region(band=1, order=1, mirror=True),
+    "top_n_nfet": Region(band=1, order=2),
+    "top_n_pfet": Region(band=1, order=3),
 }
 
 PLACES = {
-    "XMTGPP": Place("gates_p"),
-    "XMROP":  Place("gates_p"),
-    "XMTGPN": Place("gates_p"),
-    "XMTGNP": Place("gates_n"),
-    "XMRON":  Place("gates_n"),
-    "XMTGNN": Place("gates_n"),
+    # readout gate between bp and bn
+    "XMROP":  Place("readout_p"),
+    "XMRON":  Place("readout_n"),
+
+    # top-plate gates of voutp
+    "XMTGPN": Place("top_p_pfet"),
+    "XMTGNN": Place("top_p_nfet"),
+
+    # top-plate gates of voutn
+    "XMTGNP": Place("top_n_nfet"),
+    "XMTGPP": Place("top_n_pfet"),
 }
 
 
 def floorplan():
-    return Floorplan(CELL, REGIONS, PLACES, substrate="vss", deep_well="vddi")
+    return Floorplan(CELL, REGIONS, PLACES, substrate="vss", deep_well="vddi", symmetric=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="tha_gates layout from its netlist")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--kit", default=None)
+    args = parser.parse_args(argv)
+    try:
+        generator.build(floorplan(), args.netlist, args.gds, techfile.load(args.kit))
+    except (generator.LayoutError, reader.NetlistError) as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
