@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from pipsah.block import generator, reader
+from pipsah.block import gates, generator, reader
 from pipsah.block.generator import Floorplan, Place, Region
 
 LAYOUT = CASES / "layout"
@@ -196,7 +196,7 @@ def twins(kit, tmp_path):
 
 def test_even_band_splits_its_gap_about_the_axis(kit, tmp_path):
     found = boxes(twins(kit, tmp_path), "twins")
-    assert -found["a"].right == found["b"].left > 0
+    assert -found["a"].right == found["b"].left == generator.REGION_GAP // 2
 
 
 def test_twins_share_a_track_and_the_cell_is_its_own_mirror(kit, tmp_path):
@@ -228,4 +228,48 @@ def test_bad_symmetry_option_fails(regions, symmetric, words, kit, tmp_path):
         generator.build(Floorplan("small", regions, PLACES, symmetric=symmetric),
                         LAYOUT / "small.spice", gds, kit)
     assert words in str(caught.value)
+    assert not gds.exists()
+
+
+# ----------------------------------------------------------------------------
+# tha_gates
+# ----------------------------------------------------------------------------
+def test_gates_top_plate_half_is_its_own_mirror(kit, tmp_path):
+    gds = tmp_path / "tha_gates.gds"
+    assert gates.main(["--netlist", str(LAYOUT / "tha_gates.spice"), "--gds", str(gds)]) == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    pins = {}
+    for metal in ("met2.pin", "met3.pin"):
+        index = layout.find_layer(*kit.layer(metal))
+        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
+        for shape in top.shapes(index).each():
+            for text in texts:
+                if shape.is_box() and shape.box.contains(text.text_pos):
+                    pins[text.text_string] = shape.box
+    assert set(pins) == {"voutp", "voutn", "bp", "bn", "vcm", "ph1e", "ph1eb", "ph2", "ph2b",
+                         "vddi", "vss"}
+    flip = db.Trans(db.Trans.M90)
+    assert pins["voutp"].transformed(flip) == pins["voutn"]
+    assert pins["voutp"].right < 0
+
+    # the readout gate on the axis above the top-plate gates, which with
+    # their channel and spines are mirror images to the nm
+    found = {item.cell.name: item.bbox() for item in top.each_inst()}
+    band = max(box.top for name, box in found.items() if name.startswith("tha_gates_top_"))
+    assert min(box.bottom for name, box in found.items() if "readout" in name) > band
+    below = db.Region(db.Box(top.bbox().left, top.bbox().bottom, top.bbox().right, band))
+    labels = {"{}/{}".format(*kit.layer(name)) for name in ("met2.pin", "met3.pin")}
+    for layer, shapes in drawn(layout, top).items():
+        if layer in labels:
+            continue
+        part = shapes & below
+        assert (part ^ part.transformed(flip)).is_empty(), layer
+
+
+def test_gates_command_refuses_a_garbled_card(tmp_path, capsys):
+    gds = tmp_path / "tha_gates.gds"
+    assert gates.main(["--netlist", str(LAYOUT / "gates_garbled.spice"), "--gds", str(gds)]) == 1
+    assert "tha_gates: XMTGPP: W '22o' is not a number" in capsys.readouterr().err
     assert not gds.exists()

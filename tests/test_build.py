@@ -131,6 +131,16 @@ def test_block_holds_each_cell_once():
         assert text.count(f".subckt {name} ") == 1, name
 
 
+@pytest.mark.parametrize("cell", ["tha_bootstrap", "tha_gates"])
+def test_drawn_cell_depends_on_its_sources(tmp_path, cell):
+    # the rule of a cell's GDS lists its netlist and every file its
+    # command imports, and make builds it as one of the layouts
+    needed = prerequisites(f"build/gds/{cell}.gds")
+    assert f"build/netlist/{cell}.spice" in needed
+    assert closure(f"pipsah.block.{cell.removeprefix('tha_')}") <= needed
+    assert f"build/gds/{cell}.gds" in make_variable(tmp_path, "LAYOUTS")
+
+
 def test_closure_leaves_out_what_is_not_imported():
     # the helper itself: the sizing imports neither the resistor string
     # nor the beat-frequency module, and the MiM compiler not the MOS one
