@@ -468,7 +468,8 @@ def spanning(plan, subckt, found):
     bands, nets = {}, set()
     for name, well in found.items():
         if well.kind == "block":
-            nets |= {net for member in well.members for net in subckt.instances[member].nets.values()}
+            nets |= {net for member in well.members
+                     for net in subckt.instances[member].nets.values()}
             continue
         own = {well.net} | ({plan.deep_well} if well.kind == "isolated" else set())
         own |= {subckt.devices[member].nets[terminal] for member in well.members
@@ -490,8 +491,8 @@ def twin_rows(stubs, spines, clearance):
         if net in taken:
             continue
         row = [net]
-        for other in nets:
-            if net in spines or other in taken or other in spines or other == net:
+        for other in nets if net not in spines else []:
+            if other in taken or other in spines or other == net:
                 continue
             apart = (max(xs[net]) + clearance <= min(xs[other])
                      or max(xs[other]) + clearance <= min(xs[net]))
@@ -591,9 +592,6 @@ def generate(plan, subckt, tech):
         spines[net] = x
         x += STUB_PITCH
     reach = {net: [] for net in spines}
-    if set(spines) - crossing and plan.symmetric:
-        net = sorted(set(spines) - crossing)[0]
-        raise LayoutError(f"{plan.cell}: {net}: a spine not foreseen for the twin tracks")
 
     # stubs down to their trunks, trunks along to their spines
     trunks = {}
