@@ -128,3 +128,120 @@ def test_ports_labelled(kit, tmp_path):
         labels |= {shape.text_string for shape in layout.top_cell().shapes(index).each()
                    if shape.is_text()}
     assert labels == {"a", "b", "c", "vddi", "vss"}
+
+
+# ----------------------------------------------------------------------------
+# Shared tracks and rising regions
+# ----------------------------------------------------------------------------
+CHAIN = {f"XM{kind}{index}": Place(kind.lower()) for kind in "PN" for index in (1, 2, 3)}
+
+
+def chain_plan(rise=True, share=True, outer=(), regions=None):
+    regions = regions or {"p": Region(band=0, order=0), "n": Region(band=1, order=0, rise=rise)}
+    return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer)
+
+
+def build_chain(kit, tmp_path, plan):
+    gds = tmp_path / "chain.gds"
+    generator.build(plan, LAYOUT / "chain.spice", gds, kit)
+    return gds
+
+
+def labels(gds, kit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    found = {}
+    for metal in ("met2.pin", "met3.pin"):
+        index = layout.find_layer(*kit.layer(metal))
+        if index is None:
+            continue
+        for shape in layout.top_cell().shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (metal, shape.text_pos.x)
+    return found
+
+
+def least_gap(kit):
+    return generator.pad_sizes(kit)["pad2"] + kit.rule("m2.2")
+
+
+def test_apart_nets_share_a_track(kit):
+    gap = least_gap(kit)
+    rows = generator.shared_rows(chain_plan(), kit, [("a", 0), ("b", gap)], [], set())
+    assert rows == {"a": 0, "b": 0}
+
+
+def test_nets_one_grid_too_close_take_two_tracks(kit):
+    gap = least_gap(kit) - 5
+    rows = generator.shared_rows(chain_plan(), kit, [("a", 0), ("b", gap)], [], set())
+    assert rows == {"a": 0, "b": 1}
+
+
+@pytest.mark.parametrize("spined, expected", [({"a"}, {"a": 0, "b": 1}),
+                                              ({"b"}, {"a": 0, "b": 0})])
+def test_spined_trunk_ends_its_track(kit, spined, expected):
+    rows = generator.shared_rows(chain_plan(), kit, [("a", 0), ("b", 5000)], [], spined)
+    assert rows == expected
+
+
+@pytest.mark.parametrize("falling, rising", [("a", "b"), ("b", "a")])
+def test_falling_stub_two_tracks_above_rising_stub(kit, falling, rising):
+    rows = generator.shared_rows(chain_plan(), kit, [(falling, 1000)], [(rising, 1000)], set())
+    assert rows[rising] - rows[falling] >= 2
+
+
+@pytest.mark.parametrize("less, expected", [(0, {"a": 0, "b": 0}), (5, {"a": 2, "b": 0})])
+def test_stubs_m3_2_apart_need_no_order(kit, less, expected):
+    reach = generator.pad_sizes(kit)["pad2"] + kit.rule("m3.2") - less
+    rows = generator.shared_rows(chain_plan(), kit, [("b", 1000 + reach)], [("a", 1000)], set())
+    assert rows == expected
+
+
+def test_crossed_stubs_refused(kit):
+    with pytest.raises(generator.LayoutError, match=r"chain: nets a, b each need a track above"):
+        generator.shared_rows(chain_plan(), kit, [("a", 0), ("b", 5000)],
+                              [("b", 0), ("a", 5000)], set())
+
+
+def test_rising_region_joins_the_channel_above(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, chain_plan())
+    # one channel holds every net, so no net needs a spine
+    assert {name: metal for name, (metal, _) in labels(gds, kit).items()} == {
+        "a": "met2.pin", "d": "met2.pin", "vddi": "met2.pin", "vss": "met2.pin"}
+
+
+def test_falling_regions_keep_a_channel_each(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, chain_plan(rise=False))
+    found = labels(gds, kit)
+    assert found["a"][0] == found["d"][0] == "met3.pin"
+
+
+def test_outer_spines_at_the_edge_in_order(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, chain_plan(outer=("d", "a")))
+    found = labels(gds, kit)
+    assert found["d"][0] == found["a"][0] == "met3.pin"
+    assert found["a"][1] > found["d"][1] > max(x for _, x in [found["vddi"], found["vss"]])
+
+
+@pytest.mark.parametrize("plan, words", [
+    (chain_plan(share=False), ["chain", "region n", "shared tracks"]),
+    (chain_plan(regions={"p": Region(band=0, order=0, rise=True), "n": Region(band=1, order=0)}),
+     ["chain", "region p", "first band"]),
+    (chain_plan(outer=("b",)), ["chain", "outer spine b", "not a port"]),
+])
+def test_bad_channel_floorplan_refused(kit, tmp_path, plan, words):
+    with pytest.raises(generator.LayoutError) as caught:
+        build_chain(kit, tmp_path, plan)
+    for word in words:
+        assert word in str(caught.value)
+    assert not (tmp_path / "chain.gds").exists()
+
+
+def test_garbled_chain_names_cell_and_instance(kit, tmp_path):
+    text = (LAYOUT / "chain.spice").read_text().replace("W=0.84 L=0.15\n* fingers XMP3",
+                                                       "W=0,84 L=0.15\n* fingers XMP3")
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(text)
+    with pytest.raises(reader.NetlistError, match=r"chain: XMP2: W '0,84'"):
+        generator.build(chain_plan(), netlist, tmp_path / "chain.gds", kit)
+    assert not (tmp_path / "chain.gds").exists()

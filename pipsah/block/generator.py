@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # generator.py : cell layout from its netlist and floorplan
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -47,6 +48,7 @@ class Place:
 class Region:
     band: int
     order: int
+    rise: bool = False    # stubs up to the channel above the band
 
 
 @dataclass
@@ -57,6 +59,8 @@ class Floorplan:
     substrate: str = "vss"
     deep_well: str = "vddi"
     blocks: dict = field(default_factory=dict)  # subcircuit: GDS path
+    share_tracks: bool = False   # nets whose trunks do not overlap share a track
+    outer_spines: tuple = ()     # nets spined outermost, in this order
 
 
 def check(plan, subckt):
@@ -79,6 +83,21 @@ def check(plan, subckt):
     for name, instance in subckt.instances.items():
         if instance.subckt not in plan.blocks:
             raise LayoutError(f"{cell}: {name}: no layout given for subcircuit {instance.subckt}")
+    first = min((region.band for region in plan.regions.values()), default=0)
+    for name, region in plan.regions.items():
+        if not region.rise:
+            continue
+        if not plan.share_tracks:
+            raise LayoutError(f"{cell}: region {name} rises, which needs shared tracks")
+        if region.band == first:
+            raise LayoutError(f"{cell}: region {name} rises from the first band, with no "
+                              f"channel above it")
+        if any(place.region == name for item, place in plan.places.items()
+               if item in subckt.instances):
+            raise LayoutError(f"{cell}: region {name} rises but holds a subcircuit")
+    for net in plan.outer_spines:
+        if net not in subckt.ports:
+            raise LayoutError(f"{cell}: outer spine {net} is not a port")
 
 
 # ----------------------------------------------------------------------------
@@ -223,7 +242,8 @@ def finger_row(layout, tech, plan, device):
 class Stub:
     net: str
     x: int
-    y: int                # top of the stub, at its pad
+    y: int                # the pad's edge towards the channel
+    up: bool = False      # to the channel above the band
 
 
 @dataclass
@@ -254,6 +274,7 @@ def lay_devices(layout, tech, plan, subckt, region, well):
     # columns; the region's ring taps take the first columns
     cell = layout.create_cell(f"{plan.cell}_{region}")
     pad = pad_sizes(tech)["pad2"]
+    up = plan.regions[region].rise
     columns = Columns()
     ring_columns = [columns.take(pad)]
     if well.kind == "isolated":
@@ -283,7 +304,7 @@ def lay_devices(layout, tech, plan, subckt, region, well):
                 at = taken[net]
                 draw.rect(cell, tech, metal, box.left, box.bottom, at + pad // 2, box.top)
                 top = stack(cell, tech, at, box.center().y, metal, "met3")
-                stubs.append(Stub(net, at, top.top))
+                stubs.append(Stub(net, at, top.bottom if up else top.top, up))
             x = column
         y_top -= height + ROW_GAP
 
@@ -303,8 +324,9 @@ def lay_devices(layout, tech, plan, subckt, region, well):
             laid.dnwell = outer.bounds.enlarged(-ring.DNWELL_OVERLAP, -ring.DNWELL_OVERLAP)
             taps.append((outer, plan.deep_well))
     for (tap, net), x in zip(taps, ring_columns):
-        top = stack(cell, tech, x, tap.sides["bottom"].center().y, "met1", "met3")
-        stubs.append(Stub(net, x, top.top))
+        side = tap.sides["top" if up else "bottom"]
+        top = stack(cell, tech, x, side.center().y, "met1", "met3")
+        stubs.append(Stub(net, x, top.bottom if up else top.top, up))
     laid.box = laid.box + cell.bbox()
     return laid
 
@@ -399,6 +421,74 @@ def most_y(tech, placed, laid, x, y):
 
 
 # ----------------------------------------------------------------------------
+# Shared tracks
+# ----------------------------------------------------------------------------
+def spined_nets(plan, bands):
+    # nets that will run to a spine: in more than one channel, on a block's
+    # pin, or named outer
+    count, spined = {}, set(plan.outer_spines)
+    for index, in_band in enumerate(bands):
+        nets = {stub.net for laid, _ in in_band for stub in laid.stubs if not stub.up}
+        if index + 1 < len(bands):
+            nets |= {stub.net for laid, _ in bands[index + 1] for stub in laid.stubs if stub.up}
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+        spined |= {net for laid, _ in in_band for net, _, _ in laid.jumpers}
+    return spined | {net for net, number in count.items() if number > 1}
+
+
+def aligned(tech, bands):
+    # every band's first region on one origin, so that regions with the same
+    # devices above and below a channel have their stubs in the same columns
+    origin = max(at[0] for (_, at), *_ in bands)
+    moved = []
+    for in_band in bands:
+        placed = []
+        for laid, _ in in_band:
+            placed.append((laid, (least_x(tech, placed, laid, 0) if placed else origin, 0)))
+        moved.append(placed)
+    return moved
+
+
+def shared_rows(plan, tech, falling, rising, spined):
+    # left-edge packing from the top track down; a spined trunk runs on to
+    # the right edge and ends its track, and a falling stub in the column of
+    # another net's rising stub ends two tracks above it so that their pads
+    # keep m3.2
+    pad = pad_sizes(tech)["pad2"]
+    gap = pad + tech.rule("m2.2")
+    reach = pad + tech.rule("m3.2")
+    spans = {}
+    for net, x in falling + rising:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    above = {net: set() for net in spans}
+    for net, x in rising:
+        above[net] |= {other for other, column in falling
+                       if other != net and abs(column - x) < reach}
+
+    rows, row, idle = {}, 0, 0
+    waiting = sorted(spans, key=lambda net: (spans[net][0], net))
+    while waiting:
+        end = -math.inf
+        for net in list(waiting):
+            low, high = spans[net]
+            if low - end < gap:
+                continue
+            if any(rows.get(other, row) > row - 2 for other in above[net]):
+                continue
+            rows[net] = row
+            end = math.inf if net in spined else high
+            waiting.remove(net)
+        idle = 0 if end > -math.inf else idle + 1
+        if idle == 2:
+            raise LayoutError(f"{plan.cell}: nets {', '.join(sorted(waiting))} each need a "
+                              f"track above another's in one channel")
+        row += 1
+    return rows
+
+
+# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 def generate(plan, subckt, tech):
@@ -413,8 +503,9 @@ def generate(plan, subckt, tech):
     top = layout.create_cell(plan.cell)
     pad = pad_sizes(tech)["pad2"]
 
-    # bands from the top, regions left to right, a channel under each band
-    placed, channels, jumpers, y_top = [], [], [], 0
+    # regions of every band laid and set left to right first, so that a
+    # channel knows the stubs rising into it from the band below
+    bands = []
     for band in sorted({region.band for region in plan.regions.values()}):
         names = [name for _, name in sorted((item.order, name) for name, item
                                             in plan.regions.items() if item.band == band)]
@@ -429,22 +520,44 @@ def generate(plan, subckt, tech):
         for laid in laid_out:
             x = least_x(tech, in_band, laid, 0)
             in_band.append((laid, (x, 0)))
+        bands.append(in_band)
+    if plan.share_tracks:
+        bands = aligned(tech, bands)
+    spined = spined_nets(plan, bands) if plan.share_tracks else set()
+
+    # bands from the top, a channel under each band
+    placed, channels, jumpers, y_top = [], [], [], 0
+    for index, in_band in enumerate(bands):
         band_top = min(most_y(tech, placed, laid, at[0], y_top - laid.box.top) + laid.box.top
                        for laid, at in in_band)
         in_band = [(laid, (at[0], band_top - laid.box.top)) for laid, at in in_band]
+        bands[index] = in_band
         for laid, at in in_band:
             top.insert(db.CellInstArray(laid.cell.cell_index(), db.Trans(*at)))
             jumpers += [(net, metal, box.moved(*at)) for net, metal, box in laid.jumpers]
 
         bottom = min(laid.box.bottom + at[1] for laid, at in in_band)
         stubs = [(stub.net, stub.x + at[0], stub.y + at[1]) for laid, at in in_band
-                 for stub in laid.stubs]
-        nets = list(dict.fromkeys(net for net, _, _ in stubs))
-        tracks = {net: bottom - TRACK_CLEAR - pad // 2 - index * TRACK_PITCH
-                  for index, net in enumerate(nets)}
+                 for stub in laid.stubs if not stub.up]
+        below = bands[index + 1] if index + 1 < len(bands) else []
+        rising = [(stub.net, stub.x + at[0]) for laid, at in below for stub in laid.stubs
+                  if stub.up]
+        nets = list(dict.fromkeys([net for net, _, _ in stubs] + [net for net, _ in rising]))
+        if plan.share_tracks:
+            falling = [(net, x) for net, x, _ in stubs]
+            rows = shared_rows(plan, tech, falling, rising, spined)
+        else:
+            rows = {net: row for row, net in enumerate(nets)}
+        tracks = {net: bottom - TRACK_CLEAR - pad // 2 - rows[net] * TRACK_PITCH
+                  for net in nets}
         channels.append((stubs, tracks))
         placed += in_band
         y_top = (min(tracks.values()) - pad // 2 if tracks else bottom) - TRACK_CLEAR
+
+    # rising stubs join their channel once their band is placed
+    for index, (stubs, _) in enumerate(channels[:-1]):
+        stubs += [(stub.net, stub.x + at[0], stub.y + at[1]) for laid, at in bands[index + 1]
+                  for stub in laid.stubs if stub.up]
 
     # spines right of everything, for nets in more than one channel or on a
     # block's pin
@@ -454,7 +567,8 @@ def generate(plan, subckt, tech):
             count[net] = count.get(net, 0) + 1
     spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
     spine_nets += [net for net, _, _ in jumpers]
-    spine_nets = list(dict.fromkeys(spine_nets))
+    spine_nets = [net for net in dict.fromkeys(spine_nets) if net not in plan.outer_spines]
+    spine_nets += list(plan.outer_spines)
     # a spine that reaches no block's pin stops above the blocks, so it may
     # run over them and need only clear the devices
     pinned = list(dict.fromkeys(net for net, _, _ in jumpers))
@@ -477,8 +591,16 @@ def generate(plan, subckt, tech):
     for stubs, tracks in channels:
         for net, x, y in stubs:
             track = tracks[net]
-            draw.rect(top, tech, "met3", x - pad // 2, track - pad // 2, x + pad // 2, y)
+            draw.rect(top, tech, "met3", x - pad // 2, min(y, track - pad // 2), x + pad // 2,
+                      max(y, track + pad // 2))
             stack(top, tech, x, track, "met2", "met3")
+        # a falling and a rising stub of one net closer than m3.2 are bridged
+        for net, x, y in stubs:
+            for other, column, end in stubs:
+                if other == net and x < column < x + pad + tech.rule("m3.2") \
+                        and (y > tracks[net]) != (end > tracks[net]):
+                    draw.rect(top, tech, "met3", x, tracks[net] - pad // 2, column,
+                              tracks[net] + pad // 2)
         for net, track in tracks.items():
             xs = [x for name, x, _ in stubs if name == net]
             if net in spines:
@@ -500,6 +622,10 @@ def generate(plan, subckt, tech):
         stack(top, tech, x, y, low, high)
         reach[net].append(y)
 
+    # outer spines run the height of every other, to be met from any side
+    everywhere = [y for ys in reach.values() for y in ys]
+    for net in plan.outer_spines:
+        reach[net] += [min(everywhere), max(everywhere)]
     boxes = {}
     for net, x in spines.items():
         low, high = min(reach[net]), max(reach[net])
