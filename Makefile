@@ -25,8 +25,8 @@ MIM_SOURCES := $(COMMON) pipsah/prims/mim.py
 MOS_SOURCES := $(COMMON) pipsah/prims/mos.py pipsah/prims/ring.py
 RES_SOURCES := $(COMMON) pipsah/prims/res.py pipsah/prims/ring.py
 RENDER      := $(MOS_SOURCES) pipsah/schematic.py
-BLOCK_DRAW  := $(MOS_SOURCES) pipsah/block/__init__.py pipsah/block/reader.py \
-               pipsah/block/generator.py
+BLOCK_DRAW  := $(MOS_SOURCES) pipsah/prims/res.py pipsah/block/__init__.py \
+               pipsah/block/reader.py pipsah/block/generator.py
 SIZING      := $(sort $(MIM_SOURCES) $(RENDER) $(BLOCK_DRAW)) pipsah/block/bootstrap.py pipsah/block/gates.py \
                pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \

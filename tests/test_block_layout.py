@@ -128,3 +128,141 @@ def test_ports_labelled(kit, tmp_path):
         labels |= {shape.text_string for shape in layout.top_cell().shapes(index).each()
                    if shape.is_text()}
     assert labels == {"a", "b", "c", "vddi", "vss"}
+
+
+# ----------------------------------------------------------------------------
+# Resistor units
+# ----------------------------------------------------------------------------
+DIVIDER_REGIONS = {"units": Region(band=0, order=0), "buffer": Region(band=0, order=1)}
+DIVIDER_PLACES = {**{f"XR{index}": Place("units") for index in range(5)}, "XMN": Place("buffer")}
+
+
+def divider(kit, tmp_path, case="divider.spice", places=DIVIDER_PLACES):
+    gds = tmp_path / "divider.gds"
+    generator.build(Floorplan("divider", DIVIDER_REGIONS, places), LAYOUT / case, gds, kit)
+    return gds
+
+
+def test_reads_resistor_cards():
+    cell = reader.read(LAYOUT / "divider.spice", "divider")
+    unit = cell.devices["XR2"]
+    assert (unit.kind, unit.width, unit.length) == ("res", 0.69, 2.5)
+    assert unit.nets == {"r0": "n2", "r1": "n1", "b": "vddi"}
+    assert cell.devices["XR3"].width == 0.69
+
+
+@pytest.mark.parametrize("case, error, words", [
+    ("res_garbled_length.spice", reader.NetlistError, ["divider", "XR1", "L", "2,5"]),
+    ("res_multiplied.spice",     reader.NetlistError, ["divider", "XR2", "parameter M"]),
+    ("res_wrong_width.spice",    reader.NetlistError, ["divider", "XR3", "W 0.7", "0.69"]),
+    ("res_four_nets.spice",      reader.NetlistError, ["divider", "XR0", "4 nets"]),
+    ("res_wide.spice",           generator.LayoutError, ["divider", "XR4", "2p85"]),
+    ("res_two_lengths.spice",    generator.LayoutError, ["divider", "XR4", "L=5", "XR0"]),
+    ("res_two_bodies.spice",     generator.LayoutError,
+     ["divider", "XR3", "bulk vss would share one well with bulk vddi of XR0"]),
+])
+def test_bad_resistor_names_cell_and_instance(case, error, words, kit, tmp_path):
+    with pytest.raises(error) as caught:
+        divider(kit, tmp_path, case)
+    for word in words:
+        assert word in str(caught.value)
+    assert not (tmp_path / "divider.gds").exists()
+
+
+def test_units_turn_to_share_heads():
+    # a card written either way round turns so that it joins the unit
+    # before it
+    cell = reader.read(LAYOUT / "divider.spice", "divider")
+    units = [cell.devices[f"XR{index}"] for index in range(5)]
+    heads = generator.turn_units(units)
+    assert heads == [("a", "m"), ("n1", "m"), ("n1", "n2"), ("n3", "n2"), ("n3", "b")]
+    flipped = reader.Device("XR2", "res", units[2].model, {"r0": "n1", "r1": "n2", "b": "vddi"},
+                            0.69, 2.5, 1)
+    assert generator.turn_units(units[:2] + [flipped] + units[3:]) == heads
+    assert generator.head_runs(heads) == [
+        ("bottom", "a", 0, 0), ("bottom", "n1", 1, 2), ("bottom", "n3", 3, 4),
+        ("top", "m", 0, 1), ("top", "n2", 2, 3), ("top", "b", 4, 4)]
+
+
+def test_only_nets_that_go_further_take_stubs(kit):
+    cell = reader.read(LAYOUT / "divider.spice", "divider")
+    plan = Floorplan("divider", DIVIDER_REGIONS, DIVIDER_PLACES)
+    well = generator.wells(plan, cell)["units"]
+    assert (well.kind, well.net) == ("resistors", "vddi")
+    laid = generator.lay_resistors(generator.draw.new_layout(), kit, plan, cell, "units", well)
+    assert sorted(stub.net for stub in laid.stubs) == ["a", "b", "m", "vddi"]
+    xs = sorted(stub.x for stub in laid.stubs)
+    assert all(second - first >= generator.STUB_PITCH for first, second in zip(xs, xs[1:]))
+
+
+def test_units_in_one_nwell_ring(kit, tmp_path):
+    gds = divider(kit, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    bodies = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("polyres"))))
+    assert bodies.merged().count() == 5
+    wells = merged(gds, kit, "nwell")
+    assert len(wells) == 1 and (bodies - db.Region(wells[0])).is_empty()
+    heads = merged(gds, kit, "li")
+    assert sum(1 for polygon in heads if polygon.bbox().width() > 1000) >= 4
+
+
+def test_resistor_takes_no_row_or_fold(kit, tmp_path):
+    places = dict(DIVIDER_PLACES, XR1=Place("units", row=1))
+    with pytest.raises(generator.LayoutError, match="divider: XR1: resistor units stand in one row"):
+        divider(kit, tmp_path, places=places)
+    places = dict(DIVIDER_PLACES, XR1=Place("units", fold=2))
+    with pytest.raises(generator.LayoutError, match="divider: XR1: a res has no fingers to fold"):
+        divider(kit, tmp_path, places=places)
+    assert not (tmp_path / "divider.gds").exists()
+
+
+def test_resistor_beside_mos_refused(kit, tmp_path):
+    places = dict(DIVIDER_PLACES, XMN=Place("units"))
+    regions = {"units": Region(band=0, order=0)}
+    with pytest.raises(generator.LayoutError, match="divider: XMN: res and nfet in one region units"):
+        generator.build(Floorplan("divider", regions, places), LAYOUT / "divider.spice",
+                        tmp_path / "divider.gds", kit)
+
+
+# ----------------------------------------------------------------------------
+# Folded fingers
+# ----------------------------------------------------------------------------
+def gate_rows(gds, kit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("poly"))))
+    diff = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("diff"))))
+    return sorted(polygon.bbox().center().y for polygon in (poly & diff).merged().each())
+
+
+def test_fold_stacks_a_device_rows(kit, tmp_path):
+    flat = gate_rows(build(kit, tmp_path, "small.spice"), kit)
+    places = dict(PLACES, XMN=Place("n", fold=2))
+    folded = gate_rows(build(kit, tmp_path, "small.spice", places), kit)
+    assert len(folded) == len(flat) == 5
+    assert len(set(folded)) == len(set(flat)) + 1
+
+
+def test_fold_shares_fingers_first_rows_first(kit):
+    device = reader.Device("XM", "nfet", "sky130_fd_pr__nfet_01v8",
+                           {"d": "a", "g": "b", "s": "c", "b": "vss"}, 5, 0.15, 5)
+    rows = generator.folded_rows(generator.draw.new_layout(), kit, plan(), device, 2)
+    widths = [row.box.width() for row in rows]
+    assert len(rows) == 2 and widths[0] > widths[1]
+    rows = generator.folded_rows(generator.draw.new_layout(), kit, plan(), device, 5)
+    assert len({row.box.width() for row in rows}) == 1
+
+
+@pytest.mark.parametrize("fold, message", [
+    (3, "small: XMN: 2 fingers cannot fill 3 rows"),
+    (0, "small: XMN: fold 0 is not a count of rows"),
+    ("2", "small: XMN: fold '2' is not a count of rows"),
+])
+def test_bad_fold_refused(fold, message, kit, tmp_path):
+    places = dict(PLACES, XMN=Place("n", fold=fold))
+    with pytest.raises(generator.LayoutError, match=message):
+        build(kit, tmp_path, "small.spice", places)
+    assert not (tmp_path / "small.gds").exists()

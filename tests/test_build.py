@@ -132,9 +132,9 @@ def test_block_holds_each_cell_once():
 
 
 def test_closure_leaves_out_what_is_not_imported():
-    # the helper itself: the sizing imports neither the resistor string
-    # nor the beat-frequency module, and the MiM compiler not the MOS one
-    assert not {"pipsah/fmcw.py", "pipsah/prims/res.py"} & closure("pipsah.sizing")
+    # the helper itself: the sizing imports neither the ring check nor the
+    # beat-frequency module, and the MiM compiler not the MOS one
+    assert not {"pipsah/fmcw.py", "pipsah/checks/rings.py"} & closure("pipsah.sizing")
     assert "pipsah/prims/mos.py" not in closure("pipsah.prims.mim")
 
 

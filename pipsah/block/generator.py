@@ -8,11 +8,12 @@ import klayout.db as db
 
 from pipsah import draw
 from pipsah.block import reader
-from pipsah.prims import mos, ring
-from pipsah.tech import need
+from pipsah.prims import mos, res, ring
+from pipsah.tech import TechError, need
 
 ORIENTATIONS = {"R0": db.Trans.R0, "MY": db.Trans.M90}
 PIN_ORDER = ("g", "d", "s")
+SIDES = ("bottom", "top")
 
 # ----------------------------------------------------------------------------
 # Design values (nm)
@@ -41,6 +42,7 @@ class Place:
     region: str
     row: int = 0
     orientation: str = "R0"
+    fold: int = 1         # finger rows of one device, stacked
 
 
 @dataclass(frozen=True)
@@ -76,6 +78,18 @@ def check(plan, subckt):
                               f"{' nor '.join(ORIENTATIONS)}")
         if not isinstance(place.row, int) or place.row < 0:
             raise LayoutError(f"{cell}: {name}: row {place.row!r} is not a row number")
+        if not isinstance(place.fold, int) or place.fold < 1:
+            raise LayoutError(f"{cell}: {name}: fold {place.fold!r} is not a count of rows")
+        device = subckt.devices.get(name)
+        kind = device.kind if device else "subcircuit"
+        if place.fold > 1 and kind not in ("nfet", "pfet"):
+            raise LayoutError(f"{cell}: {name}: a {kind} has no fingers to fold")
+        if place.fold > 1 and place.fold > device.fingers:
+            raise LayoutError(f"{cell}: {name}: {device.fingers} fingers cannot fill "
+                              f"{place.fold} rows")
+        if kind == "res" and (place.row, place.orientation) != (0, "R0"):
+            raise LayoutError(f"{cell}: {name}: resistor units stand in one row and turn "
+                              f"themselves, so take neither row nor orientation")
     for name, instance in subckt.instances.items():
         if instance.subckt not in plan.blocks:
             raise LayoutError(f"{cell}: {name}: no layout given for subcircuit {instance.subckt}")
@@ -86,7 +100,7 @@ def check(plan, subckt):
 # ----------------------------------------------------------------------------
 @dataclass
 class Well:
-    kind: str             # substrate, isolated, nwell or block
+    kind: str             # substrate, isolated, nwell, resistors or block
     net: str              # bulk net, None for a block
     members: list
 
@@ -109,8 +123,10 @@ def wells(plan, subckt):
             continue
         kinds = {subckt.devices[name].kind for name in members}
         if len(kinds) > 1:
-            name = next(name for name in members if subckt.devices[name].kind != subckt.devices[members[0]].kind)
-            raise LayoutError(f"{cell}: {name}: nfet and pfet in one region {region}")
+            first = subckt.devices[members[0]].kind
+            name = next(name for name in members if subckt.devices[name].kind != first)
+            raise LayoutError(f"{cell}: {name}: {first} and {subckt.devices[name].kind} in one "
+                              f"region {region}")
         bulks = {}
         for name in members:
             bulks.setdefault(subckt.devices[name].nets["b"], name)
@@ -119,7 +135,9 @@ def wells(plan, subckt):
             raise LayoutError(f"{cell}: {other}: bulk {second} would share one well with bulk "
                               f"{first} of {one} in region {region}")
         net = next(iter(bulks))
-        if kinds == {"pfet"}:
+        if kinds == {"res"}:
+            kind = "resistors"
+        elif kinds == {"pfet"}:
             kind = "nwell"
         elif net == plan.substrate:
             kind = "substrate"
@@ -181,15 +199,16 @@ class Drawn:
     box: db.Box           # everything drawn, origin at the diffusion's corner
 
 
-def finger_row(layout, tech, plan, device):
+def finger_row(layout, tech, plan, device, count=None):
     # the fingers, contacts and gate bar of pipsah/prims/mos.py with the
     # netlist's sizes; the drain strips join on a metal2 bus over the top of
     # the diffusion and the source strips on one beneath it, so that a
     # single narrow finger still gets both buses
     geometry = mos.finger_geometry(tech, device.finger, round(device.length * 1000), buses=1)
     need(SOURCE_GAP >= tech.rule("m2.2"), "SOURCE_GAP", "m2.2")
-    cell = layout.create_cell(f"{plan.cell}_{device.name.lower()}")
-    count = device.fingers
+    count = device.fingers if count is None else count
+    share = "" if count == device.fingers else f"_{count}"
+    cell = layout.create_cell(f"{plan.cell}_{device.name.lower()}{share}")
     row_width = geometry.row_width(count)
     draw.rect(cell, tech, "diff", 0, 0, row_width, geometry.width)
 
@@ -214,6 +233,17 @@ def finger_row(layout, tech, plan, device):
         "g": ("met1", mos.gate_bar(cell, tech, geometry, list(range(count)), 1)),
     }
     return Drawn(cell, pins, cell.bbox())
+
+
+def folded_rows(layout, tech, plan, device, fold):
+    # a device's fingers shared out over fold rows, the first rows taking
+    # one more where they do not divide; top row first
+    counts = [device.fingers // fold + (index < device.fingers % fold) for index in range(fold)]
+    drawn = {}
+    for count in counts:
+        if count not in drawn:
+            drawn[count] = finger_row(layout, tech, plan, device, count)
+    return [drawn[count] for count in counts]
 
 
 # ----------------------------------------------------------------------------
@@ -259,35 +289,46 @@ def lay_devices(layout, tech, plan, subckt, region, well):
     if well.kind == "isolated":
         ring_columns.append(columns.take(ring_columns[0] + STUB_PITCH))
     start = max(ring_columns) + STUB_PITCH
+    kind = "ntap" if well.kind == "nwell" else "ptap"
 
-    stubs, y_top = [], 0
+    stubs, implants, y_top = [], [], 0
     for row in sorted({plan.places[name].row for name in well.members}):
         names = [name for name in well.members if plan.places[name].row == row]
         x, height = start, 0
         for name in names:
             device = subckt.devices[name]
-            item = finger_row(layout, tech, plan, device)
-            origin_x, origin_y = x - item.box.left, y_top - item.box.top
-            cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(origin_x, origin_y)))
-            height = max(height, item.box.height())
-            # two terminals on one net share a column
-            column = origin_x + item.box.right + SLOT_GAP + pad // 2
-            taken = {}
-            for terminal in PIN_ORDER:
-                metal, box = item.pins[terminal]
-                box = box.moved(origin_x, origin_y)
-                net = device.nets[terminal]
-                if net not in taken:
-                    taken[net] = columns.take(column)
-                    column = taken[net] + STUB_PITCH
-                at = taken[net]
-                draw.rect(cell, tech, metal, box.left, box.bottom, at + pad // 2, box.top)
-                top = stack(cell, tech, at, box.center().y, metal, "met3")
-                stubs.append(Stub(net, at, top.top))
+            items = folded_rows(layout, tech, plan, device, plan.places[name].fold)
+            # two terminals on one net share a column, and so do the folded
+            # rows of one device, the top row's stub passing the others'
+            right = max(x + item.box.width() for item in items)
+            column = right + SLOT_GAP + pad // 2
+            taken, y = {}, y_top
+            for index, item in enumerate(items):
+                if index:
+                    y = fold_tap(cell, tech, kind, device.nets["b"], (x, right, y + ROW_GAP),
+                                 columns, taken, stubs, implants)
+                    column = max(column, max(taken.values()) + STUB_PITCH)
+                origin_x, origin_y = x - item.box.left, y - item.box.top
+                cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(origin_x, origin_y)))
+                for terminal in PIN_ORDER:
+                    metal, box = item.pins[terminal]
+                    box = box.moved(origin_x, origin_y)
+                    net = device.nets[terminal]
+                    if net not in taken:
+                        taken[net] = columns.take(column)
+                        column = taken[net] + STUB_PITCH
+                    at = taken[net]
+                    draw.rect(cell, tech, metal, box.left, box.bottom, at + pad // 2, box.top)
+                    top = stack(cell, tech, at, box.center().y, metal, "met3")
+                    if index == 0:
+                        stubs.append(Stub(net, at, top.top))
+                y -= item.box.height() + ROW_GAP
+            height = max(height, y_top - y - ROW_GAP)
             x = column
         y_top -= height + ROW_GAP
 
-    # rings round the devices, each tapped on its own column
+    # rings round the devices, each tapped on its own column; the folds'
+    # taps keep their own implant
     contents = cell.bbox() + db.Box(0, cell.bbox().bottom, 1, cell.bbox().top)
     if well.kind == "nwell":
         tap = ring.around(cell, tech, "ntap", contents)
@@ -305,6 +346,149 @@ def lay_devices(layout, tech, plan, subckt, region, well):
     for (tap, net), x in zip(taps, ring_columns):
         top = stack(cell, tech, x, tap.sides["bottom"].center().y, "met1", "met3")
         stubs.append(Stub(net, x, top.top))
+    if implants:
+        inside = draw.layer_index(layout, tech, ring.KINDS[kind][1])
+        kept = db.Region(cell.shapes(inside)) - db.Region(implants)
+        cell.shapes(inside).clear()
+        cell.shapes(inside).insert(kept)
+    laid.box = laid.box + cell.bbox()
+    return laid
+
+
+def fold_tap(cell, tech, kind, net, span, columns, taken, stubs, implants):
+    # a contacted tap on the bulk net between two folded rows, so that no
+    # diffusion of a tall fold lies beyond the latch-up reach of the ring;
+    # span is the rows' left and right and the upper row's bottom, and the
+    # lower row's top is returned
+    left, right, bottom = span
+    pad = pad_sizes(tech)["pad2"]
+    width = ring.tap_width(tech)
+    box = db.Box(left, bottom - ring.CLEARANCE - width, right, bottom - ring.CLEARANCE)
+    for layer in ("tap", "li", "met1"):
+        draw.rect(cell, tech, layer, box.left, box.bottom, box.right, box.top)
+    licon = tech.rule("licon.1")
+    inset = (width - licon) // 2
+    run = db.Box(left + inset, box.bottom + inset, right - inset, box.top - inset)
+    draw.via_array(cell, tech, "licon", run, licon, tech.rule("licon.2"))
+    draw.via_array(cell, tech, "mcon", run, tech.rule("ct.1"), tech.rule("ct.2"))
+    enclosure = tech.rule("psd.5a" if kind == "ptap" else "nsd.5a")
+    implant = box.enlarged(enclosure, enclosure)
+    draw.rect(cell, tech, ring.KINDS[kind][0], implant.left, implant.bottom, implant.right,
+              implant.top)
+    implants.append(implant)
+
+    # out to the bulk net's column, which the rows above may have taken
+    if net not in taken:
+        taken[net] = columns.take(right + SLOT_GAP + pad // 2)
+    at = taken[net]
+    draw.rect(cell, tech, "met1", box.left, box.bottom, at + pad // 2, box.top)
+    top = stack(cell, tech, at, box.center().y, "met1", "met3")
+    if not any(stub.net == net and stub.x == at for stub in stubs):
+        stubs.append(Stub(net, at, top.top))
+    return box.bottom - ring.CLEARANCE
+
+
+def turn_units(devices):
+    # (bottom, top) head nets of each unit, turned to share a head with the
+    # unit before it where their nets allow
+    heads = []
+    for device in devices:
+        ends = (device.nets["r0"], device.nets["r1"])
+        options = [ends, ends[::-1]]
+        if heads:
+            below, above = heads[-1]
+            options.sort(key=lambda pair: (pair[0] != below) + (pair[1] != above))
+        heads.append(options[0])
+    return heads
+
+
+def head_runs(heads):
+    # (side, net, first, last) of each run of neighbouring heads on one net
+    runs = []
+    for side_index, side in enumerate(SIDES):
+        start = 0
+        for index in range(1, len(heads) + 1):
+            if index == len(heads) or heads[index][side_index] != heads[start][side_index]:
+                runs.append((side, heads[start][side_index], start, index - 1))
+                start = index
+    return runs
+
+
+def lay_resistors(layout, tech, plan, subckt, region, well):
+    # units side by side in netlist order in one n-well ring; a run of heads
+    # on one net joins on li and takes a stub only when its net goes further
+    names = [name for name in subckt.devices if name in well.members]
+    devices = [subckt.devices[name] for name in names]
+    first = devices[0]
+    for device in devices:
+        if (device.model, device.length) != (first.model, first.length):
+            raise LayoutError(f"{plan.cell}: {device.name}: {device.model} L={device.length:g} "
+                              f"beside {first.name}'s {first.model} L={first.length:g} in one "
+                              f"region {region}")
+    try:
+        unit = res.unit_geometry(tech, round(first.width * 1000), round(first.length * 1000))
+    except (TechError, ValueError) as error:
+        raise LayoutError(f"{plan.cell}: {first.name}: {error}") from None
+
+    items = list(subckt.devices.values()) + list(subckt.instances.values())
+    uses = {}
+    for item in items:
+        for net in item.nets.values():
+            uses[net] = uses.get(net, 0) + 1
+    heads = turn_units(devices)
+    runs = head_runs(heads)
+    stubbed = [run for run in runs
+               if run[1] in subckt.ports or uses[run[1]] > run[3] - run[2] + 1]
+
+    # units left to right, each run's stub column over its heads where the
+    # columns before it leave room, else beside its last unit with the next
+    # unit moved clear of the metal1 out to it
+    pad = pad_sizes(tech)
+    half = pad["pad1"] // 2
+    ring_column = pad["pad2"]
+    last, x = ring_column, ring_column + STUB_PITCH // 2
+    lefts, columns = [], {}
+    for index in range(len(heads)):
+        lefts.append(x)
+        following = x + unit.pitch
+        for run in (run for run in stubbed if run[3] == index):
+            column = max(lefts[run[2]] + half, last + STUB_PITCH)
+            columns[run] = last = -(-column // draw.GRID) * draw.GRID
+            if last + half > x + unit.width:
+                following = max(following, last + half + tech.rule("m1.2"))
+        x = -(-following // draw.GRID) * draw.GRID
+
+    cell = layout.create_cell(f"{plan.cell}_{region}")
+    drawn = res.unit_cell(layout, tech, unit, f"{plan.cell}_{region}_unit")
+    for left in lefts:
+        cell.insert(db.CellInstArray(drawn.cell_index(), db.Trans(left, 0)))
+    rpm = res.implants(cell, tech, db.Box(lefts[0], 0, lefts[-1] + unit.width, unit.height))
+
+    # heads joined on li, stubbed runs on metal1 with their stack
+    stubs = []
+    for run in runs:
+        side, net, start, end = run
+        low, high = unit.head_span(side)
+        left, right = lefts[start], lefts[end] + unit.width
+        if end > start:
+            draw.rect(cell, tech, "li", left, low, right, high)
+        if run not in columns:
+            continue
+        for index in range(start, end + 1):
+            head = db.Box(lefts[index], low, lefts[index] + unit.width, high)
+            draw.via_array(cell, tech, "mcon", head.enlarged(-unit.m1_end, -unit.m1_end),
+                           unit.mcon, unit.mcon_space)
+        column = columns[run]
+        draw.rect(cell, tech, "met1", left, low, max(right, column + half), high)
+        top = stack(cell, tech, column, (low + high) // 2, "met1", "met3")
+        stubs.append(Stub(net, column, top.top))
+
+    # n-tap ring on the body net, with the n-well under all
+    contents = rpm + cell.bbox() + db.Box(0, cell.bbox().bottom, 1, cell.bbox().top)
+    tap = ring.around(cell, tech, "ntap", contents)
+    top = stack(cell, tech, ring_column, tap.sides["bottom"].center().y, "met1", "met3")
+    stubs.append(Stub(well.net, ring_column, top.top))
+    laid = Laid(cell, tap.bounds, stubs, nwells=[tap.bounds])
     laid.box = laid.box + cell.bbox()
     return laid
 
@@ -423,6 +607,8 @@ def generate(plan, subckt, tech):
             well = found[name]
             if well.kind == "block":
                 laid_out.append(lay_block(layout, tech, plan, subckt, name, well))
+            elif well.kind == "resistors":
+                laid_out.append(lay_resistors(layout, tech, plan, subckt, name, well))
             else:
                 laid_out.append(lay_devices(layout, tech, plan, subckt, name, well))
         in_band = []

@@ -11,6 +11,9 @@ MODELS = {
     "sky130_fd_pr__pfet_01v8": "pfet",
 }
 TERMINALS = ("d", "g", "s", "b")
+RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)$")
+RESISTOR_TERMINALS = ("r0", "r1", "b")
+RESISTOR_PARAMETERS = ("W", "L")
 GRID = 0.005          # um
 FINGERS = re.compile(r"\*\s*fingers\s+(\S+)\s+(\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -23,10 +26,10 @@ class NetlistError(Exception):
 @dataclass
 class Device:
     name: str
-    kind: str             # nfet or pfet
+    kind: str             # nfet, pfet or res
     model: str
     nets: dict            # terminal: net
-    width: float          # W of the card, um
+    width: float          # W of the card, or a resistor's from its model, um
     length: float
     fingers: int
 
@@ -90,6 +93,29 @@ def device(cell, tokens, fingers):
                   count)
 
 
+def resistor(cell, tokens):
+    # one res_high_po unit: two ends and the body, its width in the model's
+    # name and L on the card
+    name = tokens[0]
+    words = [token for token in tokens[1:] if "=" not in token]
+    params = dict(token.partition("=")[::2] for token in tokens[1:] if "=" in token)
+    params = {key.upper(): value for key, value in params.items()}
+    if len(words) != len(RESISTOR_TERMINALS) + 1:
+        raise NetlistError(f"{cell}: {name}: {len(words) - 1} nets where a resistor card has three")
+    others = sorted(set(params) - set(RESISTOR_PARAMETERS))
+    if others:
+        raise NetlistError(f"{cell}: {name}: parameter {others[0]} of a resistor unit is not drawn")
+    model = words[-1]
+    whole, fraction = RESISTOR.match(model).groups()
+    width = float(f"{whole}.{fraction}")
+    if "W" in params and abs(number(params["W"], cell, name, "W") - width) > GRID / 2:
+        raise NetlistError(f"{cell}: {name}: W {params['W']} is not the {width:g} um of {model}")
+    length = number(params.get("L"), cell, name, "L")
+    if abs(length / GRID - round(length / GRID)) > 1e-6:
+        raise NetlistError(f"{cell}: {name}: L {length:g} um is off the {GRID * 1000:g} nm grid")
+    return Device(name, "res", model, dict(zip(RESISTOR_TERMINALS, words[:-1])), width, length, 1)
+
+
 def finger_count(cell, line):
     match = FINGERS.match(line)
     if not match:
@@ -137,7 +163,7 @@ def split(text, source):
 
 
 def parse(text, cell, source="<netlist>"):
-    # one subcircuit: its MOS cards, which the generator draws, and its
+    # one subcircuit: its MOS and resistor cards, which the generator draws, and its
     # instances of the file's other subcircuits, which it places
     cells = split(text, source)
     if cell not in cells:
@@ -161,6 +187,9 @@ def parse(text, cell, source="<netlist>"):
             raise NetlistError(f"{cell}: {name}: card with no model or subcircuit")
         if words[-1] in MODELS:
             subckt.devices[name] = device(cell, tokens, fingers)
+            continue
+        if RESISTOR.match(words[-1]):
+            subckt.devices[name] = resistor(cell, tokens)
             continue
         if words[-1] not in cells:
             raise NetlistError(f"{cell}: {name}: model {words[-1]} is neither one the generator "

@@ -108,8 +108,8 @@ def unit_geometry(tech, width=WIDTH, length=LENGTH):
 # ----------------------------------------------------------------------------
 # Unit cell
 # ----------------------------------------------------------------------------
-def unit_cell(layout, tech, unit):
-    cell = layout.create_cell("rstring_unit")
+def unit_cell(layout, tech, unit, name="rstring_unit"):
+    cell = layout.create_cell(name)
     draw.rect(cell, tech, "poly", 0, 0, unit.width, unit.height)
     draw.rect(cell, tech, "polyres", 0, unit.head, unit.width, unit.head + unit.length)
 
@@ -186,12 +186,7 @@ def string_cell(layout, tech, placement, name):
     top.insert(db.CellInstArray(units.cell_index(), db.Trans()))
 
     # RPM and NPC over the whole string
-    poly = db.Box(0, 0, grid.right, grid.top)
-    npc = poly.enlarged(NPC_ENCLOSURE, NPC_ENCLOSURE)
-    draw.rect(top, tech, "npc", npc.left, npc.bottom, npc.right, npc.top)
-    rpm = poly.enlarged(RPM_ENCLOSURE, RPM_ENCLOSURE)
-    need(rpm.width() >= tech.rule("rpm.1a"), "RPM over the string", "rpm.1a")
-    draw.rect(top, tech, "rpm", rpm.left, rpm.bottom, rpm.right, rpm.top)
+    rpm = implants(top, tech, db.Box(0, 0, grid.right, grid.top))
 
     # ring with the n-well under everything
     encircled = ring.around(top, tech, "ntap", rpm)
@@ -227,6 +222,20 @@ def string_cell(layout, tech, placement, name):
     for net in ports():
         draw.pin(top, tech, "met1", pins[net], net)
     return top
+
+
+def implants(cell, tech, poly):
+    # NPC and RPM over the poly box of a string, the RPM widened to its
+    # least width over a single unit; returns the RPM
+    npc = poly.enlarged(NPC_ENCLOSURE, NPC_ENCLOSURE)
+    draw.rect(cell, tech, "npc", npc.left, npc.bottom, npc.right, npc.top)
+    rpm = poly.enlarged(RPM_ENCLOSURE, RPM_ENCLOSURE)
+    short = tech.rule("rpm.1a") - rpm.width()
+    if short > 0:
+        side = -(-short // (2 * draw.GRID)) * draw.GRID
+        rpm = rpm.enlarged(side, 0)
+    draw.rect(cell, tech, "rpm", rpm.left, rpm.bottom, rpm.right, rpm.top)
+    return rpm
 
 
 def _pad(cell, tech, unit, head):
