@@ -8,8 +8,8 @@ XMP2 c b vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XMP3 d c vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 * fingers XMN1 1
 XMN1 b a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-* fingers XMN2 1
-XMN2 c b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* fingers XMN2 2
+XMN2 c b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 * fingers XMN3 1
 XMN3 d c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends chain
