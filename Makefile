@@ -25,8 +25,8 @@ MIM_SOURCES := $(COMMON) pipsah/prims/mim.py
 MOS_SOURCES := $(COMMON) pipsah/prims/mos.py pipsah/prims/ring.py
 RES_SOURCES := $(COMMON) pipsah/prims/res.py pipsah/prims/ring.py
 RENDER      := $(MOS_SOURCES) pipsah/schematic.py
-BLOCK_DRAW  := $(MOS_SOURCES) pipsah/block/__init__.py pipsah/block/reader.py \
-               pipsah/block/generator.py
+BLOCK_DRAW  := $(MOS_SOURCES) pipsah/prims/res.py pipsah/block/__init__.py \
+               pipsah/block/reader.py pipsah/block/generator.py
 SIZING      := $(sort $(MIM_SOURCES) $(RENDER) $(BLOCK_DRAW)) pipsah/block/bootstrap.py pipsah/block/gates.py \
                pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
@@ -38,7 +38,7 @@ BLOCK       := build/netlist/pipsah_tha.spice
 BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spice \
                build/netlist/tha_out.spice
 NOISE       := build/noise.json
-LAYOUTS     := build/gds/tha_bootstrap.gds build/gds/tha_gates.gds
+LAYOUTS     := build/gds/tha_bootstrap.gds build/gds/tha_gates.gds build/gds/tha_clock.gds
 DESIGN      := build/design
 DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
 DESIGN_RUNS := fft_ss_hot fft_ff_cold vgs_tt vgs_ss_hot vgs_ff_cold stress_ss_hot stress_ff_cold \
@@ -124,8 +124,13 @@ build/gds/tha_bootstrap.gds: build/netlist/tha_bootstrap.spice build/gds/tha_boo
 		$(BLOCK_DRAW) pipsah/block/bootstrap.py
 	$(PYTHON) -m pipsah.block.bootstrap --netlist build/netlist/tha_bootstrap.spice --gds $@
 
+# the gates cell drawn from its rendered netlist
 build/gds/tha_gates.gds: build/netlist/tha_gates.spice $(BLOCK_DRAW) pipsah/block/gates.py
 	$(PYTHON) -m pipsah.block.gates --netlist build/netlist/tha_gates.spice --gds $@
+
+# the clock cell drawn from its rendered netlist
+build/gds/tha_clock.gds: build/netlist/tha_clock.spice $(BLOCK_DRAW) pipsah/block/clock.py
+	$(PYTHON) -m pipsah.block.clock --netlist build/netlist/tha_clock.spice --gds $@
 
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)

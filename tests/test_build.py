@@ -142,9 +142,9 @@ def test_drawn_cell_depends_on_its_sources(tmp_path, cell):
 
 
 def test_closure_leaves_out_what_is_not_imported():
-    # the helper itself: the sizing imports neither the resistor string
-    # nor the beat-frequency module, and the MiM compiler not the MOS one
-    assert not {"pipsah/fmcw.py", "pipsah/prims/res.py"} & closure("pipsah.sizing")
+    # the helper itself: the sizing imports neither the ring check nor the
+    # beat-frequency module, and the MiM compiler not the MOS one
+    assert not {"pipsah/fmcw.py", "pipsah/checks/rings.py"} & closure("pipsah.sizing")
     assert "pipsah/prims/mos.py" not in closure("pipsah.prims.mim")
 
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # generator.py : cell layout from its netlist and floorplan
 # ----------------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,11 +9,12 @@ import klayout.db as db
 
 from pipsah import draw
 from pipsah.block import reader
-from pipsah.prims import mos, ring
-from pipsah.tech import need
+from pipsah.prims import mos, res, ring
+from pipsah.tech import TechError, need
 
 ORIENTATIONS = {"R0": db.Trans.R0, "MY": db.Trans.M90}
 PIN_ORDER = ("g", "d", "s")
+SIDES = ("bottom", "top")
 
 # ----------------------------------------------------------------------------
 # Design values (nm)
@@ -42,6 +44,7 @@ class Place:
     region: str
     row: int = 0
     orientation: str = "R0"
+    fold: int = 1         # finger rows of one device, stacked
 
 
 @dataclass(frozen=True)
@@ -49,6 +52,7 @@ class Region:
     band: int
     order: int
     mirror: bool = False  # stubs left of the devices, taps on the right
+    rise: bool = False    # stubs up to the channel above the band
 
 
 @dataclass
@@ -60,6 +64,8 @@ class Floorplan:
     deep_well: str = "vddi"
     blocks: dict = field(default_factory=dict)  # subcircuit: GDS path
     symmetric: bool = False   # every band centred on the axis x = 0
+    share_tracks: bool = False   # nets whose trunks do not overlap share a track
+    outer_spines: tuple = ()     # nets spined outermost, in this order
 
 
 def check(plan, subckt):
@@ -79,6 +85,18 @@ def check(plan, subckt):
                               f"{' nor '.join(ORIENTATIONS)}")
         if not isinstance(place.row, int) or place.row < 0:
             raise LayoutError(f"{cell}: {name}: row {place.row!r} is not a row number")
+        if not isinstance(place.fold, int) or place.fold < 1:
+            raise LayoutError(f"{cell}: {name}: fold {place.fold!r} is not a count of rows")
+        device = subckt.devices.get(name)
+        kind = device.kind if device else "subcircuit"
+        if place.fold > 1 and kind not in ("nfet", "pfet"):
+            raise LayoutError(f"{cell}: {name}: a {kind} has no fingers to fold")
+        if place.fold > 1 and place.fold > device.fingers:
+            raise LayoutError(f"{cell}: {name}: {device.fingers} fingers cannot fill "
+                              f"{place.fold} rows")
+        if kind == "res" and (place.row, place.orientation) != (0, "R0"):
+            raise LayoutError(f"{cell}: {name}: resistor units stand in one row and turn "
+                              f"themselves, so take neither row nor orientation")
     for name, instance in subckt.instances.items():
         if instance.subckt not in plan.blocks:
             raise LayoutError(f"{cell}: {name}: no layout given for subcircuit {instance.subckt}")
@@ -88,6 +106,27 @@ def check(plan, subckt):
                               f"nor False")
     if not isinstance(plan.symmetric, bool):
         raise LayoutError(f"{cell}: symmetric {plan.symmetric!r} is neither True nor False")
+    first = min((region.band for region in plan.regions.values()), default=0)
+    for name, region in plan.regions.items():
+        if not region.rise:
+            continue
+        if not plan.share_tracks:
+            raise LayoutError(f"{cell}: region {name} rises, which needs shared tracks")
+        if region.band == first:
+            raise LayoutError(f"{cell}: region {name} rises from the first band, with no "
+                              f"channel above it")
+        for item, place in plan.places.items():
+            if place.region != name:
+                continue
+            device = subckt.devices.get(item)
+            if device is None or device.kind not in ("nfet", "pfet") or place.fold > 1:
+                raise LayoutError(f"{cell}: {item}: only unfolded MOS rows rise, in region "
+                                  f"{name}")
+    for net in plan.outer_spines:
+        if net not in subckt.ports:
+            raise LayoutError(f"{cell}: outer spine {net} is not a port")
+    if plan.symmetric and (plan.share_tracks or any(region.rise for region in plan.regions.values())):
+        raise LayoutError(f"{cell}: a symmetric cell neither shares tracks nor rises")
 
 
 # ----------------------------------------------------------------------------
@@ -95,7 +134,7 @@ def check(plan, subckt):
 # ----------------------------------------------------------------------------
 @dataclass
 class Well:
-    kind: str             # substrate, isolated, nwell or block
+    kind: str             # substrate, isolated, nwell, resistors or block
     net: str              # bulk net, None for a block
     members: list
 
@@ -118,8 +157,10 @@ def wells(plan, subckt):
             continue
         kinds = {subckt.devices[name].kind for name in members}
         if len(kinds) > 1:
-            name = next(name for name in members if subckt.devices[name].kind != subckt.devices[members[0]].kind)
-            raise LayoutError(f"{cell}: {name}: nfet and pfet in one region {region}")
+            first = subckt.devices[members[0]].kind
+            name = next(name for name in members if subckt.devices[name].kind != first)
+            raise LayoutError(f"{cell}: {name}: {first} and {subckt.devices[name].kind} in one "
+                              f"region {region}")
         bulks = {}
         for name in members:
             bulks.setdefault(subckt.devices[name].nets["b"], name)
@@ -128,7 +169,9 @@ def wells(plan, subckt):
             raise LayoutError(f"{cell}: {other}: bulk {second} would share one well with bulk "
                               f"{first} of {one} in region {region}")
         net = next(iter(bulks))
-        if kinds == {"pfet"}:
+        if kinds == {"res"}:
+            kind = "resistors"
+        elif kinds == {"pfet"}:
             kind = "nwell"
         elif net == plan.substrate:
             kind = "substrate"
@@ -190,15 +233,16 @@ class Drawn:
     box: db.Box           # everything drawn, origin at the diffusion's corner
 
 
-def finger_row(layout, tech, plan, device):
+def finger_row(layout, tech, plan, device, count=None):
     # the fingers, contacts and gate bar of pipsah/prims/mos.py with the
     # netlist's sizes; the drain strips join on a metal2 bus over the top of
     # the diffusion and the source strips on one beneath it, so that a
     # single narrow finger still gets both buses
     geometry = mos.finger_geometry(tech, device.finger, round(device.length * 1000), buses=1)
     need(SOURCE_GAP >= tech.rule("m2.2"), "SOURCE_GAP", "m2.2")
-    cell = layout.create_cell(f"{plan.cell}_{device.name.lower()}")
-    count = device.fingers
+    count = device.fingers if count is None else count
+    share = "" if count == device.fingers else f"_{count}"
+    cell = layout.create_cell(f"{plan.cell}_{device.name.lower()}{share}")
     row_width = geometry.row_width(count)
     draw.rect(cell, tech, "diff", 0, 0, row_width, geometry.width)
 
@@ -225,6 +269,17 @@ def finger_row(layout, tech, plan, device):
     return Drawn(cell, pins, cell.bbox())
 
 
+def folded_rows(layout, tech, plan, device, fold):
+    # a device's fingers shared out over fold rows, the first rows taking
+    # one more where they do not divide; top row first
+    counts = [device.fingers // fold + (index < device.fingers % fold) for index in range(fold)]
+    drawn = {}
+    for count in counts:
+        if count not in drawn:
+            drawn[count] = finger_row(layout, tech, plan, device, count)
+    return [drawn[count] for count in counts]
+
+
 # ----------------------------------------------------------------------------
 # Regions
 # ----------------------------------------------------------------------------
@@ -232,7 +287,8 @@ def finger_row(layout, tech, plan, device):
 class Stub:
     net: str
     x: int
-    y: int                # top of the stub, at its pad
+    y: int                # the pad's edge away from the channel
+    up: bool = False      # to the channel above the band
 
 
 @dataclass
@@ -263,40 +319,52 @@ def lay_devices(layout, tech, plan, subckt, region, well):
     # columns; the region's ring taps take the first columns
     cell = layout.create_cell(f"{plan.cell}_{region}")
     pad = pad_sizes(tech)["pad2"]
+    up = plan.regions[region].rise
     columns = Columns()
     ring_columns = [columns.take(pad)]
     if well.kind == "isolated":
         ring_columns.append(columns.take(ring_columns[0] + STUB_PITCH))
     start = max(ring_columns) + STUB_PITCH
+    kind = "ntap" if well.kind == "nwell" else "ptap"
 
-    stubs, y_top = [], 0
+    stubs, implants, y_top = [], [], 0
     for row in sorted({plan.places[name].row for name in well.members}):
         names = [name for name in well.members if plan.places[name].row == row]
         x, height = start, 0
         for name in names:
             device = subckt.devices[name]
-            item = finger_row(layout, tech, plan, device)
-            origin_x, origin_y = x - item.box.left, y_top - item.box.top
-            cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(origin_x, origin_y)))
-            height = max(height, item.box.height())
-            # two terminals on one net share a column
-            column = origin_x + item.box.right + SLOT_GAP + pad // 2
-            taken = {}
-            for terminal in PIN_ORDER:
-                metal, box = item.pins[terminal]
-                box = box.moved(origin_x, origin_y)
-                net = device.nets[terminal]
-                if net not in taken:
-                    taken[net] = columns.take(column)
-                    column = taken[net] + STUB_PITCH
-                at = taken[net]
-                draw.rect(cell, tech, metal, box.left, box.bottom, at + pad // 2, box.top)
-                top = stack(cell, tech, at, box.center().y, metal, "met3")
-                stubs.append(Stub(net, at, top.top))
+            items = folded_rows(layout, tech, plan, device, plan.places[name].fold)
+            # two terminals on one net share a column, and so do the folded
+            # rows of one device, the top row's stub passing the others'
+            right = max(x + item.box.width() for item in items)
+            column = right + SLOT_GAP + pad // 2
+            taken, y = {}, y_top
+            for index, item in enumerate(items):
+                if index:
+                    y = fold_tap(cell, tech, kind, device.nets["b"], (x, right, y + ROW_GAP),
+                                 columns, taken, stubs, implants)
+                    column = max(column, max(taken.values()) + STUB_PITCH)
+                origin_x, origin_y = x - item.box.left, y - item.box.top
+                cell.insert(db.CellInstArray(item.cell.cell_index(), db.Trans(origin_x, origin_y)))
+                for terminal in PIN_ORDER:
+                    metal, box = item.pins[terminal]
+                    box = box.moved(origin_x, origin_y)
+                    net = device.nets[terminal]
+                    if net not in taken:
+                        taken[net] = columns.take(column)
+                        column = taken[net] + STUB_PITCH
+                    at = taken[net]
+                    draw.rect(cell, tech, metal, box.left, box.bottom, at + pad // 2, box.top)
+                    top = stack(cell, tech, at, box.center().y, metal, "met3")
+                    if index == 0:
+                        stubs.append(Stub(net, at, top.bottom if up else top.top, up))
+                y -= item.box.height() + ROW_GAP
+            height = max(height, y_top - y - ROW_GAP)
             x = column
         y_top -= height + ROW_GAP
 
-    # rings round the devices, each tapped on its own column
+    # rings round the devices, each tapped on its own column; the folds'
+    # taps keep their own implant
     contents = cell.bbox() + db.Box(0, cell.bbox().bottom, 1, cell.bbox().top)
     if well.kind == "nwell":
         tap = ring.around(cell, tech, "ntap", contents)
@@ -312,8 +380,152 @@ def lay_devices(layout, tech, plan, subckt, region, well):
             laid.dnwell = outer.bounds.enlarged(-ring.DNWELL_OVERLAP, -ring.DNWELL_OVERLAP)
             taps.append((outer, plan.deep_well))
     for (tap, net), x in zip(taps, ring_columns):
-        top = stack(cell, tech, x, tap.sides["bottom"].center().y, "met1", "met3")
-        stubs.append(Stub(net, x, top.top))
+        side = tap.sides["top" if up else "bottom"]
+        top = stack(cell, tech, x, side.center().y, "met1", "met3")
+        stubs.append(Stub(net, x, top.bottom if up else top.top, up))
+    if implants:
+        inside = draw.layer_index(layout, tech, ring.KINDS[kind][1])
+        kept = db.Region(cell.shapes(inside)) - db.Region(implants)
+        cell.shapes(inside).clear()
+        cell.shapes(inside).insert(kept)
+    laid.box = laid.box + cell.bbox()
+    return laid
+
+
+def fold_tap(cell, tech, kind, net, span, columns, taken, stubs, implants):
+    # a contacted tap on the bulk net between two folded rows, so that no
+    # diffusion of a tall fold lies beyond the latch-up reach of the ring;
+    # span is the rows' left and right and the upper row's bottom, and the
+    # lower row's top is returned
+    left, right, bottom = span
+    pad = pad_sizes(tech)["pad2"]
+    width = ring.tap_width(tech)
+    box = db.Box(left, bottom - ring.CLEARANCE - width, right, bottom - ring.CLEARANCE)
+    for layer in ("tap", "li", "met1"):
+        draw.rect(cell, tech, layer, box.left, box.bottom, box.right, box.top)
+    licon = tech.rule("licon.1")
+    inset = (width - licon) // 2
+    run = db.Box(left + inset, box.bottom + inset, right - inset, box.top - inset)
+    draw.via_array(cell, tech, "licon", run, licon, tech.rule("licon.2"))
+    draw.via_array(cell, tech, "mcon", run, tech.rule("ct.1"), tech.rule("ct.2"))
+    enclosure = tech.rule("psd.5a" if kind == "ptap" else "nsd.5a")
+    implant = box.enlarged(enclosure, enclosure)
+    draw.rect(cell, tech, ring.KINDS[kind][0], implant.left, implant.bottom, implant.right,
+              implant.top)
+    implants.append(implant)
+
+    # out to the bulk net's column, which the rows above may have taken
+    if net not in taken:
+        taken[net] = columns.take(right + SLOT_GAP + pad // 2)
+    at = taken[net]
+    draw.rect(cell, tech, "met1", box.left, box.bottom, at + pad // 2, box.top)
+    top = stack(cell, tech, at, box.center().y, "met1", "met3")
+    if not any(stub.net == net and stub.x == at for stub in stubs):
+        stubs.append(Stub(net, at, top.top))
+    return box.bottom - ring.CLEARANCE
+
+
+def turn_units(devices):
+    # (bottom, top) head nets of each unit, turned to share a head with the
+    # unit before it where their nets allow
+    heads = []
+    for device in devices:
+        ends = (device.nets["r0"], device.nets["r1"])
+        options = [ends, ends[::-1]]
+        if heads:
+            below, above = heads[-1]
+            options.sort(key=lambda pair: (pair[0] != below) + (pair[1] != above))
+        heads.append(options[0])
+    return heads
+
+
+def head_runs(heads):
+    # (side, net, first, last) of each run of neighbouring heads on one net
+    runs = []
+    for side_index, side in enumerate(SIDES):
+        start = 0
+        for index in range(1, len(heads) + 1):
+            if index == len(heads) or heads[index][side_index] != heads[start][side_index]:
+                runs.append((side, heads[start][side_index], start, index - 1))
+                start = index
+    return runs
+
+
+def lay_resistors(layout, tech, plan, subckt, region, well):
+    # units side by side in netlist order in one n-well ring; a run of heads
+    # on one net joins on li and takes a stub only when its net goes further
+    names = [name for name in subckt.devices if name in well.members]
+    devices = [subckt.devices[name] for name in names]
+    first = devices[0]
+    for device in devices:
+        if (device.model, device.length) != (first.model, first.length):
+            raise LayoutError(f"{plan.cell}: {device.name}: {device.model} L={device.length:g} "
+                              f"beside {first.name}'s {first.model} L={first.length:g} in one "
+                              f"region {region}")
+    try:
+        unit = res.unit_geometry(tech, round(first.width * 1000), round(first.length * 1000))
+    except (TechError, ValueError) as error:
+        raise LayoutError(f"{plan.cell}: {first.name}: {error}") from None
+
+    items = list(subckt.devices.values()) + list(subckt.instances.values())
+    uses = {}
+    for item in items:
+        for net in item.nets.values():
+            uses[net] = uses.get(net, 0) + 1
+    heads = turn_units(devices)
+    runs = head_runs(heads)
+    stubbed = [run for run in runs
+               if run[1] in subckt.ports or uses[run[1]] > run[3] - run[2] + 1]
+
+    # units left to right, each run's stub column over its heads where the
+    # columns before it leave room, else beside its last unit with the next
+    # unit moved clear of the metal1 out to it
+    pad = pad_sizes(tech)
+    half = pad["pad1"] // 2
+    ring_column = pad["pad2"]
+    last, x = ring_column, ring_column + STUB_PITCH // 2
+    lefts, columns = [], {}
+    for index in range(len(heads)):
+        lefts.append(x)
+        following = x + unit.pitch
+        for run in (run for run in stubbed if run[3] == index):
+            column = max(lefts[run[2]] + half, last + STUB_PITCH)
+            columns[run] = last = -(-column // draw.GRID) * draw.GRID
+            if last + half > x + unit.width:
+                following = max(following, last + half + tech.rule("m1.2"))
+        x = -(-following // draw.GRID) * draw.GRID
+
+    cell = layout.create_cell(f"{plan.cell}_{region}")
+    drawn = res.unit_cell(layout, tech, unit, f"{plan.cell}_{region}_unit")
+    for left in lefts:
+        cell.insert(db.CellInstArray(drawn.cell_index(), db.Trans(left, 0)))
+    rpm = res.implants(cell, tech, db.Box(lefts[0], 0, lefts[-1] + unit.width, unit.height))
+
+    # heads joined on li, stubbed runs on metal1 with their stack
+    stubs = []
+    for run in runs:
+        side, net, start, end = run
+        low, high = unit.head_span(side)
+        left, right = lefts[start], lefts[end] + unit.width
+        if end > start:
+            draw.rect(cell, tech, "li", left, low, right, high)
+        if run not in columns:
+            continue
+        for index in range(start, end + 1):
+            head = db.Box(lefts[index], low, lefts[index] + unit.width, high)
+            draw.via_array(cell, tech, "mcon", head.enlarged(-unit.m1_end, -unit.m1_end),
+                           unit.mcon, unit.mcon_space)
+        column = columns[run]
+        draw.rect(cell, tech, "met1", left, low, max(right, column + half), high)
+        top = stack(cell, tech, column, (low + high) // 2, "met1", "met3")
+        stubs.append(Stub(net, column, top.top))
+
+    # n-tap ring on the body net, with the n-well under all
+    contents = rpm + cell.bbox() + db.Box(0, cell.bbox().bottom, 1, cell.bbox().top)
+    tap = ring.around(cell, tech, "ntap", contents)
+    top = stack(cell, tech, ring_column, tap.sides["bottom"].center().y, "met1", "met3")
+    stubs.append(Stub(well.net, ring_column, top.top))
+    laid = Laid(cell, tap.bounds, stubs, nwells=[tap.bounds])
     laid.box = laid.box + cell.bbox()
     return laid
 
@@ -372,7 +584,7 @@ def mirrored(laid):
     flip = db.Trans(db.Trans.M90)
     laid.cell.transform(flip)
     laid.box = laid.box.transformed(flip)
-    laid.stubs = [Stub(stub.net, -stub.x, stub.y) for stub in laid.stubs]
+    laid.stubs = [Stub(stub.net, -stub.x, stub.y, stub.up) for stub in laid.stubs]
     laid.nwells = [box.transformed(flip) for box in laid.nwells]
     if laid.dnwell:
         laid.dnwell = laid.dnwell.transformed(flip)
@@ -506,6 +718,73 @@ def twin_rows(stubs, spines, clearance):
     return rows
 
 
+# Shared tracks
+# ----------------------------------------------------------------------------
+def spined_nets(plan, bands):
+    # nets that will run to a spine: in more than one channel, on a block's
+    # pin, or named outer
+    count, spined = {}, set(plan.outer_spines)
+    for index, in_band in enumerate(bands):
+        nets = {stub.net for laid, _ in in_band for stub in laid.stubs if not stub.up}
+        if index + 1 < len(bands):
+            nets |= {stub.net for laid, _ in bands[index + 1] for stub in laid.stubs if stub.up}
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+        spined |= {net for laid, _ in in_band for net, _, _ in laid.jumpers}
+    return spined | {net for net, number in count.items() if number > 1}
+
+
+def aligned(tech, bands):
+    # every band's first region on one origin, so that regions with the same
+    # devices above and below a channel have their stubs in the same columns
+    origin = max(at[0] for (_, at), *_ in bands)
+    moved = []
+    for in_band in bands:
+        placed = []
+        for laid, _ in in_band:
+            placed.append((laid, (least_x(tech, placed, laid, 0) if placed else origin, 0)))
+        moved.append(placed)
+    return moved
+
+
+def shared_rows(plan, tech, falling, rising, spined):
+    # left-edge packing from the top track down; a spined trunk runs on to
+    # the right edge and ends its track, and a falling stub in the column of
+    # another net's rising stub ends two tracks above it so that their pads
+    # keep m3.2
+    pad = pad_sizes(tech)["pad2"]
+    gap = pad + tech.rule("m2.2")
+    reach = pad + tech.rule("m3.2")
+    spans = {}
+    for net, x in falling + rising:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    above = {net: set() for net in spans}
+    for net, x in rising:
+        above[net] |= {other for other, column in falling
+                       if other != net and abs(column - x) < reach}
+
+    rows, row, idle = {}, 0, 0
+    waiting = sorted(spans, key=lambda net: (spans[net][0], net))
+    while waiting:
+        end = -math.inf
+        for net in list(waiting):
+            low, high = spans[net]
+            if low - end < gap:
+                continue
+            if any(rows.get(other, row) > row - 2 for other in above[net]):
+                continue
+            rows[net] = row
+            end = math.inf if net in spined else high
+            waiting.remove(net)
+        idle = 0 if end > -math.inf else idle + 1
+        if idle == 2:
+            raise LayoutError(f"{plan.cell}: nets {', '.join(sorted(waiting))} each need a "
+                              f"track above another's in one channel")
+        row += 1
+    return rows
+
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
@@ -522,8 +801,9 @@ def generate(plan, subckt, tech):
     pad = pad_sizes(tech)["pad2"]
     crossing = spanning(plan, subckt, found) if plan.symmetric else set()
 
-    # bands from the top, regions left to right, a channel under each band
-    placed, channels, jumpers, y_top = [], [], [], 0
+    # regions of every band laid and set left to right first, so that a
+    # channel knows the stubs rising into it from the band below
+    bands = []
     for band in sorted({region.band for region in plan.regions.values()}):
         names = [name for _, name in sorted((item.order, name) for name, item
                                             in plan.regions.items() if item.band == band)]
@@ -532,6 +812,8 @@ def generate(plan, subckt, tech):
             well = found[name]
             if well.kind == "block":
                 laid_out.append(lay_block(layout, tech, plan, subckt, name, well))
+            elif well.kind == "resistors":
+                laid_out.append(lay_resistors(layout, tech, plan, subckt, name, well))
             else:
                 laid_out.append(lay_devices(layout, tech, plan, subckt, name, well))
             if plan.regions[name].mirror:
@@ -543,25 +825,47 @@ def generate(plan, subckt, tech):
             for laid in laid_out:
                 x = least_x(tech, in_band, laid, 0)
                 in_band.append((laid, (x, 0)))
+        bands.append(in_band)
+    if plan.share_tracks:
+        bands = aligned(tech, bands)
+    spined = spined_nets(plan, bands) if plan.share_tracks else set()
+
+    # bands from the top, a channel under each band
+    placed, channels, jumpers, y_top = [], [], [], 0
+    for index, in_band in enumerate(bands):
         band_top = min(most_y(tech, placed, laid, at[0], y_top - laid.box.top) + laid.box.top
                        for laid, at in in_band)
         in_band = [(laid, (at[0], band_top - laid.box.top)) for laid, at in in_band]
+        bands[index] = in_band
         for laid, at in in_band:
             top.insert(db.CellInstArray(laid.cell.cell_index(), db.Trans(*at)))
             jumpers += [(net, metal, box.moved(*at)) for net, metal, box in laid.jumpers]
 
         bottom = min(laid.box.bottom + at[1] for laid, at in in_band)
         stubs = [(stub.net, stub.x + at[0], stub.y + at[1]) for laid, at in in_band
-                 for stub in laid.stubs]
-        if plan.symmetric:
-            rows = twin_rows(stubs, crossing, pad + tech.rule("m2.2"))
+                 for stub in laid.stubs if not stub.up]
+        below = bands[index + 1] if index + 1 < len(bands) else []
+        rising = [(stub.net, stub.x + at[0]) for laid, at in below for stub in laid.stubs
+                  if stub.up]
+        nets = list(dict.fromkeys([net for net, _, _ in stubs] + [net for net, _ in rising]))
+        if plan.share_tracks:
+            falling = [(net, x) for net, x, _ in stubs]
+            rows = shared_rows(plan, tech, falling, rising, spined)
+        elif plan.symmetric:
+            rows = {net: row for row, group in
+                    enumerate(twin_rows(stubs, crossing, pad + tech.rule("m2.2"))) for net in group}
         else:
-            rows = [[net] for net in dict.fromkeys(net for net, _, _ in stubs)]
-        tracks = {net: bottom - TRACK_CLEAR - pad // 2 - index * TRACK_PITCH
-                  for index, row in enumerate(rows) for net in row}
+            rows = {net: row for row, net in enumerate(nets)}
+        tracks = {net: bottom - TRACK_CLEAR - pad // 2 - rows[net] * TRACK_PITCH
+                  for net in nets}
         channels.append((stubs, tracks))
         placed += in_band
         y_top = (min(tracks.values()) - pad // 2 if tracks else bottom) - TRACK_CLEAR
+
+    # rising stubs join their channel once their band is placed
+    for index, (stubs, _) in enumerate(channels[:-1]):
+        stubs += [(stub.net, stub.x + at[0], stub.y + at[1]) for laid, at in bands[index + 1]
+                  for stub in laid.stubs if stub.up]
 
     # spines right of everything, for nets in more than one channel or on a
     # block's pin
@@ -571,7 +875,8 @@ def generate(plan, subckt, tech):
             count[net] = count.get(net, 0) + 1
     spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
     spine_nets += [net for net, _, _ in jumpers]
-    spine_nets = list(dict.fromkeys(spine_nets))
+    spine_nets = [net for net in dict.fromkeys(spine_nets) if net not in plan.outer_spines]
+    spine_nets += list(plan.outer_spines)
     # a spine that reaches no block's pin stops above the blocks, so it may
     # run over them and need only clear the devices
     pinned = list(dict.fromkeys(net for net, _, _ in jumpers))
@@ -598,8 +903,16 @@ def generate(plan, subckt, tech):
     for stubs, tracks in channels:
         for net, x, y in stubs:
             track = tracks[net]
-            draw.rect(top, tech, "met3", x - pad // 2, track - pad // 2, x + pad // 2, y)
+            draw.rect(top, tech, "met3", x - pad // 2, min(y, track - pad // 2), x + pad // 2,
+                      max(y, track + pad // 2))
             stack(top, tech, x, track, "met2", "met3")
+        # a falling and a rising stub of one net closer than m3.2 are bridged
+        for net, x, y in stubs:
+            for other, column, end in stubs:
+                if other == net and x < column < x + pad + tech.rule("m3.2") \
+                        and (y > tracks[net]) != (end > tracks[net]):
+                    draw.rect(top, tech, "met3", x, tracks[net] - pad // 2, column,
+                              tracks[net] + pad // 2)
         for net, track in tracks.items():
             xs = [x for name, x, _ in stubs if name == net]
             if net in spines:
@@ -624,6 +937,10 @@ def generate(plan, subckt, tech):
         stack(top, tech, x, y, low, high)
         reach[net].append(y)
 
+    # outer spines run the height of every other, to be met from any side
+    everywhere = [y for ys in reach.values() for y in ys]
+    for net in plan.outer_spines:
+        reach[net] += [min(everywhere), max(everywhere)]
     boxes = {}
     for net, x in spines.items():
         low, high = min(reach[net]), max(reach[net])
