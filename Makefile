@@ -38,7 +38,7 @@ BLOCK       := build/netlist/pipsah_tha.spice
 BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spice \
                build/netlist/tha_out.spice
 NOISE       := build/noise.json
-LAYOUTS     := build/gds/tha_bootstrap.gds
+LAYOUTS     := build/gds/tha_bootstrap.gds build/gds/tha_rail.gds
 DESIGN      := build/design
 DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
 DESIGN_RUNS := vgs_tt vgs_ss_hot vgs_ff_cold stress_ff_cold
@@ -121,6 +121,10 @@ build/netlist/tha_gates.spice build/netlist/tha_rail.spice: build/netlist/%.spic
 build/gds/tha_bootstrap.gds: build/netlist/tha_bootstrap.spice build/gds/tha_boost.gds \
 		$(BLOCK_DRAW) pipsah/block/bootstrap.py
 	$(PYTHON) -m pipsah.block.bootstrap --netlist build/netlist/tha_bootstrap.spice --gds $@
+
+# the rail cell, its divider and decoupling, drawn the same way
+build/gds/tha_rail.gds: build/netlist/tha_rail.spice $(BLOCK_DRAW) pipsah/block/rail.py
+	$(PYTHON) -m pipsah.block.rail --netlist build/netlist/tha_rail.spice --gds $@
 
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)

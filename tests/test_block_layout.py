@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from pipsah.block import generator, reader
+from pipsah.block import generator, rail, reader
 from pipsah.block.generator import Floorplan, Place, Region
 
 LAYOUT = CASES / "layout"
@@ -208,6 +208,24 @@ def test_units_in_one_nwell_ring(kit, tmp_path):
     assert sum(1 for polygon in heads if polygon.bbox().width() > 1000) >= 4
 
 
+def test_unit_with_two_stubs_moves_its_neighbour(kit, tmp_path):
+    # the second stub of a lone unit lies beside it, on metal1 out from its
+    # head, and the next unit stands clear of that metal1
+    gds = tmp_path / "apart.gds"
+    places = {"XR0": Place("units"), "XR1": Place("units")}
+    generator.build(Floorplan("apart", {"units": Region(band=0, order=0)}, places),
+                    LAYOUT / "res_apart.spice", gds, kit)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    bodies = sorted(polygon.bbox() for polygon in merged(gds, kit, "polyres"))
+    assert bodies[1].left - bodies[0].right > kit.rule("poly.2")
+    heads = db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer("poly"))))
+    metal = [polygon for polygon in merged(gds, kit, "met1")
+             if not (db.Region(polygon) & heads).is_empty()]
+    assert len(metal) == 4
+
+
 def test_resistor_takes_no_row_or_fold(kit, tmp_path):
     places = dict(DIVIDER_PLACES, XR1=Place("units", row=1))
     with pytest.raises(generator.LayoutError, match="divider: XR1: resistor units stand in one row"):
@@ -266,3 +284,32 @@ def test_bad_fold_refused(fold, message, kit, tmp_path):
     with pytest.raises(generator.LayoutError, match=message):
         build(kit, tmp_path, "small.spice", places)
     assert not (tmp_path / "small.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Rail cell
+# ----------------------------------------------------------------------------
+def test_rail_drawn_with_its_ports(tmp_path, capsys):
+    gds = tmp_path / "tha_rail.gds"
+    assert rail.main(["--netlist", str(LAYOUT / "tha_rail.spice"), "--gds", str(gds)]) == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    labels = set()
+    for index in layout.layer_indexes():
+        labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    assert (top.name, labels) == ("tha_rail", {"vdd", "vddi", "vss"})
+    assert top.dbbox().width() < 110
+
+
+@pytest.mark.parametrize("case, words", [
+    ("tha_rail_garbled.spice", ["tha_rail", "XRB5", "2.5u"]),
+    ("none.spice",             ["none.spice", "cannot read"]),
+])
+def test_rail_bad_netlist_fails(case, words, tmp_path, capsys):
+    gds = tmp_path / "tha_rail.gds"
+    assert rail.main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
+    error = capsys.readouterr().err
+    for word in words:
+        assert word in error
+    assert not gds.exists()

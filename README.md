@@ -69,6 +69,7 @@ The repository is laid out as in the table below.
 | `pipsah/block/design.py` | the block netlist with extracted cells in place of their subcircuits |
 | `pipsah/block/reader.py`, `pipsah/block/generator.py` | cell netlist reader, and the layout generator: finger rows, wells from the bulk nets, stubs, channel trunks and spines |
 | `pipsah/block/bootstrap.py` | floorplan table and layout of `tha_bootstrap` |
+| `pipsah/block/rail.py` | floorplan table and layout of `tha_rail`, for the block's bottom row |
 | `pipsah/block/gates.py` | first floorplan table of `tha_gates`, which the sizing draws in memory for the middle row |
 | `schematic/pipsah_tha.spice.j2` | block schematic template, which places the cells and arrays |
 | `schematic/tha_bootstrap.spice.j2`, `tha_gates.spice.j2`, `tha_clock.spice.j2`, `tha_rail.spice.j2` | schematic cells: one half's input switch and boost circuit with its Cb reset, the top-plate and readout gates, the clock divider and phase generator, the `vddi` divider and decoupling |
