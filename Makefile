@@ -38,7 +38,8 @@ BLOCK       := build/netlist/pipsah_tha.spice
 BLOCK_PARTS := $(SCHEMATICS:%=build/netlist/%.spice) build/netlist/tha_hold.spice \
                build/netlist/tha_out.spice
 NOISE       := build/noise.json
-LAYOUTS     := build/gds/tha_bootstrap.gds build/gds/tha_gates.gds build/gds/tha_clock.gds
+LAYOUTS     := build/gds/tha_bootstrap.gds build/gds/tha_gates.gds build/gds/tha_clock.gds \
+               build/gds/tha_rail.gds
 DESIGN      := build/design
 DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
 DESIGN_RUNS := fft_ss_hot fft_ff_cold vgs_tt vgs_ss_hot vgs_ff_cold stress_ss_hot stress_ff_cold \
@@ -131,6 +132,10 @@ build/gds/tha_gates.gds: build/netlist/tha_gates.spice $(BLOCK_DRAW) pipsah/bloc
 # the clock cell drawn from its rendered netlist
 build/gds/tha_clock.gds: build/netlist/tha_clock.spice $(BLOCK_DRAW) pipsah/block/clock.py
 	$(PYTHON) -m pipsah.block.clock --netlist build/netlist/tha_clock.spice --gds $@
+
+# the rail cell, its divider and decoupling, drawn the same way
+build/gds/tha_rail.gds: build/netlist/tha_rail.spice $(BLOCK_DRAW) pipsah/block/rail.py
+	$(PYTHON) -m pipsah.block.rail --netlist build/netlist/tha_rail.spice --gds $@
 
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)
