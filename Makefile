@@ -28,6 +28,7 @@ RENDER      := $(MOS_SOURCES) pipsah/schematic.py
 BLOCK_DRAW  := $(MOS_SOURCES) pipsah/prims/res.py pipsah/block/__init__.py \
                pipsah/block/reader.py pipsah/block/generator.py
 SIZING      := $(sort $(MIM_SOURCES) $(RENDER) $(BLOCK_DRAW)) pipsah/block/bootstrap.py pipsah/block/gates.py \
+               pipsah/block/clock.py pipsah/block/rail.py \
                pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
                $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
@@ -45,6 +46,8 @@ DESIGN_BLOCK := $(DESIGN)/pipsah_tha.spice
 DESIGN_RUNS := fft_ss_hot fft_ff_cold vgs_tt vgs_ss_hot vgs_ff_cold stress_ss_hot stress_ff_cold \
                startup_ff_cold
 DESIGN_CELLS := tha_bootstrap tha_clock tha_gates tha_rail
+DESIGN_VARIANTS ?= schematic extracted
+DESIGN_JOBS ?= 2
 BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
 
 .PHONY: all cells fault-block fault-fft venv centroid rings block matching test signoff check \
@@ -215,15 +218,16 @@ check: all centroid rings block
 # the fft, vgs, stress and start-up benches on the schematic with the
 # estimated loads, and on the block with the extracted cells, whose halves
 # take ph1 and ph1b through the estimated branches of the top-level wires;
-# the sixteen runs go two at a time whatever -j the caller gave. A missed
-# row is a design result, listed under the table, and does not stop the
-# target.
+# the sixteen runs go DESIGN_JOBS at a time whatever -j the caller gave,
+# and DESIGN_VARIANTS=extracted runs that half again beside the other's
+# last runs. A missed row is a design result, listed under the table, and
+# does not stop the target.
 design-run: $(BLOCK) $(LOADS) $(PHASE_LOADS) $(BENCHES)
 	$(SIGNOFF) extract signoff/pipsah.toml $(DESIGN_CELLS)
-	rm -rf $(DESIGN)
+	rm -rf $(DESIGN_VARIANTS:%=$(DESIGN)/%) $(DESIGN_BLOCK)
 	$(PYTHON) -m pipsah.block.design $(DESIGN_CELLS) --block $(BLOCK) --extracted build/extracted \
 		--out $(DESIGN_BLOCK) --branch ph1 ph1b --half XBOOTP=p XBOOTN=n
-	$(MAKE) --no-print-directory -j2 $(foreach variant,schematic extracted,\
+	$(MAKE) --no-print-directory -j$(DESIGN_JOBS) $(foreach variant,$(DESIGN_VARIANTS),\
 		$(DESIGN_RUNS:%=$(DESIGN)/$(variant)/%.out))
 	@echo; echo "design-run: $(BLOCK) with $(LOADS), against $(DESIGN_BLOCK) with $(PHASE_LOADS)"
 	$(PYTHON) -m pipsah.analysis.design_run --schematic $(DESIGN)/schematic \

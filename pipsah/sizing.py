@@ -15,7 +15,8 @@ from pathlib import Path
 import numpy
 
 from pipsah import maps, schematic, sizing_report, spice, tech as techfile
-from pipsah.block import bootstrap as bootstrap_cell, gates as gates_cell, generator, reader
+from pipsah.block import bootstrap as bootstrap_cell, clock as clock_cell, gates as gates_cell
+from pipsah.block import generator, rail as rail_cell, reader
 from pipsah.prims import mim
 from pipsah.schematic import Cards
 
@@ -82,6 +83,7 @@ BRANCHED = ("ph1", "ph1b")  # one branch to each half, for a copy that splits th
 HALVES = ("p", "n")
 GATES_RUN = 30.0          # um, clock to the gates beside it
 SHIELD = "vss"            # a shield wire of a bundle, loaded by nothing here
+BLOCK_PORTS = ("vinp", "vinn", "voutp", "voutn", "vcm", "clk", "vdd", "vss")
 
 # ph1 and ph1b each run between vss wires: side by side at the minimum
 # spacing, the fall of ph1 pulled ph1b below vss through their 12.5 fF and
@@ -109,6 +111,7 @@ SWITCH_ROW = 8.0          # tha_gates, in the middle row
 BOOST_GAP = 4.0           # deep n-well spacing beside each bootstrap column
 RAIL_ROW = 0.0            # tha_rail's decoupling under the output array
 EDGE = 3.0                # p-tap ring around the block
+CELL_GAP = 2.0            # between two drawn cells of one row
 
 # timing probe of an extraction-sized netlist: 294 fingers and 270 MiM units
 # ran the 13 us fft deck in 139 s on one thread at ff_cold
@@ -124,19 +127,16 @@ DESIGN = {
     "clk_top": 1, "clk_bottom": 12, "clk_unit_l": 10.0,
     "dec_finger": 10.0, "dec_fingers": 32, "dec_l": 10.0,
 
-    # clock generator
+    # clock generator; ph2 waits eight delay stages after ph1, since with
+    # four an input switch still conducted 65 to 75 ps after ph2 rose at
+    # ff_cold, and with eight it was off 0.23 ns before at ff_cold and
+    # 0.55 ns before at ss_hot, in scratch runs of the stress bench
     "buf_wn": 2.0, "buf_wp": 4.0, "nor_wn": 0.84, "nor_wp": 1.68,
     "dly_wn": 0.42, "dly_wp": 0.84, "dly_load_w": 1.0, "dly_load_l": 1.0,
-    "d1_stages": 2, "d2_stages": 2, "d3_stages": 4, "rst_stages": 2,
+    "d1_stages": 2, "d2_stages": 2, "d3_stages": 8, "rst_stages": 2,
     "drv_wn": 4.0, "drv_wp": 8.0, "ph1e_nf": 4, "ph2_nf": 2,
     "rst_wn": 0.42, "rst_wp": 0.84,
 
-    # the ph1b inverter at three fingers: at one, the fall of ph1 kicked
-    # ph1b 0.31 V below vss through the inverter's own gate-drain charge and
-    # put 2.111 V across its PMOS at ff_cold with the phase wires (make
-    # design-run); two and four fingers reached 1.962 and 1.954 V, three
-    # 1.930 V, in scratch runs of the same stress bench
-    "ph1b_nf": 3,
 
     # boost circuit, each half
     "sw_finger": 3.0, "sw_fingers": 3, "bc_finger": 1.5, "bc_fingers": 2,
@@ -453,12 +453,14 @@ def cell_box(block, tech, plan):
     return round(box.width(), 2), round(box.height(), 2)
 
 
-def floorplan(hold, output, bootstrap, middle, rail=RAIL_ROW):
+def floorplan(hold, output, bootstrap, middle, rail=RAIL_ROW, middle_width=0.0, rail_width=0.0):
     # boxes as (width, height): tha_hold on the axis at the top, the middle
     # row of tha_gates and tha_clock under it, tha_out on the axis below
     # with a tha_bootstrap column on either side, tha_rail in a bottom row
-    # of the given height, and the p-tap ring around the block
-    width = max(hold[0], output[0] + 2 * (bootstrap[0] + BOOST_GAP)) + 2 * EDGE
+    # of the given height, and the p-tap ring around the block; the middle
+    # row's and the rail's widths, where given, are set on the same axis
+    width = max(hold[0], output[0] + 2 * (bootstrap[0] + BOOST_GAP), middle_width,
+                rail_width) + 2 * EDGE
     height = hold[1] + middle + max(output[1], bootstrap[1]) + rail + 2 * EDGE
     return width, height
 
@@ -666,22 +668,31 @@ def size(kit, tech, bootstrap=None):
 
     # area of the floorplan, once with the earlier allowances (the clock
     # and gate rows stacked, each bootstrap column Cb with its dummy ring)
-    # and once with tha_bootstrap and tha_gates as the generator draws them,
-    # the clock row's allowance beside the gates
+    # and once with every cell as the generator draws it: tha_gates on the
+    # axis with tha_clock beside it, which a box symmetric about the axis
+    # counts on both sides, and tha_rail in the bottom row
     boxes = {name: array_box(name, placement, tech) for name, placement in placements.items()}
     gates = cell_box(block, tech, gates_cell.floorplan())
-    middles = {"allowance": CLOCK_ROW + SWITCH_ROW, "drawn": max(gates[1], CLOCK_ROW)}
+    clock = cell_box(block, tech, clock_cell.floorplan())
+    rail = cell_box(block, tech, rail_cell.floorplan())
+    middles = {"allowance": CLOCK_ROW + SWITCH_ROW, "drawn": max(gates[1], clock[1])}
     bootstrap = bootstrap or bootstrap_box(block, tech, kit.folder / "bootstrap")
     columns = {"allowance": ringed_boost(units["tha_boost"], tech), "drawn": bootstrap}
-    plans = {kind: floorplan(boxes["tha_hold"], boxes["tha_out"], column, middles[kind])
+    rows = {"allowance": {},
+            "drawn": {"rail": rail[1], "middle_width": gates[0] + 2 * (CELL_GAP + clock[0]),
+                      "rail_width": rail[0]}}
+    plans = {kind: floorplan(boxes["tha_hold"], boxes["tha_out"], column, middles[kind],
+                             **rows[kind])
              for kind, column in columns.items() if column}
     judged = "drawn" if bootstrap else "allowance"
     width, height = plans[judged]
     result.tables["area"] = {
-        "boxes": boxes, "gates": gates, "middles": middles, "columns": columns, "plans": plans,
+        "boxes": boxes, "gates": gates, "clock": clock, "rail": rail, "middles": middles,
+        "columns": columns, "plans": plans,
         "judged": judged,
         "cb_units": units["tha_boost"],
         "allowances": {"clock_row": CLOCK_ROW, "switch_row": SWITCH_ROW, "boost_gap": BOOST_GAP,
+                       "cell_gap": CELL_GAP,
                        "edge": EDGE, "target": AREA_TARGET},
     }
     result.add("area: bounding box of the floorplan", "-", f"{width * height:.0f} um2",
@@ -924,6 +935,13 @@ def design_sizes(folder=ROOT / "maps"):
     return {"generated by": "python -m pipsah.sizing --design-values", "values": values}
 
 
+def bench_node(net):
+    # a net of the block's top level as the benches name it: its ports are
+    # the bench's own nets, and xdut.NET of a port would be a new node
+    # joined to nothing but these capacitors
+    return net if net in BLOCK_PORTS else f"xdut.{net}"
+
+
 def loads_include(result, name, boosted=True):
     # the phase wires always; the boosted nets' estimates only for the
     # schematic, since an extracted bootstrap cell carries its own. Without
@@ -943,7 +961,7 @@ def loads_include(result, name, boosted=True):
                   for net in BRANCHED for half in HALVES]
     for net, neighbour, _, farad in result.tables["phases"]:
         label = f"cside_{net}_{neighbour}" if neighbour else f"cwire_{net}"
-        ends = [f"xdut.{net}", f"xdut.{neighbour}" if neighbour else "0"]
+        ends = [bench_node(net), bench_node(neighbour) if neighbour else "0"]
         split = [index for index, item in enumerate((net, neighbour)) if item in BRANCHED]
         if boosted or not split:
             lines.append(f"{label} {ends[0]} {ends[1]} {farad:.4g}")

@@ -25,7 +25,8 @@ def section(number, title, text, *tables):
 def area_section(number, area):
     boxes, allowances = area["boxes"], area["allowances"]
     parts = [[name, f"{width:.1f}", f"{height:.1f}"] for name, (width, height) in boxes.items()]
-    parts.append(["tha_gates", f"{area['gates'][0]:.1f}", f"{area['gates'][1]:.1f}"])
+    for name in ("gates", "clock", "rail"):
+        parts.append([f"tha_{name}", f"{area[name][0]:.1f}", f"{area[name][1]:.1f}"])
 
     # the block with the allowances and with the drawn cells
     names = {"allowance": "earlier allowances", "drawn": "drawn cells"}
@@ -40,25 +41,26 @@ def area_section(number, area):
                       f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"])
     width, height = area["plans"][area["judged"]]
     judged = {"allowance": "the earlier allowances until tha_bootstrap is drawn",
-              "drawn": "the drawn tha_bootstrap in each bootstrap column and the drawn "
-                       "tha_gates in the middle row"}[area["judged"]]
+              "drawn": "every cell as drawn"}[area["judged"]]
 
     return section(
         number, "Area",
         "The floorplan puts tha_hold on the axis at the top and the middle row of tha_gates "
         "and tha_clock under it. tha_out sits on the axis below with a tha_bootstrap column on "
-        f"either side, {allowances['boost_gap']:g} um of deep n-well spacing from it, tha_rail "
-        f"lies under the output array's vss plates, and a p-tap ring of {allowances['edge']:g} "
-        "um goes around the block. The arrays are measured at the generator's pitches, and Cb "
-        "(tha_boost) has no dummy ring. tha_gates is drawn in memory by the layout generator "
-        "from the design values. The parts are listed in the table below.",
+        f"either side, {allowances['boost_gap']:g} um of deep n-well spacing from it, and a "
+        f"p-tap ring of {allowances['edge']:g} um goes around the block. The arrays are "
+        "measured at the generator's pitches, and Cb (tha_boost) has no dummy ring. tha_gates, "
+        "tha_clock and tha_rail are drawn in memory by the layout generator from the design "
+        "values. The parts are listed in the table below.",
         table(["Part", "Width (um)", "Height (um)"], parts),
         "The block is taken two ways. The earlier allowances take each bootstrap column as Cb "
         f"({area['cb_units']} units) with its dummy ring and the middle row as the "
         f"{allowances['clock_row']:g} um clock row and the {allowances['switch_row']:g} um gate "
-        "row, stacked. The drawn plan takes the tha_bootstrap and tha_gates cells as the "
-        f"generator draws them, with the clock row's {allowances['clock_row']:g} um beside "
-        "the gates until tha_clock is drawn. The boxes are listed in the table below.",
+        "row, stacked, and tha_rail under the output array's vss plates. The drawn plan takes "
+        "every cell as the generator draws it: tha_gates on the axis with tha_clock "
+        f"{allowances['cell_gap']:g} um beside it, which the box, symmetric about the axis, "
+        "counts on both sides, and tha_rail in a bottom row. The boxes are listed in the "
+        "table below.",
         table(["Plan", "Bootstrap column (um)", "Middle row (um)", "Block (um)",
                "Block (um2)"], plans),
         f"The area rule takes the block's box with {judged}, {width * height:.0f} um2 against "

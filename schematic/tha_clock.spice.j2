@@ -29,7 +29,7 @@
 {{ buffer("E", "n1", "ph1e", s.drv_wn, s.drv_wp, s.ph1e_nf) }}
 {{ inv("EC", "ph1e", "ph1eb", s.drv_wn, s.drv_wp, s.ph1e_nf) }}
 {{ buffer("P", "d1", "ph1", s.buf_wn, s.buf_wp, 1) }}
-{{ inv("PC", "ph1", "ph1b", s.buf_wn, s.buf_wp, s.ph1b_nf) }}
+{{ inv("PC", "ph1", "ph1b", s.buf_wn, s.buf_wp) }}
 {{ buffer("R", "n2", "ph2", s.drv_wn, s.drv_wp, s.ph2_nf) }}
 {{ inv("RC", "ph2", "ph2b", s.drv_wn, s.drv_wp, s.ph2_nf) }}
 .ends tha_clock

@@ -10,6 +10,8 @@ from pipsah.analysis.design_run import DesignRunError
 
 CASES_RUN = CASES / "design_run"
 SKEW = 12e-12             # s, the n half's ph1 after the p half's in the fake record
+# s, each gate's fall after ph1's, where the record is sampled finely
+GATE_DELAY = {"gp": 250e-12, "gn": 260e-12}
 
 
 # ----------------------------------------------------------------------------
@@ -49,17 +51,25 @@ def runs_folder(folder, vgs="vgs_tt.out", stress="stress_ff_cold.out", log="moni
     return folder
 
 
-@pytest.fixture(autouse=True)
-def phase_records(monkeypatch):
+def faked(case="inside_track.txt"):
     # the monitor runs' phases from a synthetic record, the n half's ph1
-    # SKEW after the p half's
+    # SKEW after the p half's and each gate GATE_DELAY after ph1
     def record(folder, bench, corner, names):
-        found = phases.read_record(CASES / "phases" / "inside_track.txt",
+        found = phases.read_record(CASES / "phases" / case,
                                    ["vddi", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b"])
         found["ph1_p"] = found["ph1"]
         found["ph1_n"] = np.interp(found["time"] - SKEW, found["time"], found["ph1"])
+        for gate, delay in GATE_DELAY.items():
+            found[gate] = np.interp(found["time"] - delay, found["time"], found["ph1"])
+        for net in ("vinp", "vinn", "bp", "bn"):
+            found[net] = np.zeros(found["time"].size)
         return {name: found[name] for name in ["time", *names]}
-    monkeypatch.setattr(design_run, "phase_record", record)
+    return record
+
+
+@pytest.fixture(autouse=True)
+def phase_records(monkeypatch):
+    monkeypatch.setattr(design_run, "phase_record", faked())
 
 
 # ----------------------------------------------------------------------------
@@ -86,17 +96,43 @@ def test_table_of_both_variants(tmp_path, capsys):
     # the least gap and its pair in both variants; the skew only where the
     # halves have their own ph1
     gaps = [line for line in lines if line.startswith("phases: least non-overlap")]
-    assert len(gaps) == 2 and all(line.count("210 (ph1 to ph2)") == 2 for line in gaps)
+    assert len(gaps) == 2 and all(line.count("310 (ph1 to ph2)") == 2 for line in gaps)
     skews = [line.split() for line in lines if line.startswith("phases: ph1 skew")]
     assert [words[-4:] for words in skews] == [["ss_hot", "one", "net", "12.0"],
                                                ["ff_cold", "one", "net", "12.0"]]
+    # the later gate, 260 ps after ph1, reaches 0.4 V 13.9 ps past the
+    # middle of its 50 ps fall, and ph2 rises 310 ps after ph1 falls
+    leads = [line.split() for line in lines if line.startswith("phases: input switches")]
+    assert [words[-2:] for words in leads] == [["36", "36"], ["36", "36"]]
+
+
+def test_short_gap_listed(tmp_path, monkeypatch, capsys):
+    schematic = runs_folder(tmp_path / "schematic")
+    monkeypatch.setattr(design_run, "phase_record", faked("past_hold.txt"))
+    found, missed = design_run.variant(schematic)
+    assert missed == [f"schematic, phases: least non-overlap 290 ps at {corner}, less than the "
+                      f"300 ps the design needs" for corner in ("ss_hot", "ff_cold")]
+    assert found["stress", "ss_hot", "nonoverlap"] == "290 (ph2 to ph1)"
+
+
+def test_switch_still_on_listed(tmp_path, monkeypatch):
+    folder = runs_folder(tmp_path / "run")
+    monkeypatch.setitem(GATE_DELAY, "gn", 380e-12)
+    found, missed = design_run.variant(folder)
+    assert found["stress", "ss_hot", "lead"] == "-84"
+    assert "run, phases: an input switch still conducts 84 ps after ph2 rises at ss_hot" in missed
+
+
+def test_later_gate_sets_the_lead_either_half(tmp_path, monkeypatch):
+    folder = runs_folder(tmp_path / "run")
+    monkeypatch.setitem(GATE_DELAY, "gp", 270e-12)
+    found, _ = design_run.variant(folder)
+    assert found["stress", "ff_cold", "lead"] == "26"
 
 
 def test_phase_that_never_switches_refused(tmp_path, monkeypatch):
     folder = runs_folder(tmp_path / "run")
-    def stuck(folder, bench, corner, names):
-        return phases.read_record(CASES / "phases" / "stuck.txt", names)
-    monkeypatch.setattr(design_run, "phase_record", stuck)
+    monkeypatch.setattr(design_run, "phase_record", faked("stuck.txt"))
     with pytest.raises(DesignRunError, match="stress ss_hot: ph2 never switches"):
         design_run.variant(folder)
 

@@ -31,7 +31,7 @@ def test_least_gap_either_side(case, status, pair, capsys):
     assert run("--record", RECORDS / case, "--least", phases.LEAST_GAP) == status
     out = capsys.readouterr().out
     assert pair in out
-    expected = 210 if "inside" in case else 190
+    expected = round((phases.LEAST_GAP + (10e-12 if "inside" in case else -10e-12)) * 1e12)
     assert f"nonoverlap_ps = {expected}.0" in out
 
 
@@ -121,3 +121,37 @@ def test_agrees_with_meas(tmp_path):
     assert found["ph2", "ph1"][0] == pytest.approx(measured["back"], abs=AGREE)
     # the two gaps differ by the two RC delays, so a swapped pair would miss
     assert abs(measured["forward"] - measured["back"]) > 2 * AGREE
+
+
+# ----------------------------------------------------------------------------
+# Input switch off before the readout turns on
+# ----------------------------------------------------------------------------
+def gate_record(delay, stuck=False):
+    # the inside_track record with a gate that falls delay after ph1, where
+    # the record is sampled finely, over terminals at 0 V
+    record = phases.read_record(RECORDS / "inside_track.txt",
+                                ["vddi", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b"])
+    time = record["time"]
+    record["g"] = np.full(time.size, 1.8) if stuck else np.interp(time - delay, time, record["ph1"])
+    record["a"] = record["b"] = np.zeros(time.size)
+    return record
+
+
+@pytest.mark.parametrize("delay, lead", [(250e-12, 46.1e-12), (380e-12, -83.9e-12)])
+def test_switch_lead_by_hand(delay, lead):
+    # ph2 rises 310 ps after ph1 falls; the gate reaches 0.4 V 13.9 ps past
+    # the middle of its 50 ps fall
+    assert phases.switch_lead(gate_record(delay), "g", ("a", "b")) == pytest.approx(lead, abs=1e-12)
+
+
+def test_switch_lead_takes_the_lower_terminal():
+    record = gate_record(250e-12)
+    record["a"] = np.full(record["time"].size, 0.2)
+    # over the other terminal at 0 V the gate is still off at 0.4 V
+    assert phases.switch_lead(record, "g", ("a", "b")) == pytest.approx(46.1e-12, abs=1e-12)
+    assert phases.switch_lead(record, "g", ("b", "a")) == pytest.approx(46.1e-12, abs=1e-12)
+
+
+def test_switch_that_never_opens_fails():
+    with pytest.raises(phases.PhaseError, match="g is still on 50 ns after ph1 fell"):
+        phases.switch_lead(gate_record(0.0, stuck=True), "g", ("a", "b"))

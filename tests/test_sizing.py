@@ -214,6 +214,20 @@ def test_floorplan_rows_add_height(middle, rail, array_boxes):
     assert height == pytest.approx(hold[1] + middle + output[1] + rail + 2 * sizing.EDGE)
 
 
+@pytest.mark.parametrize("middle_width, rail_width, widest", [
+    (100.0, 0.0, None),                # inside the hold array's width
+    (130.0, 0.0, 130.0),               # the middle row sets the width
+    (0.0, 120.0, 120.0),               # the rail sets it
+    (120.0, 130.0, 130.0),             # the wider of the two, either way round
+    (130.0, 120.0, 130.0),
+])
+def test_floorplan_rows_set_the_width(middle_width, rail_width, widest, array_boxes):
+    hold, output = array_boxes["tha_hold"], array_boxes["tha_out"]
+    box = sizing.floorplan(hold, output, (0.0, 0.0), 26.0, middle_width=middle_width,
+                           rail_width=rail_width)
+    assert box[0] == pytest.approx((widest or hold[0]) + 2 * sizing.EDGE)
+
+
 def area_table(drawn):
     columns = {"allowance": RINGED_CB, "drawn": drawn}
     plans = {"allowance": EARLIER_BLOCK}
@@ -221,17 +235,19 @@ def area_table(drawn):
         plans["drawn"] = (120.0, 170.0)
     return {"boxes": {"tha_hold": (105.08, 53.6), "tha_out": (40.84, 75.52),
                       "tha_boost": (24.16, 31.68)},
-            "gates": (35.4, 38.4), "middles": {"allowance": 26.0, "drawn": 38.4},
+            "gates": (62.4, 29.8), "clock": (82.0, 48.5), "rail": (101.8, 52.1),
+            "middles": {"allowance": 26.0, "drawn": 48.5},
             "columns": columns, "plans": plans,
             "judged": "drawn" if drawn else "allowance", "cb_units": 24,
-            "allowances": {"clock_row": 18.0, "switch_row": 8.0, "boost_gap": 4.0, "edge": 3.0,
+            "allowances": {"clock_row": 18.0, "switch_row": 8.0, "boost_gap": 4.0,
+                           "cell_gap": 2.0, "edge": 3.0,
                            "target": 18000.0}}
 
 
 def test_area_report_before_the_column_is_drawn():
     text = sizing_report.area_section(9, area_table(None))
     assert "earlier allowances  27.2 x 75.5            26.0             111.1 x 161.1  17897" in text
-    assert "drawn cells         not drawn yet          38.4" in text
+    assert "drawn cells         not drawn yet          48.5" in text
     assert "with the earlier allowances until tha_bootstrap is drawn, " \
            "17897 um2 against a target of 18000 um2" in text
 
@@ -239,8 +255,9 @@ def test_area_report_before_the_column_is_drawn():
 def test_area_report_with_the_drawn_column():
     text = sizing_report.area_section(9, area_table((35.0, 80.0)))
     assert "earlier allowances  27.2 x 75.5            26.0             111.1 x 161.1  17897" in text
-    assert "drawn cells         35.0 x 80.0            38.4             120.0 x 170.0  20400" in text
-    assert "in the middle row, 20400 um2 against" in text
+    assert "drawn cells         35.0 x 80.0            48.5             120.0 x 170.0  20400" in text
+    assert "every cell as drawn, 20400 um2 against" in text
+    assert "tha_clock  82.0        48.5" in text
 
 
 # ----------------------------------------------------------------------------
@@ -276,7 +293,7 @@ def test_includes_with_and_without_the_boosted_nets():
     result.tables["loads"] = {"gp": {"total": 20e-15}, "btp": {"total": 45e-15}}
     result.tables["phases"] = [("ph1", None, 110.0, 4.565e-15), ("vss", "ph1", 110.0, 12.5e-15),
                                ("ph2", "ph2b", 30.0, 3.4e-15)]
-    phases = ["cwire_ph1 xdut.ph1 0 4.565e-15", "cside_vss_ph1 xdut.vss xdut.ph1 1.25e-14",
+    phases = ["cwire_ph1 xdut.ph1 0 4.565e-15", "cside_vss_ph1 vss xdut.ph1 1.25e-14",
               "cside_ph2_ph2b xdut.ph2 xdut.ph2b 3.4e-15"]
 
     schematic = sizing.loads_include(result, "loads.spice").splitlines()
@@ -295,9 +312,18 @@ def test_includes_with_and_without_the_boosted_nets():
     assert extracted[6:] == [
         "cwire_ph1_pa xdut.ph1 0 1.141e-15", "cwire_ph1_pb xdut.ph1_p 0 1.141e-15",
         "cwire_ph1_na xdut.ph1 0 1.141e-15", "cwire_ph1_nb xdut.ph1_n 0 1.141e-15",
-        "cside_vss_ph1_pa xdut.vss xdut.ph1 3.125e-15", "cside_vss_ph1_pb xdut.vss xdut.ph1_p 3.125e-15",
-        "cside_vss_ph1_na xdut.vss xdut.ph1 3.125e-15", "cside_vss_ph1_nb xdut.vss xdut.ph1_n 3.125e-15",
+        "cside_vss_ph1_pa vss xdut.ph1 3.125e-15", "cside_vss_ph1_pb vss xdut.ph1_p 3.125e-15",
+        "cside_vss_ph1_na vss xdut.ph1 3.125e-15", "cside_vss_ph1_nb vss xdut.ph1_n 3.125e-15",
         phases[2]]
+
+
+def test_include_names_the_block_ports_as_the_bench_does():
+    # xdut.vss would be a node of its own, joined only to the shield
+    # capacitors, so a port is named bare
+    line = next(line for line in (ROOT / "schematic" / "pipsah_tha.spice.j2").read_text().splitlines()
+                if line.startswith(".subckt pipsah_tha "))
+    assert tuple(line.split()[2:]) == sizing.BLOCK_PORTS
+    assert sizing.bench_node("vss") == "vss" and sizing.bench_node("ph1") == "xdut.ph1"
 
 
 def test_branched_neighbours_refused():

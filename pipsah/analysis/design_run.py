@@ -30,6 +30,8 @@ VARIANTS = (
 )
 # each half's copy of ph1 in a copy that branches it
 SKEW = ("ph1_p", "ph1_n")
+# each half's input switch: its gate and its two terminals
+SWITCHES = (("gp", ("vinp", "bp")), ("gn", ("vinn", "bn")))
 FIGURE_LINE = re.compile(r"^([a-z]\w*) (\w+): (.*)$")
 ITEM = re.compile(r"^([a-z]\w*)=(\S+)$")
 PAIR_LINE = re.compile(r"^largest pair: (\S+) (\S+) at (\S+) ns$")
@@ -134,13 +136,16 @@ def phase_record(folder, bench, corner, names):
 def timing(folder, corner, branched):
     # least non-overlap with its pair, and the skew of the halves' ph1
     names = ["vddi", *phases.SENSE] + (list(SKEW) if branched else [])
+    names += [net for gate, ends in SWITCHES for net in (gate, *ends)]
     record = phase_record(folder, PHASE_BENCH, corner, names)
     try:
         (first, second), (gap, _) = phases.least(phases.nonoverlap(record))
         skew = f"{phases.skew(record, *SKEW) * 1e12:.1f}" if branched else "one net"
+        lead = min(phases.switch_lead(record, gate, ends) for gate, ends in SWITCHES)
     except phases.PhaseError as error:
         raise DesignRunError(f"{folder}: {PHASE_BENCH} {corner}: {error}") from None
-    return {"nonoverlap": f"{gap * 1e12:.0f} ({first} to {second})", "skew": skew}
+    return {"nonoverlap": f"{gap * 1e12:.0f} ({first} to {second})", "skew": skew,
+            "lead": f"{lead * 1e12:.0f}", "gap": gap, "lead_s": lead}
 
 
 def variant(folder, branched=False):
@@ -159,6 +164,15 @@ def variant(folder, branched=False):
         if bench == PHASE_BENCH:
             for name, value in timing(folder, corner, branched).items():
                 found[bench, corner, name] = value
+            gap = found.pop((bench, corner, "gap"))
+            lead = found.pop((bench, corner, "lead_s"))
+            if gap < phases.LEAST_GAP:
+                missed.append(f"{folder.name}, phases: least non-overlap {gap * 1e12:.0f} ps at "
+                              f"{corner}, less than the {phases.LEAST_GAP * 1e12:.0f} ps the "
+                              f"design needs")
+            if lead < 0:
+                missed.append(f"{folder.name}, phases: an input switch still conducts "
+                              f"{-lead * 1e12:.0f} ps after ph2 rises at {corner}")
         missed += [f"{folder.name}, {bench}: {line}" for line in
                    missed_rows(output, folder / f"{point}.status")]
     return found, missed
@@ -174,6 +188,8 @@ def label(bench, name):
         return "phases: least non-overlap (ps)"
     if name == "skew":
         return "phases: ph1 skew, n half after p (ps)"
+    if name == "lead":
+        return "phases: input switches off before ph2 (ps)"
     return f"{bench}.{name} ({UNITS[name.rsplit('_', 1)[-1]]})"
 
 
@@ -181,7 +197,7 @@ def rows(runs):
     lines = []
     for bench, corner, wanted in POINTS:
         extra = (("pair",) if bench in PAIR_BENCHES else ()) + \
-            (("nonoverlap", "skew") if bench == PHASE_BENCH else ())
+            (("nonoverlap", "skew", "lead") if bench == PHASE_BENCH else ())
         for name in wanted + extra:
             lines.append([label(bench, name), corner] + [run[bench, corner, name] for run in runs])
     return lines

@@ -15,8 +15,19 @@ SENSE = {"ph1": 1, "ph1b": -1, "ph1e": 1, "ph1eb": -1, "ph2": 1, "ph2b": -1}
 TRACK = ("ph1", "ph1b", "ph1e", "ph1eb")
 HOLD = ("ph2", "ph2b")
 PERIOD = 100e-9
-LEAST_GAP = 200e-12
+
+# the phases' 10 to 90% edges reach 304 ps at ss_hot in the schematic's
+# design run, so 300 ps between the 50% points keeps one phase within 10%
+# of its off level until the next has passed 10% of its swing
+LEAST_GAP = 300e-12
 INSTANCE = "xdut"
+PORTS = ("vinp", "vinn", "voutp", "voutn", "vcm", "clk", "vdd", "vss")
+
+# the input switch counts as off below 0.4 V of gate drive over the lower
+# of its two terminals, under the kit nfet's threshold at every corner
+# (0.68 to 0.76 V for one 3 um finger at 0.1 V drain-source, ngspice
+# operating points at tt, ss_hot and ff_cold)
+SWITCH_OFF = 0.4
 
 
 class PhaseError(Exception):
@@ -114,6 +125,29 @@ def skew(record, first, second, period=PERIOD):
     return worst
 
 
+def switch_lead(record, gate, ends, phase="ph1", after="ph2", period=PERIOD):
+    # least time by which the input switch is off before the readout turns
+    # on: from the instant its gate falls below SWITCH_OFF over the lower of
+    # its terminals, after each fall of the track phase, to the nearest rise
+    # of the hold phase; negative where the two conduct together
+    _, falls = edges(record, phase, SENSE[phase])
+    rises, _ = edges(record, after, SENSE[after])
+    drive = record[gate] - np.minimum(record[ends[0]], record[ends[1]])
+    offs = crossings(record["time"], drive, np.full(drive.size, SWITCH_OFF), False)
+    found = []
+    for instant in falls:
+        later = offs[(offs > instant) & (offs < instant + period / 2)]
+        if not later.size:
+            if instant > record["time"][-1] - period / 2:
+                continue
+            raise PhaseError(f"{gate} is still on {period / 2 * 1e9:g} ns after {phase} fell at "
+                             f"{instant * 1e9:.3f} ns")
+        found.append(rises[np.argmin(np.abs(rises - later[0]))] - later[0])
+    if not found:
+        raise PhaseError(f"{phase} never falls with {gate} to follow it")
+    return float(min(found))
+
+
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
@@ -134,9 +168,10 @@ def read_raw(path, names):
     saved = {name.lower(): name for name in raw.get_trace_names()}
     record = {"time": np.abs(np.asarray(raw.get_axis(), dtype=float))}
     for name in names:
-        vector = saved.get(f"v({INSTANCE}.{name})")
+        node = name if name in PORTS else f"{INSTANCE}.{name}"
+        vector = saved.get(f"v({node})")
         if vector is None:
-            raise PhaseError(f"{path}: no vector v({INSTANCE}.{name})")
+            raise PhaseError(f"{path}: no vector v({node})")
         record[name] = np.asarray(raw.get_trace(vector).get_wave(), dtype=float)
     return record
 
@@ -146,7 +181,7 @@ def main(argv=None):
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--record", help="wrdata file of time, vddi and the phases")
     source.add_argument("--raw", help="raw file of a block run")
-    parser.add_argument("--least", type=float, required=True, help="least gap the design needs, s")
+    parser.add_argument("--least", type=float, default=LEAST_GAP, help="least gap the design needs, s")
     parser.add_argument("--skew", nargs=2, metavar="NET", help="two copies of one phase")
     args = parser.parse_args(argv)
 

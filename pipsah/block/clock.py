@@ -31,7 +31,7 @@ LOGIC = ["CK0", "CK1", "AN1", "BN1", "EA", "EB", "EC", "PA", "PB", "PC", "AN2", 
          "RA", "RB", "RC"]
 
 # D1, D3 and D2 in signal order
-DELAY = ["D10", "D11", "D30", "D31", "D32", "D33", "D20", "D21"]
+DELAY = ["D10", "D11"] + [f"D3{index}" for index in range(8)] + ["D20", "D21"]
 
 # divider from clk down to vss
 DIVIDER = ["XRCT0"] + [f"XRCB{index}" for index in range(12)]
