@@ -222,7 +222,7 @@ check: all centroid rings block
 # and DESIGN_VARIANTS=extracted runs that half again beside the other's
 # last runs. A missed row is a design result, listed under the table, and
 # does not stop the target.
-design-run: $(BLOCK) $(LOADS) $(PHASE_LOADS) $(BENCHES)
+design-run: $(BLOCK) $(LOADS) $(PHASE_LOADS) $(BENCHES) $(LAYOUTS)
 	$(SIGNOFF) extract signoff/pipsah.toml $(DESIGN_CELLS)
 	rm -rf $(DESIGN_VARIANTS:%=$(DESIGN)/%) $(DESIGN_BLOCK)
 	$(PYTHON) -m pipsah.block.design $(DESIGN_CELLS) --block $(BLOCK) --extracted build/extracted \
