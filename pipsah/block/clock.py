@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # clock.py : floorplan and layout of tha_clock
 # ----------------------------------------------------------------------------
-import argparse
 import sys
 
-from pipsah import tech as techfile
-from pipsah.block import generator, reader
+from pipsah.block import generator
 from pipsah.block.generator import Floorplan, Place, Region
 
 CELL = "tha_clock"
@@ -60,17 +58,7 @@ def floorplan():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="tha_clock layout from its netlist")
-    parser.add_argument("--netlist", required=True)
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--kit", default=None)
-    args = parser.parse_args(argv)
-    try:
-        generator.build(floorplan(), args.netlist, args.gds, techfile.load(args.kit))
-    except (generator.LayoutError, reader.NetlistError) as error:
-        print(f"block: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return generator.command(CELL, floorplan, argv)
 
 
 if __name__ == "__main__":

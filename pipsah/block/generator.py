@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
 # generator.py : cell layout from its netlist and floorplan
 # ----------------------------------------------------------------------------
+import argparse
 import math
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from pipsah import draw
+from pipsah import tech as techfile
 from pipsah.block import reader
 from pipsah.prims import mos, res, ring
 from pipsah.tech import TechError, need
@@ -967,3 +970,22 @@ def build(plan, netlist, gds, tech):
     layout, _ = generate(plan, subckt, tech)
     Path(gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(gds))
+
+
+def command(cell, floorplan, argv=None, arrays=False):
+    # one cell's layout command; with arrays, floorplan takes the folder of
+    # the capacitor arrays' GDS
+    parser = argparse.ArgumentParser(description=f"{cell} layout from its netlist")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--gds", required=True)
+    if arrays:
+        parser.add_argument("--arrays", default="build/gds")
+    parser.add_argument("--kit", default=None)
+    args = parser.parse_args(argv)
+    try:
+        plan = floorplan(args.arrays) if arrays else floorplan()
+        build(plan, args.netlist, args.gds, techfile.load(args.kit))
+    except (LayoutError, reader.NetlistError) as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 1
+    return 0
