@@ -45,6 +45,7 @@ class Place:
     row: int = 0
     orientation: str = "R0"
     fold: int = 1         # finger rows of one device, stacked
+    gap: int = 0          # nm left empty in its row before the device
 
 
 @dataclass(frozen=True)
@@ -66,6 +67,7 @@ class Floorplan:
     symmetric: bool = False   # every band centred on the axis x = 0
     share_tracks: bool = False   # nets whose trunks do not overlap share a track
     outer_spines: tuple = ()     # nets spined outermost, in this order
+    ring_ties: bool = False      # well-net sources and drains strapped to the ring
 
 
 def check(plan, subckt):
@@ -87,6 +89,10 @@ def check(plan, subckt):
             raise LayoutError(f"{cell}: {name}: row {place.row!r} is not a row number")
         if not isinstance(place.fold, int) or place.fold < 1:
             raise LayoutError(f"{cell}: {name}: fold {place.fold!r} is not a count of rows")
+        if not isinstance(place.gap, int) or isinstance(place.gap, bool) or place.gap < 0 \
+                or place.gap % draw.GRID:
+            raise LayoutError(f"{cell}: {name}: gap {place.gap!r} is not a length in nm on the "
+                              f"{draw.GRID} nm grid")
         device = subckt.devices.get(name)
         kind = device.kind if device else "subcircuit"
         if place.fold > 1 and kind not in ("nfet", "pfet"):
@@ -94,6 +100,8 @@ def check(plan, subckt):
         if place.fold > 1 and place.fold > device.fingers:
             raise LayoutError(f"{cell}: {name}: {device.fingers} fingers cannot fill "
                               f"{place.fold} rows")
+        if place.gap and kind not in ("nfet", "pfet"):
+            raise LayoutError(f"{cell}: {name}: a {kind} takes no gap in a row")
         if kind == "res" and (place.row, place.orientation) != (0, "R0"):
             raise LayoutError(f"{cell}: {name}: resistor units stand in one row and turn "
                               f"themselves, so take neither row nor orientation")
@@ -106,6 +114,8 @@ def check(plan, subckt):
                               f"nor False")
     if not isinstance(plan.symmetric, bool):
         raise LayoutError(f"{cell}: symmetric {plan.symmetric!r} is neither True nor False")
+    if not isinstance(plan.ring_ties, bool):
+        raise LayoutError(f"{cell}: ring_ties {plan.ring_ties!r} is neither True nor False")
     first = min((region.band for region in plan.regions.values()), default=0)
     for name, region in plan.regions.items():
         if not region.rise:
@@ -327,13 +337,15 @@ def lay_devices(layout, tech, plan, subckt, region, well):
     start = max(ring_columns) + STUB_PITCH
     kind = "ntap" if well.kind == "nwell" else "ptap"
 
-    stubs, implants, y_top = [], [], 0
-    for row in sorted({plan.places[name].row for name in well.members}):
+    stubs, implants, ties, y_top = [], [], [], 0
+    rows = sorted({plan.places[name].row for name in well.members})
+    for row in rows:
         names = [name for name in well.members if plan.places[name].row == row]
         x, height = start, 0
         for name in names:
             device = subckt.devices[name]
             items = folded_rows(layout, tech, plan, device, plan.places[name].fold)
+            x += plan.places[name].gap
             # two terminals on one net share a column, and so do the folded
             # rows of one device, the top row's stub passing the others'
             right = max(x + item.box.width() for item in items)
@@ -350,6 +362,10 @@ def lay_devices(layout, tech, plan, subckt, region, well):
                     metal, box = item.pins[terminal]
                     box = box.moved(origin_x, origin_y)
                     net = device.nets[terminal]
+                    side = tie_side(plan, well, rows, row, len(items), terminal, net)
+                    if side:
+                        ties.append((side, box))
+                        continue
                     if net not in taken:
                         taken[net] = columns.take(column)
                         column = taken[net] + STUB_PITCH
@@ -383,6 +399,8 @@ def lay_devices(layout, tech, plan, subckt, region, well):
         side = tap.sides["top" if up else "bottom"]
         top = stack(cell, tech, x, side.center().y, "met1", "met3")
         stubs.append(Stub(net, x, top.bottom if up else top.top, up))
+    for side, box in ties:
+        strap(cell, tech, taps[0][0].sides[side], box)
     if implants:
         inside = draw.layer_index(layout, tech, ring.KINDS[kind][1])
         kept = db.Region(cell.shapes(inside)) - db.Region(implants)
@@ -390,6 +408,33 @@ def lay_devices(layout, tech, plan, subckt, region, well):
         cell.shapes(inside).insert(kept)
     laid.box = laid.box + cell.bbox()
     return laid
+
+
+def tie_side(plan, well, rows, row, fold, terminal, net):
+    # ring side that a terminal on the well net is strapped to, or None: a
+    # source of the bottom row down, a drain of the top row up
+    if not plan.ring_ties or net != well.net or fold > 1:
+        return None
+    if terminal == "s" and row == rows[-1]:
+        return "bottom"
+    if terminal == "d" and row == rows[0]:
+        return "top"
+    return None
+
+
+def strap(cell, tech, side, box):
+    # a metal2 bar the width of the terminal's bus across to the ring's
+    # metal1, with a row of via1 cuts on the ring
+    sizes = pad_sizes(tech)
+    wide = (sizes["pad1"] - sizes["via1"]) // 2
+    middle = side.center().y // draw.GRID * draw.GRID
+    low, high = middle - sizes["pad1"] // 2, middle - sizes["pad1"] // 2 + sizes["pad1"]
+    if box.width() < sizes["pad1"]:
+        raise LayoutError(f"{cell.name}: bus {box} too narrow for its ring strap")
+    draw.rect(cell, tech, "met2", box.left, min(low, box.bottom), box.right, max(high, box.top))
+    draw.rect(cell, tech, "met1", box.left, low, box.right, high)
+    run = db.Box(box.left + wide, low + wide, box.right - wide, high - wide)
+    draw.via_array(cell, tech, "via1", run, sizes["via1"], tech.rule("via.2"))
 
 
 def fold_tap(cell, tech, kind, net, span, columns, taken, stubs, implants):
