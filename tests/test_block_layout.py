@@ -581,3 +581,97 @@ def test_rail_bad_netlist_fails(case, words, tmp_path, capsys):
     for word in words:
         assert word in error
     assert not gds.exists()
+
+
+# ----------------------------------------------------------------------------
+# Ring ties and gaps
+# ----------------------------------------------------------------------------
+TIES = {"XMC": Place("n"), "XMN": Place("n", row=1), "XMD": Place("n", row=1)}
+
+
+def ties_region(kit, ties, places=TIES):
+    plan = Floorplan("ties", {"n": Region(band=0, order=0)}, places, ring_ties=ties)
+    subckt = reader.read(LAYOUT / "ties.spice", "ties")
+    generator.check(plan, subckt)
+    well = generator.wells(plan, subckt)["n"]
+    layout = generator.draw.new_layout()
+    return layout, generator.lay_devices(layout, kit, plan, subckt, "n", well)
+
+
+def ring_cuts(laid, kit):
+    # via1 cuts on the ring's bottom and top sides
+    layout = laid.cell.layout()
+    index = layout.find_layer(*kit.layer("via1"))
+    cuts = [shape.bbox() for shape in laid.cell.shapes(index).each()] if index is not None else []
+    width = 2 * generator.ring.tap_width(kit)
+    outer = laid.cell.bbox()
+    bottom = sum(1 for cut in cuts if cut.top <= outer.bottom + width)
+    top = sum(1 for cut in cuts if cut.bottom >= outer.top - width)
+    return bottom, top
+
+
+def test_ring_ties_take_the_outer_rows_off_their_columns(kit):
+    (tied_layout, tied), (loose_layout, loose) = ties_region(kit, True), ties_region(kit, False)
+    # the capacitor's drain ties up and XMN's source down; the capacitor's
+    # source (not the bottom row) and XMD's drain (not the top row) keep
+    # their columns
+    assert len({stub.x for stub in tied.stubs if stub.net == "vss"}) == 3
+    assert len({stub.x for stub in loose.stubs if stub.net == "vss"}) == 4
+    # beyond the ring tap's own stack
+    (bottom, top), (plain_bottom, plain_top) = ring_cuts(tied, kit), ring_cuts(loose, kit)
+    assert bottom > plain_bottom and top > plain_top
+
+
+@pytest.mark.parametrize("fold, columns", [(1, 0), (2, 1)])
+def test_ring_ties_leave_a_fold_on_its_column(fold, columns, kit):
+    places = dict(DIVIDER_PLACES, XMN=Place("buffer", fold=fold))
+    plan = Floorplan("divider", DIVIDER_REGIONS, places, ring_ties=True)
+    subckt = reader.read(LAYOUT / "divider.spice", "divider")
+    generator.check(plan, subckt)
+    well = generator.wells(plan, subckt)["buffer"]
+    layout = generator.draw.new_layout()
+    laid = generator.lay_devices(layout, kit, plan, subckt, "buffer", well)
+    # the ring's own stub and the fold's column
+    assert len({stub.x for stub in laid.stubs if stub.net == "vss"}) == 1 + columns
+
+
+@pytest.mark.parametrize("value", ["yes", 1])
+def test_bad_ring_ties_refused(value, kit, tmp_path):
+    plan = Floorplan("ties", {"n": Region(band=0, order=0)}, TIES, ring_ties=value)
+    with pytest.raises(generator.LayoutError, match=rf"ties: ring_ties {value!r} is neither"):
+        generator.build(plan, LAYOUT / "ties.spice", tmp_path / "ties.gds", kit)
+    assert not (tmp_path / "ties.gds").exists()
+
+
+def gap_stubs(kit, gap):
+    places = dict(PLACES, XMNB=Place("n", gap=gap))
+    subckt = reader.read(LAYOUT / "small.spice", "small")
+    small = plan(places)
+    generator.check(small, subckt)
+    well = generator.wells(small, subckt)["n"]
+    laid = generator.lay_devices(generator.draw.new_layout(), kit, small, subckt, "n", well)
+    return sorted(stub.x for stub in laid.stubs if stub.net == "b")
+
+
+@pytest.mark.parametrize("gap", [5, 2755])
+def test_gap_moves_the_device_along_its_row(gap, kit):
+    assert [x - gap for x in gap_stubs(kit, gap)] == gap_stubs(kit, 0)
+
+
+@pytest.mark.parametrize("places, message", [
+    (dict(PLACES, XMNB=Place("n", gap=-5)), "small: XMNB: gap -5 is not a length"),
+    (dict(PLACES, XMNB=Place("n", gap=3)), "small: XMNB: gap 3 is not a length in nm on the 5"),
+    (dict(PLACES, XMNB=Place("n", gap="700")), "small: XMNB: gap '700' is not a length"),
+    (dict(PLACES, XMNB=Place("n", gap=True)), "small: XMNB: gap True is not a length"),
+])
+def test_bad_gap_refused(places, message, kit, tmp_path):
+    with pytest.raises(generator.LayoutError, match=message):
+        build(kit, tmp_path, "small.spice", places)
+    assert not (tmp_path / "small.gds").exists()
+
+
+def test_resistor_takes_no_gap(kit, tmp_path):
+    places = dict(DIVIDER_PLACES, XR1=Place("units", gap=700))
+    with pytest.raises(generator.LayoutError, match=r"divider: XR1: a res takes no gap"):
+        divider(kit, tmp_path, places=places)
+    assert not (tmp_path / "divider.gds").exists()
