@@ -675,3 +675,81 @@ def test_resistor_takes_no_gap(kit, tmp_path):
     with pytest.raises(generator.LayoutError, match=r"divider: XR1: a res takes no gap"):
         divider(kit, tmp_path, places=places)
     assert not (tmp_path / "divider.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Cross trunks and tucked spines
+# ----------------------------------------------------------------------------
+def channel_plan(rise=True, outer=(), cross=(), tucked=False, share=True):
+    regions = {"p": Region(band=0, order=0), "n": Region(band=1, order=0, rise=rise)}
+    return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer,
+                     cross_trunks=cross, tucked_spines=tucked)
+
+
+def pin_boxes(gds, kit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal in ("met2", "met3"):
+        index = layout.find_layer(*kit.layer(f"{metal}.pin"))
+        if index is None:
+            continue
+        boxes = [shape.box for shape in top.shapes(index).each() if shape.is_box()]
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = next(box for box in boxes
+                                                if box.contains(shape.text_pos))
+    cells = {inst.cell.name: inst.bbox() for inst in top.each_inst()}
+    return found, top.bbox(), cells, layout
+
+
+@pytest.mark.parametrize("order", [[("a", 0), ("b", 5000)], [("b", 0), ("a", 5000)]])
+def test_cross_trunk_takes_a_track_of_its_own(order, kit):
+    rows = generator.shared_rows(channel_plan(cross=("a",)), kit, order, [], set())
+    assert rows[order[0][0]] == 0 and rows[order[1][0]] == 1
+    assert generator.shared_rows(channel_plan(), kit, order, [], set()) == {"a": 0, "b": 0}
+
+
+def test_cross_trunk_runs_edge_to_edge(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, channel_plan(cross=("d",)))
+    pins, cell, _, _ = pin_boxes(gds, kit)
+    assert (pins["d"].left, pins["d"].right) == (cell.left, cell.right)
+    assert pins["a"].width() < cell.width()
+
+
+@pytest.mark.parametrize("plan, words", [
+    (channel_plan(rise=False, cross=("a",)), ["chain", "cross trunk a", "more than one channel"]),
+    (channel_plan(cross=("b",)), ["chain", "cross trunk b", "not a port"]),
+    (channel_plan(cross=("d",), outer=("d",)), ["chain", "d is both"]),
+    (channel_plan(rise=False, cross=("d",), share=False), ["chain", "cross trunk d", "shared"]),
+    (channel_plan(tucked="yes"), ["chain", "tucked_spines 'yes'"]),
+    (channel_plan(rise=False, tucked=True, share=False), ["chain", "tucked spines need shared"]),
+])
+def test_bad_trunk_or_spine_option_refused(plan, words, kit, tmp_path):
+    with pytest.raises(generator.LayoutError) as caught:
+        build_chain(kit, tmp_path, plan)
+    for word in words:
+        assert word in str(caught.value)
+    assert not (tmp_path / "chain.gds").exists()
+
+
+def test_tucked_spine_clears_only_the_stubs(kit, tmp_path):
+    plain, _, _, _ = pin_boxes(build_chain(kit, tmp_path, channel_plan(outer=("d",))), kit)
+    gds = build_chain(kit, tmp_path, channel_plan(outer=("d",), tucked=True))
+    pins, _, _, layout = pin_boxes(gds, kit)
+    spine = pins["d"]
+    assert spine.left < plain["d"].left
+    # every other metal3 shape left of the spine by m3.2 at least
+    metal3 = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*kit.layer("met3"))))
+    others = [box for box in (polygon.bbox() for polygon in metal3.merged().each())
+              if not box.overlaps(spine)]
+    assert spine.left - max(box.right for box in others) >= kit.rule("m3.2")
+
+
+def test_tucked_spines_keep_their_gap_from_a_level_band(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, channel_plan(rise=False, tucked=True))
+    pins, _, cells, _ = pin_boxes(gds, kit)
+    pad = generator.pad_sizes(kit)["pad2"]
+    level = cells["chain_n"].right
+    assert min(pins[net].left + pad // 2 for net in ("a", "d")) >= level + generator.SPINE_GAP

@@ -15,8 +15,9 @@ CELL = "tha_clock"
 # ----------------------------------------------------------------------------
 # two tiers, each a PMOS band over the NMOS band that rises into its channel,
 # every stage's NMOS under its PMOS so that the stage's nets stay short; the
-# phase drivers and the divider in the upper tier, the delay chains in the
-# lower one with each MOS capacitor beside its inverter's NMOS
+# phase drivers, the hold NOR and the divider in the upper tier, the track NOR
+# and the delay chains in the lower one, each MOS capacitor beside its
+# inverter's NMOS
 REGIONS = {
     "logic_p": Region(band=0, order=0),
     "divider": Region(band=0, order=1),
@@ -25,12 +26,11 @@ REGIONS = {
     "delay_n": Region(band=3, order=0, rise=True),
 }
 
-# stages left to right: clock in, track NOR, ph1e, ph1, hold NOR, ph2
-LOGIC = ["CK0", "CK1", "AN1", "BN1", "EA", "EB", "EC", "PA", "PB", "PC", "AN2", "BN2",
-         "RA", "RB", "RC"]
+# stages left to right: clock in, ph1e, ph1, hold NOR, ph2
+LOGIC = ["CK0", "CK1", "EA", "EB", "EC", "PA", "PB", "PC", "AN2", "BN2", "RA", "RB", "RC"]
 
-# D1, D3 and D2 in signal order
-DELAY = ["D10", "D11", "D30", "D31", "D32", "D33", "D20", "D21"]
+# track NOR, then D2 that feeds it, D1 and D3
+DELAY = ["AN1", "BN1", "D20", "D21", "D10", "D11", "D30", "D31", "D32", "D33"]
 
 # row length of one MOS capacitor with its gate column, left empty in the
 # PMOS row so that each delay PMOS stands over its NMOS; a capacitor of
@@ -40,20 +40,26 @@ CAPACITOR = 2755
 # divider from clk down to vss
 DIVIDER = ["XRCT0"] + [f"XRCB{index}" for index in range(12)]
 
-# the phase ports on spines at the edge facing the gates, the gate phases
-# outermost; clk takes its trunk
-EDGE = ("ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b")
+# the gate phases on spines at the edge facing the gates, ph1 and ph1b on
+# trunks from edge to edge; clk takes its trunk
+EDGE = ("ph1e", "ph1eb", "ph2", "ph2b")
+ACROSS = ("ph1", "ph1b")
 
 
 def places():
+    # a NOR's PMOS stack node takes a column that its NMOS lacks, so the
+    # NMOS after it moves one column on
     table = {}
-    for stage in LOGIC:
-        table[f"XMP{stage}"] = Place("logic_p")
-        table[f"XMN{stage}"] = Place("logic_n")
-    for index, stage in enumerate(DELAY):
-        table[f"XMP{stage}"] = Place("delay_p", gap=CAPACITOR if index else 0)
-        table[f"XMN{stage}"] = Place("delay_n")
-        table[f"XMC{stage}"] = Place("delay_n")
+    column = generator.STUB_PITCH
+    for tier, stages in (("logic", LOGIC), ("delay", DELAY)):
+        previous = ""
+        for stage in stages:
+            table[f"XMP{stage}"] = Place(f"{tier}_p",
+                                         gap=CAPACITOR if previous.startswith("D") else 0)
+            table[f"XMN{stage}"] = Place(f"{tier}_n", gap=column if previous.startswith("BN") else 0)
+            if stage.startswith("D"):
+                table[f"XMC{stage}"] = Place(f"{tier}_n")
+            previous = stage
     for unit in DIVIDER:
         table[unit] = Place("divider")
     return table
@@ -61,7 +67,8 @@ def places():
 
 def floorplan():
     return Floorplan(CELL, REGIONS, places(), substrate="vss", deep_well="vddi",
-                     share_tracks=True, outer_spines=EDGE, ring_ties=True)
+                     share_tracks=True, outer_spines=EDGE, cross_trunks=ACROSS,
+                     ring_ties=True, tucked_spines=True)
 
 
 def main(argv=None):

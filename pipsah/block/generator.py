@@ -68,6 +68,8 @@ class Floorplan:
     share_tracks: bool = False   # nets whose trunks do not overlap share a track
     outer_spines: tuple = ()     # nets spined outermost, in this order
     ring_ties: bool = False      # well-net sources and drains strapped to the ring
+    cross_trunks: tuple = ()     # ports trunked edge to edge, in place of a spine
+    tucked_spines: bool = False  # spines under the bands that end above them
 
 
 def check(plan, subckt):
@@ -135,6 +137,18 @@ def check(plan, subckt):
     for net in plan.outer_spines:
         if net not in subckt.ports:
             raise LayoutError(f"{cell}: outer spine {net} is not a port")
+    if not isinstance(plan.tucked_spines, bool):
+        raise LayoutError(f"{cell}: tucked_spines {plan.tucked_spines!r} is neither True nor "
+                          f"False")
+    if plan.tucked_spines and (not plan.share_tracks or subckt.instances):
+        raise LayoutError(f"{cell}: tucked spines need shared tracks and no subcircuit")
+    for net in plan.cross_trunks:
+        if net not in subckt.ports:
+            raise LayoutError(f"{cell}: cross trunk {net} is not a port")
+        if net in plan.outer_spines:
+            raise LayoutError(f"{cell}: {net} is both a cross trunk and an outer spine")
+        if not plan.share_tracks:
+            raise LayoutError(f"{cell}: cross trunk {net} needs shared tracks")
     if plan.symmetric and (plan.share_tracks or any(region.rise for region in plan.regions.values())):
         raise LayoutError(f"{cell}: a symmetric cell neither shares tracks nor rises")
 
@@ -794,9 +808,9 @@ def aligned(tech, bands):
 
 def shared_rows(plan, tech, falling, rising, spined):
     # left-edge packing from the top track down; a spined trunk runs on to
-    # the right edge and ends its track, and a falling stub in the column of
-    # another net's rising stub ends two tracks above it so that their pads
-    # keep m3.2
+    # the right edge and ends its track, a cross trunk takes a track of its
+    # own, and a falling stub in the column of another net's rising stub
+    # ends two tracks above it so that their pads keep m3.2
     pad = pad_sizes(tech)["pad2"]
     gap = pad + tech.rule("m2.2")
     reach = pad + tech.rule("m3.2")
@@ -815,12 +829,12 @@ def shared_rows(plan, tech, falling, rising, spined):
         end = -math.inf
         for net in list(waiting):
             low, high = spans[net]
-            if low - end < gap:
+            if low - end < gap or (net in plan.cross_trunks and end > -math.inf):
                 continue
             if any(rows.get(other, row) > row - 2 for other in above[net]):
                 continue
             rows[net] = row
-            end = math.inf if net in spined else high
+            end = math.inf if net in spined or net in plan.cross_trunks else high
             waiting.remove(net)
         idle = 0 if end > -math.inf else idle + 1
         if idle == 2:
@@ -919,6 +933,9 @@ def generate(plan, subckt, tech):
         for net in tracks:
             count[net] = count.get(net, 0) + 1
     spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
+    for net in plan.cross_trunks:
+        if net in spine_nets:
+            raise LayoutError(f"{plan.cell}: cross trunk {net} is in more than one channel")
     spine_nets += [net for net, _, _ in jumpers]
     spine_nets = [net for net in dict.fromkeys(spine_nets) if net not in plan.outer_spines]
     spine_nets += list(plan.outer_spines)
@@ -932,6 +949,15 @@ def generate(plan, subckt, tech):
         devices += [-at[0] - laid.cell.bbox().left for laid, at in placed if not laid.jumpers]
         blocks += [-at[0] - laid.cell.bbox().left for laid, at in placed if laid.jumpers]
     x = max(devices) + SPINE_GAP
+    ys = [track for _, tracks in channels for track in tracks.values()]
+    if plan.tucked_spines and ys:
+        # only the regions level with the tracks, and every stub column,
+        # stand in the spines' way
+        low, high = min(ys) - pad // 2 - TRACK_CLEAR, max(ys) + pad // 2 + TRACK_CLEAR
+        level = [at[0] + laid.cell.bbox().right + SPINE_GAP for laid, at in placed
+                 if laid.box.bottom + at[1] < high and laid.box.top + at[1] > low]
+        columns = [column + STUB_PITCH for stubs, _ in channels for _, column, _ in stubs]
+        x = max(level + columns)
     spines = {}
     for net in spine_nets:
         if net not in pinned:
@@ -942,6 +968,9 @@ def generate(plan, subckt, tech):
         spines[net] = x
         x += STUB_PITCH
     reach = {net: [] for net in spines}
+    edges = (min(at[0] + laid.box.left for laid, at in placed) + pad // 2,
+             max([at[0] + laid.box.right - pad // 2 for laid, at in placed]
+                 + list(spines.values())))
 
     # stubs down to their trunks, trunks along to their spines
     trunks = {}
@@ -960,6 +989,8 @@ def generate(plan, subckt, tech):
                               tracks[net] + pad // 2)
         for net, track in tracks.items():
             xs = [x for name, x, _ in stubs if name == net]
+            if net in plan.cross_trunks:
+                xs += list(edges)
             if net in spines:
                 xs.append(spines[net])
                 stack(top, tech, spines[net], track, "met2", "met3")
