@@ -40,10 +40,10 @@ CAPACITOR = 2755
 # divider from clk down to vss
 DIVIDER = ["XRCT0"] + [f"XRCB{index}" for index in range(12)]
 
-# the gate phases on spines at the edge facing the gates, ph1 and ph1b on
-# trunks from edge to edge; clk takes its trunk
+# the gate phases on spines at the edge facing the gates; ph1, ph1b and clk
+# on trunks from edge to edge, each of which holds a track of its own anyway
 EDGE = ("ph1e", "ph1eb", "ph2", "ph2b")
-ACROSS = ("ph1", "ph1b")
+ACROSS = ("ph1", "ph1b", "clk")
 
 
 def places():
