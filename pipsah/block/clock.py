@@ -40,10 +40,10 @@ CAPACITOR = 2755
 # divider from clk down to vss
 DIVIDER = ["XRCT0"] + [f"XRCB{index}" for index in range(12)]
 
-# the gate phases on spines at the edge facing the gates; ph1, ph1b and clk
-# on trunks from edge to edge, each of which holds a track of its own anyway
-EDGE = ("ph1e", "ph1eb", "ph2", "ph2b")
-ACROSS = ("ph1", "ph1b", "clk")
+# the phases and clk on trunks from edge to edge, each on a track that it
+# would hold alone anyway, the gate phases thus reaching the edge that faces
+# the gates with no spine
+ACROSS = ("ph1e", "ph1eb", "ph2", "ph2b", "ph1", "ph1b", "clk")
 
 
 def places():
@@ -67,7 +67,7 @@ def places():
 
 def floorplan():
     return Floorplan(CELL, REGIONS, places(), substrate="vss", deep_well="vddi",
-                     share_tracks=True, outer_spines=EDGE, cross_trunks=ACROSS,
+                     share_tracks=True, cross_trunks=ACROSS,
                      ring_ties=True, tucked_spines=True)
 
 
