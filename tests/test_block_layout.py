@@ -680,10 +680,10 @@ def test_resistor_takes_no_gap(kit, tmp_path):
 # ----------------------------------------------------------------------------
 # Cross trunks and tucked spines
 # ----------------------------------------------------------------------------
-def channel_plan(rise=True, outer=(), cross=(), tucked=False, share=True):
+def channel_plan(rise=True, outer=(), cross=(), edge=(), tucked=False, share=True):
     regions = {"p": Region(band=0, order=0), "n": Region(band=1, order=0, rise=rise)}
     return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer,
-                     cross_trunks=cross, tucked_spines=tucked)
+                     cross_trunks=cross, edge_trunks=edge, tucked_spines=tucked)
 
 
 def pin_boxes(gds, kit):
@@ -718,7 +718,24 @@ def test_cross_trunk_runs_edge_to_edge(kit, tmp_path):
     assert pins["a"].width() < cell.width()
 
 
+@pytest.mark.parametrize("edge, expected", [("a", {"a": 0, "b": 1}), ("b", {"a": 0, "b": 0})])
+def test_edge_trunk_ends_its_track(edge, expected, kit):
+    plan = channel_plan(edge=(edge,))
+    assert generator.shared_rows(plan, kit, [("a", 0), ("b", 5000)], [], set()) == expected
+
+
+def test_edge_trunk_runs_to_the_right_edge_only(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, channel_plan(edge=("d",)))
+    pins, cell, _, _ = pin_boxes(gds, kit)
+    assert pins["d"].right == cell.right and pins["d"].left > cell.left
+
+
 @pytest.mark.parametrize("plan, words", [
+    (channel_plan(rise=False, edge=("a",)), ["chain", "edge trunk a", "more than one channel"]),
+    (channel_plan(edge=("b",)), ["chain", "edge trunk b", "not a port"]),
+    (channel_plan(edge=("d",), cross=("d",)), ["chain", "d is both a cross trunk and an edge"]),
+    (channel_plan(edge=("d",), outer=("d",)), ["chain", "d is both an outer spine", "edge"]),
+    (channel_plan(rise=False, edge=("d",), share=False), ["chain", "edge trunk d", "shared"]),
     (channel_plan(rise=False, cross=("a",)), ["chain", "cross trunk a", "more than one channel"]),
     (channel_plan(cross=("b",)), ["chain", "cross trunk b", "not a port"]),
     (channel_plan(cross=("d",), outer=("d",)), ["chain", "d is both"]),

@@ -40,10 +40,10 @@ CAPACITOR = 2755
 # divider from clk down to vss
 DIVIDER = ["XRCT0"] + [f"XRCB{index}" for index in range(12)]
 
-# the phases and clk on trunks from edge to edge, each on a track that it
-# would hold alone anyway, the gate phases thus reaching the edge that faces
-# the gates with no spine
-ACROSS = ("ph1e", "ph1eb", "ph2", "ph2b", "ph1", "ph1b", "clk")
+# the gate phases on trunks to the edge that faces the gates, ph1, ph1b and
+# clk on trunks from edge to edge, none of them on a spine
+EDGE = ("ph1e", "ph1eb", "ph2", "ph2b")
+ACROSS = ("ph1", "ph1b", "clk")
 
 
 def places():
@@ -56,7 +56,8 @@ def places():
         for stage in stages:
             table[f"XMP{stage}"] = Place(f"{tier}_p",
                                          gap=CAPACITOR if previous.startswith("D") else 0)
-            table[f"XMN{stage}"] = Place(f"{tier}_n", gap=column if previous.startswith("BN") else 0)
+            table[f"XMN{stage}"] = Place(f"{tier}_n",
+                                         gap=column if previous.startswith("BN") else 0)
             if stage.startswith("D"):
                 table[f"XMC{stage}"] = Place(f"{tier}_n")
             previous = stage
@@ -67,7 +68,7 @@ def places():
 
 def floorplan():
     return Floorplan(CELL, REGIONS, places(), substrate="vss", deep_well="vddi",
-                     share_tracks=True, cross_trunks=ACROSS,
+                     share_tracks=True, cross_trunks=ACROSS, edge_trunks=EDGE,
                      ring_ties=True, tucked_spines=True)
 
 

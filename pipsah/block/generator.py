@@ -69,6 +69,7 @@ class Floorplan:
     outer_spines: tuple = ()     # nets spined outermost, in this order
     ring_ties: bool = False      # well-net sources and drains strapped to the ring
     cross_trunks: tuple = ()     # ports trunked edge to edge, in place of a spine
+    edge_trunks: tuple = ()      # ports trunked to the right edge, in place of a spine
     tucked_spines: bool = False  # spines under the bands that end above them
 
 
@@ -142,13 +143,18 @@ def check(plan, subckt):
                           f"False")
     if plan.tucked_spines and (not plan.share_tracks or subckt.instances):
         raise LayoutError(f"{cell}: tucked spines need shared tracks and no subcircuit")
-    for net in plan.cross_trunks:
-        if net not in subckt.ports:
-            raise LayoutError(f"{cell}: cross trunk {net} is not a port")
-        if net in plan.outer_spines:
-            raise LayoutError(f"{cell}: {net} is both a cross trunk and an outer spine")
-        if not plan.share_tracks:
-            raise LayoutError(f"{cell}: cross trunk {net} needs shared tracks")
+    for kind, nets in (("cross", plan.cross_trunks), ("edge", plan.edge_trunks)):
+        for net in nets:
+            if net not in subckt.ports:
+                raise LayoutError(f"{cell}: {kind} trunk {net} is not a port")
+            if net in plan.outer_spines:
+                raise LayoutError(f"{cell}: {net} is both an outer spine and one of the {kind} "
+                                  f"trunks")
+            if not plan.share_tracks:
+                raise LayoutError(f"{cell}: {kind} trunk {net} needs shared tracks")
+    for net in plan.edge_trunks:
+        if net in plan.cross_trunks:
+            raise LayoutError(f"{cell}: {net} is both a cross trunk and an edge trunk")
     if plan.symmetric and (plan.share_tracks or any(region.rise for region in plan.regions.values())):
         raise LayoutError(f"{cell}: a symmetric cell neither shares tracks nor rises")
 
@@ -807,9 +813,9 @@ def aligned(tech, bands):
 
 
 def shared_rows(plan, tech, falling, rising, spined):
-    # left-edge packing from the top track down; a spined trunk runs on to
-    # the right edge and ends its track, a cross trunk takes a track of its
-    # own, and a falling stub in the column of another net's rising stub
+    # left-edge packing from the top track down; a spined or edge trunk runs
+    # on to the right edge and ends its track, a cross trunk takes a track of
+    # its own, and a falling stub in the column of another net's rising stub
     # ends two tracks above it so that their pads keep m3.2
     pad = pad_sizes(tech)["pad2"]
     gap = pad + tech.rule("m2.2")
@@ -834,7 +840,8 @@ def shared_rows(plan, tech, falling, rising, spined):
             if any(rows.get(other, row) > row - 2 for other in above[net]):
                 continue
             rows[net] = row
-            end = math.inf if net in spined or net in plan.cross_trunks else high
+            ends = spined | set(plan.cross_trunks) | set(plan.edge_trunks)
+            end = math.inf if net in ends else high
             waiting.remove(net)
         idle = 0 if end > -math.inf else idle + 1
         if idle == 2:
@@ -933,9 +940,11 @@ def generate(plan, subckt, tech):
         for net in tracks:
             count[net] = count.get(net, 0) + 1
     spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
-    for net in plan.cross_trunks:
-        if net in spine_nets:
-            raise LayoutError(f"{plan.cell}: cross trunk {net} is in more than one channel")
+    for kind, nets in (("cross", plan.cross_trunks), ("edge", plan.edge_trunks)):
+        for net in nets:
+            if net in spine_nets:
+                raise LayoutError(f"{plan.cell}: {kind} trunk {net} is in more than one "
+                                  f"channel")
     spine_nets += [net for net, _, _ in jumpers]
     spine_nets = [net for net in dict.fromkeys(spine_nets) if net not in plan.outer_spines]
     spine_nets += list(plan.outer_spines)
@@ -991,6 +1000,8 @@ def generate(plan, subckt, tech):
             xs = [x for name, x, _ in stubs if name == net]
             if net in plan.cross_trunks:
                 xs += list(edges)
+            if net in plan.edge_trunks:
+                xs.append(edges[1])
             if net in spines:
                 xs.append(spines[net])
                 stack(top, tech, spines[net], track, "met2", "met3")
