@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from pipsah.block import gates, generator, rail, reader
+from pipsah.block import clock, gates, generator, rail, reader
 from pipsah.block.generator import Floorplan, Place, Region
 
 LAYOUT = CASES / "layout"
@@ -770,3 +770,35 @@ def test_tucked_spines_keep_their_gap_from_a_level_band(kit, tmp_path):
     pad = generator.pad_sizes(kit)["pad2"]
     level = cells["chain_n"].right
     assert min(pins[net].left + pad // 2 for net in ("a", "d")) >= level + generator.SPINE_GAP
+
+
+# ----------------------------------------------------------------------------
+# Clock cell
+# ----------------------------------------------------------------------------
+def test_clock_ports_reach_their_edges(kit, tmp_path, capsys):
+    gds = tmp_path / "tha_clock.gds"
+    assert clock.main(["--netlist", str(LAYOUT / "tha_clock.spice"), "--gds", str(gds)]) == 0
+    pins, cell, _, _ = pin_boxes(gds, kit)
+    assert set(pins) == {"clk", "clkd", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "vddi",
+                         "vss"}
+    # the gate phases at the edge facing the gates, ph1, ph1b and clk at both;
+    # a spine's via pads stand a few nm out of the trunks' width
+    reach = generator.pad_sizes(kit)["pad3"] - generator.pad_sizes(kit)["pad2"]
+    for net in clock.EDGE + clock.ACROSS:
+        assert cell.right - pins[net].right <= reach
+    for net in clock.ACROSS:
+        assert pins[net].left == cell.left
+    assert cell.height() <= 48500
+
+
+@pytest.mark.parametrize("case, words", [
+    ("tha_clock_garbled.spice", ["tha_clock", "XMND30", "0,15"]),
+    ("none.spice",              ["none.spice", "cannot read"]),
+])
+def test_clock_bad_netlist_fails(case, words, tmp_path, capsys):
+    gds = tmp_path / "tha_clock.gds"
+    assert clock.main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
+    error = capsys.readouterr().err
+    for word in words:
+        assert word in error
+    assert not gds.exists()
