@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES
-from pipsah.block import gates, generator, rail, reader
+from pipsah.block import clock, gates, generator, rail, reader
 from pipsah.block.generator import Floorplan, Place, Region
 
 LAYOUT = CASES / "layout"
@@ -577,6 +577,227 @@ def test_rail_drawn_with_its_ports(tmp_path, capsys):
 def test_rail_bad_netlist_fails(case, words, tmp_path, capsys):
     gds = tmp_path / "tha_rail.gds"
     assert rail.main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
+    error = capsys.readouterr().err
+    for word in words:
+        assert word in error
+    assert not gds.exists()
+
+
+# ----------------------------------------------------------------------------
+# Ring ties and gaps
+# ----------------------------------------------------------------------------
+TIES = {"XMC": Place("n"), "XMN": Place("n", row=1), "XMD": Place("n", row=1)}
+
+
+def ties_region(kit, ties, places=TIES):
+    plan = Floorplan("ties", {"n": Region(band=0, order=0)}, places, ring_ties=ties)
+    subckt = reader.read(LAYOUT / "ties.spice", "ties")
+    generator.check(plan, subckt)
+    well = generator.wells(plan, subckt)["n"]
+    layout = generator.draw.new_layout()
+    return layout, generator.lay_devices(layout, kit, plan, subckt, "n", well)
+
+
+def ring_cuts(laid, kit):
+    # via1 cuts on the ring's bottom and top sides
+    layout = laid.cell.layout()
+    index = layout.find_layer(*kit.layer("via1"))
+    cuts = [shape.bbox() for shape in laid.cell.shapes(index).each()] if index is not None else []
+    width = 2 * generator.ring.tap_width(kit)
+    outer = laid.cell.bbox()
+    bottom = sum(1 for cut in cuts if cut.top <= outer.bottom + width)
+    top = sum(1 for cut in cuts if cut.bottom >= outer.top - width)
+    return bottom, top
+
+
+def test_ring_ties_take_the_outer_rows_off_their_columns(kit):
+    (tied_layout, tied), (loose_layout, loose) = ties_region(kit, True), ties_region(kit, False)
+    # the capacitor's drain ties up and XMN's source down; the capacitor's
+    # source (not the bottom row) and XMD's drain (not the top row) keep
+    # their columns
+    assert len({stub.x for stub in tied.stubs if stub.net == "vss"}) == 3
+    assert len({stub.x for stub in loose.stubs if stub.net == "vss"}) == 4
+    # beyond the ring tap's own stack
+    (bottom, top), (plain_bottom, plain_top) = ring_cuts(tied, kit), ring_cuts(loose, kit)
+    assert bottom > plain_bottom and top > plain_top
+
+
+@pytest.mark.parametrize("fold, columns", [(1, 0), (2, 1)])
+def test_ring_ties_leave_a_fold_on_its_column(fold, columns, kit):
+    places = dict(DIVIDER_PLACES, XMN=Place("buffer", fold=fold))
+    plan = Floorplan("divider", DIVIDER_REGIONS, places, ring_ties=True)
+    subckt = reader.read(LAYOUT / "divider.spice", "divider")
+    generator.check(plan, subckt)
+    well = generator.wells(plan, subckt)["buffer"]
+    layout = generator.draw.new_layout()
+    laid = generator.lay_devices(layout, kit, plan, subckt, "buffer", well)
+    # the ring's own stub and the fold's column
+    assert len({stub.x for stub in laid.stubs if stub.net == "vss"}) == 1 + columns
+
+
+@pytest.mark.parametrize("value", ["yes", 1])
+def test_bad_ring_ties_refused(value, kit, tmp_path):
+    plan = Floorplan("ties", {"n": Region(band=0, order=0)}, TIES, ring_ties=value)
+    with pytest.raises(generator.LayoutError, match=rf"ties: ring_ties {value!r} is neither"):
+        generator.build(plan, LAYOUT / "ties.spice", tmp_path / "ties.gds", kit)
+    assert not (tmp_path / "ties.gds").exists()
+
+
+def gap_stubs(kit, gap):
+    places = dict(PLACES, XMNB=Place("n", gap=gap))
+    subckt = reader.read(LAYOUT / "small.spice", "small")
+    small = plan(places)
+    generator.check(small, subckt)
+    well = generator.wells(small, subckt)["n"]
+    laid = generator.lay_devices(generator.draw.new_layout(), kit, small, subckt, "n", well)
+    return sorted(stub.x for stub in laid.stubs if stub.net == "b")
+
+
+@pytest.mark.parametrize("gap", [5, 2755])
+def test_gap_moves_the_device_along_its_row(gap, kit):
+    assert [x - gap for x in gap_stubs(kit, gap)] == gap_stubs(kit, 0)
+
+
+@pytest.mark.parametrize("places, message", [
+    (dict(PLACES, XMNB=Place("n", gap=-5)), "small: XMNB: gap -5 is not a length"),
+    (dict(PLACES, XMNB=Place("n", gap=3)), "small: XMNB: gap 3 is not a length in nm on the 5"),
+    (dict(PLACES, XMNB=Place("n", gap="700")), "small: XMNB: gap '700' is not a length"),
+    (dict(PLACES, XMNB=Place("n", gap=True)), "small: XMNB: gap True is not a length"),
+])
+def test_bad_gap_refused(places, message, kit, tmp_path):
+    with pytest.raises(generator.LayoutError, match=message):
+        build(kit, tmp_path, "small.spice", places)
+    assert not (tmp_path / "small.gds").exists()
+
+
+def test_resistor_takes_no_gap(kit, tmp_path):
+    places = dict(DIVIDER_PLACES, XR1=Place("units", gap=700))
+    with pytest.raises(generator.LayoutError, match=r"divider: XR1: a res takes no gap"):
+        divider(kit, tmp_path, places=places)
+    assert not (tmp_path / "divider.gds").exists()
+
+
+# ----------------------------------------------------------------------------
+# Cross trunks and tucked spines
+# ----------------------------------------------------------------------------
+def channel_plan(rise=True, outer=(), cross=(), edge=(), tucked=False, share=True):
+    regions = {"p": Region(band=0, order=0), "n": Region(band=1, order=0, rise=rise)}
+    return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer,
+                     cross_trunks=cross, edge_trunks=edge, tucked_spines=tucked)
+
+
+def pin_boxes(gds, kit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal in ("met2", "met3"):
+        index = layout.find_layer(*kit.layer(f"{metal}.pin"))
+        if index is None:
+            continue
+        boxes = [shape.box for shape in top.shapes(index).each() if shape.is_box()]
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = next(box for box in boxes
+                                                if box.contains(shape.text_pos))
+    cells = {inst.cell.name: inst.bbox() for inst in top.each_inst()}
+    return found, top.bbox(), cells, layout
+
+
+@pytest.mark.parametrize("order", [[("a", 0), ("b", 5000)], [("b", 0), ("a", 5000)]])
+def test_cross_trunk_takes_a_track_of_its_own(order, kit):
+    rows = generator.shared_rows(channel_plan(cross=("a",)), kit, order, [], set())
+    assert rows[order[0][0]] == 0 and rows[order[1][0]] == 1
+    assert generator.shared_rows(channel_plan(), kit, order, [], set()) == {"a": 0, "b": 0}
+
+
+def test_cross_trunk_runs_edge_to_edge(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, channel_plan(cross=("d",)))
+    pins, cell, _, _ = pin_boxes(gds, kit)
+    assert (pins["d"].left, pins["d"].right) == (cell.left, cell.right)
+    assert pins["a"].width() < cell.width()
+
+
+@pytest.mark.parametrize("edge, expected", [("a", {"a": 0, "b": 1}), ("b", {"a": 0, "b": 0})])
+def test_edge_trunk_ends_its_track(edge, expected, kit):
+    plan = channel_plan(edge=(edge,))
+    assert generator.shared_rows(plan, kit, [("a", 0), ("b", 5000)], [], set()) == expected
+
+
+def test_edge_trunk_runs_to_the_right_edge_only(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, channel_plan(edge=("d",)))
+    pins, cell, _, _ = pin_boxes(gds, kit)
+    assert pins["d"].right == cell.right and pins["d"].left > cell.left
+
+
+@pytest.mark.parametrize("plan, words", [
+    (channel_plan(rise=False, edge=("a",)), ["chain", "edge trunk a", "more than one channel"]),
+    (channel_plan(edge=("b",)), ["chain", "edge trunk b", "not a port"]),
+    (channel_plan(edge=("d",), cross=("d",)), ["chain", "d is both a cross trunk and an edge"]),
+    (channel_plan(edge=("d",), outer=("d",)), ["chain", "d is both an outer spine", "edge"]),
+    (channel_plan(rise=False, edge=("d",), share=False), ["chain", "edge trunk d", "shared"]),
+    (channel_plan(rise=False, cross=("a",)), ["chain", "cross trunk a", "more than one channel"]),
+    (channel_plan(cross=("b",)), ["chain", "cross trunk b", "not a port"]),
+    (channel_plan(cross=("d",), outer=("d",)), ["chain", "d is both"]),
+    (channel_plan(rise=False, cross=("d",), share=False), ["chain", "cross trunk d", "shared"]),
+    (channel_plan(tucked="yes"), ["chain", "tucked_spines 'yes'"]),
+    (channel_plan(rise=False, tucked=True, share=False), ["chain", "tucked spines need shared"]),
+])
+def test_bad_trunk_or_spine_option_refused(plan, words, kit, tmp_path):
+    with pytest.raises(generator.LayoutError) as caught:
+        build_chain(kit, tmp_path, plan)
+    for word in words:
+        assert word in str(caught.value)
+    assert not (tmp_path / "chain.gds").exists()
+
+
+def test_tucked_spine_clears_only_the_stubs(kit, tmp_path):
+    plain, _, _, _ = pin_boxes(build_chain(kit, tmp_path, channel_plan(outer=("d",))), kit)
+    gds = build_chain(kit, tmp_path, channel_plan(outer=("d",), tucked=True))
+    pins, _, _, layout = pin_boxes(gds, kit)
+    spine = pins["d"]
+    assert spine.left < plain["d"].left
+    # every other metal3 shape left of the spine by m3.2 at least
+    metal3 = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*kit.layer("met3"))))
+    others = [box for box in (polygon.bbox() for polygon in metal3.merged().each())
+              if not box.overlaps(spine)]
+    assert spine.left - max(box.right for box in others) >= kit.rule("m3.2")
+
+
+def test_tucked_spines_keep_their_gap_from_a_level_band(kit, tmp_path):
+    gds = build_chain(kit, tmp_path, channel_plan(rise=False, tucked=True))
+    pins, _, cells, _ = pin_boxes(gds, kit)
+    pad = generator.pad_sizes(kit)["pad2"]
+    level = cells["chain_n"].right
+    assert min(pins[net].left + pad // 2 for net in ("a", "d")) >= level + generator.SPINE_GAP
+
+
+# ----------------------------------------------------------------------------
+# Clock cell
+# ----------------------------------------------------------------------------
+def test_clock_ports_reach_their_edges(kit, tmp_path, capsys):
+    gds = tmp_path / "tha_clock.gds"
+    assert clock.main(["--netlist", str(LAYOUT / "tha_clock.spice"), "--gds", str(gds)]) == 0
+    pins, cell, _, _ = pin_boxes(gds, kit)
+    assert set(pins) == {"clk", "clkd", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "vddi",
+                         "vss"}
+    # the gate phases at the edge facing the gates, ph1, ph1b and clk at both;
+    # a spine's via pads stand a few nm out of the trunks' width
+    reach = generator.pad_sizes(kit)["pad3"] - generator.pad_sizes(kit)["pad2"]
+    for net in clock.EDGE + clock.ACROSS:
+        assert cell.right - pins[net].right <= reach
+    for net in clock.ACROSS:
+        assert pins[net].left == cell.left
+    assert cell.height() <= 48500
+
+
+@pytest.mark.parametrize("case, words", [
+    ("tha_clock_garbled.spice", ["tha_clock", "XMND30", "0,15"]),
+    ("none.spice",              ["none.spice", "cannot read"]),
+])
+def test_clock_bad_netlist_fails(case, words, tmp_path, capsys):
+    gds = tmp_path / "tha_clock.gds"
+    assert clock.main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
     error = capsys.readouterr().err
     for word in words:
         assert word in error

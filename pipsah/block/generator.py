@@ -48,6 +48,7 @@ class Place:
     row: int = 0
     orientation: str = "R0"
     fold: int = 1         # finger rows of one device, stacked
+    gap: int = 0          # nm left empty in its row before the device
 
 
 @dataclass(frozen=True)
@@ -69,6 +70,10 @@ class Floorplan:
     symmetric: bool = False   # every band centred on the axis x = 0
     share_tracks: bool = False   # nets whose trunks do not overlap share a track
     outer_spines: tuple = ()     # nets spined outermost, in this order
+    ring_ties: bool = False      # well-net sources and drains strapped to the ring
+    cross_trunks: tuple = ()     # ports trunked edge to edge, in place of a spine
+    edge_trunks: tuple = ()      # ports trunked to the right edge, in place of a spine
+    tucked_spines: bool = False  # spines under the bands that end above them
 
 
 def check(plan, subckt):
@@ -90,6 +95,10 @@ def check(plan, subckt):
             raise LayoutError(f"{cell}: {name}: row {place.row!r} is not a row number")
         if not isinstance(place.fold, int) or place.fold < 1:
             raise LayoutError(f"{cell}: {name}: fold {place.fold!r} is not a count of rows")
+        if not isinstance(place.gap, int) or isinstance(place.gap, bool) or place.gap < 0 \
+                or place.gap % draw.GRID:
+            raise LayoutError(f"{cell}: {name}: gap {place.gap!r} is not a length in nm on the "
+                              f"{draw.GRID} nm grid")
         device = subckt.devices.get(name)
         kind = device.kind if device else "subcircuit"
         if place.fold > 1 and kind not in ("nfet", "pfet"):
@@ -97,6 +106,8 @@ def check(plan, subckt):
         if place.fold > 1 and place.fold > device.fingers:
             raise LayoutError(f"{cell}: {name}: {device.fingers} fingers cannot fill "
                               f"{place.fold} rows")
+        if place.gap and kind not in ("nfet", "pfet"):
+            raise LayoutError(f"{cell}: {name}: a {kind} takes no gap in a row")
         if kind == "res" and (place.row, place.orientation) != (0, "R0"):
             raise LayoutError(f"{cell}: {name}: resistor units stand in one row and turn "
                               f"themselves, so take neither row nor orientation")
@@ -109,6 +120,8 @@ def check(plan, subckt):
                               f"nor False")
     if not isinstance(plan.symmetric, bool):
         raise LayoutError(f"{cell}: symmetric {plan.symmetric!r} is neither True nor False")
+    if not isinstance(plan.ring_ties, bool):
+        raise LayoutError(f"{cell}: ring_ties {plan.ring_ties!r} is neither True nor False")
     first = min((region.band for region in plan.regions.values()), default=0)
     for name, region in plan.regions.items():
         if not region.rise:
@@ -128,6 +141,23 @@ def check(plan, subckt):
     for net in plan.outer_spines:
         if net not in subckt.ports:
             raise LayoutError(f"{cell}: outer spine {net} is not a port")
+    if not isinstance(plan.tucked_spines, bool):
+        raise LayoutError(f"{cell}: tucked_spines {plan.tucked_spines!r} is neither True nor "
+                          f"False")
+    if plan.tucked_spines and (not plan.share_tracks or subckt.instances):
+        raise LayoutError(f"{cell}: tucked spines need shared tracks and no subcircuit")
+    for kind, nets in (("cross", plan.cross_trunks), ("edge", plan.edge_trunks)):
+        for net in nets:
+            if net not in subckt.ports:
+                raise LayoutError(f"{cell}: {kind} trunk {net} is not a port")
+            if net in plan.outer_spines:
+                raise LayoutError(f"{cell}: {net} is both an outer spine and one of the {kind} "
+                                  f"trunks")
+            if not plan.share_tracks:
+                raise LayoutError(f"{cell}: {kind} trunk {net} needs shared tracks")
+    for net in plan.edge_trunks:
+        if net in plan.cross_trunks:
+            raise LayoutError(f"{cell}: {net} is both a cross trunk and an edge trunk")
     if plan.symmetric and (plan.share_tracks or any(region.rise for region in plan.regions.values())):
         raise LayoutError(f"{cell}: a symmetric cell neither shares tracks nor rises")
 
@@ -330,13 +360,15 @@ def lay_devices(layout, tech, plan, subckt, region, well):
     start = max(ring_columns) + STUB_PITCH
     kind = "ntap" if well.kind == "nwell" else "ptap"
 
-    stubs, implants, y_top = [], [], 0
-    for row in sorted({plan.places[name].row for name in well.members}):
+    stubs, implants, ties, y_top = [], [], [], 0
+    rows = sorted({plan.places[name].row for name in well.members})
+    for row in rows:
         names = [name for name in well.members if plan.places[name].row == row]
         x, height = start, 0
         for name in names:
             device = subckt.devices[name]
             items = folded_rows(layout, tech, plan, device, plan.places[name].fold)
+            x += plan.places[name].gap
             # two terminals on one net share a column, and so do the folded
             # rows of one device, the top row's stub passing the others'
             right = max(x + item.box.width() for item in items)
@@ -353,6 +385,10 @@ def lay_devices(layout, tech, plan, subckt, region, well):
                     metal, box = item.pins[terminal]
                     box = box.moved(origin_x, origin_y)
                     net = device.nets[terminal]
+                    side = tie_side(plan, well, rows, row, len(items), terminal, net)
+                    if side:
+                        ties.append((side, box))
+                        continue
                     if net not in taken:
                         taken[net] = columns.take(column)
                         column = taken[net] + STUB_PITCH
@@ -386,6 +422,8 @@ def lay_devices(layout, tech, plan, subckt, region, well):
         side = tap.sides["top" if up else "bottom"]
         top = stack(cell, tech, x, side.center().y, "met1", "met3")
         stubs.append(Stub(net, x, top.bottom if up else top.top, up))
+    for side, box in ties:
+        strap(cell, tech, taps[0][0].sides[side], box)
     if implants:
         inside = draw.layer_index(layout, tech, ring.KINDS[kind][1])
         kept = db.Region(cell.shapes(inside)) - db.Region(implants)
@@ -393,6 +431,33 @@ def lay_devices(layout, tech, plan, subckt, region, well):
         cell.shapes(inside).insert(kept)
     laid.box = laid.box + cell.bbox()
     return laid
+
+
+def tie_side(plan, well, rows, row, fold, terminal, net):
+    # ring side that a terminal on the well net is strapped to, or None: a
+    # source of the bottom row down, a drain of the top row up
+    if not plan.ring_ties or net != well.net or fold > 1:
+        return None
+    if terminal == "s" and row == rows[-1]:
+        return "bottom"
+    if terminal == "d" and row == rows[0]:
+        return "top"
+    return None
+
+
+def strap(cell, tech, side, box):
+    # a metal2 bar the width of the terminal's bus across to the ring's
+    # metal1, with a row of via1 cuts on the ring
+    sizes = pad_sizes(tech)
+    wide = (sizes["pad1"] - sizes["via1"]) // 2
+    middle = side.center().y // draw.GRID * draw.GRID
+    low, high = middle - sizes["pad1"] // 2, middle - sizes["pad1"] // 2 + sizes["pad1"]
+    if box.width() < sizes["pad1"]:
+        raise LayoutError(f"{cell.name}: bus {box} too narrow for its ring strap")
+    draw.rect(cell, tech, "met2", box.left, min(low, box.bottom), box.right, max(high, box.top))
+    draw.rect(cell, tech, "met1", box.left, low, box.right, high)
+    run = db.Box(box.left + wide, low + wide, box.right - wide, high - wide)
+    draw.via_array(cell, tech, "via1", run, sizes["via1"], tech.rule("via.2"))
 
 
 def fold_tap(cell, tech, kind, net, span, columns, taken, stubs, implants):
@@ -751,10 +816,10 @@ def aligned(tech, bands):
 
 
 def shared_rows(plan, tech, falling, rising, spined):
-    # left-edge packing from the top track down; a spined trunk runs on to
-    # the right edge and ends its track, and a falling stub in the column of
-    # another net's rising stub ends two tracks above it so that their pads
-    # keep m3.2
+    # left-edge packing from the top track down; a spined or edge trunk runs
+    # on to the right edge and ends its track, a cross trunk takes a track of
+    # its own, and a falling stub in the column of another net's rising stub
+    # ends two tracks above it so that their pads keep m3.2
     pad = pad_sizes(tech)["pad2"]
     gap = pad + tech.rule("m2.2")
     reach = pad + tech.rule("m3.2")
@@ -773,12 +838,13 @@ def shared_rows(plan, tech, falling, rising, spined):
         end = -math.inf
         for net in list(waiting):
             low, high = spans[net]
-            if low - end < gap:
+            if low - end < gap or (net in plan.cross_trunks and end > -math.inf):
                 continue
             if any(rows.get(other, row) > row - 2 for other in above[net]):
                 continue
             rows[net] = row
-            end = math.inf if net in spined else high
+            ends = spined | set(plan.cross_trunks) | set(plan.edge_trunks)
+            end = math.inf if net in ends else high
             waiting.remove(net)
         idle = 0 if end > -math.inf else idle + 1
         if idle == 2:
@@ -877,6 +943,11 @@ def generate(plan, subckt, tech):
         for net in tracks:
             count[net] = count.get(net, 0) + 1
     spine_nets = [net for net in subckt.ports + sorted(count) if count.get(net, 0) > 1]
+    for kind, nets in (("cross", plan.cross_trunks), ("edge", plan.edge_trunks)):
+        for net in nets:
+            if net in spine_nets:
+                raise LayoutError(f"{plan.cell}: {kind} trunk {net} is in more than one "
+                                  f"channel")
     spine_nets += [net for net, _, _ in jumpers]
     spine_nets = [net for net in dict.fromkeys(spine_nets) if net not in plan.outer_spines]
     spine_nets += list(plan.outer_spines)
@@ -890,6 +961,15 @@ def generate(plan, subckt, tech):
         devices += [-at[0] - laid.cell.bbox().left for laid, at in placed if not laid.jumpers]
         blocks += [-at[0] - laid.cell.bbox().left for laid, at in placed if laid.jumpers]
     x = max(devices) + SPINE_GAP
+    ys = [track for _, tracks in channels for track in tracks.values()]
+    if plan.tucked_spines and ys:
+        # only the regions level with the tracks, and every stub column,
+        # stand in the spines' way
+        low, high = min(ys) - pad // 2 - TRACK_CLEAR, max(ys) + pad // 2 + TRACK_CLEAR
+        level = [at[0] + laid.cell.bbox().right + SPINE_GAP for laid, at in placed
+                 if laid.box.bottom + at[1] < high and laid.box.top + at[1] > low]
+        columns = [column + STUB_PITCH for stubs, _ in channels for _, column, _ in stubs]
+        x = max(level + columns)
     spines = {}
     for net in spine_nets:
         if net not in pinned:
@@ -900,6 +980,9 @@ def generate(plan, subckt, tech):
         spines[net] = x
         x += STUB_PITCH
     reach = {net: [] for net in spines}
+    edges = (min(at[0] + laid.box.left for laid, at in placed) + pad // 2,
+             max([at[0] + laid.box.right - pad // 2 for laid, at in placed]
+                 + list(spines.values())))
 
     # stubs down to their trunks, trunks along to their spines
     trunks = {}
@@ -918,6 +1001,10 @@ def generate(plan, subckt, tech):
                               tracks[net] + pad // 2)
         for net, track in tracks.items():
             xs = [x for name, x, _ in stubs if name == net]
+            if net in plan.cross_trunks:
+                xs += list(edges)
+            if net in plan.edge_trunks:
+                xs.append(edges[1])
             if net in spines:
                 xs.append(spines[net])
                 stack(top, tech, spines[net], track, "met2", "met3")
