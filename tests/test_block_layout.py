@@ -570,19 +570,6 @@ def test_rail_drawn_with_its_ports(tmp_path, capsys):
     assert top.dbbox().width() < 110
 
 
-@pytest.mark.parametrize("case, words", [
-    ("tha_rail_garbled.spice", ["tha_rail", "XRB5", "2.5u"]),
-    ("none.spice",             ["none.spice", "cannot read"]),
-])
-def test_rail_bad_netlist_fails(case, words, tmp_path, capsys):
-    gds = tmp_path / "tha_rail.gds"
-    assert rail.main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
-    error = capsys.readouterr().err
-    for word in words:
-        assert word in error
-    assert not gds.exists()
-
-
 # ----------------------------------------------------------------------------
 # Ring ties and gaps
 # ----------------------------------------------------------------------------
@@ -791,13 +778,21 @@ def test_clock_ports_reach_their_edges(kit, tmp_path, capsys):
     assert cell.height() <= 48500
 
 
-@pytest.mark.parametrize("case, words", [
-    ("tha_clock_garbled.spice", ["tha_clock", "XMND30", "0,15"]),
-    ("none.spice",              ["none.spice", "cannot read"]),
+# ----------------------------------------------------------------------------
+# Cell commands
+# ----------------------------------------------------------------------------
+COMMANDS = {"tha_rail": rail, "tha_clock": clock}
+
+
+@pytest.mark.parametrize("cell, case, words", [
+    ("tha_rail",  "tha_rail_garbled.spice",  ["tha_rail", "XRB5", "2.5u"]),
+    ("tha_rail",  "none.spice",              ["none.spice", "cannot read"]),
+    ("tha_clock", "tha_clock_garbled.spice", ["tha_clock", "XMND30", "0,15"]),
+    ("tha_clock", "none.spice",              ["none.spice", "cannot read"]),
 ])
-def test_clock_bad_netlist_fails(case, words, tmp_path, capsys):
-    gds = tmp_path / "tha_clock.gds"
-    assert clock.main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
+def test_cell_bad_netlist_fails(cell, case, words, tmp_path, capsys):
+    gds = tmp_path / f"{cell}.gds"
+    assert COMMANDS[cell].main(["--netlist", str(LAYOUT / case), "--gds", str(gds)]) == 1
     error = capsys.readouterr().err
     for word in words:
         assert word in error

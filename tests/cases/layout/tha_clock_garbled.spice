@@ -67,11 +67,35 @@ XMPD32 d3_3 d3_2 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.
 * fingers XMCD32 1
 XMCD32 vss d3_3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
 * fingers XMND33 1
-XMND33 d3 d3_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+XMND33 d3_4 d3_3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
 * fingers XMPD33 1
-XMPD33 d3 d3_3 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.2394 PD=2.25 PS=2.25
+XMPD33 d3_4 d3_3 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.2394 PD=2.25 PS=2.25
 * fingers XMCD33 1
-XMCD33 vss d3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+XMCD33 vss d3_4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+* fingers XMND34 1
+XMND34 d3_5 d3_4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+* fingers XMPD34 1
+XMPD34 d3_5 d3_4 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.2394 PD=2.25 PS=2.25
+* fingers XMCD34 1
+XMCD34 vss d3_5 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+* fingers XMND35 1
+XMND35 d3_6 d3_5 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+* fingers XMPD35 1
+XMPD35 d3_6 d3_5 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.2394 PD=2.25 PS=2.25
+* fingers XMCD35 1
+XMCD35 vss d3_6 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+* fingers XMND36 1
+XMND36 d3_7 d3_6 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+* fingers XMPD36 1
+XMPD36 d3_7 d3_6 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.2394 PD=2.25 PS=2.25
+* fingers XMCD36 1
+XMCD36 vss d3_7 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
+* fingers XMND37 1
+XMND37 d3 d3_7 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.1197 AS=0.1197 PD=1.41 PS=1.41
+* fingers XMPD37 1
+XMPD37 d3 d3_7 vddi vddi sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.2394 AS=0.2394 PD=2.25 PS=2.25
+* fingers XMCD37 1
+XMCD37 vss d3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.285 AS=0.285 PD=2.57 PS=2.57
 
 
 * hold phase, held off until ph1 has fallen and the gates are discharged
@@ -118,10 +142,10 @@ XMPPA p_m d1 vddi vddi sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.14 AS=1.14 PD=8.5
 XMNPB ph1 p_m vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.57 AS=0.57 PD=4.57 PS=4.57
 * fingers XMPPB 1
 XMPPB ph1 p_m vddi vddi sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.14 AS=1.14 PD=8.57 PS=8.57
-* fingers XMNPC 3
-XMNPC ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 AD=1.13 AS=1.13 PD=9.13 PS=9.13
-* fingers XMPPC 3
-XMPPC ph1b ph1 vddi vddi sky130_fd_pr__pfet_01v8 W=12 L=0.15 AD=2.26 AS=2.26 PD=17.13 PS=17.13
+* fingers XMNPC 1
+XMNPC ph1b ph1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.57 AS=0.57 PD=4.57 PS=4.57
+* fingers XMPPC 1
+XMPPC ph1b ph1 vddi vddi sky130_fd_pr__pfet_01v8 W=4 L=0.15 AD=1.14 AS=1.14 PD=8.57 PS=8.57
 * fingers XMNRA 1
 XMNRA r_m n2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.57 AS=0.57 PD=4.57 PS=4.57
 * fingers XMPRA 1
