@@ -1372,3 +1372,354 @@ covers each.
      - The ring check's tests and its report on ``tha_bootstrap``, and
        ``tha_bootstrap.area_um2`` against the box. ``pipsah_tha.area_um2``
        is not built (``build:review:finding-33``).
+
+14 Clock, gate and rail cells
+-----------------------------
+
+``tha_clock``, ``tha_gates`` and ``tha_rail`` are drawn by the generator of
+section 13 from their rendered netlists, as ``tha_bootstrap`` is. Each is a
+``[[cell]]`` of the configuration with ``parasitics = "rc"``, and each
+passes DRC, LVS and extraction in the sign-off run with every earlier cell.
+The generator gained the options listed in the table below. Each is off
+unless a floorplan asks for it, so ``tha_bootstrap`` is drawn as before
+(its GDS compares equal with ``strmcmp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Option
+     - Effect
+     - Used by
+   * - ``symmetric``
+     - every band is centred on the axis x = 0 with equal gaps on either
+       side, twin nets share one track, and each spine has its twin at -x
+     - ``tha_gates``
+   * - ``mirror`` (region)
+     - the region's stub columns lie left of its devices and its taps on
+       the right, so that a region and its mirrored twin meet on the axis
+     - ``tha_gates``
+   * - ``share_tracks``
+     - nets whose trunks do not overlap in x share a channel track
+     - ``tha_clock``
+   * - ``rise`` (region)
+     - the region's stubs go up to the channel above its band, so an NMOS
+       band under its PMOS band shares that channel
+     - ``tha_clock``
+   * - ``cross_trunks``
+     - the named ports run on channel trunks of their own from the cell's
+       left edge to its right edge, in place of a spine
+     - ``tha_clock`` (``ph1``, ``ph1b``, ``clk``)
+   * - ``edge_trunks``
+     - the named ports run on channel trunks to the cell's right edge, in
+       place of a spine
+     - ``tha_clock`` (``ph1e``, ``ph1eb``, ``ph2``, ``ph2b``)
+   * - ``ring_ties``
+     - a source of a region's bottom row or a drain of its top row on the
+       well's own net is strapped to the ring's side on metal2 instead of
+       taking a stub column
+     - ``tha_clock``
+   * - ``tucked_spines``
+     - the spines stand beside the stub columns and clear only the regions
+       level with the channel tracks, so they may run under a band that
+       ends above them
+     - ``tha_clock``
+   * - ``gap`` (place)
+     - a length left empty in the row before a device, so that a delay
+       PMOS stands over its NMOS when a MOS load sits beside that NMOS
+     - ``tha_clock``
+   * - ``outer_spines``
+     - the named ports take the outermost spines in the given order, and
+       those spines run the whole height of the cell
+     - no cell (the generator's tests)
+   * - ``fold`` (place)
+     - a device's fingers are drawn as that many stacked finger rows, with
+       the region's taps between them
+     - ``tha_rail``
+   * - resistor units
+     - a res_high_po card is drawn as a unit of ``pipsah/prims/res.py`` at
+       the card's length, in the n-well of its bulk net
+     - ``tha_clock``, ``tha_rail``
+
+The regions and wells of the three cells are listed in the table below, with
+the rings that the ring check reports on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 30 32
+
+   * - Cell
+     - Region
+     - Well
+     - Devices
+   * - ``tha_clock``
+     - logic_p, logic_n
+     - n-well on ``vddi``; substrate in a p-tap ring on ``vss``
+     - the clock input, the hold NOR and the phase buffers, 21 gates in
+       each ring
+   * - ``tha_clock``
+     - delay_p, delay_n
+     - n-well on ``vddi``; substrate in a p-tap ring on ``vss``
+     - the track NOR and the 12 loaded delay stages (D2, D1 and the eight
+       of D3), each MOS load beside its inverter's NMOS, 14 PMOS and 26
+       NMOS gates
+   * - ``tha_clock``
+     - divider
+     - n-well on ``vddi``
+     - the 13 res_high_po units of the ``clk`` divider
+   * - ``tha_gates``
+     - readout_p, readout_n
+     - n-well on ``vddi``; p-tap ring on ``vss``
+     - the readout gate between ``bp`` and ``bn`` on the axis, 6 gates
+   * - ``tha_gates``
+     - top_p_pfet, top_p_nfet and their mirrored twins
+     - two n-wells on ``vddi``; two p-tap rings on ``vss``
+     - the top-plate gates of ``voutp`` (left) and ``voutn`` (right), 20
+       gates in each ring
+   * - ``tha_rail``
+     - decap
+     - substrate in a p-tap ring on ``vss``
+     - the decoupling NMOS folded in four rows of eight fingers, 32 gates
+   * - ``tha_rail``
+     - divider
+     - n-well on ``vddi``
+     - the 13 res_high_po units of the ``vddi`` divider
+
+In ``tha_clock`` each stage's NMOS sits under its PMOS and rises into the
+channel between them, so a stage's own nets stay short. The phases leave on
+metal2 trunks of the middle channel. ``ph1``, ``ph1b`` and ``clk`` reach both
+side edges, one towards each bootstrap column, and the gate phases
+(``ph1e``, ``ph1eb``, ``ph2`` and ``ph2b``) reach the right edge, which
+faces ``tha_gates``. ``ph1`` and ``ph1b`` run side by side across the whole
+cell, so their coupling is in the extraction and in the design run.
+``tha_gates`` keeps ``voutp`` and ``voutn`` on the channel at its bottom
+edge, towards the output array, and ``bp`` and ``bn`` on the channel under
+the readout gate, towards the hold array. The top-plate halves are exact
+mirrors to the nanometre (a test compares them). ``tha_rail`` is one band
+for the block's bottom row, the decoupling folded into the fewest rows that
+keep the cell under 110 um wide.
+
+Each drawn cell is set beside its place in the sizing report's box in the
+table below. The allowances are those the box took before the cells were
+drawn (section 13 and ``doc/sizing.rst`` section 9).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn (um)
+     - Area (um2)
+     - Allowance in the box
+   * - ``tha_bootstrap``
+     - 41.6 x 66.2
+     - 2751.5
+     - a column 27.2 x 75.5 um with a ringed Cb
+   * - ``tha_gates``
+     - 62.4 x 29.8
+     - 1857.9
+     - the 8 um gate row under the clock row
+   * - ``tha_clock``
+     - 76.7 x 47.1
+     - 3610.5
+     - the 18 um clock row across the middle
+   * - ``tha_rail``
+     - 101.8 x 52.1
+     - 5304.6
+     - none, under the output array's ``vss`` plates
+
+The box with every cell as drawn is 225.8 x 234.3 um (52,900 um2), against
+the 18,000 um2 target and the 20,000 um2 stretch row, and against 17,897 um2
+with the allowances. The four cells (the bootstrap cell twice) and the two
+arrays alone cover 24,990 um2, so no placement of these cells meets the
+stretch row. The clock sets most of the width. The arrays and bootstrap
+columns are 132.0 um wide, which leaves 32.8 um on either side of
+``tha_gates``, and the 76.7 um clock, counted on both sides of the axis,
+takes the row to 219.8 um. The same cells with the clock on the axis under
+the gates give a box of 137.9 x 266.0 um (36,690 um2). ``tha_rail`` is
+larger than the output array (40.8 x 75.5 um), so it sits in a bottom row,
+which adds 52.1 um to the height. The clock's outline and place are left to
+the top cell (``build:review:finding-32``). A first clock of two tiers with
+its phases on spines at one edge measured 97.5 x 50.7 um (4944.7 um2) with
+the same netlist, and it passed DRC, LVS and extraction as well.
+
+The design runs of this landing found an error in the estimated loads of
+section 13. The phase wires' shields had been written on ``xdut.vss``, which
+is no net of the block, so the two shields were one floating node, and
+``ph1`` and ``ph1b`` were coupled by 6.25 fF through it. The loads now name
+the block's ports as the bench does, and a test holds that. With the fix the
+stress bench at ff_cold on the schematic gave 1.917 V with the ``ph1b``
+inverter at one finger and 1.916 V at three, so the inverter keeps one
+finger. The 2.111 V of section 13, and the conclusion drawn from it that the
+phase buffers must be sized for their wires, came from the floating node
+and are withdrawn.
+
+The same runs showed that the input switches were still conducting when
+``ph2`` rose. With four stages in the D3 delay, an input switch's gate was
+above 0.4 V for 65 to 75 ps after ``ph2`` crossed half of ``vddi`` at
+ff_cold and for about 80 to 100 ps at ss_hot. With six stages the lead was
+76 to 86 ps at ff_cold and 204 to 224 ps at ss_hot. With eight the switch is
+off 194 ps before ``ph2`` at ff_cold and 483 ps at ss_hot in the schematic
+runs of the table below, so D3 has eight stages. The 0.4 V threshold is
+below the kit NMOS threshold of 0.68 to 0.76 V (one 3 um finger at 0.1 V
+drain-source, ngspice operating point) at every corner. The non-overlap
+reading needs a gap of at least 300 ps between the fall of one phase and the
+rise of the next at half of ``vddi``, because the phases' 10 to 90% edges
+reach 304 ps at ss_hot.
+
+``make design-run`` extracts the four cells with ``signoff extract`` and runs
+each bench through ``signoff sim`` two ways: on the schematic with the
+estimated loads, and on the block with every cell replaced by its
+extraction, each half's ``ph1`` and ``ph1b`` taken through an estimated
+branch of the top-level wire (55 um of metal2 at 0.14 um, 49.1 ohm as a pi
+section) from the clock's port. The figures of the run of commit a572d74
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic, estimated loads
+     - Extracted cells, top-level wires
+   * - sfdr
+     - ss_hot
+     - 81.99 dB
+     - 78.68 dB
+   * - sndr
+     - ss_hot
+     - 71.80 dB
+     - 70.60 dB
+   * - idd
+     - ff_cold
+     - 158.9 uA
+     - 155.0 uA
+   * - vgs_min_v
+     - tt, ss_hot, ff_cold
+     - 1.263, 1.132, 1.394 V
+     - 1.259, 1.134, 1.433 V
+   * - vpair_max_v
+     - tt, ss_hot, ff_cold
+     - 1.702, 1.716, 1.828 V
+     - 1.744, 1.757, 1.840 V
+   * - stress vmax_v
+     - ss_hot
+     - 1.611 V (``xbootn.xmrs`` drain-gate)
+     - 1.604 V (``xbootp.x37`` gate-source)
+   * - stress vmax_v
+     - ff_cold
+     - 1.917 V (``xbootn.xmrs`` drain-gate)
+     - 1.947 V (``xclock.x20`` gate-bulk)
+   * - startup vmax_v
+     - ff_cold
+     - 1.888 V (``xclock.xmnrc`` drain-source)
+     - 1.883 V (``xclock.x20`` gate-bulk)
+
+Every figure meets its row on both. Magic names the extracted devices by
+number. ``xclock.x20`` is the PMOS of the first D3 stage (gate on ``d1``,
+source and bulk on ``vddi``), and ``xbootp.x37`` a MOS load of the reset
+delay (gate on ``rstd``, source on ``vss``). The held samples of the
+extracted block at ss_hot have an amplitude of 0.5104 V against 0.5243 V on
+the schematic, 2.7% less. The extracted ``tha_gates`` holds four capacitor
+cards of 21.3 fF between ``voutp`` and ``vcm``, and as many between
+``voutn`` and ``vcm``, which the sizing's Ctop (1.264 pF) does not count.
+They lower the gain Cs over Cs plus Ctop by 2.3%.
+
+The phase figures of the stress runs are listed in the table below. The
+non-overlap is the least gap of any pair of phases over the run, and the
+lead is the time from the last instant an input switch's gate is above
+0.4 V to the rise of ``ph2`` at half of ``vddi``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted cells
+   * - least non-overlap
+     - ss_hot
+     - 609 ps (``ph2b`` to ``ph1e``)
+     - 1914 ps (``ph2b`` to ``ph1e``)
+   * - least non-overlap
+     - ff_cold
+     - 321 ps (``ph2b`` to ``ph1e``)
+     - 1053 ps (``ph2b`` to ``ph1e``)
+   * - input switches off before ``ph2``
+     - ss_hot
+     - 483 ps
+     - 2462 ps
+   * - input switches off before ``ph2``
+     - ff_cold
+     - 194 ps
+     - 1417 ps
+   * - ``ph1`` skew, n half after p
+     - ss_hot, ff_cold
+     - one net
+     - 0.0 ps, 0.0 ps
+
+The extracted clock's delay chains are slower than the schematic's, so every
+gap grows, and the track phase is shorter by the same amount. The skew reads
+0.0 ps because both halves take ``ph1`` from one port of the clock through
+equal estimated branches. The skew of the drawn branches comes with the top
+cell.
+
+The extracted runs took ten to fourteen times as long as the schematic runs
+of the same benches. The runs of this table went eight at a time on six cores
+with the two-core CI run beside them. The extracted fft runs took 55 and
+57 minutes and the schematic ones 5.2 and 5.7 minutes, and the vgs runs 47
+against 3.5 to 3.8 minutes. The four extracted cells hold 9,604 resistors,
+most of them Magic's meshes of wide metal (``tha_clock`` 4,077,
+``tha_gates`` 2,828, ``tha_rail`` 1,949 and ``tha_bootstrap`` 750), and
+the configuration sets ``patience = 4`` so that an extracted run stays
+inside the time-out of ``signoff sim``. The terminal-pair monitor's raw file
+of an extracted stress run is about 2 GB, and reading the phases of the four
+stress runs took the table's command about 15 minutes.
+
+The weaknesses that this landing leaves are listed below.
+
+- The readout gate's band is centred on the axis but is not a mirror, as
+  its PMOS lies left of the axis and its NMOS right of it. In the extraction
+  of the design run ``bp`` has 1.54 fF to each of ``ph2`` and ``ph2b`` and
+  0.63 fF to ``vddi``, and ``bn`` 0.70 fF and 3.03 fF. The top-plate halves
+  are exact mirrors, and ``voutp`` and ``voutn`` see equal capacitance to
+  every net of the cell.
+- In ``tha_gates`` the ``bp`` and ``bn`` trunks lie about 10 um below the
+  cell's top edge, and the metal3 stubs of ``ph1e`` and ``ph1eb`` cross the
+  ``voutp`` and ``voutn`` trunks inside the cell, at right angles and with
+  no ``vss`` between them.
+- The ``vddi`` and ``clk`` dividers have no dummy units at the ends of their
+  strings, so the end units see other neighbours than the inner ones.
+- ``tha_clock`` is more than twice as wide as the room beside ``tha_gates``,
+  and ``tha_rail`` does not fit under the output array (``doc/sizing.rst``
+  section 9).
+- Magic's resistance meshes make the extracted block about ten times slower
+  to simulate than its schematic, and the terminal-pair monitor's raw file
+  of the extracted block's stress run is about 2 GB.
+
+Findings 9, 24 and 32 stand as listed in the table below after this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Answer
+     - Covered by
+   * - 9
+     - Every cell of the block extracts, and the design run runs every
+       bench that the extracted block will carry.
+     - The extracted runs of ``make design-run`` take about ten times as
+       long as the schematic's, so the extracted block is not yet inside
+       the CI budget (``build:review:finding-9``).
+   * - 24
+     - The sizing's box takes every cell as drawn.
+     - ``doc/sizing.rst`` section 9, 52,900 um2 against the 18,000 um2
+       target. The block layout is not built
+       (``build:review:finding-24``).
+   * - 32
+     - ``tha_clock`` is drawn and signed off, with ``ph1``, ``ph1b`` and
+       ``clk`` at both side edges and the gate phases at the edge that
+       faces ``tha_gates``.
+     - The clock is more than twice as wide as the room beside the gates,
+       and its place and the top cell are not drawn
+       (``build:review:finding-32``).
