@@ -115,15 +115,17 @@ The CI time of each landing is given in the table below. Each figure is the line
 | CI time before the layout: kit sections, fault builds, short tests, KLU | 39.1 | 2 |
 | cell schematics, layout generator and the bootstrap cell | 21.8 | 8 |
 | cell schematics, layout generator and the bootstrap cell | 48.8 | 2 |
+| clock, gate and rail cells, design run with every extracted cell | 25.5 | 8 |
+| clock, gate and rail cells, design run with every extracted cell | 46.8 | 2 |
 
-The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print, the time of the venv's last file and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, each sizing fault is a chain of three fft runs on one core, and Magic's resistance extraction of `tha_bootstrap` shares the two cores with pytest.
+The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print, the time of the venv's last file and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, each sizing fault is a chain of three fft runs on one core, and Magic's resistance extraction of the four block cells shares the two cores with pytest. The two-core run (commit 9f57584) went beside a design run on the machine's other six cores, and the eight-core run (commit e0b04db) beside that design run's last step, one core reading its raw files, for its first ten minutes.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| venv | 57 | 61 |
-| build and sizing | 44 | 86 |
-| pytest beside the sign-off run | 319 | 575 |
-| sign-off of the cells (drc, lvs and pex, summed) | 55 | 1214 |
-| spec rows | 473 | 1632 |
-| faults | 738 | 1149 |
-| whole run (minutes) | 21.8 | 48.8 |
+| venv | 59 | 48 |
+| build and sizing | 51 | 68 |
+| pytest beside the sign-off run | 416 | 478 |
+| sign-off of the cells (drc, lvs and pex, summed) | 116 | 1228 |
+| spec rows | 587 | 1551 |
+| faults | 829 | 1138 |
+| whole run (minutes) | 25.5 | 46.8 |
