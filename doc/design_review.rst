@@ -1530,7 +1530,8 @@ drawn (section 13 and ``doc/sizing.rst`` section 9).
 The box with every cell as drawn is 225.8 x 234.3 um (52,900 um2), against
 the 18,000 um2 target and the 20,000 um2 stretch row, and against 17,897 um2
 with the allowances. The four cells (the bootstrap cell twice) and the two
-arrays alone cover 24,990 um2, so no placement of these cells meets the
+arrays alone cover 24,990 um2, and 21,910 um2 with all of the output
+array's area over ``tha_rail``, so no placement of these cells meets the
 stretch row. The clock sets most of the width. The arrays and bootstrap
 columns are 132.0 um wide, which leaves 32.8 um on either side of
 ``tha_gates``, and the 76.7 um clock, counted on both sides of the axis,
