@@ -129,14 +129,13 @@ DESIGN = {
 
     # clock generator; ph2 waits eight delay stages after ph1, since with
     # four an input switch still conducted 65 to 75 ps after ph2 rose at
-    # ff_cold, and with eight it was off 0.23 ns before at ff_cold and
-    # 0.55 ns before at ss_hot, in scratch runs of the stress bench
+    # ff_cold, and with eight it is off 194 ps before at ff_cold and 483 ps
+    # before at ss_hot in the stress runs of make design-run on the schematic
     "buf_wn": 2.0, "buf_wp": 4.0, "nor_wn": 0.84, "nor_wp": 1.68,
     "dly_wn": 0.42, "dly_wp": 0.84, "dly_load_w": 1.0, "dly_load_l": 1.0,
     "d1_stages": 2, "d2_stages": 2, "d3_stages": 8, "rst_stages": 2,
     "drv_wn": 4.0, "drv_wp": 8.0, "ph1e_nf": 4, "ph2_nf": 2,
     "rst_wn": 0.42, "rst_wp": 0.84,
-
 
     # boost circuit, each half
     "sw_finger": 3.0, "sw_fingers": 3, "bc_finger": 1.5, "bc_fingers": 2,
