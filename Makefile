@@ -28,8 +28,8 @@ RENDER      := $(MOS_SOURCES) pipsah/schematic.py
 BLOCK_DRAW  := $(MOS_SOURCES) pipsah/prims/res.py pipsah/block/__init__.py \
                pipsah/block/reader.py pipsah/block/generator.py
 SIZING      := $(sort $(MIM_SOURCES) $(RENDER) $(BLOCK_DRAW)) pipsah/block/bootstrap.py pipsah/block/gates.py \
-               pipsah/block/clock.py pipsah/block/rail.py \
-               pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
+               pipsah/block/clock.py pipsah/block/rail.py pipsah/checks/__init__.py \
+               pipsah/checks/block.py pipsah/sizing.py pipsah/sizing_report.py pipsah/spice.py
 EXTRACTED   := $(MIM:%=build/signoff/pipsah/netlists/%.spice) \
                $(PAIRS:%=build/signoff/pipsah/netlists/%.spice)
 SIZES       := build/sizes.json
@@ -123,22 +123,11 @@ build/netlist/tha_gates.spice build/netlist/tha_rail.spice: build/netlist/%.spic
 		schematic/%.spice.j2 $(SIZES) $(RENDER)
 	$(call RENDER_CELL,$*)
 
-# the bootstrap and gate cells drawn from their rendered netlists
-build/gds/tha_bootstrap.gds: build/netlist/tha_bootstrap.spice build/gds/tha_boost.gds \
-		$(BLOCK_DRAW) pipsah/block/bootstrap.py
-	$(PYTHON) -m pipsah.block.bootstrap --netlist build/netlist/tha_bootstrap.spice --gds $@
-
-# the gates cell drawn from its rendered netlist
-build/gds/tha_gates.gds: build/netlist/tha_gates.spice $(BLOCK_DRAW) pipsah/block/gates.py
-	$(PYTHON) -m pipsah.block.gates --netlist build/netlist/tha_gates.spice --gds $@
-
-# the clock cell drawn from its rendered netlist
-build/gds/tha_clock.gds: build/netlist/tha_clock.spice $(BLOCK_DRAW) pipsah/block/clock.py
-	$(PYTHON) -m pipsah.block.clock --netlist build/netlist/tha_clock.spice --gds $@
-
-# the rail cell, its divider and decoupling, drawn the same way
-build/gds/tha_rail.gds: build/netlist/tha_rail.spice $(BLOCK_DRAW) pipsah/block/rail.py
-	$(PYTHON) -m pipsah.block.rail --netlist build/netlist/tha_rail.spice --gds $@
+# the block cells drawn from their rendered netlists, the bootstrap cell
+# with its Cb array
+build/gds/tha_bootstrap.gds: build/gds/tha_boost.gds
+$(LAYOUTS): build/gds/tha_%.gds: build/netlist/tha_%.spice $(BLOCK_DRAW) pipsah/block/%.py
+	$(PYTHON) -m pipsah.block.$* --netlist $< --gds $@
 
 $(BLOCK): schematic/pipsah_tha.spice.j2 $(SIZES) $(BLOCK_PARTS) $(RENDER)
 	$(RENDER_BLOCK)

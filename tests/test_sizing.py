@@ -11,6 +11,7 @@ import pytest
 
 from conftest import CASES, MAPS, ROOT
 from pipsah import maps, schematic, sizing, sizing_report, spice, tech as techfile
+from pipsah.checks import block
 from pipsah.prims import mim
 
 SIZES = ROOT / "build" / "sizes.json"
@@ -322,8 +323,8 @@ def test_include_names_the_block_ports_as_the_bench_does():
     # capacitors, so a port is named bare
     line = next(line for line in (ROOT / "schematic" / "pipsah_tha.spice.j2").read_text().splitlines()
                 if line.startswith(".subckt pipsah_tha "))
-    assert tuple(line.split()[2:]) == sizing.BLOCK_PORTS
-    assert sizing.bench_node("vss") == "vss" and sizing.bench_node("ph1") == "xdut.ph1"
+    assert tuple(line.split()[2:]) == block.PORTS
+    assert block.bench_node("vss") == "vss" and block.bench_node("ph1") == "xdut.ph1"
 
 
 def test_branched_neighbours_refused():

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pipsah.analysis import hold
+from pipsah.checks import block
 
 # phase: the level that turns its switches on
 SENSE = {"ph1": 1, "ph1b": -1, "ph1e": 1, "ph1eb": -1, "ph2": 1, "ph2b": -1}
@@ -20,8 +21,6 @@ PERIOD = 100e-9
 # design run, so 300 ps between the 50% points keeps one phase within 10%
 # of its off level until the next has passed 10% of its swing
 LEAST_GAP = 300e-12
-INSTANCE = "xdut"
-PORTS = ("vinp", "vinn", "voutp", "voutn", "vcm", "clk", "vdd", "vss")
 
 # the input switch counts as off below 0.4 V of gate drive over the lower
 # of its two terminals, under the kit nfet's threshold at every corner
@@ -168,7 +167,7 @@ def read_raw(path, names):
     saved = {name.lower(): name for name in raw.get_trace_names()}
     record = {"time": np.abs(np.asarray(raw.get_axis(), dtype=float))}
     for name in names:
-        node = name if name in PORTS else f"{INSTANCE}.{name}"
+        node = block.bench_node(name)
         vector = saved.get(f"v({node})")
         if vector is None:
             raise PhaseError(f"{path}: no vector v({node})")

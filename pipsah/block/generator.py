@@ -786,6 +786,7 @@ def twin_rows(stubs, spines, clearance):
     return rows
 
 
+# ----------------------------------------------------------------------------
 # Shared tracks
 # ----------------------------------------------------------------------------
 def spined_nets(plan, bands):
@@ -832,6 +833,7 @@ def shared_rows(plan, tech, falling, rising, spined):
         above[net] |= {other for other, column in falling
                        if other != net and abs(column - x) < reach}
 
+    ends = spined | set(plan.cross_trunks) | set(plan.edge_trunks)
     rows, row, idle = {}, 0, 0
     waiting = sorted(spans, key=lambda net: (spans[net][0], net))
     while waiting:
@@ -843,7 +845,6 @@ def shared_rows(plan, tech, falling, rising, spined):
             if any(rows.get(other, row) > row - 2 for other in above[net]):
                 continue
             rows[net] = row
-            ends = spined | set(plan.cross_trunks) | set(plan.edge_trunks)
             end = math.inf if net in ends else high
             waiting.remove(net)
         idle = 0 if end > -math.inf else idle + 1

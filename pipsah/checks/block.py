@@ -11,6 +11,7 @@ from pipsah import checks
 
 TOP    = "pipsah_tha"
 DUT    = "xdut"
+PORTS  = ("vinp", "vinn", "voutp", "voutn", "vcm", "clk", "vdd", "vss")
 SUPPLY = "vdd"
 RAIL   = "vddi"
 
@@ -47,6 +48,12 @@ class BlockError(Exception):
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
+def bench_node(net):
+    # a net of the block's top level as the benches name it: a port is the
+    # bench's own net, and DUT.NET of a port would be a new node
+    return net if net in PORTS else f"{DUT}.{net}"
+
+
 def read(path, noun):
     path = Path(path)
     if not path.is_file():
