@@ -24,6 +24,24 @@ def build(kit, tmp_path, case, places=PLACES):
     return gds
 
 
+def pin_boxes(gds, kit):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = {}
+    for metal in ("met2", "met3"):
+        index = layout.find_layer(*kit.layer(f"{metal}.pin"))
+        if index is None:
+            continue
+        boxes = [shape.box for shape in top.shapes(index).each() if shape.is_box()]
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = next(box for box in boxes
+                                                if box.contains(shape.text_pos))
+    cells = {inst.cell.name: inst.bbox() for inst in top.each_inst()}
+    return found, top.bbox(), cells, layout
+
+
 def merged(gds, kit, name):
     layout = db.Layout()
     layout.read(str(gds))
@@ -200,16 +218,7 @@ def test_even_band_splits_its_gap_about_the_axis(kit, tmp_path):
 
 
 def test_twins_share_a_track_and_the_cell_is_its_own_mirror(kit, tmp_path):
-    gds = twins(kit, tmp_path)
-    layout = db.Layout()
-    layout.read(str(gds))
-    pins = {}
-    index = layout.find_layer(*kit.layer("met2.pin"))
-    texts = [shape for shape in layout.top_cell().shapes(index).each() if shape.is_text()]
-    for shape in layout.top_cell().shapes(index).each():
-        for text in texts:
-            if shape.is_box() and shape.box.contains(text.text_pos):
-                pins[text.text_string] = shape.box
+    pins, _, _, layout = pin_boxes(twins(kit, tmp_path), kit)
     assert pins["a"].transformed(db.Trans(db.Trans.M90)) == pins["b"]
     assert pins["a"].right < 0
     flip = db.Trans(db.Trans.M90)
@@ -237,17 +246,8 @@ def test_bad_symmetry_option_fails(regions, symmetric, words, kit, tmp_path):
 def test_gates_top_plate_half_is_its_own_mirror(kit, tmp_path):
     gds = tmp_path / "tha_gates.gds"
     assert gates.main(["--netlist", str(LAYOUT / "tha_gates.spice"), "--gds", str(gds)]) == 0
-    layout = db.Layout()
-    layout.read(str(gds))
+    pins, _, _, layout = pin_boxes(gds, kit)
     top = layout.top_cell()
-    pins = {}
-    for metal in ("met2.pin", "met3.pin"):
-        index = layout.find_layer(*kit.layer(metal))
-        texts = [shape for shape in top.shapes(index).each() if shape.is_text()]
-        for shape in top.shapes(index).each():
-            for text in texts:
-                if shape.is_box() and shape.box.contains(text.text_pos):
-                    pins[text.text_string] = shape.box
     assert set(pins) == {"voutp", "voutn", "bp", "bn", "vcm", "ph1e", "ph1eb", "ph2", "ph2b",
                          "vddi", "vss"}
     flip = db.Trans(db.Trans.M90)
@@ -273,6 +273,9 @@ def test_gates_command_refuses_a_garbled_card(tmp_path, capsys):
     assert gates.main(["--netlist", str(LAYOUT / "gates_garbled.spice"), "--gds", str(gds)]) == 1
     assert "tha_gates: XMTGPP: W '22o' is not a number" in capsys.readouterr().err
     assert not gds.exists()
+
+
+# ----------------------------------------------------------------------------
 # Resistor units
 # ----------------------------------------------------------------------------
 DIVIDER_REGIONS = {"units": Region(band=0, order=0), "buffer": Region(band=0, order=1)}
@@ -434,9 +437,10 @@ def test_bad_fold_refused(fold, message, kit, tmp_path):
 CHAIN = {f"XM{kind}{index}": Place(kind.lower()) for kind in "PN" for index in (1, 2, 3)}
 
 
-def chain_plan(rise=True, share=True, outer=(), regions=None):
+def chain_plan(rise=True, share=True, outer=(), regions=None, cross=(), edge=(), tucked=False):
     regions = regions or {"p": Region(band=0, order=0), "n": Region(band=1, order=0, rise=rise)}
-    return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer)
+    return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer,
+                     cross_trunks=cross, edge_trunks=edge, tucked_spines=tucked)
 
 
 def build_chain(kit, tmp_path, plan):
@@ -526,8 +530,19 @@ def test_outer_spines_at_the_edge_in_order(kit, tmp_path):
     (chain_plan(regions={"p": Region(band=0, order=0, rise=True), "n": Region(band=1, order=0)}),
      ["chain", "region p", "first band"]),
     (chain_plan(outer=("b",)), ["chain", "outer spine b", "not a port"]),
+    (chain_plan(rise=False, edge=("a",)), ["chain", "edge trunk a", "more than one channel"]),
+    (chain_plan(edge=("b",)), ["chain", "edge trunk b", "not a port"]),
+    (chain_plan(edge=("d",), cross=("d",)), ["chain", "d is both a cross trunk and an edge"]),
+    (chain_plan(edge=("d",), outer=("d",)), ["chain", "d is both an outer spine", "edge"]),
+    (chain_plan(rise=False, edge=("d",), share=False), ["chain", "edge trunk d", "shared"]),
+    (chain_plan(rise=False, cross=("a",)), ["chain", "cross trunk a", "more than one channel"]),
+    (chain_plan(cross=("b",)), ["chain", "cross trunk b", "not a port"]),
+    (chain_plan(cross=("d",), outer=("d",)), ["chain", "d is both"]),
+    (chain_plan(rise=False, cross=("d",), share=False), ["chain", "cross trunk d", "shared"]),
+    (chain_plan(tucked="yes"), ["chain", "tucked_spines 'yes'"]),
+    (chain_plan(rise=False, tucked=True, share=False), ["chain", "tucked spines need shared"]),
 ])
-def test_bad_channel_floorplan_refused(kit, tmp_path, plan, words):
+def test_bad_channel_or_trunk_option_refused(kit, tmp_path, plan, words):
     with pytest.raises(generator.LayoutError) as caught:
         build_chain(kit, tmp_path, plan)
     for word in words:
@@ -667,39 +682,15 @@ def test_resistor_takes_no_gap(kit, tmp_path):
 # ----------------------------------------------------------------------------
 # Cross trunks and tucked spines
 # ----------------------------------------------------------------------------
-def channel_plan(rise=True, outer=(), cross=(), edge=(), tucked=False, share=True):
-    regions = {"p": Region(band=0, order=0), "n": Region(band=1, order=0, rise=rise)}
-    return Floorplan("chain", regions, CHAIN, share_tracks=share, outer_spines=outer,
-                     cross_trunks=cross, edge_trunks=edge, tucked_spines=tucked)
-
-
-def pin_boxes(gds, kit):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    found = {}
-    for metal in ("met2", "met3"):
-        index = layout.find_layer(*kit.layer(f"{metal}.pin"))
-        if index is None:
-            continue
-        boxes = [shape.box for shape in top.shapes(index).each() if shape.is_box()]
-        for shape in top.shapes(index).each():
-            if shape.is_text():
-                found[shape.text_string] = next(box for box in boxes
-                                                if box.contains(shape.text_pos))
-    cells = {inst.cell.name: inst.bbox() for inst in top.each_inst()}
-    return found, top.bbox(), cells, layout
-
-
 @pytest.mark.parametrize("order", [[("a", 0), ("b", 5000)], [("b", 0), ("a", 5000)]])
 def test_cross_trunk_takes_a_track_of_its_own(order, kit):
-    rows = generator.shared_rows(channel_plan(cross=("a",)), kit, order, [], set())
+    rows = generator.shared_rows(chain_plan(cross=("a",)), kit, order, [], set())
     assert rows[order[0][0]] == 0 and rows[order[1][0]] == 1
-    assert generator.shared_rows(channel_plan(), kit, order, [], set()) == {"a": 0, "b": 0}
+    assert generator.shared_rows(chain_plan(), kit, order, [], set()) == {"a": 0, "b": 0}
 
 
 def test_cross_trunk_runs_edge_to_edge(kit, tmp_path):
-    gds = build_chain(kit, tmp_path, channel_plan(cross=("d",)))
+    gds = build_chain(kit, tmp_path, chain_plan(cross=("d",)))
     pins, cell, _, _ = pin_boxes(gds, kit)
     assert (pins["d"].left, pins["d"].right) == (cell.left, cell.right)
     assert pins["a"].width() < cell.width()
@@ -707,40 +698,19 @@ def test_cross_trunk_runs_edge_to_edge(kit, tmp_path):
 
 @pytest.mark.parametrize("edge, expected", [("a", {"a": 0, "b": 1}), ("b", {"a": 0, "b": 0})])
 def test_edge_trunk_ends_its_track(edge, expected, kit):
-    plan = channel_plan(edge=(edge,))
+    plan = chain_plan(edge=(edge,))
     assert generator.shared_rows(plan, kit, [("a", 0), ("b", 5000)], [], set()) == expected
 
 
 def test_edge_trunk_runs_to_the_right_edge_only(kit, tmp_path):
-    gds = build_chain(kit, tmp_path, channel_plan(edge=("d",)))
+    gds = build_chain(kit, tmp_path, chain_plan(edge=("d",)))
     pins, cell, _, _ = pin_boxes(gds, kit)
     assert pins["d"].right == cell.right and pins["d"].left > cell.left
 
 
-@pytest.mark.parametrize("plan, words", [
-    (channel_plan(rise=False, edge=("a",)), ["chain", "edge trunk a", "more than one channel"]),
-    (channel_plan(edge=("b",)), ["chain", "edge trunk b", "not a port"]),
-    (channel_plan(edge=("d",), cross=("d",)), ["chain", "d is both a cross trunk and an edge"]),
-    (channel_plan(edge=("d",), outer=("d",)), ["chain", "d is both an outer spine", "edge"]),
-    (channel_plan(rise=False, edge=("d",), share=False), ["chain", "edge trunk d", "shared"]),
-    (channel_plan(rise=False, cross=("a",)), ["chain", "cross trunk a", "more than one channel"]),
-    (channel_plan(cross=("b",)), ["chain", "cross trunk b", "not a port"]),
-    (channel_plan(cross=("d",), outer=("d",)), ["chain", "d is both"]),
-    (channel_plan(rise=False, cross=("d",), share=False), ["chain", "cross trunk d", "shared"]),
-    (channel_plan(tucked="yes"), ["chain", "tucked_spines 'yes'"]),
-    (channel_plan(rise=False, tucked=True, share=False), ["chain", "tucked spines need shared"]),
-])
-def test_bad_trunk_or_spine_option_refused(plan, words, kit, tmp_path):
-    with pytest.raises(generator.LayoutError) as caught:
-        build_chain(kit, tmp_path, plan)
-    for word in words:
-        assert word in str(caught.value)
-    assert not (tmp_path / "chain.gds").exists()
-
-
 def test_tucked_spine_clears_only_the_stubs(kit, tmp_path):
-    plain, _, _, _ = pin_boxes(build_chain(kit, tmp_path, channel_plan(outer=("d",))), kit)
-    gds = build_chain(kit, tmp_path, channel_plan(outer=("d",), tucked=True))
+    plain, _, _, _ = pin_boxes(build_chain(kit, tmp_path, chain_plan(outer=("d",))), kit)
+    gds = build_chain(kit, tmp_path, chain_plan(outer=("d",), tucked=True))
     pins, _, _, layout = pin_boxes(gds, kit)
     spine = pins["d"]
     assert spine.left < plain["d"].left
@@ -752,7 +722,7 @@ def test_tucked_spine_clears_only_the_stubs(kit, tmp_path):
 
 
 def test_tucked_spines_keep_their_gap_from_a_level_band(kit, tmp_path):
-    gds = build_chain(kit, tmp_path, channel_plan(rise=False, tucked=True))
+    gds = build_chain(kit, tmp_path, chain_plan(rise=False, tucked=True))
     pins, _, cells, _ = pin_boxes(gds, kit)
     pad = generator.pad_sizes(kit)["pad2"]
     level = cells["chain_n"].right

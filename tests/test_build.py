@@ -131,7 +131,7 @@ def test_block_holds_each_cell_once():
         assert text.count(f".subckt {name} ") == 1, name
 
 
-@pytest.mark.parametrize("cell", ["tha_bootstrap", "tha_gates"])
+@pytest.mark.parametrize("cell", ["tha_bootstrap", "tha_gates", "tha_clock", "tha_rail"])
 def test_drawn_cell_depends_on_its_sources(tmp_path, cell):
     # the rule of a cell's GDS lists its netlist and every file its
     # command imports, and make builds it as one of the layouts
