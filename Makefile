@@ -48,7 +48,8 @@ DESIGN_RUNS := fft_ss_hot fft_ff_cold vgs_tt vgs_ss_hot vgs_ff_cold stress_ss_ho
 DESIGN_CELLS := tha_bootstrap tha_clock tha_gates tha_rail
 DESIGN_VARIANTS ?= schematic extracted
 DESIGN_JOBS ?= 2
-BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2))
+BENCHES     := $(patsubst benches/%.sp.j2,build/benches/%.sp,$(wildcard benches/*.sp.j2)) \
+               build/benches/fft64.sp
 
 .PHONY: all cells fault-block fault-fft venv centroid rings block matching test signoff check \
 	design-run lock clean
@@ -104,6 +105,8 @@ RENDER_BLOCK = $(PYTHON) -m pipsah.schematic schematic/pipsah_tha.spice.j2 --siz
 		--arrays $(BLOCK_PARTS) --out $(BLOCK)
 RENDER_FFT   = $(PYTHON) -m pipsah.schematic benches/fft.sp.j2 --sizes $(SIZES) $(NOISE) \
 		--out build/benches/fft.sp
+RENDER_FFT64 = $(PYTHON) -m pipsah.schematic benches/fft.sp.j2 --sizes $(SIZES) $(NOISE) \
+		--bench record=64 cycles=7 --out build/benches/fft64.sp
 
 define RENDER_CELLS
 $(call RENDER_CELL,tha_bootstrap,build/netlist/tha_boost.spice)
@@ -139,6 +142,10 @@ $(NOISE): $(BLOCK) pipsah/analysis/noise.py pipsah/sizing.py pipsah/spice.py
 build/benches/fft.sp: benches/fft.sp.j2 $(SIZES) $(NOISE) $(RENDER)
 	$(RENDER_FFT)
 
+# the same deck with a 64-sample record, for the rows at further crossings
+build/benches/fft64.sp: benches/fft.sp.j2 $(SIZES) $(NOISE) $(RENDER)
+	$(RENDER_FFT64)
+
 build/benches/%.sp: benches/%.sp.j2 $(SIZES) $(RENDER)
 	$(PYTHON) -m pipsah.schematic $< --sizes $(SIZES) --out $@
 
@@ -158,6 +165,7 @@ fault-fft: $(THA:%=build/netlist/%.spice) $(VENV)/installed
 	$(RENDER_CELLS)
 	$(RENDER_BLOCK)
 	$(RENDER_FFT)
+	$(RENDER_FFT64)
 
 # ---------------------------------------------------------------------------
 # Checks

@@ -10,6 +10,7 @@ pipsah_tha coherent fft testbench with sampled and hold noise
 {% set fin = cycles / record / period %}
 {% set lead = 0.45e-9 %}
 {% set read_at = 0.45 * period %}
+{% set mid_hold = 0.25 * period %}
 {% set step = bench.step | default(200e-12) %}
 {% set amplitude = bench.amplitude | default(0.4) %}
 {% set noise = bench.noise | default(1) %}
@@ -67,13 +68,16 @@ tran {{ step }} {{ stop }}
 
 * differential output read late in each hold phase, with the hold
 * noise and, for the noise tests, without it and with the unit noise
-* at the top-plate openings and at the read instants
+* at the top-plate openings and at the read instants; both input-switch
+* gates at mid-hold, where a discharged gate sits at vss
 let held = vector({{ samples }})
 let block = vector({{ samples }})
 let unit_sp = vector({{ samples }})
 let unit_sn = vector({{ samples }})
 let unit_hp = vector({{ samples }})
 let unit_hn = vector({{ samples }})
+let gate_p = vector({{ samples }})
+let gate_n = vector({{ samples }})
 let output = v(rp) - v(rn)
 let plates = v(voutp) - v(voutn)
 let k = 0
@@ -86,12 +90,17 @@ while k < {{ samples }}
   let opens = ({{ first }} + k) * {{ period }}
   meas tran sampled_p find v(nsp) at=$&opens
   meas tran sampled_n find v(nsn) at=$&opens
+  let middle = ({{ first }} + k) * {{ period }} + {{ mid_hold }}
+  meas tran switch_p find v(xdut.gp) at=$&middle
+  meas tran switch_n find v(xdut.gn) at=$&middle
   let held[k] = sample
   let block[k] = plate
   let unit_sp[k] = sampled_p
   let unit_sn[k] = sampled_n
   let unit_hp[k] = hold_p
   let unit_hn[k] = hold_n
+  let gate_p[k] = switch_p
+  let gate_n[k] = switch_n
   let k = k + 1
 end
 
@@ -117,8 +126,11 @@ let unit_sp = tran1.unit_sp
 let unit_sn = tran1.unit_sn
 let unit_hp = tran1.unit_hp
 let unit_hn = tran1.unit_hn
+let gate_p = tran1.gate_p
+let gate_n = tran1.gate_n
 wrdata held.txt held
 wrdata block.txt block
 wrdata units.txt unit_sp unit_sn unit_hp unit_hn
+wrdata gates.txt gate_p gate_n
 .endc
 .end

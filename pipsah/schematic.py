@@ -255,6 +255,24 @@ def finger_count(text, top=TOP):
     return sum(device.fingers for device in flatten(text, top) if device.model in MODELS.values())
 
 
+def bench_values(words):
+    # NAME=NUMBER words, each name once
+    values = {}
+    for word in words:
+        name, equals, number = word.partition("=")
+        if not equals or not name.isidentifier():
+            raise SizesError(f"bench value {word!r} is not NAME=NUMBER")
+        if name in values:
+            raise SizesError(f"bench value {name} is given twice")
+        try:
+            values[name] = int(number) if number.lstrip("-").isdigit() else float(number)
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            raise SizesError(f"bench value {word!r} is not NAME=NUMBER")
+    return values
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="block schematic from its template and sizes")
     parser.add_argument("template")
@@ -262,9 +280,12 @@ def main(argv=None):
     parser.add_argument("--arrays", nargs="*", default=[], help="subcircuits the block instantiates")
     parser.add_argument("--out", required=True)
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--bench", nargs="*", default=[], metavar="NAME=NUMBER",
+                        help="bench values that the template reads as bench.NAME")
     args = parser.parse_args(argv)
     try:
-        text = render(args.template, args.sizes, args.arrays, techfile.load(args.kit))
+        text = render(args.template, args.sizes, args.arrays, techfile.load(args.kit),
+                      bench_values(args.bench))
     except SizesError as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 1

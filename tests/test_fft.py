@@ -43,3 +43,33 @@ def test_third_harmonic_against_sizing(tmp_path, kit):
     predicted = json.loads(SIZES.read_text())["values"]["hd3_total_dbc"]
     print(f"ss_hot HD3: sizing {predicted:.1f} dBc, fft deck {measured:.1f} dBc")
     assert abs(measured - predicted) <= HD3_TOLERANCE
+
+
+# ----------------------------------------------------------------------------
+# Bench values on the command line
+# ----------------------------------------------------------------------------
+def test_bench_values_read():
+    assert schematic.bench_values(["record=64", "cycles=7", "step=2e-10"]) == {
+        "record": 64, "cycles": 7, "step": 2e-10}
+
+
+@pytest.mark.parametrize("words, says", [
+    (["record=64", "record=32"], "given twice"),
+    (["record"], "is not NAME=NUMBER"),
+    (["record=six"], "is not NAME=NUMBER"),
+    (["record=nan"], "is not NAME=NUMBER"),
+    (["=64"], "is not NAME=NUMBER"),
+])
+def test_bench_values_refused(words, says):
+    with pytest.raises(schematic.SizesError, match=says):
+        schematic.bench_values(words)
+
+
+def test_short_record_deck(tmp_path):
+    out = tmp_path / "fft64.sp"
+    assert schematic.main([str(TEMPLATE), "--sizes", str(built(SIZES)), str(built(NOISE)),
+                           "--bench", "record=64", "cycles=7", "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "let held = vector(64)" in text
+    assert "sin(0.9 0.4 1093750.0 " in text
+    assert "wrdata gates.txt gate_p gate_n" in text

@@ -129,6 +129,28 @@ def test_droop_hold_too_short(tmp_path):
         hold.droop(hold.read_record(path, ["clock", "output"]), READ_AT, 50e-9)
 
 
+def gates(tmp_path, gate_p, gate_n):
+    index = numpy.arange(len(gate_p), dtype=float)
+    return hold.read_record(write(tmp_path / "gates.txt", index, gate_p, gate_n), ["gate_p", "gate_n"])
+
+
+@pytest.mark.parametrize("gate_p, gate_n, stuck", [
+    ([0.1001, 0.0], [0.0, 0.0], 1),
+    ([0.0, 0.0], [0.0, 0.1001], 1),
+    ([0.0999, 0.0], [0.0, 0.0999], 0),
+    ([0.17, 0.0, 0.17], [0.17, 0.0, 0.0], 2),
+])
+def test_stuck_holds_either_side_of_the_limit(tmp_path, gate_p, gate_n, stuck):
+    assert hold.stuck_holds(gates(tmp_path, gate_p, gate_n)) == stuck
+
+
+def test_stuck_holds_garbled(tmp_path):
+    path = tmp_path / "gates.txt"
+    path.write_text("0 0.0 0 0.0\n1 0.0 1 x\n")
+    with pytest.raises(hold.HoldError, match="gates.txt:2: not a number"):
+        hold.read_record(path, ["gate_p", "gate_n"])
+
+
 # ----------------------------------------------------------------------------
 # Second simulations
 # ----------------------------------------------------------------------------

@@ -299,3 +299,41 @@ def test_post_without_run_folder(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "SIGNOFF_DIR is not set" in captured.err
+
+
+# gates.txt beside the held samples: both input-switch gates at mid-hold
+def gates_folder(tmp_path, rows, samples=128):
+    (tmp_path / "held.txt").write_text((HELD / "held.txt").read_text())
+    (tmp_path / "gates.txt").write_text("".join(f"{k:.1f} {p} {k:.1f} {n}\n"
+                                                for k, (p, n) in enumerate(rows[:samples])))
+    return tmp_path
+
+
+@pytest.mark.parametrize("stuck", [0, 1, 64])
+def test_post_counts_stuck_holds(tmp_path, stuck, monkeypatch, capsys):
+    rows = [(0.2, 0.0) if k % 2 else (0.0, 0.2) for k in range(stuck)] + [(0.0, 0.0)] * (128 - stuck)
+    monkeypatch.setenv("SIGNOFF_DIR", str(gates_folder(tmp_path, rows)))
+    assert spectrum.main(["--cycles", "13", "--samples", "held.txt", "--gates", "gates.txt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [*FIGURES, "stuck_holds"]
+    assert lines[-1] == f"stuck_holds = {stuck}"
+
+
+@pytest.mark.parametrize("rows, samples, says", [
+    ([(0.0, 0.0)] * 128, 127, "127 gate readings for 128 held samples"),
+    ([(0.0, "nan")] * 128, 128, "gates.txt:1: a value is not finite"),
+    ([(0.0, "-")] * 128, 128, "gates.txt:1: not a number"),
+])
+def test_post_bad_gates(tmp_path, rows, samples, says, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(gates_folder(tmp_path, rows, samples)))
+    assert spectrum.main(["--cycles", "13", "--samples", "held.txt", "--gates", "gates.txt"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert says in captured.err
+
+
+def test_post_gates_missing(tmp_path, monkeypatch, capsys):
+    (tmp_path / "held.txt").write_text((HELD / "held.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spectrum.main(["--cycles", "13", "--samples", "held.txt", "--gates", "gates.txt"]) == 1
+    assert "gates.txt: record not found" in capsys.readouterr().err

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# hold.py : feedthrough, pedestal and droop from hold-mode records
+# hold.py : feedthrough, pedestal, droop and undischarged gates
 # ----------------------------------------------------------------------------
 import argparse
 import math
@@ -12,6 +12,7 @@ import numpy as np
 from pipsah.analysis import sinefit
 
 POINTS_PER_CYCLE = 100
+GATE_LIMIT       = 0.1    # V, a discharged input-switch gate at mid-hold
 
 
 class HoldError(Exception):
@@ -130,6 +131,12 @@ def feedthrough(record, start, cycles, frequency):
     if output.fundamental == 0:
         raise HoldError("the output's fitted sine is exactly zero")
     return 20 * math.log10(output.fundamental / source.fundamental)
+
+
+def stuck_holds(record, limit=GATE_LIMIT):
+    # hold phases in whose middle either input-switch gate stands above
+    # the limit, so that its switch may still conduct
+    return int(np.count_nonzero((record["gate_p"] > limit) | (record["gate_n"] > limit)))
 
 
 # ----------------------------------------------------------------------------

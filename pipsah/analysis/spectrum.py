@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pipsah.analysis import hold
+
 MIN_SAMPLES    = 8
 HARMONICS      = range(2, 10)
 LEAKAGE_DB     = 15.0     # over the median noise bin
@@ -153,19 +155,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="spectrum", description="SFDR, SNDR and THD of held samples")
     parser.add_argument("--cycles", type=int, required=True, help="signal cycles in the record")
     parser.add_argument("--samples", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--gates", help="wrdata file of both switch gates at mid-hold")
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", "")
     try:
         if not folder:
             raise SpectrumError("SIGNOFF_DIR is not set, the run folder is unknown")
-        result = measure(read_held(Path(folder) / args.samples), args.cycles)
-    except SpectrumError as caught:
+        samples = read_held(Path(folder) / args.samples)
+        result = measure(samples, args.cycles)
+        if args.gates:
+            gates = hold.read_record(Path(folder) / args.gates, ["gate_p", "gate_n"])
+            if gates["time"].size != len(samples):
+                raise SpectrumError(f"{args.gates}: {gates['time'].size} gate readings for "
+                                    f"{len(samples)} held samples")
+    except (SpectrumError, hold.HoldError) as caught:
         print(f"spectrum: {caught}", file=sys.stderr)
         return 1
 
     for name, value in result._asdict().items():
         print(f"{name} = {value:.3f}")
+    if args.gates:
+        print(f"stuck_holds = {hold.stuck_holds(gates)}")
     return 0
 
 
