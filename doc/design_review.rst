@@ -643,10 +643,13 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
        are closed.
      - The sizing's track-path rule at every corner (``doc/sizing.rst``).
    * - 18
-     - The keeper's gate is the switch gate; the charge that Cb loses each
-       cycle is part of the clock's load.
-     - The vgs bench's gate-bulk pair, and the sizing's idd, taken from a
-       design run of the block that draws that charge.
+     - The keeper's gate is the switch gate, and MKU, a PMOS from ``vddi``
+       on ph1, holds the keeper node at ``vddi`` through each hold, so the
+       top-of-Cb PMOS turns off once the top of Cb is within a threshold of
+       ``vddi``.
+     - The vgs bench's gate-bulk pair, the stress bench, the sizing's idd,
+       taken from a design run of the block, and the rows ``discharged``
+       and ``discharged_cold`` (section 15).
    * - 19
      - The discharge NMOS is 1 um; a 0.6 um device left tracks with 0.77 V of
        Vgs at tt in a design run of this landing and was not taken.
@@ -1245,7 +1248,8 @@ The regions of ``tha_bootstrap`` are listed in the table below.
      - MTP, MKP, MRC
    * - logic_p
      - n-well on ``vddi``
-     - the PMOS of the reset delay and buffer
+     - MKU, the keeper's clocked pull-up, and the PMOS of the reset delay
+       and buffer
    * - logic_n
      - substrate, p-tap ring on ``vss``
      - MDS, MRS, the NMOS and MOS loads of the reset delay and buffer
@@ -1255,7 +1259,7 @@ The regions of ``tha_bootstrap`` are listed in the table below.
 
 The cell passes DRC, LVS and extraction in the sign-off run, and the ring
 check reports its three p-tap rings, four n-well rings and the Cb array's
-exemption. It measures 41.6 x 66.2 um (``tha_bootstrap.area_um2`` 2751.5).
+exemption. It measures 42.3 x 66.9 um (``tha_bootstrap.area_um2`` 2827.8).
 The sizing draws it in memory from the design values for the floorplan's
 bootstrap columns, and ``tha_gates`` as well from a first floorplan of its
 own (35.4 x 38.4 um, neither drawn as a GDS nor signed off yet) for the
@@ -1511,8 +1515,8 @@ drawn (section 13 and ``doc/sizing.rst`` section 9).
      - Area (um2)
      - Allowance in the box
    * - ``tha_bootstrap``
-     - 41.6 x 66.2
-     - 2751.5
+     - 42.3 x 66.9
+     - 2827.8
      - a column 27.2 x 75.5 um with a ringed Cb
    * - ``tha_gates``
      - 62.4 x 29.8
@@ -1530,13 +1534,13 @@ drawn (section 13 and ``doc/sizing.rst`` section 9).
 The box with every cell as drawn is 225.8 x 234.3 um (52,900 um2), against
 the 18,000 um2 target and the 20,000 um2 stretch row, and against 17,897 um2
 with the allowances. The four cells (the bootstrap cell twice) and the two
-arrays alone cover 24,990 um2, and 21,910 um2 with all of the output
+arrays alone cover 25,140 um2, and 22,060 um2 with all of the output
 array's area over ``tha_rail``, so no placement of these cells meets the
 stretch row. The clock sets most of the width. The arrays and bootstrap
-columns are 132.0 um wide, which leaves 32.8 um on either side of
+columns are 133.3 um wide, which leaves 33.5 um on either side of
 ``tha_gates``, and the 76.7 um clock, counted on both sides of the axis,
 takes the row to 219.8 um. The same cells with the clock on the axis under
-the gates give a box of 137.9 x 266.0 um (36,690 um2). ``tha_rail`` is
+the gates give a box of 139.3 x 266.0 um (37,060 um2). ``tha_rail`` is
 larger than the output array (40.8 x 75.5 um), so it sits in a bottom row,
 which adds 52.1 um to the height. The clock's outline and place are left to
 the top cell (``build:review:finding-32``). A first clock of two tiers with
@@ -1724,3 +1728,61 @@ Findings 9, 24 and 32 stand as listed in the table below after this landing.
      - The clock is more than twice as wide as the room beside the gates,
        and its place and the top cell are not drawn
        (``build:review:finding-32``).
+
+15 Crossings beyond the three corners
+-------------------------------------
+
+The specification's table holds at every crossing of 1.62 V to 1.98 V and
+-40 C to 125 C with tt, ss and ff transistors, and the sign-off
+configuration's corners take three of those crossings. The bench ``fft64``
+is the fft deck rendered with a 64-sample record of 7 cycles (1.09 MHz),
+with its noise sources on. Its rows ``sfdr_cold``, ``sndr_cold`` and
+``discharged_cold`` take ss transistors with res and cap high at -40 C, at
+1.62 V and at 1.98 V. Both fft decks read the two input-switch gates at
+mid-hold, and the rows ``discharged`` and ``discharged_cold`` count the
+hold phases in which either gate stands above 0.1 V. The keeper's repair
+is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 32 28
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - At ss, -40 C, the gate-drain charge of MTP drove ``kg`` below
+       ``vss`` as the gate fell, MTP stayed on, and every second hold left
+       the gate near 0.2 V and Cb half charged.
+     - MKU, a 1 um PMOS from ``vddi`` on ph1, holds ``kg`` at ``vddi`` in
+       hold.
+     - ``discharged_cold``: none of 64 holds, at both supplies.
+
+The same bench ran on the schematic at all 27 crossings of tt, ss and ff
+(each with its corner's res and cap), -40 C, 27 C and 125 C, and 1.62 V,
+1.8 V and 1.98 V, in one ``signoff sim`` of the keeper's repair. No hold
+phase of any crossing left a gate above 0.1 V. The crossings where sfdr or
+sndr missed their limits are listed in the table below; the other 24 gave
+at least 77.8 dB of sfdr and 71.1 dB of sndr, and the largest idd was
+131.6 uA (ff, 125 C, 1.98 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - sfdr (dB)
+     - sndr (dB)
+   * - ss, -40 C, 1.62 V
+     - 28.4
+     - 27.8
+   * - ss, -40 C, 1.8 V
+     - 55.1
+     - 54.4
+   * - tt, -40 C, 1.62 V
+     - 38.7
+     - 38.4
+
+In those three runs no gate stays up, and the held amplitude falls short
+(0.389 V peak at ss, -40 C, 1.62 V). The top-plate and readout gates there
+are driven between ``vss`` and ``vddi``, 1.495 V at that crossing with the
+clock stopped, and their drive is not mended by this repair.
+``sfdr_cold`` and ``sndr_cold`` stay listed as misses at 1.62 V.

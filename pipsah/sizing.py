@@ -140,7 +140,8 @@ DESIGN = {
     # boost circuit, each half
     "sw_finger": 3.0, "sw_fingers": 3, "bc_finger": 1.5, "bc_fingers": 2,
     "tp_finger": 3.0, "tp_fingers": 2, "kp_finger": 1.0, "kp_fingers": 1,
-    "kd_finger": 1.0, "kd_fingers": 1, "rc_finger": 2.0, "rc_fingers": 2,
+    "kd_finger": 1.0, "kd_fingers": 1, "ku_finger": 1.0, "ku_fingers": 1,
+    "rc_finger": 2.0, "rc_fingers": 2,
     "pr_finger": 4.0, "pr_fingers": 3, "ds_finger": 1.0, "ds_fingers": 1,
     "rs_finger": 1.0, "rs_fingers": 2,
 
@@ -309,6 +310,7 @@ class Kit:
             c.mos("MTP", "pfet", "gp", "kg", "btp", "btp", DESIGN["tp_finger"], DESIGN["tp_fingers"]),
             c.mos("MKP", "pfet", "kg", "gp", "btp", "btp", DESIGN["kp_finger"], DESIGN["kp_fingers"]),
             c.mos("MKD", "nfet", "kg", "ph1", "bbp", "bbp", DESIGN["kd_finger"], DESIGN["kd_fingers"]),
+            c.mos("MKU", "pfet", "kg", "ph1", "vddi", "vddi", DESIGN["ku_finger"], DESIGN["ku_fingers"]),
             c.mos("MRC", "pfet", "vddi", "gp", "btp", "btp", DESIGN["rc_finger"], DESIGN["rc_fingers"]),
             c.mos("MPR", "nfet", "gp", "vddi", "dp", "dp", DESIGN["pr_finger"], DESIGN["pr_fingers"]),
             c.mos("MDS", "nfet", "dp", "ph1b", "0", "0", DESIGN["ds_finger"], DESIGN["ds_fingers"]),

@@ -16,6 +16,13 @@ XCB bt bb vss tha_boost
 {{ mos("MKP", "pfet", "kg", "g", "bt", "bt", s.kp_finger, s.kp_fingers) }}
 {{ mos("MKD", "nfet", "kg", "ph1", "bb", "bb", s.kd_finger, s.kd_fingers) }}
 
+* the keeper's clocked pull-up to vddi in hold, its n-well on vddi
+{# MKU holds kg at vddi through the hold whatever charge the gate-drain
+   capacitance of MTP puts on kg as the gate falls, so MTP turns off once
+   bt is within a threshold of vddi; MKP alone turns it off only once
+   bt - g passes its own threshold #}
+{{ mos("MKU", "pfet", "kg", "ph1", "vddi", "vddi", s.ku_finger, s.ku_fingers) }}
+
 * recharge of the top of Cb
 {{ mos("MRC", "pfet", "vddi", "g", "bt", "bt", s.rc_finger, s.rc_fingers) }}
 

@@ -354,9 +354,9 @@ def test_every_mos_card_has_its_finger_line(rendered):
 def test_finger_count_of_the_block(rendered):
     # decoupling 32, top-plate gates 4 x 20 and readout 2 x 6, clock 82 (its
     # D3 delay of eight stages, each an inverter and its MOS load), and the
-    # bootstrap cell's 27 (17 of the boost circuit, 10 of its reset delay and
+    # bootstrap cell's 28 (18 of the boost circuit, 10 of its reset delay and
     # buffer) once for each half
-    assert schematic.finger_count(rendered) == 32 + 92 + 82 + 2 * 27
+    assert schematic.finger_count(rendered) == 32 + 92 + 82 + 2 * 28
 
 
 def test_nested_cells():

@@ -37,7 +37,8 @@ PLACES = {
     "XMKP":  Place("top"),
     "XMRC":  Place("top"),
 
-    # reset delay and buffer
+    # the keeper's clocked pull-up on vddi, then the reset delay and buffer
+    "XMKU":   Place("logic_p"),
     "XMPD40": Place("logic_p"),
     "XMPD41": Place("logic_p"),
     "XMPSA":  Place("logic_p", row=1),
