@@ -698,18 +698,21 @@ the item ``vgs_pairs/schematic`` of this landing's sign-off run.
        the design run). The extracted block is not built
        (``build:review:finding-26``).
    * - 27
-     - The top-plate gates are 220 um a device, sized at the running
-       ``vddi`` of a design run of the block.
-     - The sizing's track-path rule and the fft bench's sfdr at every corner
-       (section 9).
+     - Each top-plate gate is a 220 um NMOS and a 77 um low-threshold PMOS
+       at L 0.35 um, sized at the running ``vddi`` of a design run of the
+       block; the readout gate's PMOS is of low threshold as well.
+     - The sizing's track-path rule at every corner and at -40 C, 1.62 V,
+       the fft bench's sfdr at every corner (section 9) and the fft64 rows
+       (section 15).
    * - 28
-     - Not answered. The n-wells of the top-plate and readout gates stay on
+     - The n-wells of the top-plate and readout gates stay on
        ``vddi``; a second, unloaded divider for them took the droop to a few
        microvolts but let the gates' edges swing it from 1.10 to 2.62 V at
        ff_cold (section 10).
-     - The droop bench at every corner: 0.198, 0.285 and 0.116 mV on the
-       schematic, above the stretch row at tt and ss_hot
-       (``build:review:finding-28``).
+     - The droop bench at every corner: 0.017, 0.021 and 0.014 mV at tt,
+       ss_hot and ff_cold on the schematic (``signoff sim`` of the gates'
+       repair, section 15), inside the stretch row; the extracted block is
+       not built (``build:review:finding-28``).
 
 9 FFT bench and noise sizing
 ----------------------------
@@ -1473,11 +1476,11 @@ the rings that the ring check reports on each.
      - the 13 res_high_po units of the ``clk`` divider
    * - ``tha_gates``
      - readout_p, readout_n
-     - n-well on ``vddi``; p-tap ring on ``vss``
+     - n-well on ``vddi`` under LVTN; p-tap ring on ``vss``
      - the readout gate between ``bp`` and ``bn`` on the axis, 6 gates
    * - ``tha_gates``
      - top_p_pfet, top_p_nfet and their mirrored twins
-     - two n-wells on ``vddi``; two p-tap rings on ``vss``
+     - two n-wells on ``vddi`` under LVTN; two p-tap rings on ``vss``
      - the top-plate gates of ``voutp`` (left) and ``voutn`` (right), 20
        gates in each ring
    * - ``tha_rail``
@@ -1519,8 +1522,8 @@ drawn (section 13 and ``doc/sizing.rst`` section 9).
      - 2827.8
      - a column 27.2 x 75.5 um with a ringed Cb
    * - ``tha_gates``
-     - 62.4 x 29.8
-     - 1857.9
+     - 54.0 x 30.3
+     - 1638.2
      - the 8 um gate row under the clock row
    * - ``tha_clock``
      - 76.7 x 47.1
@@ -1531,16 +1534,16 @@ drawn (section 13 and ``doc/sizing.rst`` section 9).
      - 5304.6
      - none, under the output array's ``vss`` plates
 
-The box with every cell as drawn is 225.8 x 234.3 um (52,900 um2), against
+The box with every cell as drawn is 217.4 x 234.3 um (50,937 um2), against
 the 18,000 um2 target and the 20,000 um2 stretch row, and against 17,897 um2
 with the allowances. The four cells (the bootstrap cell twice) and the two
-arrays alone cover 25,140 um2, and 22,060 um2 with all of the output
+arrays alone cover 24,920 um2, and 21,840 um2 with all of the output
 array's area over ``tha_rail``, so no placement of these cells meets the
 stretch row. The clock sets most of the width. The arrays and bootstrap
-columns are 133.3 um wide, which leaves 33.5 um on either side of
+columns are 133.3 um wide, which leaves 37.7 um on either side of
 ``tha_gates``, and the 76.7 um clock, counted on both sides of the axis,
-takes the row to 219.8 um. The same cells with the clock on the axis under
-the gates give a box of 139.3 x 266.0 um (37,060 um2). ``tha_rail`` is
+takes the row to 211.4 um. The same cells with the clock on the axis under
+the gates give a box of 139.3 x 266.5 um (37,120 um2). ``tha_rail`` is
 larger than the output array (40.8 x 75.5 um), so it sits in a bottom row,
 which adds 52.1 um to the height. The clock's outline and place are left to
 the top cell (``build:review:finding-32``). A first clock of two tiers with
@@ -1718,7 +1721,7 @@ Findings 9, 24 and 32 stand as listed in the table below after this landing.
        the CI budget (``build:review:finding-9``).
    * - 24
      - The sizing's box takes every cell as drawn.
-     - ``doc/sizing.rst`` section 9, 52,900 um2 against the 18,000 um2
+     - ``doc/sizing.rst`` section 9, 50,937 um2 against the 18,000 um2
        target. The block layout is not built
        (``build:review:finding-24``).
    * - 32
@@ -1738,10 +1741,14 @@ configuration's corners take three of those crossings. The bench ``fft64``
 is the fft deck rendered with a 64-sample record of 7 cycles (1.09 MHz),
 with its noise sources on. Its rows ``sfdr_cold``, ``sndr_cold`` and
 ``discharged_cold`` take ss transistors with res and cap high at -40 C, at
-1.62 V and at 1.98 V. Both fft decks read the two input-switch gates at
-mid-hold, and the rows ``discharged`` and ``discharged_cold`` count the
-hold phases in which either gate stands above 0.1 V. The keeper's repair
-is listed in the table below.
+1.62 V and at 1.98 V, and ``sfdr_cold_tt`` and ``sndr_cold_tt`` take tt
+transistors at -40 C, at 1.62 V and at 1.8 V. Both fft decks read the two
+input-switch gates at mid-hold, and the rows ``discharged`` and
+``discharged_cold`` count the hold phases in which either gate stands
+above 0.1 V. The sizing takes the track path and the readout at -40 C and
+1.62 V with tt and with ss transistors (``tt_cold`` and ``ss_cold`` in
+``doc/sizing.rst`` sections 1 and 5). The two repairs are listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1751,38 +1758,42 @@ is listed in the table below.
      - Fix
      - Covered by
    * - At ss, -40 C, the gate-drain charge of MTP drove ``kg`` below
-       ``vss`` as the gate fell, MTP stayed on, and every second hold left
-       the gate near 0.2 V and Cb half charged.
-     - MKU, a 1 um PMOS from ``vddi`` on ph1, holds ``kg`` at ``vddi`` in
-       hold.
-     - ``discharged_cold``: none of 64 holds, at both supplies.
+       ``vss``, MTP stayed on, and every second hold left the gate up.
+     - MKU, a PMOS from ``vddi`` on ph1, holds ``kg`` at ``vddi`` in hold.
+     - ``discharged_cold``
+   * - At -40 C with tt and ss transistors, the top-plate and readout
+       gates, driven from ``vddi``, sat below threshold near 0.9 V.
+     - Their PMOS are ``pfet_01v8_lvt``, L 0.35 um.
+     - ``sfdr_cold_tt``, ``sndr_cold_tt``, ``sfdr_cold``, ``sndr_cold``
 
-The same bench ran on the schematic at all 27 crossings of tt, ss and ff
-(each with its corner's res and cap), -40 C, 27 C and 125 C, and 1.62 V,
-1.8 V and 1.98 V, in one ``signoff sim`` of the keeper's repair. No hold
-phase of any crossing left a gate above 0.1 V. The crossings where sfdr or
-sndr missed their limits are listed in the table below; the other 24 gave
-at least 77.8 dB of sfdr and 71.1 dB of sndr, and the largest idd was
-131.6 uA (ff, 125 C, 1.98 V).
+The same bench ran on the schematic of the two repairs at all 27 crossings
+of tt, ss and ff (each with its corner's res and cap), -40 C, 27 C and
+125 C, and 1.62 V, 1.8 V and 1.98 V, in one ``signoff sim``. No hold phase
+of any crossing left a gate above 0.1 V, and every crossing met the sfdr
+and sndr limits. The least figures are listed in the table below; the
+largest idd was 129.8 uA (ff, 125 C, 1.98 V).
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - sfdr (dB)
-     - sndr (dB)
-   * - ss, -40 C, 1.62 V
-     - 28.4
-     - 27.8
-   * - ss, -40 C, 1.8 V
-     - 55.1
-     - 54.4
-   * - tt, -40 C, 1.62 V
-     - 38.7
-     - 38.4
+   * - Figure
+     - Least
+     - Crossing
+     - Next least
+   * - sfdr
+     - 74.8 dB
+     - ff, 125 C, 1.62 V
+     - 78.4 dB (ff, 125 C, 1.98 V)
+   * - sndr
+     - 70.1 dB
+     - ff, 125 C, 1.62 V
+     - 71.3 dB (ss, 125 C, 1.98 V)
 
-In those three runs no gate stays up, and the held amplitude falls short
-(0.389 V peak at ss, -40 C, 1.62 V). The top-plate and readout gates there
-are driven between ``vss`` and ``vddi``, 1.495 V at that crossing with the
-clock stopped, and their drive is not mended by this repair.
-``sfdr_cold`` and ``sndr_cold`` stay listed as misses at 1.62 V.
+At ff, 125 C, 1.62 V the third harmonic is -73.3 dBc. There the low
+threshold costs margin: with the standard PMOS in the top-plate gates and
+the low-threshold one in the readout gate, the same crossing gave 79.0 dB
+of sfdr, and the whole standard design 81.8 dB, in scratch runs of this
+landing. The stress bench at 125 C and 1.98 V, which no row holds, gives
+2.152 V (ff) and 2.158 V (tt) on the input switch's gate-source pair at
+the first track on the schematic of the two repairs, and gave 2.168 V (ff)
+before either (``miss:design:vmax_hot_high``).

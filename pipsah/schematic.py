@@ -14,8 +14,9 @@ from pipsah import tech as techfile
 from pipsah.prims import mos
 
 MODELS = {
-    "nfet": "sky130_fd_pr__nfet_01v8",
-    "pfet": "sky130_fd_pr__pfet_01v8",
+    "nfet":     "sky130_fd_pr__nfet_01v8",
+    "pfet":     "sky130_fd_pr__pfet_01v8",
+    "pfet_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
 RESISTOR = "sky130_fd_pr__res_high_po_0p69"
 KIT_PREFIX = "sky130_fd_pr__"

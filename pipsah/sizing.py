@@ -29,6 +29,11 @@ BOLTZMANN = 1.380649e-23
 # ----------------------------------------------------------------------------
 PERIOD = 100e-9           # 10 MS/s
 SOURCE = 50.0             # ohm, each input
+COLD_TEMP = -40.0         # C, the cold end of the temperature range
+COLD = {                  # crossing: process and the corner whose res, cap and rail it takes
+    "tt_cold": ("tt", "tt"),
+    "ss_cold": ("ss", "ss_hot"),
+}
 LOAD = 100e-15            # F, next stage on each output
 VCM = 0.9
 AMPLITUDE = 0.4           # V peak on each input, 0.8 V peak differential
@@ -146,8 +151,10 @@ DESIGN = {
     "rs_finger": 1.0, "rs_fingers": 2,
 
     # top-plate and readout transmission gates
-    "tg_finger_n": 11.0, "tg_finger_p": 11.0, "tg_fingers": 20,
-    "ro_finger_n": 5.0, "ro_finger_p": 5.0, "ro_fingers": 6,
+    "tg_finger_n": 11.0, "tg_fingers": 20,
+    "tg_finger_p": 11.0, "tg_fingers_p": 7, "tg_l_p": 0.35,
+    "ro_finger_n": 5.0, "ro_fingers": 6,
+    "ro_finger_p": 5.0, "ro_fingers_p": 6, "ro_l_p": 0.35,
 }
 
 
@@ -278,8 +285,8 @@ class Kit:
         # transmission gate on, NMOS gate and n-well at the loaded vddi
         nfet = self.cards.mos(f"MN{name}", "nfet", "d", "gn", "s", "0", DESIGN[f"{prefix}_finger_n"],
                               DESIGN[f"{prefix}_fingers"])
-        pfet = self.cards.mos(f"MP{name}", "pfet", "d", "0", "s", "w", DESIGN[f"{prefix}_finger_p"],
-                              DESIGN[f"{prefix}_fingers"])
+        pfet = self.cards.mos(f"MP{name}", "pfet_lvt", "d", "0", "s", "w", DESIGN[f"{prefix}_finger_p"],
+                              DESIGN[f"{prefix}_fingers_p"], DESIGN[f"{prefix}_l_p"])
         lines = ["vs s 0 0.9", "vd d s 1m", f"vn gn 0 {rail:g}", f"vw w 0 {rail:g}", nfet, pfet,
                  ".control"]
         for index, level in enumerate(levels):
@@ -384,8 +391,8 @@ class Kit:
             lines += [
                 c.mos(f"MN{half}", "nfet", f"p{half}", "gn", "vcm", "0", DESIGN["tg_finger_n"],
                       DESIGN["tg_fingers"]),
-                c.mos(f"MP{half}", "pfet", f"p{half}", "gp", "vcm", "w", DESIGN["tg_finger_p"],
-                      DESIGN["tg_fingers"]),
+                c.mos(f"MP{half}", "pfet_lvt", f"p{half}", "gp", "vcm", "w", DESIGN["tg_finger_p"],
+                      DESIGN["tg_fingers_p"], DESIGN["tg_l_p"]),
                 f"xcs{half} p{half} b{half} {mim.DEVICE} w={side(network['cs_units']):.4g} "
                 f"l={side(network['cs_units']):.4g}",
                 f"xco{half} p{half} 0 {mim.DEVICE} w={side(network['co_units']):.4g} "
@@ -596,6 +603,38 @@ def size(kit, tech, bootstrap=None):
     result.tables["track"] = track
     result.values["track_levels"] = [round(level, 3) for level in levels]
 
+    # the same path and the readout at -40 C and the low end of the supply,
+    # with typical and with slow transistors, where the gates' thresholds
+    # stand highest against vddi; the rail is the running vddi of the
+    # process's own corner scaled to that supply, and the times are the
+    # least of the three corners
+    least_track = min(entry["track_time"] for entry in dividers.values())
+    least_hold = min(entry["hold_time"] for entry in dividers.values())
+    def cold_path(name):
+        process, base = COLD[name]
+        corner = spice.Corner(name, process, table["ss_hot"].vdd, COLD_TEMP, table[base].res,
+                              table[base].cap)
+        vddi = dividers[base]["vddi_loaded"] * corner.vdd / table[base].vdd
+        cell = units["tha_boost"] * kit.mim_unit(corner)
+        entry = drive_at(kit, corner, vddi, cell, {net: loads[net]["total"] for net in ("gp", "btp")})
+        switch = kit.switch_ron(corner, entry["gate_over"], levels)
+        gate = kit.gate_ron(corner, "tp", "tg", vddi, [VCM])[0]
+        readout = kit.gate_ron(corner, "ro", "ro", vddi, [VCM - AMPLITUDE, VCM, VCM + AMPLITUDE])
+        total = SOURCE + max(switch) + gate
+        return {"corner": corner, "vddi": vddi, "switch": switch, "gate": gate, "total": total,
+                "constants": least_track / (total * (cs + ctop)), "readout": readout,
+                "readout_constants": least_hold / (max(readout) * (cs * ctop / (cs + ctop) + cbp) / 2)}
+
+    cold = dict(zip(COLD, kit.each(cold_path, list(COLD))))
+    for name, entry in cold.items():
+        result.add("track path at -40 C, 1.62 V: time constants", name,
+                   f"{entry['constants']:.1f} ({entry['total']:.0f} ohm)", f">= {settle_needed:.1f}",
+                   entry["constants"] >= settle_needed)
+        result.add("readout at -40 C, 1.62 V: time constants", name,
+                   f"{entry['readout_constants']:.0f} ({max(entry['readout']):.0f} ohm)",
+                   f">= {settle_needed:.1f}", entry["readout_constants"] >= settle_needed)
+    result.tables["cold"] = cold
+
     # linearity at ss from the curvature of the summed Ron
     hd3 = third_harmonic(levels, track["ss_hot"]["switch"], cs + ctop)
     result.add("linearity: differential HD3 at 1 MHz", slow.name, f"{hd3:.1f} dBc",
@@ -718,7 +757,8 @@ def plate_parasitics(kit, corner):
     bottom_cards = [
         cards.mos("MSW", "nfet", "vin", "0", "bp", "0", DESIGN["sw_finger"], DESIGN["sw_fingers"]),
         cards.mos("MRON", "nfet", "bp", "vddi", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
-        cards.mos("MROP", "pfet", "bp", "0", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
+        cards.mos("MROP", "pfet_lvt", "bp", "0", "bn", "vddi", DESIGN["ro_finger_p"],
+                  DESIGN["ro_fingers_p"], DESIGN["ro_l_p"]),
     ]
     bottom = kit.node_cap(corner, "bottom", bottom_cards, "bp",
                           {"bp": VCM, "bn": VCM, "vin": VCM, "vddi": vddi})
@@ -753,7 +793,8 @@ def bottom_plate(kit, corner, vddi, levels):
     c = kit.cards
     cards = [
         c.mos("MRON", "nfet", "bp", "0", "bn", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"]),
-        c.mos("MROP", "pfet", "bp", "vddi", "bn", "vddi", DESIGN["ro_finger_p"], DESIGN["ro_fingers"]),
+        c.mos("MROP", "pfet_lvt", "bp", "vddi", "bn", "vddi", DESIGN["ro_finger_p"],
+              DESIGN["ro_fingers_p"], DESIGN["ro_l_p"]),
     ]
     return swept(kit, corner, "bottom_level", cards, "bp",
                  lambda level: {"bp": level, "bn": 2 * VCM - level, "vddi": vddi}, levels)
@@ -775,7 +816,8 @@ def top_cards(kit):
     c = kit.cards
     return [
         c.mos("MTGN", "nfet", "top", "0", "vcm", "0", DESIGN["tg_finger_n"], DESIGN["tg_fingers"]),
-        c.mos("MTGP", "pfet", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"], DESIGN["tg_fingers"]),
+        c.mos("MTGP", "pfet_lvt", "top", "vddi", "vcm", "vddi", DESIGN["tg_finger_p"],
+              DESIGN["tg_fingers_p"], DESIGN["tg_l_p"]),
     ]
 
 
@@ -827,9 +869,11 @@ def switched_gates(kit, corner):
     c = kit.cards
     gates = {
         "ph1e": [c.mos("MTGN", "nfet", "a", "g", "a", "0", DESIGN["tg_finger_n"], 2 * DESIGN["tg_fingers"])],
-        "ph1eb": [c.mos("MTGP", "pfet", "a", "g", "a", "w", DESIGN["tg_finger_p"], 2 * DESIGN["tg_fingers"])],
+        "ph1eb": [c.mos("MTGP", "pfet_lvt", "a", "g", "a", "w", DESIGN["tg_finger_p"],
+                        2 * DESIGN["tg_fingers_p"], DESIGN["tg_l_p"])],
         "ph2": [c.mos("MRON", "nfet", "a", "g", "a", "0", DESIGN["ro_finger_n"], DESIGN["ro_fingers"])],
-        "ph2b": [c.mos("MROP", "pfet", "a", "g", "a", "w", DESIGN["ro_finger_p"], DESIGN["ro_fingers"])],
+        "ph2b": [c.mos("MROP", "pfet_lvt", "a", "g", "a", "w", DESIGN["ro_finger_p"],
+                       DESIGN["ro_fingers_p"], DESIGN["ro_l_p"])],
     }
     vddi = corner.vdd * ratio()
     return sum(kit.each(lambda item: kit.node_cap(corner, item[0], item[1], "g",

@@ -72,6 +72,7 @@ def write(result, design):
     dividers = result.tables["dividers"]
     drive = result.tables["drive"]
     track = result.tables["track"]
+    cold = result.tables["cold"]
     faults = result.tables["faults"]
     loads = result.tables["loads"]
     phases = result.tables["phases"]
@@ -166,7 +167,18 @@ def write(result, design):
               [[name, f"{max(entry['switch']):.0f}", f"{entry['gate']:.0f}",
                 f"{entry['total']:.0f}", f"{entry['tau'] * 1e9:.3f}",
                 f"{dividers[name]['track_time'] * 1e9:.2f}",
-                f"{entry['constants']:.1f}"] for name, entry in track.items()])))
+                f"{entry['constants']:.1f}"] for name, entry in track.items()]),
+        "The same path and the readout gate are taken at -40 C and 1.62 V with typical "
+        "(tt_cold) and slow (ss_cold) transistors, each with the res and cap of the "
+        "corner of its process. Their vddi is the running vddi of that corner scaled to "
+        "1.62 V, and the track and hold times are the least of the three corners. The "
+        "values are listed in the table below.",
+        table(["Crossing", "vddi (V)", "Switch (ohm)", "Top-plate gate (ohm)", "Total (ohm)",
+               "Time constants", "Readout (ohm)", "Readout time constants"],
+              [[name, f"{entry['vddi']:.3f}", f"{max(entry['switch']):.0f}", f"{entry['gate']:.0f}",
+                f"{entry['total']:.0f}", f"{entry['constants']:.1f}",
+                f"{max(entry['readout']):.0f}", f"{entry['readout_constants']:.0f}"]
+               for name, entry in cold.items()])))
 
     parts.append(section(
         6, "Linearity and fault predictions",

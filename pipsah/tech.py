@@ -46,6 +46,7 @@ LAYERS = {
     "met4.pin": "MET4PIN",
     "capm":     "CAPM",
     "rpm":      "RPM",
+    "lvtn":     "LVTN",
     "polyres":  "POLYRES",
 }
 
@@ -77,6 +78,9 @@ RULES = {
     "npc.1":      {"klayout": "npc.1"},
     "npc.2":      {"klayout": "npc.2"},
     "poly.1a":    _both("poly.1a"),
+    "poly.1b":    {"magic": "poly.1b"},
+    "lvtn.1a":    {"klayout": "lvtn.1a"},
+    "lvtn.2":     {"klayout": "lvtn.2"},
     "poly.2":     _both("poly.2"),
     "poly.4":     {"magic": "poly.4"},
     "poly.5":     {"magic": "poly.5"},

@@ -352,11 +352,11 @@ def test_every_mos_card_has_its_finger_line(rendered):
 
 
 def test_finger_count_of_the_block(rendered):
-    # decoupling 32, top-plate gates 4 x 20 and readout 2 x 6, clock 82 (its
-    # D3 delay of eight stages, each an inverter and its MOS load), and the
-    # bootstrap cell's 28 (18 of the boost circuit, 10 of its reset delay and
-    # buffer) once for each half
-    assert schematic.finger_count(rendered) == 32 + 92 + 82 + 2 * 28
+    # decoupling 32, top-plate gates 2 x 20 NMOS and 2 x 7 PMOS and readout
+    # 2 x 6, clock 82 (its D3 delay of eight stages, each an inverter and its
+    # MOS load), and the bootstrap cell's 28 (18 of the boost circuit, 10 of
+    # its reset delay and buffer) once for each half
+    assert schematic.finger_count(rendered) == 32 + 66 + 82 + 2 * 28
 
 
 def test_nested_cells():

@@ -134,6 +134,44 @@ def test_one_bulk_gives_one_well(kit, tmp_path):
     assert (gates - db.Region(wells[0])).count() == 3
 
 
+def test_low_threshold_well_covered(kit, tmp_path):
+    # LVTN over the n-well's inside, every PMOS gate under it, no NMOS gate
+    gds = build(kit, tmp_path, "low_threshold.spice")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    region = lambda name: db.Region(top.begin_shapes_rec(layout.find_layer(*kit.layer(name)))).merged()
+    lvtn, wells = region("lvtn"), region("nwell")
+    gates = region("poly") & region("diff")
+    assert lvtn.count() == 1
+    assert (lvtn - wells).is_empty()
+    assert (gates & wells).count() == 2
+    assert ((gates & wells) - lvtn).is_empty()
+    assert (gates & lvtn).count() == 2
+
+
+def test_standard_well_has_no_lvtn(kit, tmp_path):
+    gds = build(kit, tmp_path, "small.spice")
+    layout = db.Layout()
+    layout.read(str(gds))
+    index = layout.find_layer(*kit.layer("lvtn"))
+    assert index is None or db.Region(layout.top_cell().begin_shapes_rec(index)).is_empty()
+
+
+def test_mixed_thresholds_in_one_well_refused(kit, tmp_path):
+    with pytest.raises(generator.LayoutError) as caught:
+        build(kit, tmp_path, "low_threshold_mixed.spice")
+    assert ("small: XMP1: a low-threshold device would share region p with XMP2, whose threshold "
+            "is standard") in str(caught.value)
+    assert not (tmp_path / "small.gds").exists()
+
+
+def test_short_low_threshold_gate_refused(kit, tmp_path):
+    with pytest.raises((generator.LayoutError, generator.TechError), match=r"XMP1: L 0.15 um breaks poly.1b"):
+        build(kit, tmp_path, "low_threshold_short.spice")
+    assert not (tmp_path / "small.gds").exists()
+
+
 def test_ports_labelled(kit, tmp_path):
     gds = build(kit, tmp_path, "small.spice")
     layout = db.Layout()

@@ -129,6 +129,35 @@ def test_switch_ron_against_own_sweep(tmp_path, kit):
     assert 1 / slope == pytest.approx(predicted, rel=RON_TOLERANCE)
 
 
+def test_cold_gate_ron_against_own_sweep(tmp_path, kit):
+    # the top-plate gate at tt, -40 C, 1.62 V, the sizing's cold crossing,
+    # against a sweep of the low-threshold PMOS and the NMOS as drawn
+    process, _ = sizing.COLD["tt_cold"]
+    corner = spice.Corner("tt_cold", process, 1.62, sizing.COLD_TEMP)
+    rail = corner.vdd * sizing.ratio()
+    predicted = sizing.Kit(tmp_path / "sizing", kit).gate_ron(corner, "tp", "tg", rail, [0.9])[0]
+
+    cards = schematic.Cards(kit)
+    design = sizing.DESIGN
+    body = "\n".join([
+        "vs s 0 0.9", f"vn gn 0 {rail:g}", f"vw w 0 {rail:g}", "vd d 0 0.9",
+        cards.mos("MN", "nfet", "d", "gn", "s", "0", design["tg_finger_n"], design["tg_fingers"]),
+        cards.mos("MP", "pfet_lvt", "d", "0", "s", "w", design["tg_finger_p"], design["tg_fingers_p"],
+                  design["tg_l_p"]),
+        ".control", "dc vd 0.88 0.92 2m",
+        "let drain_current = -i(vd)", "wrdata sweep.txt drain_current",
+        "let points = length(drain_current)", "print points", ".endc",
+    ])
+    folder = tmp_path / "sweep"
+    points = spice.run(folder, "pipsah sizing test gate sweep", body, corner, ["points"])["points"]
+    table = numpy.loadtxt(folder / "sweep.txt")
+    assert table.shape == (points, 2) == (21, 2)
+
+    slope = numpy.polyfit(table[:, 0], table[:, 1], 1)[0]
+    print(f"tt, -40 C, 1.62 V top-plate gate Ron: sizing {predicted:.2f} ohm, sweep {1 / slope:.2f} ohm")
+    assert 1 / slope == pytest.approx(predicted, rel=RON_TOLERANCE)
+
+
 # ----------------------------------------------------------------------------
 # vddi divider
 # ----------------------------------------------------------------------------

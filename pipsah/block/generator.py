@@ -170,6 +170,7 @@ class Well:
     kind: str             # substrate, isolated, nwell, resistors or block
     net: str              # bulk net, None for a block
     members: list
+    low_threshold: bool = False   # LVTN over the devices inside the ring
 
 
 def wells(plan, subckt):
@@ -202,6 +203,13 @@ def wells(plan, subckt):
             raise LayoutError(f"{cell}: {other}: bulk {second} would share one well with bulk "
                               f"{first} of {one} in region {region}")
         net = next(iter(bulks))
+        flavours = {subckt.devices[name].model in reader.LOW_THRESHOLD for name in members}
+        if len(flavours) > 1:
+            low = next(name for name in members if subckt.devices[name].model in reader.LOW_THRESHOLD)
+            other = next(name for name in members if name != low and
+                         subckt.devices[name].model not in reader.LOW_THRESHOLD)
+            raise LayoutError(f"{cell}: {low}: a low-threshold device would share region {region} "
+                              f"with {other}, whose threshold is standard")
         if kinds == {"res"}:
             kind = "resistors"
         elif kinds == {"pfet"}:
@@ -210,7 +218,7 @@ def wells(plan, subckt):
             kind = "substrate"
         else:
             kind = "isolated"
-        found[region] = Well(kind, net, members)
+        found[region] = Well(kind, net, members, flavours == {True})
     return found
 
 
@@ -273,6 +281,9 @@ def finger_row(layout, tech, plan, device, count=None):
     # single narrow finger still gets both buses
     geometry = mos.finger_geometry(tech, device.finger, round(device.length * 1000), buses=1)
     need(SOURCE_GAP >= tech.rule("m2.2"), "SOURCE_GAP", "m2.2")
+    if device.model in reader.LOW_THRESHOLD:
+        need(round(device.length * 1000) >= tech.rule("poly.1b"),
+             f"{plan.cell}: {device.name}: L {device.length:g} um", "poly.1b")
     count = device.fingers if count is None else count
     share = "" if count == device.fingers else f"_{count}"
     cell = layout.create_cell(f"{plan.cell}_{device.name.lower()}{share}")
@@ -409,6 +420,12 @@ def lay_devices(layout, tech, plan, subckt, region, well):
         tap = ring.around(cell, tech, "ntap", contents)
         laid = Laid(cell, tap.bounds, stubs, nwells=[tap.bounds])
         taps = [(tap, well.net)]
+        if well.low_threshold:
+            # LVTN inside the ring, so two wells' LVTN stand an n-well spacing apart
+            need(min(tap.inner.width(), tap.inner.height()) >= tech.rule("lvtn.1a"), "LVTN", "lvtn.1a")
+            need(tech.rule("nwell.2a") >= tech.rule("lvtn.2"), "LVTN of two wells", "lvtn.2")
+            draw.rect(cell, tech, "lvtn", tap.inner.left, tap.inner.bottom, tap.inner.right,
+                      tap.inner.top)
     else:
         tap = ring.around(cell, tech, "ptap", contents)
         laid = Laid(cell, tap.outer, stubs)

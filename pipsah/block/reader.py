@@ -7,9 +7,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 MODELS = {
-    "sky130_fd_pr__nfet_01v8": "nfet",
-    "sky130_fd_pr__pfet_01v8": "pfet",
+    "sky130_fd_pr__nfet_01v8":     "nfet",
+    "sky130_fd_pr__pfet_01v8":     "pfet",
+    "sky130_fd_pr__pfet_01v8_lvt": "pfet",
 }
+LOW_THRESHOLD = ("sky130_fd_pr__pfet_01v8_lvt",)
 TERMINALS = ("d", "g", "s", "b")
 RESISTOR = re.compile(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)$")
 RESISTOR_TERMINALS = ("r0", "r1", "b")

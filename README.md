@@ -4,7 +4,7 @@ PIPSAH is a pure-Python layout-primitive compiler for SKY130. It draws with `kla
 
 ## 1 Status
 
-This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. Every MOS card of the netlister carries AD, AS, PD and PS from the strips the generator draws, so schematic runs see the junction capacitance that the extraction adds. The two groups of a MiM array are wired alike, and so are the two halves of the pair, whose outer strips and end dummies sit on the shared source. The matching check requires, in the netlists that the sign-off run extracts, that the plates of the two MiM groups see the same capacitance to `vss` and the substrate within 2%, that the pair's drain junction areas agree within 2%, and that every capacitance of one pair half agrees with its twin within 5% or 0.05 fF. The ring check requires, from the GDS and the cell's netlist, that every gate, every resistor body and every MiM array sits inside its ring (only a one-group array whose map has no dummy ring, the boost capacitor Cb of `maps/tha_boost.map`, goes without one), that an isolated p-well has both of its rings with the deep n-well's edge under n-well all round, that every NMOS bulk off `vss` has its isolated p-well, and that no ring overlaps what it guards. The block `pipsah_tha` is designed on paper and in SPICE. `pipsah/sizing.py` sets its sizes at each rule's worst corner with the kit's models (report in `doc/sizing.rst`), the schematic templates render them into the cell netlists `tha_bootstrap` (one half's input switch and boost circuit, with a Cb reset of its own), `tha_gates` (the top-plate and readout gates), `tha_clock` (the clock divider and the non-overlap clock generator) and `tha_rail` (the `vddi` divider and decoupling), which `build/netlist/pipsah_tha.spice` places with the capacitor arrays of `maps/tha_*.map`; a comment line above each MOS card gives its finger count, and the vgs bench holds the pairs where the boost rules bind below 1.98 V at every corner on that schematic (the project's own row `vgs_pairs`). The fft bench measures sfdr, sndr and idd on that schematic at every corner from 128 coherent held samples, with the sampled and the hold noise as `trnoise` sources sized by `.noise` of the block (`pipsah/analysis/noise.py`), and its samples go through the spectrum routine, which a least-squares sine fit cross-checks. The same deck reads both input-switch gates at mid-hold and counts the hold phases in which either stands above 0.1 V, and `fft64`, the deck with a 64-sample record, runs at ss with res and cap high at -40 C at 1.62 V and at 1.98 V, a crossing of the supply and temperature ranges that the three corners leave out (own rows `sfdr_cold`, `sndr_cold` and `discharged_cold`). The feedthrough, pedestal and droop benches measure the block in hold, the pedestal over 40 mismatch samples at tt, and their records go through `pipsah/analysis/hold.py`. The stress and start-up benches run the terminal-pair monitor (`pipsah/analysis/monitor.py`), which reads every pair of terminals of every kit device at every instant of one ngspice run, with no channel excused, through spicelib's raw-file reader. The layout of the block is drawn cell by cell from the rendered cell netlists by the generator in `pipsah/block/`, which reads each card and its finger line, places the devices by a floorplan table, draws each well from the bulk nets and wires every terminal through a stub to its net's trunk. All four cells are drawn and pass DRC, LVS and extraction in the sign-off run: `tha_bootstrap`, with its four well domains, its reset chain and a Cb of 24 units without a dummy ring; `tha_gates`, mirror-symmetric about its vertical axis with the readout gate at the top and the top-plate gates of `voutp` and `voutn` mirrored under it; `tha_clock`, its stages in two tiers of PMOS over NMOS bands with the `clk` divider's res_high_po units beside them and its phases on metal2 trunks, `ph1`, `ph1b` and `clk` to both side edges and the gate phases to the edge that faces the gates; and `tha_rail`, the `vddi` divider beside its decoupling folded into four rows for the bottom row. `make design-run` runs the fft, vgs, stress and start-up benches on the schematic with estimated loads and on the block with every cell replaced by its extraction, and prints the clock's skew, the non-overlap of each pair of phases and how long before `ph2` each input switch turns off. The top cell is not drawn yet, so the block's rows are still judged on its schematic. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run signoff/pipsah.toml`, is a sign-off.
+This landing completes the primitive library: the common-centroid MiM arrays `mim_2x2`, `mim_4x4` and `mim_8x8`, the MOS switches `nsw` and `psw`, the isolated-p-well switch `nsw_iso`, the transmission gate `tgate`, the current mirrors `nmirror` and `pmirror`, the interdigitated pair `npair`, the res_high_po string `rstring`, and the guard ring cells `ptap_ring` and `nwell_ring`. Every one of them passes DRC, LVS and extraction in the sign-off run. Every MOS card of the netlister carries AD, AS, PD and PS from the strips the generator draws, so schematic runs see the junction capacitance that the extraction adds. The two groups of a MiM array are wired alike, and so are the two halves of the pair, whose outer strips and end dummies sit on the shared source. The matching check requires, in the netlists that the sign-off run extracts, that the plates of the two MiM groups see the same capacitance to `vss` and the substrate within 2%, that the pair's drain junction areas agree within 2%, and that every capacitance of one pair half agrees with its twin within 5% or 0.05 fF. The ring check requires, from the GDS and the cell's netlist, that every gate, every resistor body and every MiM array sits inside its ring (only a one-group array whose map has no dummy ring, the boost capacitor Cb of `maps/tha_boost.map`, goes without one), that an isolated p-well has both of its rings with the deep n-well's edge under n-well all round, that every NMOS bulk off `vss` has its isolated p-well, and that no ring overlaps what it guards. The block `pipsah_tha` is designed on paper and in SPICE. `pipsah/sizing.py` sets its sizes at each rule's worst corner with the kit's models, and takes the track path and the readout at -40 C and 1.62 V with typical and slow transistors as well (report in `doc/sizing.rst`), the schematic templates render them into the cell netlists `tha_bootstrap` (one half's input switch and boost circuit, with a Cb reset of its own), `tha_gates` (the top-plate and readout gates), `tha_clock` (the clock divider and the non-overlap clock generator) and `tha_rail` (the `vddi` divider and decoupling), which `build/netlist/pipsah_tha.spice` places with the capacitor arrays of `maps/tha_*.map`; a comment line above each MOS card gives its finger count, and the vgs bench holds the pairs where the boost rules bind below 1.98 V at every corner on that schematic (the project's own row `vgs_pairs`). The fft bench measures sfdr, sndr and idd on that schematic at every corner from 128 coherent held samples, with the sampled and the hold noise as `trnoise` sources sized by `.noise` of the block (`pipsah/analysis/noise.py`), and its samples go through the spectrum routine, which a least-squares sine fit cross-checks. The same deck reads both input-switch gates at mid-hold and counts the hold phases in which either stands above 0.1 V, and `fft64`, the deck with a 64-sample record, runs at ss with res and cap high at -40 C at 1.62 V and at 1.98 V, a crossing of the supply and temperature ranges that the three corners leave out (own rows `sfdr_cold`, `sndr_cold` and `discharged_cold`), and with typical transistors at -40 C at 1.62 V and at 1.8 V (`sfdr_cold_tt` and `sndr_cold_tt`). The feedthrough, pedestal and droop benches measure the block in hold, the pedestal over 40 mismatch samples at tt, and their records go through `pipsah/analysis/hold.py`. The stress and start-up benches run the terminal-pair monitor (`pipsah/analysis/monitor.py`), which reads every pair of terminals of every kit device at every instant of one ngspice run, with no channel excused, through spicelib's raw-file reader. The layout of the block is drawn cell by cell from the rendered cell netlists by the generator in `pipsah/block/`, which reads each card and its finger line, places the devices by a floorplan table, draws each well from the bulk nets and wires every terminal through a stub to its net's trunk. All four cells are drawn and pass DRC, LVS and extraction in the sign-off run: `tha_bootstrap`, with its four well domains, its reset chain and a Cb of 24 units without a dummy ring; `tha_gates`, mirror-symmetric about its vertical axis with the readout gate at the top and the top-plate gates of `voutp` and `voutn` mirrored under it, every PMOS of its gates a low-threshold `pfet_01v8_lvt` whose n-well the generator covers with LVTN; `tha_clock`, its stages in two tiers of PMOS over NMOS bands with the `clk` divider's res_high_po units beside them and its phases on metal2 trunks, `ph1`, `ph1b` and `clk` to both side edges and the gate phases to the edge that faces the gates; and `tha_rail`, the `vddi` divider beside its decoupling folded into four rows for the bottom row. `make design-run` runs the fft, vgs, stress and start-up benches on the schematic with estimated loads and on the block with every cell replaced by its extraction, and prints the clock's skew, the non-overlap of each pair of phases and how long before `ph2` each input switch turns off. The top cell is not drawn yet, so the block's rows are still judged on its schematic. Everything the specification holds that is not yet built or met is listed, one row each, in `signoff/pending`. Only `SIGNOFF PASS`, the last line of `signoff run signoff/pipsah.toml`, is a sign-off.
 
 ## 2 Set-up
 
@@ -68,7 +68,7 @@ The repository is laid out as in the table below.
 | `pipsah/analysis/design_run.py` | the design runs' figures, schematic and extracted cell side by side |
 | `pipsah/analysis/loads.py` | capacitance and junction area of each boosted net in an extraction, beside the sizing's estimates |
 | `pipsah/block/design.py` | the block netlist with extracted cells in place of their subcircuits |
-| `pipsah/block/reader.py`, `pipsah/block/generator.py` | cell netlist reader, and the layout generator: finger rows (folded over several rows where asked), res_high_po units, wells from the bulk nets, stubs, channel trunks (shared where they do not overlap, or run to one or both side edges for a port) and spines; sources on a well's net strapped to its ring; mirrored regions and bands centred on an axis for a symmetric cell |
+| `pipsah/block/reader.py`, `pipsah/block/generator.py` | cell netlist reader, and the layout generator: finger rows (folded over several rows where asked), res_high_po units, wells from the bulk nets (LVTN over an n-well whose PMOS are all of low threshold), stubs, channel trunks (shared where they do not overlap, or run to one or both side edges for a port) and spines; sources on a well's net strapped to its ring; mirrored regions and bands centred on an axis for a symmetric cell |
 | `pipsah/block/bootstrap.py` | floorplan table and layout of `tha_bootstrap` |
 | `pipsah/block/clock.py` | floorplan table and layout of `tha_clock`, its phases on trunks to the edges that face the gates and the bootstrap columns |
 | `pipsah/block/gates.py` | mirror-symmetric floorplan table and layout of `tha_gates`, which the sizing also draws in memory for the middle row |
