@@ -104,29 +104,33 @@ def test_swapped_split_loses_snr():
 
 
 # ----------------------------------------------------------------------------
-# Input switch
+# Input switch and top-plate gate
 # ----------------------------------------------------------------------------
-def test_switch_ron_against_own_sweep(tmp_path, kit):
-    corner = spice.corners()["tt"]
-    predicted = sizing.Kit(tmp_path / "sizing", kit).switch_ron(corner, lambda level: 1.4, [0.9])[0]
-
-    # source at 0.9 V, gate 1.4 V above it, drain swept 20 mV either side
-    card = schematic.Cards(kit).mos("MSW", "nfet", "d", "g", "s", "s", sizing.DESIGN["sw_finger"],
-                                    sizing.DESIGN["sw_fingers"])
+def swept_ron(folder, name, corner, lines):
+    # the drain swept 20 mV either side of the source at 0.9 V, and the
+    # resistance from a straight fit of the drain current
     body = "\n".join([
-        "vs s 0 0.9", "vg g 0 2.3", "vd d 0 0.9", card,
+        "vs s 0 0.9", "vd d 0 0.9", *lines,
         ".control", "dc vd 0.88 0.92 2m",
         "let drain_current = -i(vd)", "wrdata sweep.txt drain_current",
         "let points = length(drain_current)", "print points", ".endc",
     ])
-    folder = tmp_path / "sweep"
-    points = spice.run(folder, "pipsah sizing test switch sweep", body, corner, ["points"])["points"]
+    points = spice.run(folder, f"pipsah sizing test {name} sweep", body, corner, ["points"])["points"]
     table = numpy.loadtxt(folder / "sweep.txt")
     assert table.shape == (points, 2) == (21, 2)
+    return 1 / numpy.polyfit(table[:, 0], table[:, 1], 1)[0]
 
-    slope = numpy.polyfit(table[:, 0], table[:, 1], 1)[0]
-    print(f"tt input switch Ron: sizing {predicted:.2f} ohm, sweep {1 / slope:.2f} ohm")
-    assert 1 / slope == pytest.approx(predicted, rel=RON_TOLERANCE)
+
+def test_switch_ron_against_own_sweep(tmp_path, kit):
+    corner = spice.corners()["tt"]
+    predicted = sizing.Kit(tmp_path / "sizing", kit).switch_ron(corner, lambda level: 1.4, [0.9])[0]
+
+    # gate 1.4 V above the source
+    card = schematic.Cards(kit).mos("MSW", "nfet", "d", "g", "s", "s", sizing.DESIGN["sw_finger"],
+                                    sizing.DESIGN["sw_fingers"])
+    swept = swept_ron(tmp_path / "sweep", "switch", corner, ["vg g 0 2.3", card])
+    print(f"tt input switch Ron: sizing {predicted:.2f} ohm, sweep {swept:.2f} ohm")
+    assert swept == pytest.approx(predicted, rel=RON_TOLERANCE)
 
 
 def test_cold_gate_ron_against_own_sweep(tmp_path, kit):
@@ -139,23 +143,14 @@ def test_cold_gate_ron_against_own_sweep(tmp_path, kit):
 
     cards = schematic.Cards(kit)
     design = sizing.DESIGN
-    body = "\n".join([
-        "vs s 0 0.9", f"vn gn 0 {rail:g}", f"vw w 0 {rail:g}", "vd d 0 0.9",
+    swept = swept_ron(tmp_path / "sweep", "gate", corner, [
+        f"vn gn 0 {rail:g}", f"vw w 0 {rail:g}",
         cards.mos("MN", "nfet", "d", "gn", "s", "0", design["tg_finger_n"], design["tg_fingers"]),
         cards.mos("MP", "pfet_lvt", "d", "0", "s", "w", design["tg_finger_p"], design["tg_fingers_p"],
                   design["tg_l_p"]),
-        ".control", "dc vd 0.88 0.92 2m",
-        "let drain_current = -i(vd)", "wrdata sweep.txt drain_current",
-        "let points = length(drain_current)", "print points", ".endc",
     ])
-    folder = tmp_path / "sweep"
-    points = spice.run(folder, "pipsah sizing test gate sweep", body, corner, ["points"])["points"]
-    table = numpy.loadtxt(folder / "sweep.txt")
-    assert table.shape == (points, 2) == (21, 2)
-
-    slope = numpy.polyfit(table[:, 0], table[:, 1], 1)[0]
-    print(f"tt, -40 C, 1.62 V top-plate gate Ron: sizing {predicted:.2f} ohm, sweep {1 / slope:.2f} ohm")
-    assert 1 / slope == pytest.approx(predicted, rel=RON_TOLERANCE)
+    print(f"tt, -40 C, 1.62 V top-plate gate Ron: sizing {predicted:.2f} ohm, sweep {swept:.2f} ohm")
+    assert swept == pytest.approx(predicted, rel=RON_TOLERANCE)
 
 
 # ----------------------------------------------------------------------------
