@@ -1789,6 +1789,30 @@ largest idd was 129.8 uA (ff, 125 C, 1.98 V).
      - ff, 125 C, 1.62 V
      - 71.3 dB (ss, 125 C, 1.98 V)
 
+The block with every cell replaced by its own extraction (the netlist of
+``make design-run``, each half's ph1 and ph1b through an estimated branch)
+ran the four fft64 crossings of the rows in one ``signoff sim``. The
+figures are listed in the table below; no hold left a gate up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - sfdr (dB)
+     - sndr (dB)
+   * - ss, -40 C, 1.62 V
+     - 83.7
+     - 73.8
+   * - ss, -40 C, 1.98 V
+     - 83.4
+     - 73.6
+   * - tt, -40 C, 1.62 V
+     - 83.5
+     - 73.9
+   * - tt, -40 C, 1.8 V
+     - 83.1
+     - 74.2
+
 At ff, 125 C, 1.62 V the third harmonic is -73.3 dBc. There the low
 threshold costs margin: with the standard PMOS in the top-plate gates and
 the low-threshold one in the readout gate, the same crossing gave 79.0 dB

@@ -117,15 +117,17 @@ The CI time of each landing is given in the table below. Each figure is the line
 | cell schematics, layout generator and the bootstrap cell | 48.8 | 2 |
 | clock, gate and rail cells, design run with every extracted cell | 25.5 | 8 |
 | clock, gate and rail cells, design run with every extracted cell | 46.8 | 2 |
+| the keeper's pull-up, low-threshold gates and the fft64 rows | 31.5 | 4 |
+| the keeper's pull-up, low-threshold gates and the fft64 rows | 51.1 | 2 |
 
-The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print, the time of the venv's last file and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, each sizing fault is a chain of three fft runs on one core, and Magic's resistance extraction of the four block cells shares the two cores with pytest. The two-core run (commit 9f57584) went beside a design run on the machine's other six cores, and the eight-core run (commit e0b04db) beside that design run's last step, one core reading its raw files, for its first ten minutes.
+The stages of this landing's runs are given in the table below, in seconds, from the lines that `.ci/run` and `make check` print, the time of the venv's last file and the check times of the sign-off run. The tests run beside the sign-off run, so the whole run is about the venv, the build and the sign-off run. On two cores the faults check runs two faults at a time, each sizing fault is a chain of three fft runs on one core, and Magic's resistance extraction of the four block cells shares the two cores with pytest. Both runs were of commit 5ff269e and started together, the two-core run on cores 0 and 1 and the four-core run on cores 2 to 5, while two extracted fft64 runs took cores 6 and 7.
 
-| Stage | 8 cores | 2 cores |
+| Stage | 4 cores | 2 cores |
 |---|---|---|
-| venv | 59 | 48 |
-| build and sizing | 51 | 68 |
-| pytest beside the sign-off run | 416 | 478 |
-| sign-off of the cells (drc, lvs and pex, summed) | 116 | 1228 |
-| spec rows | 587 | 1551 |
-| faults | 829 | 1138 |
-| whole run (minutes) | 25.5 | 46.8 |
+| venv | 50 | 48 |
+| build and sizing | 53 | 86 |
+| pytest beside the sign-off run | 432 | 467 |
+| sign-off of the cells (drc, lvs and pex, summed) | 180 | 1361 |
+| spec rows | 1014 | 1862 |
+| faults | 769 | 1064 |
+| whole run (minutes) | 31.5 | 51.1 |
